@@ -11,6 +11,7 @@ Xsense vdd vss outp outn cms vcm vss vdd vdd vss puktrim_cmfb_sense
 Xdac vss vbdac foldp foldn vss vdd vdd vdd vdd vdd vdd vss vss vss vss vss vss vdd puktrim_trim_dac
 Xsw vdd vss vcm inp inn outp outn cms vss vdd vss vdd puktrim_switch
 Xcmp vdd vss outp outn vss cmp puktrim_comparator
+Cwcmc cmca vss 10f
 rcp outp cms 1g noisy=0
 rcn outn cms 1g noisy=0
 .ends puktrim_open

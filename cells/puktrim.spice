@@ -11,6 +11,9 @@ Xdac vss vbdac foldp foldn trimd5 trimd4 trimd3 trimd2 trimd1 trimd0
 Xsw vdd vss vcm inp inn outp outn cms cald calb rstd rstb puktrim_switch
 Xcmp vdd vss outp outn fired cmp puktrim_comparator
 
+* ESTIMATED WIRES BETWEEN BLOCKS
+Cwcmc cmc vss 10f       ; CMFB amplifier to both OTA halves
+
 * PHASE COMPLEMENTS
 Xiphi1 phi1b phi1 vdd vss sg13g2_inv_1
 Xiphi2 phi2b phi2 vdd vss sg13g2_inv_1

@@ -18,8 +18,4 @@ XMQ5C cmc vbpc q5 vdd sg13_lv_pmos w=4u l=2u m=4
 XMQF  qf ibias vss vss sg13_lv_nmos w=1u l=8u m=4  ; 2 uA fixed
 XMQFC cmc vbnc qf vss sg13_lv_nmos w=8u l=4u m=4
 
-* ESTIMATED WIRE LOADS
-Cw1 cmc vss 10f    ; estimated wire load, runs to both OTA halves
-Cw2 mir vss 2f     ; estimated wire load
-Cw3 cms vss 3f     ; estimated wire load
 .ends puktrim_cmfb_amp

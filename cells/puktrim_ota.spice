@@ -31,12 +31,4 @@ XM8 outp vbnc snkp vss sg13_lv_nmos w=8u l=4u m=2
 XM9  snkn ibias vss vss sg13_lv_nmos w=1u l=8u m=2  ; 1 uA, less branch current raises Rout as 1/I
 XM10 snkp ibias vss vss sg13_lv_nmos w=1u l=8u m=2
 
-* ESTIMATED WIRE LOADS
-Cw1 foldp vss 5f   ; estimated wire load, includes the DAC feed
-Cw2 foldn vss 5f   ; estimated wire load
-Cw3 outp vss 5f    ; estimated wire load
-Cw4 outn vss 5f    ; estimated wire load
-Cw5 tail vss 3f    ; estimated wire load
-Cw6 inp vss 2f     ; estimated wire load
-Cw7 inn vss 2f     ; estimated wire load
 .ends puktrim_ota
