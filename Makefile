@@ -13,7 +13,7 @@ COSIM_VVP     := $(RTL_BUILD)/$(COSIM_TOP).vvp
 
 .PHONY: build lint
 
-build: $(COSIM_VVP)
+build: $(COSIM_VVP) layout
 
 $(COSIM_VVP): $(COSIM_SOURCES) | $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -s $(COSIM_TOP) -o $@ $(COSIM_SOURCES)
@@ -25,6 +25,28 @@ lint:
 	$(IVERILOG) -g2012 -Wall -s $(COSIM_TOP) -o /dev/null $(COSIM_SOURCES)
 	$(VERILATOR) --lint-only -Wall --top-module $(COSIM_TOP) $(COSIM_SOURCES)
 	$(YOSYS) -q -p "read_slang $(CAL_SOURCES); synth -top $(CAL_TOP); check -assert"
+
+# LAYOUT
+# The kit's PCells load only inside KLayout, with KLAYOUT_PATH on the kit.
+KLAYOUT   ?= klayout
+PDK_ROOT  ?= /opt/pdk
+GDS_DIR   := $(BUILD_DIR)/gds
+CORE_GDS  := $(GDS_DIR)/puktrim_ota.gds $(GDS_DIR)/puktrim_cmfb_amp.gds
+CORE_PNG  := doc/puktrim_ota_layout.png doc/puktrim_cmfb_amp_layout.png
+
+.PHONY: layout rules snapshots
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS) &: layout/puktrim_core.py cells/puktrim_ota.spice cells/puktrim_cmfb_amp.spice
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/puktrim_core.py
+
+rules: layout
+	$(PYTHON) layout/rules.py --check $(CORE_GDS)
+
+snapshots: layout
+	$(KLAYOUT) -zz -rd gds=$(GDS_DIR)/puktrim_ota.gds -rd png=doc/puktrim_ota_layout.png -r layout/snapshot.py
+	$(KLAYOUT) -zz -rd gds=$(GDS_DIR)/puktrim_cmfb_amp.gds -rd png=doc/puktrim_cmfb_amp_layout.png -r layout/snapshot.py
 
 # SIMULATION AND TESTS
 SIGNOFF  ?= signoff
@@ -38,4 +60,14 @@ sim: build
 
 test: build
 	$(PYTHON) -m pytest -q
+	$(MAKE) rules
 	set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do $(SIGNOFF) run $$config; done
+
+# CROSSINGS AND DRIFT
+.PHONY: crossings recalibration
+
+crossings: $(COSIM_VVP)
+	$(PYTHON) scripts/crossings.py -j 2
+
+recalibration: $(COSIM_VVP)
+	$(PYTHON) scripts/recalibration.py document --seed 0 -j 2

@@ -66,45 +66,12 @@ let vbpc_=v(vbpc)
 let vbdac_=v(vbdac)
 let idd = -i(vdd)
 let icm = vocm - v(vcm)
-let i_tail=@n.xota.xm0.nsg13_lv_nmos[ids]
-let i_m2=@n.xota.xm2.nsg13_lv_nmos[ids]
-let i_snk=@n.xota.xm10.nsg13_lv_nmos[ids]
-let i_srcA=@n.xota.xm4.nsg13_lv_pmos[ids]
-let i_srcB=@n.xota.xm3.nsg13_lv_pmos[ids]
-let i_q5=@n.xcmfb.xmq5.nsg13_lv_pmos[ids]
-let i_q3=@n.xcmfb.xmq3.nsg13_lv_pmos[ids]
-let i_qf=@n.xcmfb.xmqf.nsg13_lv_nmos[ids]
-let gm2=@n.xota.xm2.nsg13_lv_nmos[gm]
-let i_pm=@n.xbias.xmpm.nsg13_lv_pmos[ids]
-let i_nm=@n.xbias.xmnm.nsg13_lv_nmos[ids]
-print i_tail i_m2 i_snk i_srcA i_srcB i_q5 i_q3 i_qf gm2 i_pm i_nm
 let vtailc=v(xota.tailc)
 let vnm=v(xbias.nm)
 let vqf=v(xcmfb.qf)
-let g2=@n.xota.xm2.nsg13_lv_nmos[gds]
-let g4=@n.xota.xm4.nsg13_lv_pmos[gds]
-let g6=@n.xota.xm6.nsg13_lv_pmos[gds]
-let gm6=@n.xota.xm6.nsg13_lv_pmos[gm]
-let g8=@n.xota.xm8.nsg13_lv_nmos[gds]
-let gm8=@n.xota.xm8.nsg13_lv_nmos[gm]
-let g10=@n.xota.xm10.nsg13_lv_nmos[gds]
-let rup=gm6/g6/(g2+g4)
-let rdn=gm8/g8/g10
-print g2 g4 g6 gm6 g8 gm8 g10 rup rdn
-let gme=@n.xcmfb.xme1.nsg13_lv_nmos[gm]
-let gm3=@n.xcmfb.xmq3.nsg13_lv_pmos[gm]
-let gm5=@n.xcmfb.xmq5.nsg13_lv_pmos[gm]
-let gdstail=@n.xcmfb.xmet.nsg13_lv_nmos[gds]
-let gds2e=@n.xcmfb.xme2.nsg13_lv_nmos[gds]
-let gds4=@n.xcmfb.xmq4.nsg13_lv_pmos[gds]
-let i_q4=@n.xcmfb.xmq4.nsg13_lv_pmos[ids]
-let i_me1=@n.xcmfb.xme1.nsg13_lv_nmos[ids]
-let i_me2=@n.xcmfb.xme2.nsg13_lv_nmos[ids]
-let rss=1/gdstail
-let acm=1/(2*gm3*rss)
 let vsd_q3=v(vdd)-v(xcmfb.mir)
 let vsd_q4=v(vdd)-v(cmc)
-print gme gm3 gm5 rss acm i_q3 i_q4 i_me1 i_me2 vsd_q3 vsd_q4 gds4 gds2e
+print vsd_q3 vsd_q4
 print vtailc vnm vqf
 print vod vocm icm vsd_src vsd_casp vds_casn vds_snk vtail vcmc vmir vetail vbn vbnc_ vbp_ vbpc_ vbdac_ idd
 ac dec 20 1 1g
