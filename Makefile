@@ -66,8 +66,8 @@ test: build
 # CROSSINGS AND DRIFT
 .PHONY: crossings recalibration
 
-crossings: $(COSIM_VVP)
+crossings: $(COSIM_VVP) layout
 	$(PYTHON) scripts/crossings.py -j 2
 
-recalibration: $(COSIM_VVP)
+recalibration: $(COSIM_VVP) layout
 	$(PYTHON) scripts/recalibration.py document --seed 0 -j 2

@@ -22,31 +22,22 @@ XMNB3 vbpc ibias vss vss sg13_lv_nmos w=4u l=8u     ; 0.5 uA from vbn
 XMPCD vbpc vbpc vdd vdd sg13_lv_pmos w=1u l=4u      ; VSG above the cascode VSG by about 0.18 V of source Vsd, which splits the top headroom at 1.08 V
 
 * DAC UNIT BIAS
-* A 0.5 uA copy runs into a replica of the DAC unit stack with m=50. The
-* unit cell then carries about 11 nA, which keeps the range at +-12.8 mV
-* where gm1 is highest (55 uS at ss_cold).
-XMPD  pd   vbp  vdd vdd sg13_lv_pmos w=1u l=2u
-XMPDC vbdac vbpc pd vdd sg13_lv_pmos w=4u l=2u
-XMD1  vbdac vbdac d1 vss sg13_lv_nmos w=1u l=10u m=50
-XMD2  d1  vbdac d2  vss sg13_lv_nmos w=1u l=10u m=50
-XMD3  d2  vbdac d3  vss sg13_lv_nmos w=1u l=10u m=50
-XMD4  d3  vbdac d4  vss sg13_lv_nmos w=1u l=10u m=50
-XMD5  d4  vbdac d5  vss sg13_lv_nmos w=1u l=10u m=50
-XMD6  d5  vbdac d6  vss sg13_lv_nmos w=1u l=10u m=50
-XMD7  d6  vbdac d7  vss sg13_lv_nmos w=1u l=10u m=50
-XMD8  d7  vbdac d8  vss sg13_lv_nmos w=1u l=10u m=50
-XMD9  d8  vbdac d9  vss sg13_lv_nmos w=1u l=10u m=50
-XMD10 d9  vbdac d10 vss sg13_lv_nmos w=1u l=10u m=50
-XMD11 d10 vbdac d11 vss sg13_lv_nmos w=1u l=10u m=50
-XMD12 d11 vbdac d12 vss sg13_lv_nmos w=1u l=10u m=50
-XMD13 d12 vbdac d13 vss sg13_lv_nmos w=1u l=10u m=50
-XMD14 d13 vbdac d14 vss sg13_lv_nmos w=1u l=10u m=50
-XMD15 d14 vbdac d15 vss sg13_lv_nmos w=1u l=10u m=50
-XMD16 d15 vbdac d16 vss sg13_lv_nmos w=1u l=10u m=50
-XMD17 d16 vbdac d17 vss sg13_lv_nmos w=1u l=10u m=50
-XMD18 d17 vbdac d18 vss sg13_lv_nmos w=1u l=10u m=50
-XMD19 d18 vbdac d19 vss sg13_lv_nmos w=1u l=10u m=50
-XMD20 d19 vbdac vss vss sg13_lv_nmos w=1u l=10u m=50
+* A 1.5 uA copy runs into a replica of the DAC unit stack with m=150, so the
+* unit cell carries about 12 nA and the range stays near +-12.8 mV where gm1
+* is highest (ss_cold). m=50 at 0.5 uA would set the same unit current, but
+* vbdac carries the whole array's gate, and the larger replica settles it
+* within 0.1 % before the first decision when pgood rises at the end of the
+* supply ramp.
+XMPD  pd   vbp  vdd vdd sg13_lv_pmos w=1u l=2u m=3
+XMPDC vbdac vbpc pd vdd sg13_lv_pmos w=4u l=2u m=3
+XMD1 vbdac vbdac d1 vss sg13_lv_nmos w=1u l=10u m=150
+XMD2 d1 vbdac d2  vss sg13_lv_nmos w=1u l=10u m=150
+XMD3 d2 vbdac d3  vss sg13_lv_nmos w=1u l=10u m=150
+XMD4 d3 vbdac d4  vss sg13_lv_nmos w=1u l=10u m=150
+XMD5 d4 vbdac d5  vss sg13_lv_nmos w=1u l=10u m=150
+XMD6 d5 vbdac d6  vss sg13_lv_nmos w=1u l=10u m=150
+XMD7 d6 vbdac d7  vss sg13_lv_nmos w=1u l=10u m=150
+XMD8 d7 vbdac vss vss sg13_lv_nmos w=1u l=10u m=150
 
 * ESTIMATED WIRE LOADS
 Cw1 ibias vss 10f   ; estimated wire load, distribution to every block

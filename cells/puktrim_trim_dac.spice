@@ -1,29 +1,18 @@
 .subckt puktrim_trim_dac_stack top vbdac vss units=1
 
-* One unit is twenty 10 um devices in series (W/L = 1/200, moderate
-* inversion at about 11 nA), for sigma(Iu)/Iu under 0.5 %. A cell of N units
-* takes m=N on each device, which gives it the area, and so the sigma, of N
-* units in parallel.
-XS1  top vbdac n1  vss sg13_lv_nmos w=1u l=10u m={units}
-XS2  n1  vbdac n2  vss sg13_lv_nmos w=1u l=10u m={units}
-XS3  n2  vbdac n3  vss sg13_lv_nmos w=1u l=10u m={units}
-XS4  n3  vbdac n4  vss sg13_lv_nmos w=1u l=10u m={units}
-XS5  n4  vbdac n5  vss sg13_lv_nmos w=1u l=10u m={units}
-XS6  n5  vbdac n6  vss sg13_lv_nmos w=1u l=10u m={units}
-XS7  n6  vbdac n7  vss sg13_lv_nmos w=1u l=10u m={units}
-XS8  n7  vbdac n8  vss sg13_lv_nmos w=1u l=10u m={units}
-XS9  n8  vbdac n9  vss sg13_lv_nmos w=1u l=10u m={units}
-XS10 n9  vbdac n10 vss sg13_lv_nmos w=1u l=10u m={units}
-XS11 n10 vbdac n11 vss sg13_lv_nmos w=1u l=10u m={units}
-XS12 n11 vbdac n12 vss sg13_lv_nmos w=1u l=10u m={units}
-XS13 n12 vbdac n13 vss sg13_lv_nmos w=1u l=10u m={units}
-XS14 n13 vbdac n14 vss sg13_lv_nmos w=1u l=10u m={units}
-XS15 n14 vbdac n15 vss sg13_lv_nmos w=1u l=10u m={units}
-XS16 n15 vbdac n16 vss sg13_lv_nmos w=1u l=10u m={units}
-XS17 n16 vbdac n17 vss sg13_lv_nmos w=1u l=10u m={units}
-XS18 n17 vbdac n18 vss sg13_lv_nmos w=1u l=10u m={units}
-XS19 n18 vbdac n19 vss sg13_lv_nmos w=1u l=10u m={units}
-XS20 n19 vbdac vss vss sg13_lv_nmos w=1u l=10u m={units}
+* One unit is eight 10 um devices in series (W/L = 1/80) at about 12 nA.
+* A longer stack matches better but its gate time constant holds vbdac back
+* after power-up, and 80 um^2 still gives sigma(Iu)/Iu of about 0.45 %.
+* A cell of N units takes m=N on each device, which gives it the area, and so
+* the sigma, of N units in parallel.
+XS1 top vbdac n1  vss sg13_lv_nmos w=1u l=10u m={units}
+XS2 n1  vbdac n2  vss sg13_lv_nmos w=1u l=10u m={units}
+XS3 n2  vbdac n3  vss sg13_lv_nmos w=1u l=10u m={units}
+XS4 n3  vbdac n4  vss sg13_lv_nmos w=1u l=10u m={units}
+XS5 n4  vbdac n5  vss sg13_lv_nmos w=1u l=10u m={units}
+XS6 n5  vbdac n6  vss sg13_lv_nmos w=1u l=10u m={units}
+XS7 n6  vbdac n7  vss sg13_lv_nmos w=1u l=10u m={units}
+XS8 n7  vbdac vss vss sg13_lv_nmos w=1u l=10u m={units}
 .ends puktrim_trim_dac_stack
 
 .subckt puktrim_trim_dac vss vbdac foldp foldn trim5 trim4 trim3 trim2 trim1 trim0
@@ -40,27 +29,11 @@ XC0 c0 vbdac vss puktrim_trim_dac_stack units=1
 
 * HALF-LSB CELL
 * Steered to foldn while half is asserted, so the search runs half a step
-* below the final code and the residual ends centred on zero.
-XMH1 ch  vbdac h1  vss sg13_lv_nmos w=0.5u l=10u    ; half width, half the unit current
-XMH2 h1  vbdac h2  vss sg13_lv_nmos w=0.5u l=10u
-XMH3 h2  vbdac h3  vss sg13_lv_nmos w=0.5u l=10u
-XMH4 h3  vbdac h4  vss sg13_lv_nmos w=0.5u l=10u
-XMH5 h4  vbdac h5  vss sg13_lv_nmos w=0.5u l=10u
-XMH6 h5  vbdac h6  vss sg13_lv_nmos w=0.5u l=10u
-XMH7 h6  vbdac h7  vss sg13_lv_nmos w=0.5u l=10u
-XMH8 h7  vbdac h8  vss sg13_lv_nmos w=0.5u l=10u
-XMH9 h8  vbdac h9  vss sg13_lv_nmos w=0.5u l=10u
-XMH10 h9 vbdac h10 vss sg13_lv_nmos w=0.5u l=10u
-XMH11 h10 vbdac h11 vss sg13_lv_nmos w=0.5u l=10u
-XMH12 h11 vbdac h12 vss sg13_lv_nmos w=0.5u l=10u
-XMH13 h12 vbdac h13 vss sg13_lv_nmos w=0.5u l=10u
-XMH14 h13 vbdac h14 vss sg13_lv_nmos w=0.5u l=10u
-XMH15 h14 vbdac h15 vss sg13_lv_nmos w=0.5u l=10u
-XMH16 h15 vbdac h16 vss sg13_lv_nmos w=0.5u l=10u
-XMH17 h16 vbdac h17 vss sg13_lv_nmos w=0.5u l=10u
-XMH18 h17 vbdac h18 vss sg13_lv_nmos w=0.5u l=10u
-XMH19 h18 vbdac h19 vss sg13_lv_nmos w=0.5u l=10u
-XMH20 h19 vbdac vss vss sg13_lv_nmos w=0.5u l=10u
+* below the final code and the residual ends centred on zero. Two unit
+* stacks in series give half the unit current from unit devices, which
+* tracks the unit where a narrower device would not.
+XH1 ch    vbdac hmid puktrim_trim_dac_stack units=1
+XH2 hmid  vbdac vss  puktrim_trim_dac_stack units=1
 
 * STEERING SWITCHES
 * The folded nodes sit within 0.2 V of vdd, so a gate at vdd runs these in

@@ -137,3 +137,147 @@ Small deck fixes
   the supply instead.
 - ``meas`` does not run on a noise analysis, so the ``noise`` bench analyses a
   single frequency.
+
+DAC bias settled after the first decisions
+------------------------------------------
+
+``vbdac`` carried about 22,700 um2 of L=10 gate, the m=50 replica of a
+twenty-device unit stack and the whole array, and only the replica's 0.5 uA
+charged it. An AC run at tt gave 126 pF against 8.5 uS at ``vbdac``, a time
+constant of 15 us, and even an unloaded replica of that stack cannot settle
+faster than about 6.5 us. With ``pgood`` at the end of the supply ramp the
+first decision comes 21 us later, when the DAC full-scale current was still
+far below its final value. The first trial code lies half a step from the
+middle, so that decision hardly notices, but the second trial carries 33 steps
+of DAC current, and an offset whose code lies between 32 and 48 kept bit 4
+wrongly. ``calibrate_offset`` with the previous bias and DAC cells at ss_cold
+read the scale 82 % low before the first decision, and with +6 mV it kept
+bit 4, ended at code 48 and left 1.48 mV.
+
+The unit stack is now eight W=1 L=10 devices, and the replica is m=150 at
+1.5 uA, which sets the same 12 nA unit. The shorter stack has much less gate
+per unit of gm, and the larger replica carries the array's gate with three
+times the current. ``calibrate_offset`` (pgood at the end of the ramp, offsets
+of +12, -12, +6 and +3 mV, no mismatch) gives a scale error before the first
+decision of 0.047 % at worst over tt, ss_cold and ff_hot and 0.09 % over the
+four crossings, and a residual of 0.305 mV at worst (ff_hot, -12 mV). With
++6 mV the codes are 42, 44 and 40 at tt, ss_cold and ff_hot.
+
+The fix costs 1 uA of supply current. The unit's area falls from 200 to
+80 um2. Over 20 seeds at tt the ``dac`` bench gives a sigma of 0.0625 LSB for
+the 31 to 32 step, against 0.037 LSB for the twenty-device stack on the same
+seeds. Both figures contain the kit's 4 nm width draw, which m= does not
+divide, so a cell of N units carries one unit's width error N times. Without
+that term the 31 to 32 step gives sigma(Iu)/Iu of about 0.45 % for the new
+stack, inside the 0.5 % of the residual budget but with little margin.
+
+Half-LSB cell off centre
+------------------------
+
+The half cell was a stack of W=0.5 devices, and the kit's narrow-width effect
+made it 0.52, 0.46 and 0.57 LSB at tt, ss_cold and ff_hot (``dac``), which
+moved the residual window off centre. It is now two unit stacks in series,
+built from unit devices. ``dac`` gives 0.516 LSB at tt, ss_cold and ff_hot and
+0.515 to 0.519 LSB at the four crossings.
+
+Comparator offset at ff_hot
+---------------------------
+
+The ``comparator_offset`` row misses at ff_hot. Over 30 samples the offset has
+a sigma of 2.0 mV at tt, 1.9 mV at ss_cold and 3.3 mV at ff_hot, so the band of
+mean plus and minus three sigma reaches -9.6 to 10.2 mV against 9 mV
+(``signoff sim signoff/puktrim.toml comparator --seed 0``, schematic). At ff and
+1.32 V the tail, driven from ``fire`` at the full supply, pushes the input pair
+into strong inversion. The pair then gains less before the latch regenerates,
+and the 1 um2 latch NMOS devices reach the input less divided. The proposed fix
+is to make the latch NMOS pair four times larger (W=4u L=1u) and lengthen the
+tail, which keeps the pair in moderate inversion. The cost is a slower
+resolution, against a budget of 500 ns. This fix has not been applied or
+simulated. Through the integration gain of about 150 the miss adds under
+0.01 mV to the residual budget.
+
+Comparator offset from a slow ramp
+----------------------------------
+
+The first ``comparator`` bench found the offset with a 240 us input ramp. Each
+run took 61 s, too long for 30 samples at three corners. It also decided on
+inputs that still carried the kickback of earlier fires. The bench now
+bisects over twelve single fires, each from a settled operating point as
+after an integration window. This takes about 13 s a run and resolves 6 uV.
+
+Gain at the hot, low-supply crossings
+-------------------------------------
+
+The first OTA met 65 dB at the three corners but gave 63.5 dB at ss, 85 C and
+1.08 V and 63.8 dB at ff, 85 C and 1.08 V (``gain``). At 85 C the NMOS sink
+unit (W=1 L=8 at 0.5 uA) sat in moderate inversion with only 0.21 V of Vds,
+and the input pair's gds was most of the folded-node conductance. We made
+these changes:
+
+- NMOS unit W=1 L=8 to W=4 L=8 everywhere, so the sinks run deeper in weak
+  inversion at the same Vds.
+- NMOS cascodes W=16 L=8, and the sinks and cascodes at one unit (0.5 uA),
+  since the cascoded resistance grows as 1/I.
+- Input pair W=72 L=4, which halves its share of the folded-node conductance.
+- PMOS sources m=8 against 7 units in the ``cmc`` diode.
+- Bias diodes ``XMPCD`` L=4 and ``XMNCD`` L=5, which moves headroom from the
+  sources to the cascodes at 1.08 V.
+
+The ``ota`` bench then gives at least 70.4 dB at every corner and crossing,
+and ``gain`` 68.9 dB at both hot, low-supply crossings (schematic runs of
+``signoff sim signoff/puktrim.toml gain --corner ss_cold --at temp=85 --at vdd=1.08``
+and the same with ``ff_hot``). The ``gain_crossings`` row keeps the four
+temperature and supply combinations at every corner.
+
+Gain at the ends of the swing
+-----------------------------
+
+The ``gain`` bench steps the output by 0.2 V, so nothing measured the ends of
+the 0.8 Vpp swing. A DC transfer of the open-loop OTA at ff, 85 C and 1.08 V
+gave 50 dB at a differential output of 0.4 V with the first sizes, because the
+PMOS cascode kept about 0.11 V of Vsd. With the sizes above it gives at least
+64.3 dB there (ss, 85 C, 1.08 V). The ``step`` bench steps the charge
+amplifier to +0.4 V and then to -0.4 V, and the ``function_full_swing`` row
+holds it to 0.5 % at 85 C and 1.08 V. The slew case was checked in the same
+bench: each PMOS source carries less than the tail plus the DAC on its side,
+but the output has settled within 0.04 % 4 us after each step, so no fix was
+needed.
+
+Noise against headroom
+----------------------
+
+The resized OTA gives 60.4 nV/rtHz at tt and 69.6 at ff_hot (``noise``,
+schematic), against the stretch row's 60. We tried the PMOS sources (and the
+``cmc`` diode unit) at longer lengths, to run them in stronger inversion and
+lower their share of the noise. All figures are schematic runs.
+
+- L=8: 42.6 nV/rtHz at tt and 50.1 at ff_hot, but the gain at ff, 85 C and
+  1.08 V fell to 64.3 dB and the CM phase margin to 26 degrees at ss_cold,
+  because the larger gate area on ``cmc`` lowers the ``cmc`` pole.
+- L=5: 47.8 and 55.9 nV/rtHz, gain 67.0 dB at both hot, low-supply
+  crossings, but a CM phase margin of 44.8 degrees at ss_cold.
+- L=5 with the CMFB tail halved: 60 degrees, but the CMFB amplifier then slews
+  ``cmc`` slowly and ``startup`` takes 22.1 us at ss_cold against 20.
+- L=5 with 3 uA in the ``cmc`` diode (m=10 and a 3 uA sink): 60 degrees at
+  ss_cold and 66 at ff_hot, but ``startup`` takes 18.7 us at ss_cold
+  (2.6 us before) and the power rises by about 1.2 uW.
+
+None of these was kept, because each spends most of the margin of a binding
+row on a stretch row. The noise row stays open with its best figure.
+
+Drawing the core
+----------------
+
+- The kit's PCell draws at most 10 um a finger, so the layout script splits
+  the W=16 cascodes into two fingers and each 18 um unit of the input pair
+  into two. LVS merges the fingers, and the extracted netlist simulates them
+  finger by finger.
+- The ``ota`` block bench read device currents and conductances by instance
+  name. Extraction renumbers the devices, so the bench now prints node
+  voltages and the AC gain only.
+- The 8:7 ratio between the OTA's PMOS sources and the ``cmc`` diode crosses
+  the two drawn cells, so it cannot be interdigitated. Its error moves the
+  operating point of the CMFB pair, which the CM loop absorbs.
+- With the cascodes at L=8 the planted fault that shortened them to L=0.5 no
+  longer lowers the gain below 65 dB (67.6 dB at worst). It is kept as a
+  listed miss, and a fault on the sinks guards the NMOS side.

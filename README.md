@@ -74,6 +74,15 @@ The charge amplifier around the OTA must hold its reset switches open while
 `done` is low, because a reset inside an integration window clamps the
 outputs and the comparator would then decide on its own offset.
 
+A stored code drifts with temperature, because the DAC current is fixed while
+the input step grows as T. In `make recalibration` (schematic, tt, five seeds)
+the worst drift was 2.1 uV/C and the worst residual at 27 C 0.26 mV, so
+`pgood` must be pulsed again after a temperature change of 110 C to keep the
+residual within 0.5 mV, more than the whole range. The drift grows by about
+2 uV/C for each mV that the code corrects, so an offset near the 12 mV end of
+the trim range would need a new calibration after about 10 C (an estimate
+from that scaling, not a run).
+
 ## Tools
 
 The project needs ngspice (with d_cosim and Icarus's `ivlng`), Icarus
