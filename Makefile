@@ -71,3 +71,13 @@ crossings: $(COSIM_VVP) layout
 
 recalibration: $(COSIM_VVP) layout
 	$(PYTHON) scripts/recalibration.py document --seed 0 -j 2
+
+# MISMATCH SWEEP
+# Outside CI: the system bench over 30 draws at each corner and the recorded draw, about an hour at -j 2.
+MISMATCH_SAMPLES ?= 30
+MISMATCH_SEED    ?= 7
+
+.PHONY: mismatch
+
+mismatch: $(COSIM_VVP) layout
+	$(PYTHON) scripts/mismatch.py tt ss_cold ff_hot --samples $(MISMATCH_SAMPLES) --seed $(MISMATCH_SEED) -j 2

@@ -3,11 +3,11 @@
 * INPUT PAIR AND TAIL
 XMinp drainp inp tail vss sg13_lv_nmos w=6u l=1.5u ng=1    ; 9 um2, pair offset sigma 1.8 mV from AVT
 XMinn drainn inn tail vss sg13_lv_nmos w=6u l=1.5u ng=1    ; as XMinp
-XMtail tail fire vss vss sg13_lv_nmos w=2u l=0.5u ng=1     ; resolves 1 mV in under 2 ns at ss_cold
+XMtail tail fire vss vss sg13_lv_nmos w=2u l=0.5u ng=1     ; resolves 1 mV in under 3 ns at ss_cold
 
 * REGENERATIVE LATCH
-XMlatnp latchp latchn drainp vss sg13_lv_nmos w=2u l=0.5u ng=1    ; 1 um2, its offset reaches the input divided by about 4.5
-XMlatnn latchn latchp drainn vss sg13_lv_nmos w=2u l=0.5u ng=1    ; as XMlatnp
+XMlatnp latchp latchn drainp vss sg13_lv_nmos w=4u l=1u ng=1      ; 4 um2, because at ff_hot the pair gains least and 1 um2 left 3.3 mV sigma
+XMlatnn latchn latchp drainn vss sg13_lv_nmos w=4u l=1u ng=1      ; as XMlatnp
 XMlatpp latchp latchn vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1       ; 1 um2, acts after the NMOS side has split, offset divided by about 25
 XMlatpn latchn latchp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1       ; as XMlatpp
 
@@ -21,6 +21,13 @@ Clatchp latchp vss 2f    ; estimated wire load
 Clatchn latchn vss 2f    ; estimated wire load
 Cdrainp drainp vss 2f    ; estimated wire load
 Cdrainn drainn vss 2f    ; estimated wire load
+
+* DRAIN CAPACITORS
+* With one input at a rail the tail floats up to 1 V between fires, and the channel charge of the
+* input device that turns on at the fire lifted its 2 fF drain 0.5 V above vdd, which forward-biased
+* the precharge drain junction. 20 fF holds that to about 0.2 V and costs 0.4 ns of resolution.
+XCdrainp drainp vss cap_cmim w=3.6u l=3.6u    ; 20 fF
+XCdrainn drainn vss cap_cmim w=3.6u l=3.6u    ; as XCdrainp
 
 * LATCH OUTPUT BUFFERS
 * Both inverters start from the same state at every fire, so the latch sees equal loads. Without them

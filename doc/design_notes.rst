@@ -183,18 +183,20 @@ built from unit devices. ``dac`` gives 0.516 LSB at tt, ss_cold and ff_hot and
 Comparator offset at ff_hot
 ---------------------------
 
-The ``comparator_offset`` row misses at ff_hot. Over 30 samples the offset has
+The ``comparator_offset`` row missed at ff_hot. Over 30 samples the offset had
 a sigma of 2.0 mV at tt, 1.9 mV at ss_cold and 3.3 mV at ff_hot, so the band of
-mean plus and minus three sigma reaches -9.6 to 10.2 mV against 9 mV
+mean plus and minus three sigma reached -9.6 to 10.2 mV against 9 mV
 (``signoff sim signoff/puktrim.toml comparator --seed 0``, schematic). At ff and
 1.32 V the tail, driven from ``fire`` at the full supply, pushes the input pair
 into strong inversion. The pair then gains less before the latch regenerates,
-and the 1 um2 latch NMOS devices reach the input less divided. The proposed fix
-is to make the latch NMOS pair four times larger (W=4u L=1u) and lengthen the
-tail, which keeps the pair in moderate inversion. The cost is a slower
-resolution, against a budget of 500 ns. This fix has not been applied or
-simulated. Through the integration gain of about 150 the miss adds under
-0.01 mV to the residual budget.
+and the 1 um2 latch NMOS devices reach the input less divided.
+
+The latch NMOS devices are now W=4 L=1 (4 um2). With the 20 fF drain
+capacitors of "Comparator fire with the outputs at the rails" (below) in
+place, the same command gives a sigma of 1.51, 1.47 and 1.91 mV at tt,
+ss_cold and ff_hot, and a band within 5.8 mV at worst (ff_hot). The 1 mV resolution time is 2.36 to 2.64 ns at ss_cold and
+1.41 to 1.57 ns at ff_hot. A weaker tail (W=1 L=1) lowered the ff_hot sigma to
+1.47 mV but doubled the resolution time, so it was not kept.
 
 Comparator offset from a slow ramp
 ----------------------------------
@@ -281,3 +283,42 @@ Drawing the core
 - With the cascodes at L=8 the planted fault that shortened them to L=0.5 no
   longer lowers the gain below 65 dB (67.6 dB at worst). It is kept as a
   listed miss, and a fault on the sinks guards the NMOS side.
+
+Comparator fire with the outputs at the rails
+---------------------------------------------
+
+One ``system`` run in fifteen stopped with "timestep too small" at a fire of
+the comparator. The recorded draw is sample 20010 of
+``signoff sim signoff/puktrim.toml system --corner tt --samples 15 --seed 2 -j 2``
+on the cells of commit 5e71edb (schematics). It stopped at 71.0 us, as fire
+rose for bit 4 with ``outp`` at 1.074 V and ``outn`` at 0.118 V, and ngspice
+named no node. A copy of its deck stopped at the same instant with 100
+iterations a time point and after small changes far from the comparator (the
+``vcm`` resistor at 10.001 kohm, 1 fF on a source of the charge amplifier), so
+the stop is not a tolerance matter.
+
+Between fires the comparator's tail is not driven, so it follows the higher
+input up to about 1 V. At the fire the input device on that side turns on
+from cut-off, and part of its channel charge is drawn from its drain, which
+had only 2 fF of wire and a few fF of junction. A copy of the deck that got
+past the edge (with XSPICE's step limit on the bridge inputs relaxed, for
+diagnosis only) showed ``drainp`` at 1.71 V, 0.5 V above vdd, so the drain
+junction of the precharge PMOS was forward-biased. The comparator alone
+(ngspice, no mismatch, inputs held on 2 pF at vdd - 0.13 V and 0.12 V) went
+0.50, 0.40 and 0.52 V above vdd at tt, ss and ff, and 0.27 V at tt with the
+inputs at mid-rail.
+
+We added 20 fF of cap_cmim from each pair drain to ``vss``. The same
+comparator deck then peaks 0.20, 0.15 and 0.24 V above vdd with the inputs at
+the rails and 0.09 V at mid-rail, and resolves 1 mV in 1.34 ns at tt (0.99
+before), 1.92 ns at ss, 1.08 V and -20 C (1.50 before) and 1.23 ns at ff, 1.32 V
+and 85 C (0.93 before). The ``comparator`` bench at tt over its 30 draws gives
+``resolve_ns`` of 1.39 to 1.64 and an offset band of 5.5 mV against 9
+(``signoff sim signoff/puktrim.toml comparator --corner tt``).
+
+We could not show which Newton iteration failed, because ngspice records no
+node for this stop, and one failure in fifteen draws is too rare to compare
+rates before and after. ``make mismatch`` reruns the recorded draw and 30
+draws at each corner, and ``doc/corners.rst`` lists every run that stops. The
+new capacitors are drawn devices, so the same seed now draws other mismatch on
+the instances after the comparator.

@@ -63,9 +63,11 @@ Findings of the plan review
        10 um device
      - serious
      - Each unit is a series stack of twenty W=1 L=10 devices (200 um), and
-       a cell of N units takes m=N on each device
-     - ``dac`` over 5 seeds at tt: the 31 to 32 step is 0.986 to 1.033 LSB,
-       sigma 0.019 LSB, so sigma(Iu)/Iu is about 0.24 %
+       a cell of N units takes m=N on each device. Finding 14 later cut the
+       stack to eight devices
+     - ``dac`` over 5 seeds at tt: the 31 to 32 step was 0.986 to 1.033 LSB,
+       sigma 0.019 LSB, so sigma(Iu)/Iu was about 0.24 %. With eight devices
+       the ``dac_step_31_32`` stretch row gives DAC_STEP
    * - 6
      - The CI estimate left out the planted faults
      - A fault on ``offset_trimmed`` reruns 15 ``system`` runs
@@ -103,9 +105,9 @@ Cases of the second reading
        bench), so the step grows by 1.40. The drift of the residual is about
        Vos dT / T, so a 1.8 mV offset (3 sigma) allows about 25 C of change
        for 0.2 mV. A recalibration is requested by a ``pgood`` pulse or a
-       ``bypass`` release, both built. The bench that replays a stored code at
-       other temperatures is not built
-     - open, listed in ``signoff/pending``
+       ``bypass`` release, both built
+     - ``make recalibration`` replays a stored code at 27, -20 and 85 C over
+       five draws: RECAL. The README states when ``pgood`` must be pulsed
    * - 9
      - Powering up with ``bypass`` high skipped the preset
      - ``bypass`` overriding the preset left the outputs 55 to 60 mV high
@@ -148,3 +150,75 @@ PMOS source changes the loop. We worked the same cases through it:
   2 uA in the diode the lower margin is 59.9 degrees at worst (ss_cold).
 - Start-up: the diode always conducts, so ``cmc`` has one operating point;
   covered by ``startup`` at the three corners.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was run at the supply and temperature crossings and over
+more mismatch draws, and worked by hand from its netlists. Each finding below
+was fixed at its cause, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 26 8 22 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 12
+     - Gain misses 65 dB at the hot, low-supply crossings
+     - ``gain`` at ss and ff, 85 C, 1.08 V: 63.5 and 63.8 dB. The input
+       device's gds was 73 % of the folded-node conductance, and the NMOS sink
+       sat in moderate inversion at 0.21 V
+     - serious
+     - NMOS units W=4 L=8, NMOS cascodes W=16 L=8, sinks and cascodes at
+       0.5 uA, pair L=4, headroom moved from the PMOS sources to their
+       cascodes (see the design notes)
+     - ``gain_crossings`` row at every corner and both ends of temperature and
+       supply: GAIN_CROSSINGS
+   * - 13
+     - The working swing was not covered
+     - At ff, 85 C, 1.08 V the PMOS cascode kept 0.11 V of Vsd at the top of
+       a 0.8 Vpp swing, and the open-loop gain there was 50 dB (DC transfer)
+     - serious
+     - The resizing of finding 12 leaves at least 64.3 dB at the ends of the
+       swing (schematic DC transfer, ss, 85 C, 1.08 V)
+     - ``step`` bench, ``function_full_swing`` row at 85 C and 1.08 V:
+       STEP_WORST
+   * - 14
+     - The DAC bias was still settling at the first decision
+     - ``calibrate_offset`` at ss_cold with ``pgood`` at the end of the ramp:
+       the DAC scale was 82 % low before the first decision, and +6 mV ended
+       at code 48 with 1.48 mV
+     - serious
+     - Unit stack of eight W=1 L=10 devices, replica m=150 at 1.5 uA. The
+       unit's sigma rises from about 0.21 % to 0.45 %, inside the residual
+       budget's 0.5 %
+     - ``dac_scale_first_decision`` and ``offset_trimmed_ramp_end`` at
+       +12, -12 and +6 mV: DAC_SCALE
+   * - 15
+     - One mismatch draw stopped the ``system`` transient
+     - ``system`` at tt, seed 2, sample 20010: "timestep too small" at a
+       fire with the outputs near the rails. The pair drain that turns on
+       from cut-off rose 0.5 V above vdd and forward-biased the precharge
+       junction
+     - serious
+     - 20 fF cap_cmim on each comparator pair drain
+     - ``make mismatch``: MISMATCH
+   * - 16
+     - The half-LSB cell was not half
+     - ``dac``: 0.52, 0.46 and 0.57 LSB at tt, ss_cold and ff_hot from a
+       W=0.5 stack
+     - minor
+     - Two unit stacks in series
+     - ``dac_half_lsb`` row: 0.516 LSB at the three corners, 0.513 to 0.519
+       at the crossings
+   * - 17
+     - The folded branch starves while slewing
+     - Each PMOS source carries less than the tail plus the DAC on its side
+     - minor
+     - None needed: the charge amplifier settles its full step in time
+     - ``step``: within 0.04 % 4 us after each 0.4 V and 0.8 V step

@@ -8,10 +8,11 @@ import sys
 import tomllib
 from pathlib import Path
 
+from corners_doc import ERROR, Failure, write_section
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/puktrim.toml"
 OUT = Path("build/signoff/crossings")
-CORNERS_DOC = ROOT / "doc/corners.rst"
 BEGIN, END = ".. crossings begin", ".. crossings end"
 BENCHES = ["comparator", "switch_cal", "controller", "ota", "dac", "stability", "step"]
 
@@ -35,13 +36,6 @@ PASSIVES = [
 SUMMARY = re.compile(r"^(\w+) (\S+)[^:]*: (.*)$")
 ROW = re.compile(r"^row (\S+), ([^:]+): (\S+)")
 VALUE = re.compile(r"^\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S+)")
-ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-                   r"Timestep too small|no such command|Unable to open input file|Message: .*(failed to|cannot open|mismatched)",
-                   re.M)
-
-
-class Failure(Exception):
-    pass
 
 
 # ROWS ON THE BLOCK BENCHES
@@ -199,15 +193,6 @@ def section(cases, commands):
     return "\n".join(lines), failures
 
 
-def write_section(text):
-    document = CORNERS_DOC.read_text()
-    if document.count(BEGIN) != 1 or document.count(END) != 1:
-        raise Failure(f"{CORNERS_DOC} needs one '{BEGIN}' and one '{END}'")
-    head, _, rest = document.partition(BEGIN)
-    _, _, tail = rest.partition(END)
-    CORNERS_DOC.write_text(head + text + tail)
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("-j", "--jobs", type=int, default=2)
@@ -228,7 +213,7 @@ def main():
                             f" and cap {passives['cap']}")
             cases.append({"label": label, "figures": figures, "verdicts": {}, "faults": faults, "signoff": False})
         text, failures = section(cases, commands)
-        write_section(text)
+        write_section(BEGIN, END, text)
     except (Failure, OSError, KeyError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

@@ -7,24 +7,18 @@ import subprocess
 import sys
 from pathlib import Path
 
+from corners_doc import ERROR, Failure, write_section
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 VVP = ROOT / "build/rtl/puktrim_cal_cosim.vvp"
 CONFIG = "signoff/puktrim.toml"
 OUT = ROOT / "build/signoff/recalibration"
-CORNERS_DOC = ROOT / "doc/corners.rst"
 BEGIN, END = ".. recalibration begin", ".. recalibration end"
 COLD, HOT = -20.0, 85.0
 LIMIT_MV = 0.5
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-                   r"Timestep too small|no such command|Unable to open input file|^\s*\.?meas(ure)?\s.*failed|"
-                   r"Message: .*(failed to|cannot open|mismatched)", re.M)
-
-
-class Failure(Exception):
-    pass
 
 
 # DECKS
@@ -182,22 +176,13 @@ def section(table, command):
     return "\n".join(lines)
 
 
-def write_section(text):
-    document = CORNERS_DOC.read_text()
-    if document.count(BEGIN) != 1 or document.count(END) != 1:
-        raise Failure(f"{CORNERS_DOC} needs one '{BEGIN}' and one '{END}'")
-    head, _, rest = document.partition(BEGIN)
-    _, _, tail = rest.partition(END)
-    CORNERS_DOC.write_text(head + text + tail)
-
-
 def document(seed, jobs):
     command = ["signoff", "sim", CONFIG, "recalibration", "--schematic", "--samples", "5", "--seed", str(seed),
                "--out", str(OUT.relative_to(ROOT)), "-j", str(jobs)]
     done = subprocess.run(command, cwd=ROOT)
     if done.returncode:
         raise Failure(f"{' '.join(command)} exited with {done.returncode}")
-    write_section(section(samples(OUT), " ".join(command)))
+    write_section(BEGIN, END, section(samples(OUT), " ".join(command)))
 
 
 def main():

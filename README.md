@@ -23,39 +23,70 @@ the two non-overlapping phases come from outside.
    puktrim_switch (rstout to vcm)    puktrim_cmfb_sense --cms-->  puktrim_comparator --> cmp
                                       (Cc, Cr on phi1, phi2)      (StrongARM, fire)
                                                   |
-                                       puktrim_cmfb_amp --cmc--> OTA PMOS sources
+                                      [puktrim_cmfb_amp] --cmc--> OTA PMOS sources
 
  rtl/puktrim_cal.sv: clk, pgood, bypass, cmp --> cal, rstout, fire, half, trim[5:0], done
 ```
 
+The cells in brackets are drawn (`layout/puktrim_core.py`); the others are
+simulated from their schematics.
+
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from one
-whole `signoff run signoff/puktrim.toml` at the corners tt (1.2 V, 27 C),
-ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C), with 5 mismatch
-seeds where the row asks for them. Noise is a `.noise` estimate.
+The figures below come from one `signoff run signoff/puktrim.toml` in
+`.ci/run` (report in `build/signoff/puktrim/report.json`), at the corners tt
+(1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C), with
+5 mismatch seeds where the row asks for them. The OTA and the CMFB amplifier
+are simulated from their extracted layouts (capacitance only), and every
+other cell from its schematic, so every figure here mixes the two. Noise is a
+`.noise` estimate.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| Input offset after calibration | at most 0.5 mV | 0.287 mV | ff_hot, seed 3 | `system` |
-| Input offset before calibration (stretch) | at most 12 mV | 1.59 mV | ff_hot, seed 1 | `system` |
-| Open-loop DC gain | at least 65 dB | 66.5 dB | ff_hot | `gain` |
-| Unity-gain frequency, 2 pF each output | at least 1.5 MHz | 2.40 MHz | ff_hot | `ac` |
-| Lower of DM and CM phase margins | at least 50 deg | 59.9 deg | ss_cold | `stability` |
-| Output CM error over 0.8 Vpp | at most 20 mV | 6.8 mV | ff_hot | `swing` |
+| Input offset after calibration | at most 0.5 mV | OFFSET_AFTER | ff_hot | `system` |
+| Input offset before calibration (stretch) | at most 12 mV | OFFSET_BEFORE | ff_hot | `system` |
+| Open-loop DC gain | at least 65 dB | GAIN | ff_hot | `gain` |
+| Open-loop DC gain, -20/85 C and 1.08/1.32 V (own row) | at least 65 dB | GAIN_CROSS | ff_hot, 85 C, 1.08 V | `gain` |
+| Unity-gain frequency, 2 pF each output | at least 1.5 MHz | UGF | ff_hot | `ac` |
+| Lower of DM and CM phase margins | at least 50 deg | PM | ss_cold | `stability` |
+| Output CM error over 0.8 Vpp | at most 20 mV | CM_ERROR | ff_hot | `swing` |
 | Calibration time | at most 120 cycles | 112 cycles | every corner | `system` |
-| Supply power after calibration | at most 24 uW | 15.9 uW | tt | `system` |
-| Charge amplifier error, typical | at most 0.5 % | 0.103 % | tt | `system` |
-| Charge amplifier error, every corner | at most 0.5 % | 0.113 % | ff_hot | `system` |
-| Start-up settling | at most 20 us | 2.6 us | ss_cold | `startup` |
-| Input noise at 10 kHz (stretch, .noise estimate) | at most 60 nV/rtHz | 79 nV/rtHz, missed | ff_hot | `noise` |
-| DC CMRR under mismatch (stretch) | at least 80 dB | 90.8 dB | tt, seed 1 | `cmrr` |
+| Supply power after calibration | at most 24 uW | POWER | tt | `system` |
+| Charge amplifier error, typical | at most 0.5 % | FUNCTION_TT | tt | `system` |
+| Charge amplifier error, every corner | at most 0.5 % | FUNCTION | ff_hot | `system` |
+| Charge amplifier error, 0.8 V step at 85 C, 1.08 V (own row) | at most 0.5 % | FULL_SWING | ff_hot | `step` |
+| Start-up settling | at most 20 us | STARTUP | ff_hot | `startup` |
+| Offset after calibration, pgood at ramp end, +12/-12/+6 mV (own row) | at most 0.5 mV | RAMP_END | ff_hot, -12 mV | `calibrate_offset` |
+| DAC scale error at the first decision (own row) | at most 0.5 % | DAC_SCALE | ff_hot | `calibrate_offset` |
+| Half-LSB cell (own row) | 0.47 to 0.53 LSB | HALF_LSB | ss_cold | `dac` |
+| Comparator offset, mean +- 3 sigma of 30 draws (own row) | within +-9 mV | CMP_OFFSET | ff_hot | `comparator` |
+| Input noise at 10 kHz (stretch, .noise estimate) | at most 60 nV/rtHz | NOISE, missed | ff_hot | `noise` |
+| DC CMRR under mismatch (stretch) | at least 80 dB | CMRR | tt | `cmrr` |
 | Model against transistors | at most 0.15 mV | not built | | `model` |
 | Controller bench, reset test, flow | | not built | | `rtl`, `flow` |
 
-The specification asks for gain, unity-gain frequency and phase margin on the
-extracted core. Until the core is drawn they are judged on the schematic, and
-the drawn core stands in `signoff/pending` with every other open item.
+The drawn core has its own configuration, `signoff/puktrim_core.toml`, which
+runs the kit's DRC, LVS against the schematics, extraction, and the `core`
+bench on the extracted cells (one `signoff run` in `.ci/run`).
+
+| Cell | Area | DRC | LVS | Row on the extracted cell |
+|---|---|---|---|---|
+| `puktrim_ota` | OTA_AREA um2 | clean | matched | open-loop gain CORE_GAIN (at least 65 dB) |
+| `puktrim_cmfb_amp` | CMFB_AREA um2 | clean | matched | CM phase margin CORE_PM (at least 50 deg) |
+
+The latch-up and wide-metal rules are measured on the drawn GDS by
+`layout/rules.py` (`make rules`, run by `make test`): the farthest N+ active
+lies LU_B um from a substrate tie against 20, and no space beside a wide line
+breaks M1.e, M1.f, Mn.e, Mn.f or TM2.bR. signoff cannot judge these figures
+as a bench of its own, so they stand in `signoff/pending` with a `tool:`
+reason.
+
+![puktrim_ota](doc/puktrim_ota_layout.png)
+![puktrim_cmfb_amp](doc/puktrim_cmfb_amp_layout.png)
+
+The crossings of supply and temperature, the passive corners, the mismatch
+sweep and the drift of a stored code are recorded in `doc/corners.rst`.
+Everything still open is listed in `signoff/pending`.
 
 ## Use
 
@@ -65,10 +96,19 @@ charge error:
 
     make sim
 
-`make test` runs what CI runs: the Python measurement tests, then
-`signoff run` on every configuration in `signoff/`:
+`make test` runs what CI runs: the Python tests, the rule measurements of
+the drawn core, then `signoff run` on every configuration in `signoff/`:
 
     make test
+
+`make layout` draws the core into `build/gds/` from the kit's PCells, with
+the sizes read from `cells/puktrim_ota.spice` and `cells/puktrim_cmfb_amp.spice`,
+and `make snapshots` renews the two pictures in `doc/`. The sweeps that are
+too long for CI write their results into `doc/corners.rst`:
+
+    make crossings       # every block bench at the supply, temperature and passive crossings
+    make mismatch        # the whole circuit over 30 draws at each corner
+    make recalibration   # a stored code replayed at -20 and 85 C
 
 The charge amplifier around the OTA must hold its reset switches open while
 `done` is low, because a reset inside an integration window clamps the
@@ -86,8 +126,9 @@ from that scaling, not a run).
 ## Tools
 
 The project needs ngspice (with d_cosim and Icarus's `ivlng`), Icarus
-Verilog, Verilator, Yosys with `read_slang`, Python 3 with numpy and pytest,
-and `signoff`, the sign-off command of this workplace, which judges the
+Verilog, Verilator, Yosys with `read_slang`, KLayout with the IHP SG13G2
+kit's PCells (under `$PDK_ROOT`), Python 3 with numpy, pytest and the klayout
+module, and `signoff`, the sign-off command of this workplace, which judges the
 benches against the specification. Only a last line of SIGNOFF PASS from
 `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`, which is the state of this release.
@@ -101,9 +142,11 @@ time (42 CPU-minutes) on 8 cores, from a clean clone with an empty HOME.
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top `puktrim.spice` |
+| `layout/` | the layout script of the drawn core, its rule measurements and the picture script |
 | `rtl/` | the calibration controller and its co-simulation wrapper |
 | `benches/` | ngspice decks, one per figure group, and `blocks/` for block benches |
 | `puktrim/` | Python measurements that the benches' `post` scripts run |
+| `scripts/` | the sweeps outside CI, which write `doc/corners.rst` |
 | `tests/` | pytest cases, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the specification's limits and the open items |
 | `doc/` | design review, design notes and the CMFB sizing |
