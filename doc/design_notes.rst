@@ -249,7 +249,8 @@ Noise against headroom
 ----------------------
 
 The resized OTA gives 60.4 nV/rtHz at tt and 69.6 at ff_hot (``noise``,
-schematic), against the stretch row's 60. We tried the PMOS sources (and the
+schematic), and 61.7 and 71.3 with the OTA and CMFB amplifier extracted,
+against the stretch row's 60. We tried the PMOS sources (and the
 ``cmc`` diode unit) at longer lengths, to run them in stronger inversion and
 lower their share of the noise. All figures are schematic runs.
 

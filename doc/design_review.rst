@@ -67,7 +67,7 @@ Findings of the plan review
        stack to eight devices
      - ``dac`` over 5 seeds at tt: the 31 to 32 step was 0.986 to 1.033 LSB,
        sigma 0.019 LSB, so sigma(Iu)/Iu was about 0.24 %. With eight devices
-       the ``dac_step_31_32`` stretch row gives DAC_STEP
+       the ``dac_step_31_32`` stretch row gives 0.914 to 1.047 LSB over 5 seeds
    * - 6
      - The CI estimate left out the planted faults
      - A fault on ``offset_trimmed`` reruns 15 ``system`` runs
@@ -107,7 +107,9 @@ Cases of the second reading
        for 0.2 mV. A recalibration is requested by a ``pgood`` pulse or a
        ``bypass`` release, both built
      - ``make recalibration`` replays a stored code at 27, -20 and 85 C over
-       five draws: RECAL. The README states when ``pgood`` must be pulsed
+       five draws (schematic, tt): 2.14 uV/C at worst, and the 27 C replay
+       repeats each residual within 0.04 uV. The README states when
+       ``pgood`` must be pulsed
    * - 9
      - Powering up with ``bypass`` high skipped the preset
      - ``bypass`` overriding the preset left the outputs 55 to 60 mV high
@@ -156,7 +158,9 @@ Review of the first circuit
 
 The first circuit was run at the supply and temperature crossings and over
 more mismatch draws, and worked by hand from its netlists. Each finding below
-was fixed at its cause, and no limit was eased.
+was fixed at its cause, and no limit was eased. The failing cases are
+schematic runs, and the covering figures come from runs with the OTA and the
+CMFB amplifier extracted from their layout and the other cells schematic.
 
 .. list-table::
    :header-rows: 1
@@ -178,7 +182,7 @@ was fixed at its cause, and no limit was eased.
        0.5 uA, pair L=4, headroom moved from the PMOS sources to their
        cascodes (see the design notes)
      - ``gain_crossings`` row at every corner and both ends of temperature and
-       supply: GAIN_CROSSINGS
+       supply: 68.1 dB at worst (ff_hot, 85 C, 1.08 V)
    * - 13
      - The working swing was not covered
      - At ff, 85 C, 1.08 V the PMOS cascode kept 0.11 V of Vsd at the top of
@@ -187,7 +191,7 @@ was fixed at its cause, and no limit was eased.
      - The resizing of finding 12 leaves at least 64.3 dB at the ends of the
        swing (schematic DC transfer, ss, 85 C, 1.08 V)
      - ``step`` bench, ``function_full_swing`` row at 85 C and 1.08 V:
-       STEP_WORST
+       0.205 % at worst (ff_hot)
    * - 14
      - The DAC bias was still settling at the first decision
      - ``calibrate_offset`` at ss_cold with ``pgood`` at the end of the ramp:
@@ -198,7 +202,8 @@ was fixed at its cause, and no limit was eased.
        unit's sigma rises from about 0.21 % to 0.45 %, inside the residual
        budget's 0.5 %
      - ``dac_scale_first_decision`` and ``offset_trimmed_ramp_end`` at
-       +12, -12 and +6 mV: DAC_SCALE
+       +12, -12 and +6 mV: 0.030 % and 0.305 mV at worst (ff_hot) at the
+       three corners, 0.09 % and 0.29 mV at the four crossings
    * - 15
      - One mismatch draw stopped the ``system`` transient
      - ``system`` at tt, seed 2, sample 20010: "timestep too small" at a
@@ -207,7 +212,8 @@ was fixed at its cause, and no limit was eased.
        junction
      - serious
      - 20 fF cap_cmim on each comparator pair drain
-     - ``make mismatch``: MISMATCH
+     - ``make mismatch``: the 90 draws of seed 7 and the recorded draw run
+       to the end, with 0.358 mV after calibration at worst (ff_hot)
    * - 16
      - The half-LSB cell was not half
      - ``dac``: 0.52, 0.46 and 0.57 LSB at tt, ss_cold and ff_hot from a

@@ -43,25 +43,25 @@ other cell from its schematic, so every figure here mixes the two. Noise is a
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| Input offset after calibration | at most 0.5 mV | OFFSET_AFTER | ff_hot | `system` |
-| Input offset before calibration (stretch) | at most 12 mV | OFFSET_BEFORE | ff_hot | `system` |
-| Open-loop DC gain | at least 65 dB | GAIN | ff_hot | `gain` |
-| Open-loop DC gain, -20/85 C and 1.08/1.32 V (own row) | at least 65 dB | GAIN_CROSS | ff_hot, 85 C, 1.08 V | `gain` |
-| Unity-gain frequency, 2 pF each output | at least 1.5 MHz | UGF | ff_hot | `ac` |
-| Lower of DM and CM phase margins | at least 50 deg | PM | ss_cold | `stability` |
-| Output CM error over 0.8 Vpp | at most 20 mV | CM_ERROR | ff_hot | `swing` |
+| Input offset after calibration | at most 0.5 mV | 0.348 mV | ff_hot, sample 2 | `system` |
+| Input offset before calibration (stretch) | at most 12 mV | 1.23 mV | ff_hot, sample 1 | `system` |
+| Open-loop DC gain | at least 65 dB | 70.2 dB | ff_hot | `gain` |
+| Open-loop DC gain, -20/85 C and 1.08/1.32 V (own row) | at least 65 dB | 68.1 dB | ff_hot, 85 C, 1.08 V | `gain` |
+| Unity-gain frequency, 2 pF each output | at least 1.5 MHz | 2.14 MHz | ff_hot | `ac` |
+| Lower of DM and CM phase margins | at least 50 deg | 61.6 deg | ss_cold | `stability` |
+| Output CM error over 0.8 Vpp | at most 20 mV | 4.0 mV | ff_hot | `swing` |
 | Calibration time | at most 120 cycles | 112 cycles | every corner | `system` |
-| Supply power after calibration | at most 24 uW | POWER | tt | `system` |
-| Charge amplifier error, typical | at most 0.5 % | FUNCTION_TT | tt | `system` |
-| Charge amplifier error, every corner | at most 0.5 % | FUNCTION | ff_hot | `system` |
-| Charge amplifier error, 0.8 V step at 85 C, 1.08 V (own row) | at most 0.5 % | FULL_SWING | ff_hot | `step` |
-| Start-up settling | at most 20 us | STARTUP | ff_hot | `startup` |
-| Offset after calibration, pgood at ramp end, +12/-12/+6 mV (own row) | at most 0.5 mV | RAMP_END | ff_hot, -12 mV | `calibrate_offset` |
-| DAC scale error at the first decision (own row) | at most 0.5 % | DAC_SCALE | ff_hot | `calibrate_offset` |
-| Half-LSB cell (own row) | 0.47 to 0.53 LSB | HALF_LSB | ss_cold | `dac` |
-| Comparator offset, mean +- 3 sigma of 30 draws (own row) | within +-9 mV | CMP_OFFSET | ff_hot | `comparator` |
-| Input noise at 10 kHz (stretch, .noise estimate) | at most 60 nV/rtHz | NOISE, missed | ff_hot | `noise` |
-| DC CMRR under mismatch (stretch) | at least 80 dB | CMRR | tt | `cmrr` |
+| Supply power after calibration | at most 24 uW | 16.5 uW | tt | `system` |
+| Charge amplifier error, typical | at most 0.5 % | 0.086 % | tt | `system` |
+| Charge amplifier error, every corner | at most 0.5 % | 0.102 % | ff_hot | `system` |
+| Charge amplifier error, 0.8 V step at 85 C, 1.08 V (own row) | at most 0.5 % | 0.205 % | ff_hot | `step` |
+| Start-up settling | at most 20 us | 2.50 us | ff_hot | `startup` |
+| Offset after calibration, pgood at ramp end, +12/-12/+6 mV (own row) | at most 0.5 mV | 0.305 mV | ff_hot, -12 mV | `calibrate_offset` |
+| DAC scale error at the first decision (own row) | at most 0.5 % | 0.030 % | ff_hot | `calibrate_offset` |
+| Half-LSB cell (own row) | 0.47 to 0.53 LSB | 0.517 LSB | ss_cold | `dac` |
+| Comparator offset, mean +- 3 sigma of 30 draws (own row) | within +-9 mV | 5.8 mV | ff_hot | `comparator` |
+| Input noise at 10 kHz (stretch, .noise estimate) | at most 60 nV/rtHz | 71.3 nV/rtHz, missed (61.7 at tt) | ff_hot | `noise` |
+| DC CMRR under mismatch (stretch) | at least 80 dB | 87.8 dB | tt, sample 1 | `cmrr` |
 | Model against transistors | at most 0.15 mV | not built | | `model` |
 | Controller bench, reset test, flow | | not built | | `rtl`, `flow` |
 
@@ -69,14 +69,14 @@ The drawn core has its own configuration, `signoff/puktrim_core.toml`, which
 runs the kit's DRC, LVS against the schematics, extraction, and the `core`
 bench on the extracted cells (one `signoff run` in `.ci/run`).
 
-| Cell | Area | DRC | LVS | Row on the extracted cell |
-|---|---|---|---|---|
-| `puktrim_ota` | OTA_AREA um2 | clean | matched | open-loop gain CORE_GAIN (at least 65 dB) |
-| `puktrim_cmfb_amp` | CMFB_AREA um2 | clean | matched | CM phase margin CORE_PM (at least 50 deg) |
+| Cell | Area | DRC | LVS | Row on the extracted cell | Limit | Worst |
+|---|---|---|---|---|---|---|
+| `puktrim_ota` | 9429 um2 | clean | matched | open-loop DC gain | at least 65 dB | 72.2 dB (ff_hot) |
+| `puktrim_cmfb_amp` | 5564 um2 | clean | matched | CM loop phase margin | at least 50 deg | 61.7 deg (ss_cold) |
 
 The latch-up and wide-metal rules are measured on the drawn GDS by
 `layout/rules.py` (`make rules`, run by `make test`): the farthest N+ active
-lies LU_B um from a substrate tie against 20, and no space beside a wide line
+lies 7.27 um from a substrate tie against 20, and no space beside a wide line
 breaks M1.e, M1.f, Mn.e, Mn.f or TM2.bR. signoff cannot judge these figures
 as a bench of its own, so they stand in `signoff/pending` with a `tool:`
 reason.
@@ -117,7 +117,7 @@ outputs and the comparator would then decide on its own offset.
 A stored code drifts with temperature, because the DAC current is fixed while
 the input step grows as T. In `make recalibration` (schematic, tt, five seeds)
 the worst drift was 2.1 uV/C and the worst residual at 27 C 0.26 mV, so
-`pgood` must be pulsed again after a temperature change of 110 C to keep the
+`pgood` must be pulsed again after a temperature change of about 110 C to keep the
 residual within 0.5 mV, more than the whole range. The drift grows by about
 2 uV/C for each mV that the code corrects, so an offset near the 12 mV end of
 the trim range would need a new calibration after about 10 C (an estimate
