@@ -72,7 +72,7 @@ bench on the extracted cells (one `signoff run` in `.ci/run`).
 | Cell | Area | DRC | LVS | Row on the extracted cell | Limit | Worst |
 |---|---|---|---|---|---|---|
 | `puktrim_ota` | 9429 um2 | clean | matched | open-loop DC gain | at least 65 dB | 72.2 dB (ff_hot) |
-| `puktrim_cmfb_amp` | 5564 um2 | clean | matched | CM loop phase margin | at least 50 deg | 61.7 deg (ss_cold) |
+| `puktrim_cmfb_amp` | 5564 um2 | clean | matched | CM loop phase margin | at least 50 deg | 61.6 deg (ss_cold) |
 
 The latch-up and wide-metal rules are measured on the drawn GDS by
 `layout/rules.py` (`make rules`, run by `make test`): the farthest N+ active
@@ -133,9 +133,9 @@ benches against the specification. Only a last line of SIGNOFF PASS from
 `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`, which is the state of this release.
 
-One `system` run at tt took 101 CPU-seconds (1.7 CPU-minutes) on a loaded
-machine, against a budget of 5. The whole of `.ci/run` took 6.5 minutes of wall
-time (42 CPU-minutes) on 8 cores, from a clean clone with an empty HOME.
+A `system` run takes about one CPU-minute (`make mismatch`: 103 CPU-minutes
+for 101 runs). The whole of `.ci/run` took 9.6 minutes of wall time
+(61 CPU-minutes) on 8 cores, from a clean clone with an empty HOME.
 
 ## Layout of the repository
 
