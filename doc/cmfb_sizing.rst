@@ -23,10 +23,10 @@ Devices
 Device   Size                        Current    Reason
 =======  ==========================  =========  =====================================
 ME1/ME2  NMOS W=20 L=2               1 uA each  weak inversion, large gm_e per uA
-MET      NMOS W=1 L=8, m=4           2 uA       tail, four bias units
+MET      NMOS W=4 L=8, m=4           2 uA       tail, four bias units
 Q3/Q4    PMOS W=1 L=3, m=3           1 uA       same unit as Q5 and the OTA sources
-Q5       PMOS W=1 L=3, m=7, cascoded 2 uA       the OTA sources are m=10 of this unit
-QF       NMOS W=1 L=8, m=4, cascoded 2 uA       fixed diode current
+Q5       PMOS W=1 L=3, m=7, cascoded 2 uA       the OTA sources are m=8 of this unit
+QF       NMOS W=4 L=8, m=4, cascoded 2 uA       fixed diode current
 =======  ==========================  =========  =====================================
 
 Differential gain
@@ -37,7 +37,7 @@ ME1 current to the output, so the full Gm appears at ``cmc``. The output
 resistance of the plain stage would be ro2 || ro4. Here the diode Q5 loads the
 node instead, so the stage gain is gm_e / gm5 and ``cmc`` has no high-impedance
 pole. Each OTA source then moves by r gm_e per volt of ``cms``, where
-r = 10/7 is the source-to-diode unit ratio.
+r = 8/7 is the source-to-diode unit ratio.
 
 The input that sets the loop sign is ME1 on the mirror-diode side. A rise in
 ``cms`` raises the ME1 current, which Q4 returns to ``cmc``. Q5 then carries
@@ -55,31 +55,46 @@ the difference is under 20 mV. The systematic output common-mode error is
 (1 - Am) Iss / (2 gm_e), referred to ``cms``.
 
 A second static error comes from any mismatch eps between the current that the
-OTA sources must carry (pair, sink and half the DAC, 2.86 uA a side) and what
+OTA sources must carry (pair, sink and half the DAC, 2.35 uA a side) and what
 r times the fixed diode current gives. The pair must unbalance by eps / r to
 make it up, which is an error of eps / (r gm_e) at ``cms``. We chose the unit
-counts (10 and 7 on 2 uA) so that eps is near zero at nominal.
+counts (8 and 7 on 2 uA) so that eps is near zero at nominal.
 
 Figures
 -------
 
-From the ``ota`` block bench at tt (schematic, ``signoff sim
-signoff/puktrim.toml ota --corner tt --schematic``):
+The small-signal figures below are from the ``ota`` block bench of the first
+circuit (commit 0a6f80d, schematic, ``signoff sim signoff/puktrim.toml ota
+--corner tt --schematic``), when the NMOS unit was W=1 L=8 and the OTA
+sources were m=10. The error pair and the mirror are unchanged since, and
+the tail unit is now W=4, so RSS and Acm are not current figures. The bench
+no longer prints device conductances, because the OTA and the CMFB amplifier
+are now simulated from their extracted layout, whose devices are renumbered.
 
 ==========================  ===========  ====================================
 Quantity                    Value        Note
 ==========================  ===========  ====================================
 gm_e (ME1)                  31.3 uS      1 uA, weak inversion
 gm3 (Q3)                    12.4 uS
-RSS (MET)                   2.16 Mohm    uncascoded tail
+RSS (MET)                   2.16 Mohm    uncascoded tail, W=1 unit
 Acm = 1 / (2 gm3 RSS)       0.019        -34.6 dB
-Vsd Q3, Q4                  0.483, 0.466 V
-(1 - Am) Iss / (2 gm_e)     below 0.1 mV from gds4 = 48 nS over the 17 mV
-static CM error, eps term   +1.3 mV      tt; +0.8 mV ss_cold, -0.1 mV ff_hot
 ==========================  ===========  ====================================
 
+With the present sizes, the ``ota`` bench on the extracted OTA and CMFB
+amplifier (``signoff sim signoff/puktrim.toml ota --corner C``) gives:
+
+==========================  ======================  ======================
+Quantity                    Value                   Corners
+==========================  ======================  ======================
+Vsd Q3, Q4                  0.482, 0.470 V          tt
+Vsd Q3, Q4                  0.542, 0.534 V          ss_cold
+Vsd Q3, Q4                  0.408, 0.392 V          ff_hot
+static CM error (icm)       -0.37, -0.47, -1.9 mV   tt, ss_cold, ff_hot
+==========================  ======================  ======================
+
 The loop figures come from the ``stability`` bench, which breaks the loop at
-``cmc``. The CM unity-gain frequency is 1.9 MHz at tt, with 63 degrees of
-margin (59.9 degrees at ss_cold). The fixed 2 uA in Q5 puts
-the ``cmc`` pole well above it, which a 1 uA diode did not (see the design
-notes).
+``cmc`` (CI run of ``signoff run signoff/puktrim.toml``, extracted OTA and
+CMFB amplifier). The CM unity-gain frequency is 1.38 MHz at tt with
+64.4 degrees of margin, 1.61 MHz and 61.6 degrees at ss_cold, and 1.16 MHz
+and 66.4 degrees at ff_hot. The fixed 2 uA in Q5 puts the ``cmc`` pole well
+above it, which a 1 uA diode did not (see the design notes).

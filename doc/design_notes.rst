@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each failure met while building the first circuit, with its cause and fix.
-Figures are from schematic runs of the named bench.
+Each failure met while building the circuit, in the order met, with its
+cause and fix. Figures are from runs of the named bench on the circuit as it
+was then, and are schematic unless an entry says otherwise.
 
 The kit's NMOS is very low threshold
 ------------------------------------
@@ -225,11 +226,13 @@ these changes:
 - Bias diodes ``XMPCD`` L=4 and ``XMNCD`` L=5, which moves headroom from the
   sources to the cascodes at 1.08 V.
 
-The ``ota`` bench then gives at least 70.4 dB at every corner and crossing,
-and ``gain`` 68.9 dB at both hot, low-supply crossings (schematic runs of
-``signoff sim signoff/puktrim.toml gain --corner ss_cold --at temp=85 --at vdd=1.08``
-and the same with ``ff_hot``). The ``gain_crossings`` row keeps the four
-temperature and supply combinations at every corner.
+On the schematic, ``gain`` then gave 68.9 dB at both hot, low-supply
+crossings (``signoff sim signoff/puktrim.toml gain --corner ss_cold --at
+temp=85 --at vdd=1.08`` and the same with ``ff_hot``). With the OTA and CMFB
+amplifier extracted, the ``gain_crossings`` row gives 68.1 dB at worst (ff_hot,
+85 C, 1.08 V, CI run), and ``make crossings`` gives an open-loop ``a0_db`` of
+69.8 dB at worst from the ``ota`` bench (ss, 85 C, 1.08 V). The row keeps the
+four temperature and supply combinations at every corner.
 
 Gain at the ends of the swing
 -----------------------------
@@ -237,13 +240,16 @@ Gain at the ends of the swing
 The ``gain`` bench steps the output by 0.2 V, so nothing measured the ends of
 the 0.8 Vpp swing. A DC transfer of the open-loop OTA at ff, 85 C and 1.08 V
 gave 50 dB at a differential output of 0.4 V with the first sizes, because the
-PMOS cascode kept about 0.11 V of Vsd. With the sizes above it gives at least
-64.3 dB there (ss, 85 C, 1.08 V). The ``step`` bench steps the charge
-amplifier to +0.4 V and then to -0.4 V, and the ``function_full_swing`` row
-holds it to 0.5 % at 85 C and 1.08 V. The slew case was checked in the same
-bench: each PMOS source carries less than the tail plus the DAC on its side,
-but the output has settled within 0.04 % 4 us after each step, so no fix was
-needed.
+PMOS cascode kept about 0.11 V of Vsd, and at least 64.3 dB with the sizes
+above (ss, 85 C, 1.08 V). That deck was a schematic run outside the
+repository and is not kept, so these two figures cannot be rerun from here.
+The ``step`` bench, which is kept, steps the charge amplifier to +0.4 V and
+then to -0.4 V, and the ``function_full_swing`` row holds it to 0.5 % at 85 C
+and 1.08 V: 0.205 % at worst (ff_hot, CI run, extracted OTA and CMFB
+amplifier). The slew case was checked in the same bench: each PMOS source
+carries less than the tail plus the DAC on its side, but the output is within
+0.03 % of its final value 4 us after each step (``settle_up_pct`` and
+``settle_down_pct``, same run), so no fix was needed.
 
 Noise against headroom
 ----------------------
@@ -252,7 +258,9 @@ The resized OTA gives 60.4 nV/rtHz at tt and 69.6 at ff_hot (``noise``,
 schematic), and 61.7 and 71.3 with the OTA and CMFB amplifier extracted,
 against the stretch row's 60. We tried the PMOS sources (and the
 ``cmc`` diode unit) at longer lengths, to run them in stronger inversion and
-lower their share of the noise. All figures are schematic runs.
+lower their share of the noise. Each figure is a schematic run
+(``signoff sim signoff/puktrim.toml BENCH --corner C --schematic``) of a copy
+of the cells with the sizes named, which were not kept.
 
 - L=8: 42.6 nV/rtHz at tt and 50.1 at ff_hot, but the gain at ff, 85 C and
   1.08 V fell to 64.3 dB and the CM phase margin to 26 degrees at ss_cold,

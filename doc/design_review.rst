@@ -189,7 +189,7 @@ CMFB amplifier extracted from their layout and the other cells schematic.
        a 0.8 Vpp swing, and the open-loop gain there was 50 dB (DC transfer)
      - serious
      - The resizing of finding 12 leaves at least 64.3 dB at the ends of the
-       swing (schematic DC transfer, ss, 85 C, 1.08 V)
+       swing (schematic DC transfer, ss, 85 C, 1.08 V, a deck not kept)
      - ``step`` bench, ``function_full_swing`` row at 85 C and 1.08 V:
        0.205 % at worst (ff_hot)
    * - 14
@@ -227,4 +227,14 @@ CMFB amplifier extracted from their layout and the other cells schematic.
      - Each PMOS source carries less than the tail plus the DAC on its side
      - minor
      - None needed: the charge amplifier settles its full step in time
-     - ``step``: within 0.04 % 4 us after each 0.4 V and 0.8 V step
+     - ``step`` (CI run): within 0.03 % of its final value 4 us after each
+       0.4 V and 0.8 V step
+   * - 18
+     - The comparator offset misses its budget at ff_hot
+     - ``comparator`` over 30 draws at ff_hot: sigma 3.3 mV, and the band of
+       mean plus and minus three sigma reaches 10.2 mV against the plan's
+       9 mV
+     - minor, because the integration gain of about 150 divides it
+     - Latch NMOS devices W=4 L=1 (4 um2, from 1 um2)
+     - ``comparator_offset`` row, 30 draws at each corner (CI run): 5.8 mV
+       at worst (ff_hot)
