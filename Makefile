@@ -10,8 +10,9 @@ CAL_SOURCES   := rtl/puktrim_cal.sv
 COSIM_TOP     := puktrim_cal_cosim
 COSIM_SOURCES := $(CAL_SOURCES) rtl/puktrim_cal_cosim.sv
 COSIM_VVP     := $(RTL_BUILD)/$(COSIM_TOP).vvp
+CAL_BENCHES   := puktrim_cal_tb puktrim_cal_reset_tb
 
-.PHONY: build lint
+.PHONY: build lint rtl-bench
 
 build: $(COSIM_VVP) layout
 
@@ -23,8 +24,12 @@ $(RTL_BUILD):
 
 lint:
 	$(IVERILOG) -g2012 -Wall -s $(COSIM_TOP) -o /dev/null $(COSIM_SOURCES)
+	set -e; for bench in $(CAL_BENCHES); do $(IVERILOG) -g2012 -Wall -s $$bench -o /dev/null $(CAL_SOURCES) benches/rtl/$$bench.sv; done
 	$(VERILATOR) --lint-only -Wall --top-module $(COSIM_TOP) $(COSIM_SOURCES)
 	$(YOSYS) -q -p "read_slang $(CAL_SOURCES); synth -top $(CAL_TOP); check -assert"
+
+rtl-bench:
+	bash benches/rtl/run.sh
 
 # LAYOUT
 # The kit's PCells load only inside KLayout, with KLAYOUT_PATH on the kit.
@@ -55,8 +60,17 @@ CONFIGS  := $(wildcard signoff/*.toml)
 
 .PHONY: sim test
 
+# Signoff refuses a single sample, so sim runs two draws of a seed with a real raw offset.
+SIM_SEED ?= 2
+SIM_DIR  := $(BUILD_DIR)/signoff/sim
+
 sim: build
-	$(SIGNOFF) sim signoff/puktrim.toml system --corner tt --samples 0
+	$(SIGNOFF) sim signoff/puktrim.toml system --corner tt --samples 2 --seed $(SIM_SEED) --out $(SIM_DIR) -j 2
+	@set -e; for run in $(SIM_DIR)/spec/system/tt_sample_*; do \
+	  awk -v run=$${run##*/} '/^offset_before_mv =/ {raw = $$3} /^offset_after_mv =/ {trimmed = $$3} \
+	    END {if (raw == "" || trimmed == "") {print run ": no offsets printed"; exit 1} \
+	         printf "%s: offset %.3f mV raw, %.3f mV trimmed\n", run, raw, trimmed}' $$run/run.log; \
+	done
 
 test: build
 	$(PYTHON) -m pytest -q
@@ -81,3 +95,23 @@ MISMATCH_SEED    ?= 7
 
 mismatch: $(COSIM_VVP) layout
 	$(PYTHON) scripts/mismatch.py tt ss_cold ff_hot --samples $(MISMATCH_SAMPLES) --seed $(MISMATCH_SEED) -j 2
+
+# MODEL RECORDS
+# Outside CI: the model bench once at each corner, then long charge-amplifier records from the model.
+.PHONY: records
+
+records: $(COSIM_VVP) layout
+	$(PYTHON) scripts/records.py --seed 1 -j 1
+
+# CONTROLLER FLOW
+.PHONY: flow
+
+flow:
+	bash flow/run.sh
+
+# DATASHEET PLOTS
+# The offset plot reads the mismatch run folders, so make mismatch must have run in this checkout.
+.PHONY: plots
+
+plots: $(COSIM_VVP) layout
+	$(PYTHON) scripts/plots.py --seed $(SIM_SEED)

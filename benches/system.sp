@@ -77,6 +77,6 @@ meas tran final_code find trim_code at=150u
 print offset_before_mv offset_after_mv power_uw charge_error_pct
 let request = v(bypass)
 let reset = v(rst)
-wrdata system.dat v(clk) request v(done) reset
+wrdata system.dat v(clk) request v(done) reset v(outp) v(outn) v(fire) v(rstout) trim_code
 .endc
 .end

@@ -331,3 +331,34 @@ rates before and after. ``make mismatch`` reruns the recorded draw and 30
 draws at each corner, and ``doc/corners.rst`` lists every run that stops. The
 new capacitors are drawn devices, so the same seed now draws other mismatch on
 the instances after the comparator.
+
+Model readings taken far from balance
+-------------------------------------
+
+The first ``model`` bench read each bit as its step from code 0, with the
+output in unity feedback 17 mV from balance. Built up from those steps, code
+31 came to -0.26 mV while the same bench read 0.09 mV at code 31 directly
+(tt, ``signoff sim signoff/puktrim.toml model --corner tt --samples 2 --seed 1``).
+The five low bits set together moved the offset 2 % less than the sum of
+their single steps. The DAC currents add, but the input pair in weak
+inversion turns them into an input voltage through tanh(Vid / 2nUT), which is
+about 2 % short of linear at 17 mV. The model therefore read an integration
+offset of 57 mV, where there was less than 1 mV, and chose code 32 against the
+controller's 31.
+
+The bench now reads the low bits as steps down from code 31, and the model
+builds a code from 31 or 32, whichever lies on its side of the MSB. Codes 0 and
+63 are read directly for the range. The same run then gave the controller's
+code in both samples and residuals within 0.1 uV of the transistors'.
+
+d_cosim and a second analysis
+-----------------------------
+
+The ``model`` bench first ran ``.noise`` ahead of its transient. d_cosim then
+printed "This VVP simulation has already run and can not be reused" and
+"mismatched XSPICE/co-simulator input counts: 4/0", and the controller
+stayed still through the transient. With the noise after the transient, the
+operating point of the second analysis had the controller's outputs stale
+(``cal`` high where the bench drove it low) and the outputs near 0 V. The
+noise now runs on the open-loop core in unity feedback (``benches/model_noise.sp``),
+a second circuit sourced by the same ngspice session after the transient.

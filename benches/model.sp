@@ -1,0 +1,112 @@
+puktrim model readings and a calibration on transistors, one mismatch draw
+.include ../cells/puktrim.spice
+.include model_controller.inc
+.include charge_amp.inc
+
+* SUPPLY, BIAS AND REFERENCE
+* The dc values set the operating point of the noise analysis, and the transient starts from the
+* waveforms' values at zero.
+vsupply vsrc 0 dc {vdd} pwl(0 0 10u {vdd})
+rsupply vsrc vdd 10
+ibias vdd ibias dc 1u pwl(0 0 10u 1u)
+rbias vdd ibias 100meg
+rcmtop vdd vcmdiv 20k
+rcmbot vcmdiv 0 20k
+XCDEC vcmdiv 0 cap_cmim w=81.6u l=81.6u
+rcm vcmdiv vcm 10k
+
+* CLOCK AND PHASES
+vclk clksrc 0 dc 0 pulse(0 {vdd} 11u 2n 2n 498n 1u)
+rclk clksrc clk 1k
+vphi1 phi1src 0 dc 0 pulse(0 {vdd} 0.1u 2n 2n 3.8u 8u)
+rphi1 phi1src phi1 1k
+vphi2 phi2src 0 dc 0 pulse(0 {vdd} 4.1u 2n 2n 3.8u 8u)
+rphi2 phi2src phi2 1k
+
+* POWER-GOOD
+vpgood pgoodsrc 0 dc 0 pwl(0 0 179.3u 0 179.302u {vdd})
+rpgood pgoodsrc pgood 1k
+vbypass bypass 0 0
+
+* BENCH TAKE-OVER
+* 0 to 12 us     preset, as the controller holds it before pgood
+* 12 to 112 us   unity feedback at the codes 0, 63, 31, 30, 29, 27, 23, 15, 32 and 31 with half,
+*                10 us each
+* 112 to 177 us  code 31, amplify from 114 us: two output levels for the gain, then a slow ramp
+*                through the comparator
+* 177.7 us       the controller takes over, pgood at 179.3 us, residual in unity feedback after done
+* 307.7 us       two integrations of 16 cycles at the controller's code, half low and then high
+vselcode selcode 0 dc {vdd} pwl(0 {vdd} 177.7u {vdd} 177.702u 0)
+vselseq selseq 0 dc {vdd} pwl(0 {vdd} 177.7u {vdd} 177.702u 0 307.7u 0 307.702u {vdd})
+vbcal bcal 0 dc 0 pwl(0 {vdd} 12u {vdd} 12.002u 0 307.7u 0 307.702u {vdd})
+vbrstout brstout 0 dc 0 pwl(0 {vdd} 12u {vdd} 12.002u 0 307.7u 0 307.702u {vdd} 311u {vdd} 311.002u 0
++ 328u 0 328.002u {vdd} 329u {vdd} 329.002u 0)
+vbdone bdone 0 dc {vdd} pwl(0 0 12u 0 12.002u {vdd} 114u {vdd} 114.002u 0)
+vbhalf bhalf 0 dc 0 pwl(0 0 102u 0 102.002u {vdd} 112u {vdd} 112.002u 0 328u 0 328.002u {vdd})
+vbt5 btrim5 0 dc 0 pwl(0 0 22u 0 22.002u {vdd} 32u {vdd} 32.002u 0 92u 0 92.002u {vdd} 102u {vdd}
++ 102.002u 0)
+vbt4 btrim4 0 dc {vdd} pwl(0 {vdd} 12u {vdd} 12.002u 0 22u 0 22.002u {vdd} 82u {vdd} 82.002u 0
++ 102u 0 102.002u {vdd})
+vbt3 btrim3 0 dc {vdd} pwl(0 {vdd} 12u {vdd} 12.002u 0 22u 0 22.002u {vdd} 72u {vdd} 72.002u 0
++ 82u 0 82.002u {vdd} 92u {vdd} 92.002u 0 102u 0 102.002u {vdd})
+vbt2 btrim2 0 dc {vdd} pwl(0 {vdd} 12u {vdd} 12.002u 0 22u 0 22.002u {vdd} 62u {vdd} 62.002u 0
++ 72u 0 72.002u {vdd} 92u {vdd} 92.002u 0 102u 0 102.002u {vdd})
+vbt1 btrim1 0 dc {vdd} pwl(0 {vdd} 12u {vdd} 12.002u 0 22u 0 22.002u {vdd} 52u {vdd} 52.002u 0
++ 62u 0 62.002u {vdd} 92u {vdd} 92.002u 0 102u 0 102.002u {vdd})
+vbt0 btrim0 0 dc {vdd} pwl(0 {vdd} 12u {vdd} 12.002u 0 22u 0 22.002u {vdd} 42u {vdd} 42.002u 0
++ 52u 0 52.002u {vdd} 92u {vdd} 92.002u 0 102u 0 102.002u {vdd})
+
+* Comparator fires: 40 on the ramp, then one after each integration. The two sources never
+* pulse together, so their sum is their OR.
+vbfireramp bfiremid 0 dc 0 pulse(0 {vdd} 137.5u 2n 2n 498n 1u 40)
+vbfireint bfire bfiremid dc 0 pwl(0 0 327u 0 327.002u {vdd} 328u {vdd} 328.002u 0
++ 345u 0 345.002u {vdd} 346u {vdd} 346.002u 0)
+
+* CONTROLLER
+Xctl vdd 0 clk pgood bypass cmp selcode selseq bcal brstout bfire bhalf
++ btrim5 btrim4 btrim3 btrim2 btrim1 btrim0 bdone
++ cal rstout fire half trim5 trim4 trim3 trim2 trim1 trim0 done model_controller
+
+* DEVICE UNDER TEST
+Xdut vdd 0 ibias vcm inp inn outp outn phi1 phi2 cal rstout fire half
++ trim5 trim4 trim3 trim2 trim1 trim0 cmp puktrim
+
+* The sense node has no DC path but the phases, so two 1 Tohm bench resistors give it one for the
+* noise analysis. Their time constant with the sense capacitors is far beyond the run.
+rcmsp outp xdut.cms 1t noisy=0
+rcmsn outn xdut.cms 1t noisy=0
+
+* CHARGE AMPLIFIER
+* Two output levels of +-0.2 V for the gain, then a ramp of the output from -25 to +25 mV.
+vsp spsrc 0 dc {vdd/2} pwl(0 {vdd/2} 115u {vdd/2} 115.002u {vdd/2+0.1} 125u {vdd/2+0.1}
++ 125.002u {vdd/2-0.1} 135u {vdd/2-0.1} 135.002u {vdd/2-0.0125} 137u {vdd/2-0.0125} 177u {vdd/2+0.0125}
++ 177.5u {vdd/2})
+rsp spsrc sp 1k
+vsn snsrc 0 dc {vdd/2} pwl(0 {vdd/2} 115u {vdd/2} 115.002u {vdd/2-0.1} 125u {vdd/2-0.1}
++ 125.002u {vdd/2+0.1} 135u {vdd/2+0.1} 135.002u {vdd/2+0.0125} 137u {vdd/2+0.0125} 177u {vdd/2-0.0125}
++ 177.5u {vdd/2})
+rsn snsrc sn 1k
+Xamp vdd 0 sp sn inp inn outp outn rst charge_amp
+venable enable 0 {vdd}
+Xrstand rst enable done vdd 0 sg13g2_and2_1
+
+* NEXT STAGE
+XCLP outp 0 cap_cmim w=36.4u l=36.4u
+XCLN outn 0 cap_cmim w=36.4u l=36.4u
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+tran 20n 347u 0 100n
+let vod = v(outp)-v(outn)
+let vid = v(inp)-v(inn)
+wrdata model.dat vod vid v(vsrc) v(cmp) v(fire) v(rstout) v(half) v(done)
++ v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+
+* OTA NOISE
+* d_cosim does not survive a second analysis of this circuit, so the noise runs on the open-loop
+* core in a second circuit of the same session, written beside this deck.
+source model_noise.sp
+.endc
+.end

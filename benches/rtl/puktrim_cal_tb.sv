@@ -1,0 +1,410 @@
+// Self-checking testbench of the trim controller around a behavioural OTA and comparator.
+`timescale 1ns / 1ps
+
+module puktrim_cal_tb;
+
+  // TIMING
+  localparam real PERIOD = 1000.0;  // 1 MHz clock
+  localparam real QUARTER_CYCLE = PERIOD / 4;
+  localparam int SYNC_STAGES = 2;
+  localparam int BITS = 6;
+  localparam int INTEGRATION_CYCLES = 16;
+  localparam int MAX_CYCLES = 120;
+
+  // Synchroniser, preset to entry, entry to first trial, then reset, integration and fire per bit
+  localparam int EXPECTED_CYCLES = SYNC_STAGES + 2 + BITS * (1 + INTEGRATION_CYCLES + 1);
+
+  localparam logic [5:0] MID_SCALE = 6'd31;
+
+  // CONTROLLER
+  logic       clk = 1'b0;
+  logic       pgood = 1'b0;
+  logic       bypass = 1'b0;
+  logic       cmp = 1'b0;
+  logic       cal;
+  logic       rstout;
+  logic       fire;
+  logic       half;
+  logic [5:0] trim;
+  logic       done;
+
+  puktrim_cal controller (
+      .clk   (clk),
+      .pgood (pgood),
+      .bypass(bypass),
+      .cmp   (cmp),
+      .cal   (cal),
+      .rstout(rstout),
+      .fire  (fire),
+      .half  (half),
+      .trim  (trim),
+      .done  (done)
+  );
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // OTA AND COMPARATOR MODEL
+  // Voltages are whole microvolts held in reals. The gain per integration cycle is then a
+  // multiple of 1/16, so every sum is exact and an offset placed on a code boundary is decided
+  // alike by the integrator and by the expected code.
+  real offset_uv;                       // vos
+  real step_uv = 450.0;                 // s
+  real gain = 150.0;                    // G over the whole integration
+  real comparator_offset_uv = 3000.0;   // vcmp
+  real integrator_uv;                   // OTA output at the comparator
+
+  function automatic real residual_uv(input int code, input logic half_step);
+    return offset_uv - step_uv * (real'(code) - 31.5) + (half_step ? step_uv / 2.0 : 0.0);
+  endfunction
+
+  always @(negedge clk)
+    if (rstout) integrator_uv = 0.0;
+    else if (!fire) integrator_uv = integrator_uv + residual_uv(trim, half) * gain / INTEGRATION_CYCLES;
+
+  // The latch moves only when fired
+  always @(posedge fire) cmp = (integrator_uv + comparator_offset_uv > 0.0);
+
+  // Largest code whose trial, half step on, leaves a positive decision
+  function automatic int expected_code();
+    int code;
+
+    code = 0;
+    for (int candidate = 0; candidate < 64; candidate++)
+      if (gain * residual_uv(candidate, 1'b1) + comparator_offset_uv > 0.0) code = candidate;
+    return code;
+  endfunction
+
+  // CHECKS
+  int    failures = 0;
+  int    cases = 0;
+  int    worst_cycles = 0;
+  string case_name = "start";
+
+  task automatic begin_case(input string name);
+    case_name = name;
+    cases++;
+  endtask
+
+  task automatic check(input bit condition, input string message);
+    if (!condition) begin
+      failures++;
+      $display("FAIL %s: %s (at %0.3f us)", case_name, message, $realtime / 1000.0);
+    end
+  endtask
+
+  function automatic string outputs_text();
+    return $sformatf("cal %b rstout %b fire %b half %b trim %0d done %b",
+                     cal, rstout, fire, half, trim, done);
+  endfunction
+
+  task automatic check_preset(input string when);
+    check(cal === 1'b1 && rstout === 1'b1 && fire === 1'b0 && half === 1'b0 &&
+          trim === MID_SCALE && done === 1'b0,
+          {"not the preset ", when, ": ", outputs_text()});
+  endtask
+
+  task automatic check_bypassed(input string when);
+    check(cal === 1'b0 && rstout === 1'b0 && fire === 1'b0 && half === 1'b0 &&
+          trim === MID_SCALE && done === 1'b1,
+          {"not the bypass outputs ", when, ": ", outputs_text()});
+  endtask
+
+  task automatic check_finished(input int code, input string when);
+    check(cal === 1'b0 && rstout === 1'b0 && fire === 1'b0 && half === 1'b0 &&
+          trim === code[5:0] && done === 1'b1,
+          $sformatf("expected code %0d and done %s: %s", code, when, outputs_text()));
+  endtask
+
+  // EDGE COUNT
+  int edges;  // rising clock edges since the last request
+  int fires;  // comparator decisions since the last request
+
+  always @(posedge clk) edges++;
+
+  // WATCHES
+  bit hold_outputs = 1'b0;    // no output may move
+  bit hold_no_search = 1'b0;  // no trial and no decision
+
+  always @(cal, rstout, fire, half, trim, done)
+    if (hold_outputs) check(1'b0, {"output moved: ", outputs_text()});
+
+  always @(posedge fire, posedge half, trim)
+    if (hold_no_search) check(1'b0, {"search activity: ", outputs_text()});
+
+  // PROTOCOL MONITOR
+  // Integration cycles are counted only with half high, so the idle state after done
+  // (rstout low, fire low) does not count as one.
+  int         integration_cycles = 0;
+  int         fire_cycles = 0;
+  logic [5:0] integrated_code;
+
+  always @(negedge clk) begin
+    if (rstout) begin
+      integration_cycles = 0;
+    end else if (!fire && half) begin
+      if (integration_cycles == 0) integrated_code = trim;
+      else check(trim === integrated_code, "trim moved during integration");
+      integration_cycles++;
+    end
+    if (fire) fire_cycles++;
+  end
+
+  always @(posedge fire) begin
+    fires++;
+    fire_cycles = 0;
+    check(integration_cycles == INTEGRATION_CYCLES,
+          $sformatf("%0d integration cycles before fire", integration_cycles));
+    check(half === 1'b1, "half low at fire");
+  end
+
+  always @(negedge fire)
+    if (pgood) check(fire_cycles == 1, $sformatf("fire high for %0d cycles", fire_cycles));
+
+  // REQUESTS
+  task automatic request_power_up(input real phase);  // pgood rises this long after a rising edge
+    pgood = 1'b0;
+    repeat (4) @(posedge clk);
+    #(phase);
+    check_preset("with pgood low");
+    pgood = 1'b1;
+    edges = 0;
+    fires = 0;
+    hold_outputs = 1'b1;
+  endtask
+
+  task automatic request_bypass_release();
+    bypass = 1'b0;
+    edges = 0;
+    fires = 0;
+    hold_outputs = 1'b1;
+  endtask
+
+  // A search must start on the third edge after its request and end exactly on the
+  // sequence's count, with the code the model gives.
+  task automatic check_search_start();
+    do @(negedge clk); while (edges < SYNC_STAGES);
+    hold_outputs = 1'b0;
+    @(negedge clk);
+    check(done === 1'b0 && half === 1'b1 && cal === 1'b1, {"search not started: ", outputs_text()});
+  endtask
+
+  task automatic check_search_end();
+    int code;
+    int cycles;
+
+    code = expected_code();
+    while (done !== 1'b1 && edges < 2 * MAX_CYCLES) @(negedge clk);
+    cycles = edges;
+    if (cycles > worst_cycles) worst_cycles = cycles;
+    check(cycles == EXPECTED_CYCLES,
+          $sformatf("done after %0d cycles, the sequence gives %0d", cycles, EXPECTED_CYCLES));
+    check(cycles <= MAX_CYCLES, $sformatf("done after %0d cycles, limit %0d", cycles, MAX_CYCLES));
+    check(fires == BITS, $sformatf("%0d decisions", fires));
+    check_finished(code, "at done");
+
+    repeat (10) @(negedge clk);
+    check_finished(code, "ten cycles after done");
+  endtask
+
+  task automatic check_search();
+    check_search_start();
+    check_search_end();
+  endtask
+
+  task automatic calibrate(input string name, input real offset, input real phase);
+    begin_case(name);
+    offset_uv = offset;
+    request_power_up(phase);
+    check_search();
+  endtask
+
+  // Wait inside the integration of the given trial
+  task automatic await_integration(input int trial);
+    while (fires < trial - 1 || integration_cycles != 5) @(negedge clk);
+    #(QUARTER_CYCLE);
+  endtask
+
+  // CASES
+  real boundary_uv;
+  real low_offsets_uv[4] = '{-100000.0, -20000.0, -16000.0, -14500.0};
+  real edge_phases[2] = '{0.001, PERIOD - 0.001};  // 1 ps after and 1 ps before a rising edge
+  real glitch_starts[4] = '{QUARTER_CYCLE, QUARTER_CYCLE, PERIOD - 1.0, QUARTER_CYCLE};
+  real glitch_widths[4] = '{100.0, PERIOD + 100.0, 2.0, 2 * PERIOD + 100.0};
+
+  initial begin
+    // Offsets on and beside every code boundary, where the trial of the code just decides low
+    for (int code = 1; code < 64; code++) begin
+      boundary_uv = step_uv * (code - 32) - comparator_offset_uv / gain;
+      for (int nudge = -1; nudge <= 1; nudge++) begin
+        calibrate($sformatf("boundary of code %0d %+0d uV", code, nudge), boundary_uv + nudge, QUARTER_CYCLE);
+        check(expected_code() == (nudge > 0 ? code : code - 1), "offset not beside its boundary");
+      end
+    end
+
+    // Beyond the trim range the code pins
+    foreach (low_offsets_uv[index]) begin
+      calibrate($sformatf("offset %0.1f mV", low_offsets_uv[index] / 1000.0), low_offsets_uv[index], QUARTER_CYCLE);
+      check(trim === 6'd0, "code not pinned at 0");
+      calibrate($sformatf("offset %0.1f mV", -low_offsets_uv[index] / 1000.0), -low_offsets_uv[index], QUARTER_CYCLE);
+      check(trim === 6'd63, "code not pinned at 63");
+    end
+
+    // Two more dies, with the step, gain and comparator offset moved both ways
+    step_uv = 430.0;
+    gain = 160.0;
+    comparator_offset_uv = -4000.0;
+    for (int offset = -16000; offset <= 16000; offset += 1000)
+      calibrate($sformatf("die 2, offset %0d uV", offset), offset, QUARTER_CYCLE);
+
+    step_uv = 470.0;
+    gain = 140.0;
+    comparator_offset_uv = 7000.0;
+    for (int offset = -15500; offset <= 16500; offset += 1000)
+      calibrate($sformatf("die 3, offset %0d uV", offset), offset, QUARTER_CYCLE);
+
+    step_uv = 450.0;
+    gain = 150.0;
+    comparator_offset_uv = 3000.0;
+
+    // pgood rising just after and just before a clock edge
+    foreach (edge_phases[index]) begin
+      calibrate($sformatf("pgood %0.3f ns after an edge, -7 mV", edge_phases[index]), -7000.0, edge_phases[index]);
+      calibrate($sformatf("pgood %0.3f ns after an edge, +0.2 mV", edge_phases[index]), 200.0, edge_phases[index]);
+      calibrate($sformatf("pgood %0.3f ns after an edge, +9.1 mV", edge_phases[index]), 9100.0, edge_phases[index]);
+    end
+
+    // pgood glitches high while low. The synchroniser starts a search on the third edge, so
+    // a pulse over at most two edges must leave every output at the preset.
+    foreach (glitch_widths[index]) begin
+      begin_case($sformatf("pgood high for %0.0f ns", glitch_widths[index]));
+      pgood = 1'b0;
+      repeat (4) @(posedge clk);
+      #(glitch_starts[index]);
+      check_preset("before the glitch");
+      hold_outputs = 1'b1;
+      pgood = 1'b1;
+      #(glitch_widths[index]);
+      pgood = 1'b0;
+      repeat (5) @(negedge clk);
+      hold_outputs = 1'b0;
+      check_preset("after the glitch");
+    end
+
+    // pgood low for 5 ns after done and during a search. The reset is asynchronous, so the
+    // preset comes at once and a whole new search follows.
+    calibrate("before a pgood glitch after done", 4000.0, QUARTER_CYCLE);
+    begin_case("pgood low for 5 ns after done");
+    #(QUARTER_CYCLE);
+    pgood = 1'b0;
+    #0.001;
+    check_preset("inside the glitch");
+    offset_uv = -2500.0;
+    #5;
+    pgood = 1'b1;
+    edges = 0;
+    fires = 0;
+    hold_outputs = 1'b1;
+    check_search();
+
+    begin_case("pgood low for 5 ns during a search");
+    offset_uv = 11000.0;
+    request_power_up(QUARTER_CYCLE);
+    check_search_start();
+    await_integration(3);
+    pgood = 1'b0;
+    #0.001;
+    check_preset("inside the glitch");
+    offset_uv = -11000.0;
+    #5;
+    pgood = 1'b1;
+    edges = 0;
+    fires = 0;
+    hold_outputs = 1'b1;
+    check_search();
+
+    // pgood falling in a search and held low
+    begin_case("pgood low for 5 cycles during a search");
+    offset_uv = -5300.0;
+    request_power_up(QUARTER_CYCLE);
+    check_search_start();
+    await_integration(4);
+    pgood = 1'b0;
+    #0.001;
+    check_preset("as pgood falls");
+    hold_outputs = 1'b1;
+    offset_uv = 6300.0;
+    repeat (5) @(negedge clk);
+    #(QUARTER_CYCLE);
+    pgood = 1'b1;
+    edges = 0;
+    fires = 0;
+    check_search();
+
+    // bypass high at power-up: done on the third edge and no search
+    begin_case("bypass high at power-up");
+    bypass = 1'b1;
+    offset_uv = 8000.0;
+    request_power_up(QUARTER_CYCLE);
+    hold_no_search = 1'b1;
+    do @(negedge clk); while (edges < SYNC_STAGES);
+    hold_outputs = 1'b0;
+    @(negedge clk);
+    check_bypassed("on the third edge");
+    repeat (3 * MAX_CYCLES) @(negedge clk);
+    check_bypassed("held");
+
+    begin_case("bypass released after power-up");
+    #(QUARTER_CYCLE);
+    hold_no_search = 1'b0;
+    request_bypass_release();
+    check_search();
+
+    // bypass raised and released after done
+    begin_case("bypass raised after done");
+    #(QUARTER_CYCLE);
+    bypass = 1'b1;
+    edges = 0;
+    hold_outputs = 1'b1;
+    do @(negedge clk); while (edges < SYNC_STAGES);
+    hold_outputs = 1'b0;
+    @(negedge clk);
+    check_bypassed("on the third edge");
+    hold_no_search = 1'b1;
+    repeat (20) @(negedge clk);
+    check_bypassed("held");
+
+    begin_case("bypass released after done");
+    offset_uv = -12600.0;
+    #(QUARTER_CYCLE);
+    hold_no_search = 1'b0;
+    request_bypass_release();
+    check_search();
+
+    // bypass raised during a search aborts it
+    begin_case("bypass raised during a search");
+    offset_uv = 1300.0;
+    request_power_up(QUARTER_CYCLE);
+    check_search_start();
+    await_integration(2);
+    bypass = 1'b1;
+    edges = 0;
+    do @(negedge clk); while (edges < SYNC_STAGES + 1);
+    check_bypassed("on the third edge");
+    hold_no_search = 1'b1;
+    repeat (20) @(negedge clk);
+    check_bypassed("held");
+
+    begin_case("bypass released after an aborted search");
+    offset_uv = -400.0;
+    #(QUARTER_CYCLE);
+    hold_no_search = 1'b0;
+    request_bypass_release();
+    check_search();
+
+    $display("%0d cases", cases);
+    $display("failures = %0d", failures);
+    $display("cycles_to_done = %0d", worst_cycles);
+    $finish;
+  end
+
+endmodule
