@@ -24,7 +24,7 @@ vphi2 phi2src 0 dc 0 pulse(0 {vdd} 4.1u 2n 2n 3.8u 8u)
 rphi2 phi2src phi2 1k
 
 * POWER-GOOD
-vpgood pgoodsrc 0 dc 0 pwl(0 0 179.3u 0 179.302u {vdd})
+vpgood pgoodsrc 0 dc 0 pwl(0 0 159.3u 0 159.302u {vdd})
 rpgood pgoodsrc pgood 1k
 vbypass bypass 0 0
 
@@ -32,17 +32,17 @@ vbypass bypass 0 0
 * 0 to 12 us     preset, as the controller holds it before pgood
 * 12 to 112 us   unity feedback at the codes 0, 63, 31, 30, 29, 27, 23, 15, 32 and 31 with half,
 *                10 us each
-* 112 to 177 us  code 31, amplify from 114 us: two output levels for the gain, then a slow ramp
+* 112 to 157 us  code 31, amplify from 114 us: two output levels for the gain, then a slow ramp
 *                through the comparator
-* 177.7 us       the controller takes over, pgood at 179.3 us, residual in unity feedback after done
-* 307.7 us       two integrations of 16 cycles at the controller's code, half low and then high
-vselcode selcode 0 dc {vdd} pwl(0 {vdd} 177.7u {vdd} 177.702u 0)
-vselseq selseq 0 dc {vdd} pwl(0 {vdd} 177.7u {vdd} 177.702u 0 307.7u 0 307.702u {vdd})
-vbcal bcal 0 dc 0 pwl(0 {vdd} 12u {vdd} 12.002u 0 307.7u 0 307.702u {vdd})
-vbrstout brstout 0 dc 0 pwl(0 {vdd} 12u {vdd} 12.002u 0 307.7u 0 307.702u {vdd} 311u {vdd} 311.002u 0
-+ 328u 0 328.002u {vdd} 329u {vdd} 329.002u 0)
+* 157.7 us       the controller takes over, pgood at 159.3 us, residual in unity feedback after done
+* 287.7 us       two integrations of 16 cycles at the controller's code, half low and then high
+vselcode selcode 0 dc {vdd} pwl(0 {vdd} 157.7u {vdd} 157.702u 0)
+vselseq selseq 0 dc {vdd} pwl(0 {vdd} 157.7u {vdd} 157.702u 0 287.7u 0 287.702u {vdd})
+vbcal bcal 0 dc 0 pwl(0 {vdd} 12u {vdd} 12.002u 0 287.7u 0 287.702u {vdd})
+vbrstout brstout 0 dc 0 pwl(0 {vdd} 12u {vdd} 12.002u 0 287.7u 0 287.702u {vdd} 291u {vdd} 291.002u 0
++ 308u 0 308.002u {vdd} 309u {vdd} 309.002u 0)
 vbdone bdone 0 dc {vdd} pwl(0 0 12u 0 12.002u {vdd} 114u {vdd} 114.002u 0)
-vbhalf bhalf 0 dc 0 pwl(0 0 102u 0 102.002u {vdd} 112u {vdd} 112.002u 0 328u 0 328.002u {vdd})
+vbhalf bhalf 0 dc 0 pwl(0 0 102u 0 102.002u {vdd} 112u {vdd} 112.002u 0 308u 0 308.002u {vdd})
 vbt5 btrim5 0 dc 0 pwl(0 0 22u 0 22.002u {vdd} 32u {vdd} 32.002u 0 92u 0 92.002u {vdd} 102u {vdd}
 + 102.002u 0)
 vbt4 btrim4 0 dc {vdd} pwl(0 {vdd} 12u {vdd} 12.002u 0 22u 0 22.002u {vdd} 82u {vdd} 82.002u 0
@@ -56,11 +56,11 @@ vbt1 btrim1 0 dc {vdd} pwl(0 {vdd} 12u {vdd} 12.002u 0 22u 0 22.002u {vdd} 52u {
 vbt0 btrim0 0 dc {vdd} pwl(0 {vdd} 12u {vdd} 12.002u 0 22u 0 22.002u {vdd} 42u {vdd} 42.002u 0
 + 52u 0 52.002u {vdd} 92u {vdd} 92.002u 0 102u 0 102.002u {vdd})
 
-* Comparator fires: 40 on the ramp, then one after each integration. The two sources never
+* Comparator fires: 20 on the ramp, then one after each integration. The two sources never
 * pulse together, so their sum is their OR.
-vbfireramp bfiremid 0 dc 0 pulse(0 {vdd} 137.5u 2n 2n 498n 1u 40)
-vbfireint bfire bfiremid dc 0 pwl(0 0 327u 0 327.002u {vdd} 328u {vdd} 328.002u 0
-+ 345u 0 345.002u {vdd} 346u {vdd} 346.002u 0)
+vbfireramp bfiremid 0 dc 0 pulse(0 {vdd} 137.5u 2n 2n 498n 1u 20)
+vbfireint bfire bfiremid dc 0 pwl(0 0 307u 0 307.002u {vdd} 308u {vdd} 308.002u 0
++ 325u 0 325.002u {vdd} 326u {vdd} 326.002u 0)
 
 * CONTROLLER
 Xctl vdd 0 clk pgood bypass cmp selcode selseq bcal brstout bfire bhalf
@@ -77,14 +77,14 @@ rcmsp outp xdut.cms 1t noisy=0
 rcmsn outn xdut.cms 1t noisy=0
 
 * CHARGE AMPLIFIER
-* Two output levels of +-0.2 V for the gain, then a ramp of the output from -25 to +25 mV.
+* Two output levels of +-0.2 V for the gain, then a ramp of the output from -20 to +20 mV.
 vsp spsrc 0 dc {vdd/2} pwl(0 {vdd/2} 115u {vdd/2} 115.002u {vdd/2+0.1} 125u {vdd/2+0.1}
-+ 125.002u {vdd/2-0.1} 135u {vdd/2-0.1} 135.002u {vdd/2-0.0125} 137u {vdd/2-0.0125} 177u {vdd/2+0.0125}
-+ 177.5u {vdd/2})
++ 125.002u {vdd/2-0.1} 135u {vdd/2-0.1} 135.002u {vdd/2-0.01} 137u {vdd/2-0.01} 157u {vdd/2+0.01}
++ 157.5u {vdd/2})
 rsp spsrc sp 1k
 vsn snsrc 0 dc {vdd/2} pwl(0 {vdd/2} 115u {vdd/2} 115.002u {vdd/2-0.1} 125u {vdd/2-0.1}
-+ 125.002u {vdd/2+0.1} 135u {vdd/2+0.1} 135.002u {vdd/2+0.0125} 137u {vdd/2+0.0125} 177u {vdd/2-0.0125}
-+ 177.5u {vdd/2})
++ 125.002u {vdd/2+0.1} 135u {vdd/2+0.1} 135.002u {vdd/2+0.01} 137u {vdd/2+0.01} 157u {vdd/2-0.01}
++ 157.5u {vdd/2})
 rsn snsrc sn 1k
 Xamp vdd 0 sp sn inp inn outp outn rst charge_amp
 venable enable 0 {vdd}
@@ -98,7 +98,7 @@ XCLN outn 0 cap_cmim w=36.4u l=36.4u
 set wr_singlescale
 set wr_vecnames
 
-tran 20n 347u 0 100n
+tran 20n 327u 0 100n
 let vod = v(outp)-v(outn)
 let vid = v(inp)-v(inn)
 wrdata model.dat vod vid v(vsrc) v(cmp) v(fire) v(rstout) v(half) v(done)

@@ -19,15 +19,15 @@ source".
 Devices
 -------
 
-=======  ==========================  =========  =====================================
-Device   Size                        Current    Reason
-=======  ==========================  =========  =====================================
-ME1/ME2  NMOS W=20 L=2               1 uA each  weak inversion, large gm_e per uA
-MET      NMOS W=4 L=8, m=4           2 uA       tail, four bias units
-Q3/Q4    PMOS W=1 L=3, m=3           1 uA       same unit as Q5 and the OTA sources
-Q5       PMOS W=1 L=3, m=7, cascoded 2 uA       the OTA sources are m=8 of this unit
-QF       NMOS W=4 L=8, m=4, cascoded 2 uA       fixed diode current
-=======  ==========================  =========  =====================================
+=======  ============================  =========  =====================================
+Device   Size                          Current    Reason
+=======  ============================  =========  =====================================
+ME1/ME2  NMOS W=20 L=2                 1 uA each  weak inversion, large gm_e per uA
+MET      NMOS W=4 L=8, m=4             2 uA       tail, four bias units
+Q3/Q4    PMOS W=1 L=3, m=3             1 uA       same unit as Q5 and the OTA sources
+Q5       PMOS W=1 L=3, m=7, cascoded   2 uA       the OTA sources are m=8 of this unit
+QF       NMOS W=4 L=8, m=4, cascoded   2 uA       fixed diode current
+=======  ============================  =========  =====================================
 
 Differential gain
 -----------------
@@ -63,22 +63,43 @@ counts (8 and 7 on 2 uA) so that eps is near zero at nominal.
 Figures
 -------
 
-The small-signal figures below are from the ``ota`` block bench of the first
-circuit (commit 0a6f80d, schematic, ``signoff sim signoff/puktrim.toml ota
---corner tt --schematic``), when the NMOS unit was W=1 L=8 and the OTA
-sources were m=10. The error pair and the mirror are unchanged since, and
-the tail unit is now W=4, so RSS and Acm are not current figures. The bench
-no longer prints device conductances, because the OTA and the CMFB amplifier
-are now simulated from their extracted layout, whose devices are renumbered.
+The sizing figures below are from the schematic, at the operating point of the
+``cmfb_sizing`` block bench (``signoff sim signoff/puktrim.toml cmfb_sizing
+--corner C --schematic``, nominal devices, no mismatch sample). The bench reads
+each device's gm, gds and drain current through ngspice's device probes. These
+need the schematic's instance names, so the bench is not run on the extracted
+cells. Q3 and Q4 share gate and source, so we take 1 - Am as 1 - Id4/Id3 from
+their currents at their actual Vsd. The estimate gds4 (Vsd3 - Vsd4) / Id4
+agrees with it within 4 %.
 
-==========================  ===========  ====================================
-Quantity                    Value        Note
-==========================  ===========  ====================================
-gm_e (ME1)                  31.3 uS      1 uA, weak inversion
-gm3 (Q3)                    12.4 uS
-RSS (MET)                   2.16 Mohm    uncascoded tail, W=1 unit
-Acm = 1 / (2 gm3 RSS)       0.019        -34.6 dB
-==========================  ===========  ====================================
+====================================  ===============  ===============  ===============
+Quantity                              tt               ss_cold          ff_hot
+====================================  ===============  ===============  ===============
+gm_e (ME1)                            31.7 uS          35.9 uS          27.8 uS
+gm3 (Q3)                              12.5 uS          13.5 uS          11.5 uS
+RSS = 1 / gds (MET)                   1.29 Mohm        1.04 Mohm        1.62 Mohm
+Iss (MET)                             2.21 uA          2.13 uA          2.30 uA
+Id ME1, ME2                           1.085, 1.129 uA  1.049, 1.080 uA  1.127, 1.176 uA
+Acm = 1 / (2 gm3 RSS)                 0.031            0.036            0.027
+Acm                                   -30.1 dB         -28.9 dB         -31.4 dB
+Vsd Q3, Q4                            0.484, 0.471 V   0.543, 0.534 V   0.409, 0.392 V
+gds Q3, Q4                            46.8, 48.4 nS    44.0, 44.9 nS    54.3, 57.6 nS
+1 - Am = 1 - Id4/Id3                  5.7e-4           3.8e-4           8.3e-4
+(1 - Am) Iss / (2 gm_e), predicted    0.020 mV         0.011 mV         0.034 mV
+cms - vcm, same operating point       -0.93 mV         -0.56 mV         -1.15 mV
+====================================  ===============  ===============  ===============
+
+The W=4 tail unit has a lower output resistance than the W=1 unit of the first
+circuit (commit 0a6f80d), where RSS was 2.16 Mohm and Acm was -34.6 dB at tt.
+
+The predicted systematic error is under a tenth of the CM error measured at
+the outputs. The extracted ``ota`` bench gives a static CM error of -0.37 to
+-1.9 mV (table below), and the ``swing`` bench gives a cm_error_mv of 3.5, 2.2
+and 4.0 mV at tt, ss_cold and ff_hot (``signoff sim signoff/puktrim.toml swing
+--corner C``, extracted OTA and CMFB amplifier). The static error at ``cms``
+follows the imbalance of the pair instead. ME2 carries 31 to 49 nA more than
+ME1, which is the difference between the Q5 current that the OTA sources need
+and the fixed QF current (the eps term above).
 
 With the present sizes, the ``ota`` bench on the extracted OTA and CMFB
 amplifier (``signoff sim signoff/puktrim.toml ota --corner C``) gives:

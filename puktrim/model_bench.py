@@ -1,7 +1,6 @@
 import argparse
 import json
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -9,17 +8,13 @@ from pathlib import Path
 import numpy as np
 
 from puktrim import measure, model
+from puktrim.deck import ERROR, inline
 from puktrim.waveform import read_waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/model.sp"
 NOISE_DECK = ROOT / "benches/model_noise.sp"
 VVP = ROOT / "build/rtl/puktrim_cal_cosim.vvp"
-
-# An ngspice log line that voids a run, whatever the deck printed after it.
-ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-                   r"Timestep too small|no such command|Unable to open input file|Message: .*(failed to|cannot open|mismatched)",
-                   re.M)
 
 US = 1e-6
 
@@ -32,10 +27,10 @@ SLOT_SETTLE = 2 * US
 SLOT_GUARD = 0.05 * US
 GAIN_WINDOWS = ((117 * US, 125 * US), (127 * US, 135 * US))
 RAMP_FIRST_FIRE = 137.5 * US
-RAMP_FIRES = 40
-RESIDUAL_WINDOW = (299.5 * US, 307.5 * US)
-INTEGRATION_FIRES = (327 * US, 345 * US)
-CODE_TIME = 299 * US
+RAMP_FIRES = 20
+RESIDUAL_WINDOW = (279.5 * US, 287.5 * US)
+INTEGRATION_FIRES = (307 * US, 325 * US)
+CODE_TIME = 279 * US
 
 
 class Failure(Exception):
@@ -43,18 +38,6 @@ class Failure(Exception):
 
 
 # RUN
-
-def inline(path):
-    """The deck with its project includes written out, since the run deck lives in another folder."""
-    lines = []
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".include":
-            lines += inline((path.parent / words[1].strip("\"'")).resolve()).splitlines()
-        else:
-            lines.append(line)
-    return "\n".join(lines) + "\n"
-
 
 def write_deck(source, target):
     title, _, body = inline(source).partition("\n")

@@ -1,13 +1,12 @@
-import re
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS_DOC = ROOT / "doc/corners.rst"
+sys.path.insert(0, str(ROOT))
 
-# An ngspice log line that voids a run, whatever the deck printed after it.
-ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-                   r"Timestep too small|no such command|Unable to open input file|Message: .*(failed to|cannot open|mismatched)",
-                   re.M)
+from puktrim.deck import ERROR, inline
+
+CORNERS_DOC = ROOT / "doc/corners.rst"
 
 
 class Failure(Exception):

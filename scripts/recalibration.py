@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from corners_doc import ERROR, Failure, write_section
+from corners_doc import ERROR, Failure, inline, write_section
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -22,18 +22,6 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 # DECKS
-
-def inline(path):
-    """The deck with its project includes written out, since the run deck lives in another folder."""
-    lines = []
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".include":
-            lines += inline((path.parent / words[1].strip("\"'")).resolve()).splitlines()
-        else:
-            lines.append(line)
-    return "\n".join(lines) + "\n"
-
 
 def run_deck(name, folder, parameters=""):
     body = inline(BENCHES / f"recalibration_{name}.sp")

@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from puktrim import model  # noqa: E402
+from puktrim import model
 
 CONFIG = "signoff/puktrim.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -32,11 +32,12 @@ def readings_at(corner, jobs):
     command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--samples", "0",
                "--out", str(folder.relative_to(ROOT)), "-j", str(jobs)]
     print(" ".join(command), flush=True)
-    if subprocess.run(command, cwd=ROOT).returncode:
-        raise Failure(f"{' '.join(command)} failed")
+
+    # signoff sim also exits non-zero on a missed row, so the run is judged by its readings.
+    status = subprocess.run(command, cwd=ROOT).returncode
     found = sorted(folder.glob("spec/model/*/readings.json"))
     if len(found) != 1:
-        raise Failure(f"expected one readings.json under {folder}, found {len(found)}")
+        raise Failure(f"{' '.join(command)} exited with {status} and left {len(found)} readings.json")
     return model.load(found[0]), " ".join(command)
 
 

@@ -120,8 +120,9 @@ def test_readings_round_trip(tmp_path):
 
 def ramp_run(threshold, sense, fires=model_bench.RAMP_FIRES):
     start = model_bench.RAMP_FIRST_FIRE - 0.5e-6
-    time = np.arange(start - 5e-6, start + 45e-6, 10e-9)
-    vod = np.interp(time, [start, start + 40e-6], [-25e-3, 25e-3])
+    span = model_bench.RAMP_FIRES * 1e-6
+    time = np.arange(start - 5e-6, start + span + 5e-6, 10e-9)
+    vod = np.interp(time, [start, start + span], [-20e-3, 20e-3])
     fire = np.zeros_like(time)
     cmp = np.zeros_like(time)
     for k in range(fires):
@@ -137,7 +138,7 @@ def ramp_run(threshold, sense, fires=model_bench.RAMP_FIRES):
 def test_comparator_threshold_from_the_ramp(threshold, sense):
     found, found_sense = model_bench.comparator_threshold(*ramp_run(threshold, sense), 1.2)
     assert found_sense == sense
-    assert found == pytest.approx(threshold, abs=0.7e-3)
+    assert found == pytest.approx(threshold, abs=1.1e-3)
 
 
 def test_comparator_threshold_outside_the_ramp_fails():
@@ -147,7 +148,7 @@ def test_comparator_threshold_outside_the_ramp_fails():
 
 def test_comparator_threshold_with_missing_fires_fails():
     with pytest.raises(model_bench.Failure):
-        model_bench.comparator_threshold(*ramp_run(0.0, 1, fires=39), 1.2)
+        model_bench.comparator_threshold(*ramp_run(0.0, 1, fires=model_bench.RAMP_FIRES - 1), 1.2)
 
 
 def test_slot_offsets_read_each_code():

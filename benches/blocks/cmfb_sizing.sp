@@ -54,6 +54,7 @@ lfn outn inp 1g
 op
 
 * DEVICE PROBES
+* The kit hands m to the PSP device as mult, so gm, gds and ids are totals for each instance.
 let gm_e = @n.xcmfb.xme1.nsg13_lv_nmos[gm]
 let gm3 = @n.xcmfb.xmq3.nsg13_lv_pmos[gm]
 let gds_tail = @n.xcmfb.xmet.nsg13_lv_nmos[gds]

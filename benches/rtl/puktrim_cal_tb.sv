@@ -172,6 +172,20 @@ module puktrim_cal_tb;
     hold_outputs = 1'b1;
   endtask
 
+  // A 5 ns low pulse on pgood must preset at once, and a whole new search follows
+  task automatic glitch_pgood(input real next_offset);
+    pgood = 1'b0;
+    #0.001;
+    check_preset("inside the glitch");
+    offset_uv = next_offset;
+    #5;
+    pgood = 1'b1;
+    edges = 0;
+    fires = 0;
+    hold_outputs = 1'b1;
+    check_search();
+  endtask
+
   task automatic request_bypass_release();
     bypass = 1'b0;
     edges = 0;
@@ -295,32 +309,14 @@ module puktrim_cal_tb;
     calibrate("before a pgood glitch after done", 4000.0, QUARTER_CYCLE);
     begin_case("pgood low for 5 ns after done");
     #(QUARTER_CYCLE);
-    pgood = 1'b0;
-    #0.001;
-    check_preset("inside the glitch");
-    offset_uv = -2500.0;
-    #5;
-    pgood = 1'b1;
-    edges = 0;
-    fires = 0;
-    hold_outputs = 1'b1;
-    check_search();
+    glitch_pgood(-2500.0);
 
     begin_case("pgood low for 5 ns during a search");
     offset_uv = 11000.0;
     request_power_up(QUARTER_CYCLE);
     check_search_start();
     await_integration(3);
-    pgood = 1'b0;
-    #0.001;
-    check_preset("inside the glitch");
-    offset_uv = -11000.0;
-    #5;
-    pgood = 1'b1;
-    edges = 0;
-    fires = 0;
-    hold_outputs = 1'b1;
-    check_search();
+    glitch_pgood(-11000.0);
 
     // pgood falling in a search and held low
     begin_case("pgood low for 5 cycles during a search");
