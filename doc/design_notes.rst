@@ -362,3 +362,13 @@ operating point of the second analysis had the controller's outputs stale
 (``cal`` high where the bench drove it low) and the outputs near 0 V. The
 noise now runs on the open-loop core in unity feedback (``benches/model_noise.sp``),
 a second circuit sourced by the same ngspice session after the transient.
+
+Controller routing beside the power ring
+----------------------------------------
+
+With the flow's own core margin of 17.5 um, the via stacks of the power ring
+sat 1 um inside the die edge, against the Metal3 pins. One VDD-to-``clk``
+Metal3 spacing violation survived detailed-routing iterations 3 to 15, and
+routing took 77 to 91 s (``make flow``). It ended clean, so this cost time
+rather than correctness. A core margin of 20 um clears it by iteration 3, and
+routing now takes about 10 s.

@@ -48,7 +48,10 @@ Findings of the plan review
      - serious
      - The model bench measures the comparator offset, the bit weights, the
        half cell and the integration gain, and replays the search with them
-     - not built yet; ``model_agreement`` is listed in ``signoff/pending``
+     - ``model`` in CI: the model's code equals the controller's on
+       transistors in every draw at the three corners (codes 28 to 31), and
+       the residuals agree within 0.001 mV. Reading the bit steps far from
+       balance broke this at first (design notes)
    * - 4
      - The residual budget used the undegraded gm1
      - ``offset_trimmed`` at ff_hot with gm1 15 % low
@@ -134,8 +137,9 @@ Cases of the second reading
      - serious
      - In bypass the controller raises ``done`` without a search. A
        ``bypass`` release with ``pgood`` high clears ``done`` and calibrates
-     - ``controller`` block bench (112 cycles from a ``bypass`` release) and
-       ``system``; the self-checking Icarus bench is not built yet
+     - ``controller`` block bench (112 cycles from a ``bypass`` release),
+       ``system``, and the ``rtl`` testbench, which checks both sequences
+       with 0 failures
 
 Review of the CMFB change
 -------------------------

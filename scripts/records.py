@@ -27,14 +27,14 @@ class Failure(Exception):
 
 # BLOCK READINGS
 
-def readings_at(corner, jobs):
+def readings_at(corner, jobs, run=True):
     folder = OUT / f"records-{corner}"
     command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--samples", "0",
                "--out", str(folder.relative_to(ROOT)), "-j", str(jobs)]
     print(" ".join(command), flush=True)
 
     # signoff sim also exits non-zero on a missed row, so the run is judged by its readings.
-    status = subprocess.run(command, cwd=ROOT).returncode
+    status = subprocess.run(command, cwd=ROOT).returncode if run else "not run"
     found = sorted(folder.glob("spec/model/*/readings.json"))
     if len(found) != 1:
         raise Failure(f"{' '.join(command)} exited with {status} and left {len(found)} readings.json")
@@ -50,10 +50,14 @@ def long_record(readings, seed):
     return output - (model.CIN / model.CF) * inputs, parts
 
 
-def error_spectrum(error):
-    window = np.hanning(len(error))
-    spectrum = np.abs(np.fft.rfft(error * window)) * 2 / np.sum(window)
-    return np.fft.rfftfreq(len(error), 1 / model.CLOCK), spectrum
+def error_density(error, segments=16):
+    """Output error density, averaged over Hann-windowed segments of the record."""
+    length = len(error) // segments
+    window = np.hanning(length)
+    pieces = error[:segments * length].reshape(segments, length) * window
+    power = np.mean(np.abs(np.fft.rfft(pieces, axis=1)) ** 2, axis=0)
+    density = np.sqrt(2 * power / (model.CLOCK * np.sum(window**2)))
+    return np.fft.rfftfreq(length, 1 / model.CLOCK), density
 
 
 # DOCUMENT
@@ -104,7 +108,14 @@ def document(results, seed):
         "its gain part follows the open-loop gain and the feedback factor, and the rest is noise.",
         "",
         ".. image:: records_noise.png",
+        "",
+        "The OTA's output noise in unity feedback from .noise at each corner. Below the loop's bandwidth it is",
+        "the input noise, and above it falls with the loop.",
+        "",
         ".. image:: records_error.png",
+        "",
+        "The density of each record's error (model), averaged over 16 segments. The peak is the gain error at",
+        f"the signal's frequency ({64 * model.CLOCK / CYCLES:.0f} Hz), and the floor is the sampled white noise.",
         "",
     ]
     DOCUMENT.write_text("\n".join(lines))
@@ -119,7 +130,7 @@ def plots(results, seed):
     for corner, readings, *_ in results:
         axes.loglog(readings.noise_frequency, 1e9 * np.asarray(readings.noise_density), label=corner)
     axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Input noise (nV/rtHz), .noise estimate")
+    axes.set_ylabel("Output noise, unity feedback (nV/rtHz)")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend()
     figure.tight_layout()
@@ -129,11 +140,11 @@ def plots(results, seed):
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     for corner, readings, *_ in results:
         error, _ = long_record(readings, seed)
-        frequency, spectrum = error_spectrum(error)
-        axes.semilogy(frequency[1:] / 1e3, 1e6 * spectrum[1:], label=corner, linewidth=0.6)
-    axes.set_xlabel("Frequency (kHz)")
-    axes.set_ylabel("Output error (uV, Hann window)")
-    axes.grid(True, alpha=0.3)
+        frequency, density = error_density(error)
+        axes.loglog(frequency[1:], 1e9 * density[1:], label=corner, linewidth=0.8)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Output error (nV/rtHz), model")
+    axes.grid(True, which="both", alpha=0.3)
     axes.legend()
     figure.tight_layout()
     figure.savefig(ERROR_PLOT)
@@ -144,11 +155,12 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("-j", "--jobs", type=int, default=1)
+    parser.add_argument("--no-run", action="store_true", help="read the readings of the last runs")
     options = parser.parse_args()
     try:
         results = []
         for corner in CORNERS:
-            readings, command = readings_at(corner, options.jobs)
+            readings, command = readings_at(corner, options.jobs, not options.no_run)
             figures = model.record_figures(readings, CYCLES, AMPLITUDE, options.seed)
             results.append((corner, readings, figures, command))
         document(results, options.seed)

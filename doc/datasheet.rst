@@ -1,0 +1,410 @@
+puktrim datasheet
+=================
+
+puktrim is a fully differential folded-cascode OTA of about 16 uW for the
+switched-capacitor charge amplifier of an always-on MEMS readout. It is built
+on IHP SG13G2 with sg13_lv devices and runs from 1.08 to 1.32 V over -20 to
+85 C. At power-up it trims its own input offset to within 0.5 mV.
+
+The input pair is NMOS in weak inversion. A 6-bit binary-weighted current DAC
+steers current between the folded nodes, with a half-LSB cell that centres
+the residual. A successive-approximation controller uses the OTA as an
+open-loop integrator in front of a StrongARM comparator, so the comparator's
+offset is divided by the integration gain. The output common mode is sensed
+by switched capacitors (cap_cmim) and held by a current-mirror-loaded error
+amplifier, which drives the OTA's PMOS sources.
+
+Sources of figures
+------------------
+
+Every figure below names where it comes from:
+
+- **extracted**: the OTA and the CMFB amplifier from their drawn layout
+  (capacitance only), the other cells from their schematics. This is how
+  every bench of ``signoff/puktrim.toml`` runs.
+- **schematic**: every cell from its schematic (``--schematic``).
+- **model**: ``puktrim/model.py``, from block figures that the ``model``
+  bench reads on the extracted netlist at the same corner.
+- **flow**: the stock OpenROAD flow on the controller (``flow/run.sh``).
+
+"CI" is one ``signoff run signoff/puktrim.toml`` in ``.ci/run``, at tt
+(1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C),
+with fixed mismatch seeds where a row asks for them. Noise is always a
+``.noise`` estimate, because ngspice has no periodic noise analysis and its
+devices are silent in transient.
+
+Block diagram
+-------------
+
+::
+
+    ibias --> puktrim_bias --vbn, vbnc, vbpc, vbdac--+--------------------+
+                                                     |                    |
+    inp, inn --+-- puktrim_switch (cal to vcm)       v                    v
+               |                              puktrim_ota <-- foldp, foldn -- puktrim_trim_dac
+               +----------------------------> (folded cascode)               ^ trim[5:0], half
+                                                     | outp, outn
+                 +-----------------------------------+--------------------+
+                 v                                   v                    v
+      puktrim_switch (rstout to vcm)    puktrim_cmfb_sense --cms-->  puktrim_comparator --> cmp
+                                         (Cc, Cr on phi1, phi2)      (StrongARM, fire)
+                                                     |
+                                         puktrim_cmfb_amp --cmc--> OTA PMOS sources
+
+    puktrim_cal (controller): clk, pgood, bypass, cmp --> cal, rstout, fire, half, trim[5:0], done
+
+Pins
+----
+
+The analog macro is ``puktrim`` (``cells/puktrim.spice``) and the controller
+is ``puktrim_cal`` (``rtl/puktrim_cal.sv``).
+
+===================  =========  ==========================================================
+Pin                  Direction  Description
+===================  =========  ==========================================================
+``vdd``, ``vss``     supply     1.08 to 1.32 V
+``ibias``            input      1 uA drawn from ``vdd`` into the bias diode
+``vcm``              input      common-mode reference, vdd/2, through 10 kohm or less
+``inp``, ``inn``     input      OTA inputs, the charge amplifier's virtual ground
+``outp``, ``outn``   output     OTA outputs, 2 pF each, 0.8 Vpp differential
+``phi1``, ``phi2``   input      non-overlapping phases of the output common-mode sense
+``cal``              input      ties both inputs to ``vcm`` while high
+``rstout``           input      ties the outputs and the sense node to ``vcm`` while high
+``fire``             input      comparator clock, evaluates while high
+``half``             input      half-LSB cell on while high
+``trim[5:0]``        input      trim code, offset binary, mid-scale 31
+``cmp``              output     comparator decision, held between fires
+``clk``              input      controller clock, 1 MHz
+``pgood``            input      power good, asynchronous, low resets the controller
+``bypass``           input      leaves the OTA untrimmed at mid-scale while high
+``done``             output     calibration finished, or bypass
+===================  =========  ==========================================================
+
+Operating conditions
+--------------------
+
+===========================  ===============================
+Condition                    Value
+===========================  ===============================
+Supply                       1.08 to 1.32 V
+Temperature                  -20 to 85 C
+Bias current                 1 uA
+Common-mode reference        vdd/2
+Controller clock             1 MHz
+Sense phases                 125 kHz, non-overlapping
+Load                         2 pF on each output
+Charge amplifier             Cin = Cf = 1 pF on each side
+===========================  ===============================
+
+Operation
+---------
+
+Calibration at power-up
+~~~~~~~~~~~~~~~~~~~~~~~
+
+While ``pgood`` is low, the controller holds ``cal`` and ``rstout`` high, so the
+inputs, the outputs and the sense capacitors sit at ``vcm``. The trim code is
+31 and ``half`` is low. When ``pgood`` rises, it is synchronised in two clock
+cycles and the search starts with ``half`` high. For each bit from the MSB the
+controller sets the trial bit and holds ``rstout`` for one cycle. The OTA then
+integrates its residual open-loop for 16 cycles, and ``fire`` is raised for one
+cycle. A high ``cmp`` keeps the bit. After the sixth bit ``half`` is cleared,
+``cal`` opens and ``done`` rises, 112 cycles after ``pgood``.
+
+The half-LSB cell is on during the search only, so the search finds the
+code just above the zero crossing and the residual ends within half a step of
+zero.
+
+Bypass
+~~~~~~
+
+While ``bypass`` is high, the controller leaves the OTA free (``cal`` and
+``rstout`` low) at code 31 with ``half`` low, and raises ``done``. Production
+test reads the raw offset this way. Releasing ``bypass`` with ``pgood`` high
+clears ``done`` and runs a full calibration.
+
+Recalibration
+~~~~~~~~~~~~~
+
+A low pulse on ``pgood`` of any width presets the controller at once, and a
+full calibration follows when it rises again. A stored code drifts with
+temperature, because the DAC current is fixed while the input-referred step
+grows with absolute temperature. In ``make recalibration`` (schematic, tt, five
+draws, ``doc/corners.rst``) the worst drift was 2.1 uV/C and the worst
+residual at 27 C 0.26 mV, so those draws stay within 0.5 mV for about 110 C.
+The drift grows by about 2 uV/C for each millivolt that the code corrects, so
+an offset near the end of the trim range should be recalibrated after about
+10 C. That figure is scaled from the five draws, not simulated.
+
+Usage rules
+-----------
+
+- The charge amplifier's reset switches must stay open while ``done`` is low.
+  A reset inside an integration window clamps the outputs, and the
+  comparator then decides on its own offset.
+- During calibration each output carries its 2 pF load, the comparator and,
+  through Cf, the input capacitors. The integration gain (150 at ff_hot) is
+  inversely proportional to that load, so a larger load divides the
+  comparator's offset less.
+- The sense phases must keep running during calibration, because they hold
+  the output common mode.
+- ``vcm`` must be settled before ``pgood`` rises, because the preset and the
+  search tie the inputs, the outputs and the sense node to it. The benches
+  feed it through 10 kohm from a decoupled divider.
+
+Electrical characteristics
+--------------------------
+
+Every figure is the worst over the corners tt, ss_cold and ff_hot, and over
+the mismatch draws where the row has them, from ``.ci/run`` on a clean clone
+of commit 7b5f78a (24 minutes on 8 cores). A limit is the specification's,
+and a row marked "own" is a row of ours.
+
+========================================================  =====================  =================  ====================  ==========================
+Parameter                                                 Limit                  Worst              Where                 Source, bench
+========================================================  =====================  =================  ====================  ==========================
+Input offset after calibration, 5 draws a corner          at most 0.5 mV         0.348 mV           ff_hot, draw 2        extracted, ``system``
+Input offset before calibration, 5 draws a corner         at most 12 mV          1.23 mV            ff_hot, draw 1        extracted, ``system``
+Input offset after calibration, 30 draws a corner         at most 0.5 mV         0.36 mV            ff_hot                extracted, ``make mismatch``
+Offset after calibration, pgood at ramp end (own)         at most 0.5 mV         0.305 mV           ff_hot, -12 mV        extracted, ``calibrate_offset``
+Model against transistors, residual offset                at most 0.15 mV        0.0006 mV          ss_cold, draw 2       model, ``model``
+Trim range, input-referred (own)                          at least +-12 mV       +-13.8 mV          ss_cold               extracted, ``model``
+Trim step, input-referred (own)                           0.3 to 0.6 mV          0.663 mV, missed   ff_hot                extracted, ``model``
+Half-LSB cell (own)                                       0.47 to 0.53 LSB       0.517 LSB          ss_cold               schematic, ``dac``
+Open-loop DC gain                                         at least 65 dB         70.2 dB            ff_hot                extracted, ``gain``
+Open-loop DC gain at -20/85 C and 1.08/1.32 V (own)       at least 65 dB         68.1 dB            ff_hot, 85 C, 1.08 V  extracted, ``gain``
+Unity-gain frequency, 2 pF on each output                 at least 1.5 MHz       2.14 MHz           ff_hot                extracted, ``ac``
+Lower of the DM and CM loop phase margins                 at least 50 deg        61.6 deg           ss_cold               extracted, ``stability``
+Output common-mode error over 0.8 Vpp                     at most 20 mV          4.0 mV              ff_hot                extracted, ``swing``
+Calibration time                                          at most 120 cycles     112 cycles         every corner          extracted, ``system``
+Supply power after calibration, ``ibias`` included        at most 24 uW          16.5 uW            tt                    extracted, ``system``
+Charge amplifier error against Cin/Cf, typical            at most 0.5 %          0.086 %            tt                    extracted, ``system``
+Charge amplifier error against Cin/Cf                     at most 0.5 %          0.102 %            ff_hot                extracted, ``system``
+Charge amplifier error, steps to +-0.4 V (own)            at most 0.5 %          0.205 %            ff_hot, 85 C, 1.08 V  extracted, ``step``
+Start-up, end of supply ramp to output CM within 20 mV    at most 20 us          2.50 us            ff_hot                extracted, ``startup``
+Comparator offset, mean +-3 sigma of 30 draws (own)       within +-9 mV          5.8 mV             ff_hot                schematic, ``comparator``
+Input noise at 10 kHz (stretch)                           at most 60 nV/rtHz     71.3, missed       ff_hot (61.7 at tt)   .noise estimate, ``noise``
+DC CMRR, 5 draws (stretch)                                at least 80 dB         87.8 dB            tt, draw 1            extracted, ``cmrr``
+Open-loop DC gain, drawn OTA alone                        at least 65 dB         72.2 dB            ff_hot                extracted, ``core``
+CM loop phase margin, drawn CMFB amplifier                at least 50 deg        61.6 deg           ss_cold               extracted, ``core``
+========================================================  =====================  =================  ====================  ==========================
+
+The offset rows are on the whole circuit with the controller in d_cosim. The
+comparator and the DAC alone have no extracted cell in their benches, so
+their rows are schematic. The last two rows are from ``signoff run
+signoff/puktrim_core.toml``, where only the drawn cell is extracted.
+
+The trim step grows with absolute temperature, because every current comes
+from the one bench reference and gm1 follows Id / (n UT). From ss_cold to
+ff_hot it grows 1.47 times, so a step of at most 0.6 mV at ff_hot would leave
+the range at ss_cold at 12.5 mV, 4 % above the specification's 12 mV and
+close to its spread over mismatch draws. We keep the range and list the step
+as open in ``signoff/pending``.
+
+Model and records
+-----------------
+
+``puktrim/model.py`` predicts the calibration and long charge-amplifier
+records from block figures. The ``model`` bench (``puktrim/model_bench.py``,
+decks ``benches/model.sp`` and ``benches/model_noise.sp``) reads them in one
+ngspice session for each corner and draw, so the block figures and the
+transistor calibration share one mismatch draw. In a single transient of the
+whole circuit the bench takes over the controller's outputs in the digital
+domain and reads, in order:
+
+- the offset in unity feedback at codes 0, 63, 31, 30, 29, 27, 23, 15 and 32,
+  and at 31 with the half cell on, which gives the pre-trim offset (code 31),
+  the five low bit steps about mid-scale, the half cell, the MSB transition
+  and the range,
+- the open-loop DC gain, from two output levels of the charge amplifier,
+- the comparator's threshold, from a slow ramp of the outputs with a fire
+  every microsecond,
+- a calibration by the controller itself, and the residual after ``done``,
+- the integration gain and the integration's own offset, from two
+  integrations of 16 cycles at the controller's code with the half cell off
+  and on.
+
+The OTA's noise spectrum comes from ``.noise`` on the open-loop core in unity
+feedback, a second circuit of the same session, because d_cosim does not
+survive a second analysis of the first one.
+
+The model replays the successive-approximation search exactly as the
+controller runs it. A trial code c with the half cell on integrates to
+G V(c, 1) + Vi at the comparator, where G is the integration gain and Vi the
+integration offset, and the bit is kept when that lies on the high side of
+the comparator's threshold. The residual is V(c, 0) at the final code. The
+``model_agreement`` row holds the difference between this residual and the
+transistors' residual to 0.15 mV at each corner, over two draws.
+
+In the CI run the model found the controller's code in every draw:
+
+=================  ==========  ====================  ====================  =============  ===========
+Corner, draw       Pre-trim    Code, model and       Residual, model and   Difference     Integration
+                               transistors           transistors                          gain
+=================  ==========  ====================  ====================  =============  ===========
+tt                 0.123 mV    31, 31                0.1232, 0.1231 mV     0.00005 mV     190
+tt, 1              -1.218 mV   29, 29                -0.1422, -0.1422 mV   0.00005 mV     191
+tt, 2              -0.339 mV   30, 30                0.2019, 0.2018 mV     0.00007 mV     189
+ss_cold            0.100 mV    31, 31                0.0996, 0.0996 mV     0.00001 mV     231
+ss_cold, 1         -1.205 mV   28, 28                0.1135, 0.1139 mV     0.0004 mV      229
+ss_cold, 2         -0.327 mV   30, 30                0.1157, 0.1151 mV     0.0006 mV      229
+ff_hot             0.151 mV    31, 31                0.1513, 0.1513 mV     0.00006 mV     149
+ff_hot, 1          -1.230 mV   29, 29                0.0786, 0.0786 mV     0.00001 mV     149
+ff_hot, 2          -0.348 mV   31, 31                -0.3481, -0.3481 mV   0.00004 mV     150
+=================  ==========  ====================  ====================  =============  ===========
+
+Where the codes agree, the model's residual is built from readings at or
+next to that code, so the difference is only the drift between two readings
+of the same circuit. What the row really tests is that the model reaches the
+controller's code. The comparator's thresholds were -0.3 to -3.9 mV, which
+the integration gain divides to at most 26 uV at the input.
+
+For records, the model takes the charge amplifier's gain from A0 and the
+feedback factor (1 pF on 1 pF), the residual offset from the search, and the
+noise from the ``.noise`` spectrum. Each cycle resets with the output on the
+input and then amplifies, so the residual offset and the flicker reach the
+output once, the white noise of the amplify phase through 1/beta and the
+white noise sampled at the reset's release through Cin/Cf. ``make records``
+runs the model bench on the nominal circuit at each corner and then a record
+of 65536 cycles, and writes ``doc/records.rst`` and its two plots.
+
+``make records`` on the nominal circuit (``doc/records.rst``, seed 1, 65536
+cycles, a 0.2 V sine at the input capacitor) gives:
+
+==================================  ==========  ==========  ==========
+Figure (model)                      tt          ss_cold     ff_hot
+==================================  ==========  ==========  ==========
+Code                                31          31          31
+Residual offset                     0.123 mV    0.100 mV    0.151 mV
+Gain error against Cin/Cf           -0.054 %    -0.051 %    -0.065 %
+Input noise at 10 kHz (.noise)      61.7 nV     53.6 nV     71.3 nV
+White output noise (.noise)         126 uV      119 uV      133 uV
+Flicker output noise (.noise)       16 uV       14 uV       18 uV
+Error rms                           0.192 mV    0.172 mV    0.222 mV
+==================================  ==========  ==========  ==========
+
+The noise densities are per root hertz and the output noise is rms over the
+record. Every noise figure is a ``.noise`` estimate.
+
+.. image:: records_noise.png
+.. image:: records_error.png
+
+Common-mode feedback sizing
+---------------------------
+
+The output common mode is sensed on ``cms`` by 100 fF of cap_cmim from each
+output and refreshed by 20 fF on each side, switched on ``phi1`` and ``phi2``. The
+error amplifier is an NMOS pair (ME1, ME2, W=20 L=2, 1 uA each, weak
+inversion) with a PMOS mirror load (Q3, Q4). Its single-ended output ``cmc`` is
+held low-impedance by a cascoded PMOS diode (Q5, 2 uA), whose gate drives the
+OTA's PMOS sources at a ratio of 8 to 7.
+
+We sized it from the two equations of the current-mirror-loaded pair. The
+pair's common-mode gain is Acm = -1/(2 gm3 RSS), and the mirror-ratio error
+(1 - Am) gives a systematic output common-mode error of (1 - Am) Iss / (2 gm_e),
+referred to ``cms``. Because Q4's drain is the diode node ``cmc``, Q3 and Q4 both
+sit one VSG below ``vdd`` and their Vsd differ by 9 to 17 mV, so (1 - Am) stays
+below 1e-3.
+
+==============================  ==========  ==========  ==========
+Quantity (schematic)            tt          ss_cold     ff_hot
+==============================  ==========  ==========  ==========
+gm_e                            31.7 uS     35.9 uS     27.8 uS
+gm3                             12.5 uS     13.5 uS     11.5 uS
+RSS                             1.29 Mohm   1.04 Mohm   1.62 Mohm
+Acm = -1/(2 gm3 RSS)            -30.1 dB    -28.9 dB    -31.4 dB
+1 - Am                          5.7e-4      3.8e-4      8.3e-4
+(1 - Am) Iss / (2 gm_e)         0.020 mV    0.011 mV    0.034 mV
+Output CM error over 0.8 Vpp    3.5 mV      2.2 mV      4.0 mV
+==============================  ==========  ==========  ==========
+
+The first six lines are from ``signoff sim signoff/puktrim.toml cmfb_sizing
+--corner C --schematic`` (device probes need the schematic). The last line is
+the ``swing`` bench on the extracted OTA and CMFB amplifier, against the
+specification's 20 mV. The mirror's share of it is under a tenth. The rest
+is the pair's imbalance, which makes up the difference between the current
+that the OTA sources must carry and 8/7 of the diode current, and the spikes
+at the sense phases' edges. ``doc/cmfb_sizing.rst`` gives the derivation and
+the device table.
+
+Controller
+----------
+
+The controller is synthesised from ``rtl/puktrim_cal.sv`` as it stands and
+taken through the kit's stock OpenROAD flow by ``flow/run.sh`` (``make flow``,
+and the ``flow`` bench in CI). The flow closes timing at the slow corner
+(1.08 V, 125 C) and the fast corner (1.32 V, -40 C) of the kit's cell
+library with a 5 % derate on cells and nets and a 1 MHz clock. Both corners
+lie outside the operating range, so they bound it.
+
+=======================  ================  =========================================
+Figure                   Value             Source
+=======================  ================  =========================================
+Cells                    175               flow, 31 flip-flops, fill excluded
+Standard-cell area       2816 um2          flow, core 5343 um2 at 53 % utilisation
+Routing violations       0                 flow
+Worst setup slack        698.6 ns          flow, slow corner
+Worst hold slack         0.101 ns          flow, fast corner
+Power at 1 MHz           3.0 uW            flow, fast corner, default switching activity
+=======================  ================  =========================================
+
+The power is OpenSTA's estimate with its default activity, since no
+activity file is given, and it is not part of the transistor figure of the
+analog macro. The controller's own testbench (``benches/rtl``, ``rtl`` bench)
+checks the code of every search against a behavioural OTA and comparator,
+the ``pgood`` and ``bypass`` sequences and the 112 cycles to ``done``, and its
+reset test finds no unknown output with ``pgood`` low.
+
+Area
+----
+
+The drawn core is reported only. The other analog cells are not drawn.
+
+=====================  ==========  ====================================
+Cell                   Area        Source
+=====================  ==========  ====================================
+``puktrim_ota``        9429 um2    drawn layout, DRC clean, LVS matched
+``puktrim_cmfb_amp``   5564 um2    drawn layout, DRC clean, LVS matched
+``puktrim_cal``        2816 um2    flow, standard cells without fill
+=====================  ==========  ====================================
+
+.. image:: puktrim_ota_layout.png
+.. image:: puktrim_cmfb_amp_layout.png
+
+Plots
+-----
+
+``make plots`` (``scripts/plots.py``, which needs matplotlib) makes the four
+plots below from its own signoff runs, and prints each command. The mismatch
+plot reads the run folders of ``make mismatch``, which must have run in the
+same checkout. Every run has the OTA and the CMFB amplifier extracted and
+the other cells schematic.
+
+.. image:: loop_gain.png
+
+DM and CM loop gain and phase at tt, ss_cold and ff_hot, with the phase
+margin marked at each unity-gain frequency
+(``signoff sim signoff/puktrim.toml stability --corner C``). The margins are
+74.2 and 64.4 degrees at tt, 72.5 and 61.6 at ss_cold, and 75.8 and 66.4 at
+ff_hot (DM and CM).
+
+.. image:: offset_mismatch.png
+
+Input offset before and after calibration for each of 30 mismatch draws
+(seed 7) at the three corners (``make mismatch``, the ``system`` bench). Draws
+that start within half a step of zero keep code 31 and lie on the diagonal.
+
+.. image:: output_cm_swing.png
+
+Output common mode against ``vcm`` over the 0.8 Vpp differential swing at the
+three corners (``signoff sim signoff/puktrim.toml swing --corner C``, 16 to
+88 us). The largest excursions are the spikes at the sense phases' edges.
+
+.. image:: calibration.png
+
+One calibration at tt, mismatch draw 20002
+(``signoff sim signoff/puktrim.toml system --corner tt --samples 2 --seed 2``):
+the differential output, the trim code and the controller's ``fire``,
+``rstout`` and ``done``. The raw offset of 0.51 mV is read in bypass (24 to
+32 us), the search ends at code 30, and the residual is 0.05 mV. The charge
+step at 162 us shows the amplifier in use after ``done``.

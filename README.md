@@ -34,12 +34,15 @@ simulated from their schematics.
 ## Results
 
 The figures below come from one `signoff run signoff/puktrim.toml` in
-`.ci/run` (report in `build/signoff/puktrim/report.json`), at the corners tt
-(1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C), with
-5 mismatch seeds where the row asks for them. The OTA and the CMFB amplifier
+`.ci/run` on a clean clone of commit 7b5f78a (report in
+`build/signoff/puktrim/report.json`), at the corners tt (1.2 V, 27 C),
+ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C), with 5 mismatch
+seeds where the row asks for them (2 for the model). The datasheet,
+`doc/datasheet.rst`, gives every figure with its source and run. The OTA and the CMFB amplifier
 are simulated from their extracted layouts (capacitance only), and every
-other cell from its schematic, so every figure here mixes the two. Noise is a
-`.noise` estimate.
+other cell from its schematic, so every figure here mixes the two. The model's
+figure compares the model with those transistors, and the controller's rows
+come from Icarus and the stock OpenROAD flow. Noise is a `.noise` estimate.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
@@ -62,8 +65,13 @@ other cell from its schematic, so every figure here mixes the two. Noise is a
 | Comparator offset, mean +- 3 sigma of 30 draws (own row) | within +-9 mV | 5.8 mV | ff_hot | `comparator` |
 | Input noise at 10 kHz (stretch, .noise estimate) | at most 60 nV/rtHz | 71.3 nV/rtHz, missed (61.7 at tt) | ff_hot | `noise` |
 | DC CMRR under mismatch (stretch) | at least 80 dB | 87.8 dB | tt, sample 1 | `cmrr` |
-| Model against transistors | at most 0.15 mV | not built | | `model` |
-| Controller bench, reset test, flow | | not built | | `rtl`, `flow` |
+| Model against transistors, residual offset | at most 0.15 mV | 0.0006 mV | ss_cold, sample 2 | `model` |
+| Trim range, input-referred (own row) | at least 12 mV | 13.8 mV | ss_cold | `model` |
+| Trim step, input-referred (own row) | 0.3 to 0.6 mV | 0.663 mV, missed | ff_hot | `model` |
+| Controller testbench failures | 0 | 0 | | `rtl` |
+| Controller outputs unknown in reset | 0 | 0 | | `rtl` |
+| Controller routing violations, stock flow | 0 | 0 | | `flow` |
+| Controller setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 698.6 ns and 0.101 ns | | `flow` |
 
 The drawn core has its own configuration, `signoff/puktrim_core.toml`, which
 runs the kit's DRC, LVS against the schematics, extraction, and the `core`
@@ -90,9 +98,15 @@ Everything still open is listed in `signoff/pending`.
 
 ## Use
 
+The datasheet is `doc/datasheet.rst`: pins, operating conditions, modes,
+usage rules, the electrical characteristics with the source and run of each
+figure, the CMFB sizing, the model, the controller's flow figures and the
+area.
+
 `make sim` builds the controller and runs the whole circuit with its
-calibration at typical, printing the offsets, calibration cycles, power and
-charge error:
+calibration at typical, on two mismatch draws of seed 2, and prints each
+draw's raw and trimmed offset side by side (signoff runs no single draw, so
+the second draw comes along):
 
     make sim
 
@@ -103,12 +117,17 @@ the drawn core, then `signoff run` on every configuration in `signoff/`:
 
 `make layout` draws the core into `build/gds/` from the kit's PCells, with
 the sizes read from `cells/puktrim_ota.spice` and `cells/puktrim_cmfb_amp.spice`,
-and `make snapshots` renews the two pictures in `doc/`. The sweeps that are
-too long for CI write their results into `doc/corners.rst`:
+and `make snapshots` renews the two pictures in `doc/`. `make lint` reads the
+controller with Icarus, Verilator and Yosys, `make rtl-bench` runs its own
+testbench and reset test, and `make flow` takes it through the kit's stock
+OpenROAD flow into `build/flow/`. The sweeps that are too long for CI write
+their results into `doc/`:
 
     make crossings       # every block bench at the supply, temperature and passive crossings
     make mismatch        # the whole circuit over 30 draws at each corner
     make recalibration   # a stored code replayed at -20 and 85 C
+    make records         # long charge-amplifier records from the model, doc/records.rst
+    make plots           # the datasheet's plots, after make mismatch
 
 The charge amplifier around the OTA must hold its reset switches open while
 `done` is low, because a reset inside an integration window clamps the
@@ -127,15 +146,18 @@ from that scaling, not a run).
 
 The project needs ngspice (with d_cosim and Icarus's `ivlng`), Icarus
 Verilog, Verilator, Yosys with `read_slang`, KLayout with the IHP SG13G2
-kit's PCells (under `$PDK_ROOT`), Python 3 with numpy, pytest and the klayout
-module, and `signoff`, the sign-off command of this workplace, which judges the
-benches against the specification. Only a last line of SIGNOFF PASS from
+kit's PCells (under `$PDK_ROOT`), OpenROAD with OpenROAD-flow-scripts and
+its ihp-sg13g2 platform (under `$FLOW_HOME`), Python 3 with numpy, pytest and
+the klayout module (and matplotlib for `make plots` and `make records`), and
+`signoff`, the sign-off command of this workplace, which judges the benches
+against the specification. Only a last line of SIGNOFF PASS from
 `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`, which is the state of this release.
 
 A `system` run takes about one CPU-minute (`make mismatch`: 103 CPU-minutes
-for 101 runs). The whole of `.ci/run` took 9.6 minutes of wall time
-(61 CPU-minutes) on 8 cores, from a clean clone with an empty HOME.
+for 101 runs), and a `model` run about two. The whole of `.ci/run` took
+24.1 minutes of wall time (101 CPU-minutes) on 8 cores, from a clean clone of
+commit 7b5f78a with an empty HOME.
 
 ## Layout of the repository
 
@@ -144,9 +166,10 @@ for 101 runs). The whole of `.ci/run` took 9.6 minutes of wall time
 | `cells/` | one hand-written SPICE subcircuit a block, and the top `puktrim.spice` |
 | `layout/` | the layout script of the drawn core, its rule measurements and the picture script |
 | `rtl/` | the calibration controller and its co-simulation wrapper |
-| `benches/` | ngspice decks, one per figure group, and `blocks/` for block benches |
-| `puktrim/` | Python measurements that the benches' `post` scripts run |
-| `scripts/` | the sweeps outside CI, which write `doc/corners.rst` |
+| `flow/` | the controller's configuration of the stock OpenROAD flow, its script and report reader |
+| `benches/` | ngspice decks, one per figure group, `blocks/` for block benches and `rtl/` for the controller's testbench |
+| `puktrim/` | Python measurements that the benches' `post` scripts run, the model and its bench |
+| `scripts/` | the sweeps and plots outside CI, which write into `doc/` |
 | `tests/` | pytest cases, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the specification's limits and the open items |
-| `doc/` | design review, design notes and the CMFB sizing |
+| `doc/` | datasheet, design review, design notes, CMFB sizing, corners and model records |
