@@ -157,7 +157,8 @@ listed in `signoff/pending`, which is the state of this release.
 A `system` run takes about one CPU-minute (`make mismatch`: 103 CPU-minutes
 for 101 runs), and a `model` run about two. The whole of `.ci/run` took
 24.1 minutes of wall time (101 CPU-minutes) on 8 cores, from a clean clone of
-commit 7b5f78a with an empty HOME.
+commit 7b5f78a with an empty HOME while other work shared the machine, and
+18.8 minutes (94 CPU-minutes) on commit a5e31b0 with the machine to itself.
 
 ## Layout of the repository
 
