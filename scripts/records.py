@@ -53,6 +53,8 @@ def long_record(readings, seed):
 def error_density(error, segments=16):
     """Output error density, averaged over Hann-windowed segments of the record."""
     length = len(error) // segments
+    if length < 16:
+        raise ValueError(f"a record of {len(error)} cycles is too short for {segments} segments")
     window = np.hanning(length)
     pieces = error[:segments * length].reshape(segments, length) * window
     power = np.mean(np.abs(np.fft.rfft(pieces, axis=1)) ** 2, axis=0)
