@@ -4,11 +4,9 @@ puktrim model readings and a calibration on transistors, one mismatch draw
 .include charge_amp.inc
 
 * SUPPLY, BIAS AND REFERENCE
-* The dc values set the operating point of the noise analysis, and the transient starts from the
-* waveforms' values at zero.
-vsupply vsrc 0 dc {vdd} pwl(0 0 10u {vdd})
+vsupply vsrc 0 pwl(0 0 10u {vdd})
 rsupply vsrc vdd 10
-ibias vdd ibias dc 1u pwl(0 0 10u 1u)
+ibias vdd ibias pwl(0 0 10u 1u)
 rbias vdd ibias 100meg
 rcmtop vdd vcmdiv 20k
 rcmbot vcmdiv 0 20k
@@ -16,15 +14,15 @@ XCDEC vcmdiv 0 cap_cmim w=81.6u l=81.6u
 rcm vcmdiv vcm 10k
 
 * CLOCK AND PHASES
-vclk clksrc 0 dc 0 pulse(0 {vdd} 11u 2n 2n 498n 1u)
+vclk clksrc 0 pulse(0 {vdd} 11u 2n 2n 498n 1u)
 rclk clksrc clk 1k
-vphi1 phi1src 0 dc 0 pulse(0 {vdd} 0.1u 2n 2n 3.8u 8u)
+vphi1 phi1src 0 pulse(0 {vdd} 0.1u 2n 2n 3.8u 8u)
 rphi1 phi1src phi1 1k
-vphi2 phi2src 0 dc 0 pulse(0 {vdd} 4.1u 2n 2n 3.8u 8u)
+vphi2 phi2src 0 pulse(0 {vdd} 4.1u 2n 2n 3.8u 8u)
 rphi2 phi2src phi2 1k
 
 * POWER-GOOD
-vpgood pgoodsrc 0 dc 0 pwl(0 0 159.3u 0 159.302u {vdd})
+vpgood pgoodsrc 0 pwl(0 0 159.3u 0 159.302u {vdd})
 rpgood pgoodsrc pgood 1k
 vbypass bypass 0 0
 
@@ -36,30 +34,30 @@ vbypass bypass 0 0
 *                through the comparator
 * 157.7 us       the controller takes over, pgood at 159.3 us, residual in unity feedback after done
 * 287.7 us       two integrations of 16 cycles at the controller's code, half low and then high
-vselcode selcode 0 dc {vdd} pwl(0 {vdd} 157.7u {vdd} 157.702u 0)
-vselseq selseq 0 dc {vdd} pwl(0 {vdd} 157.7u {vdd} 157.702u 0 287.7u 0 287.702u {vdd})
-vbcal bcal 0 dc 0 pwl(0 {vdd} 12u {vdd} 12.002u 0 287.7u 0 287.702u {vdd})
-vbrstout brstout 0 dc 0 pwl(0 {vdd} 12u {vdd} 12.002u 0 287.7u 0 287.702u {vdd} 291u {vdd} 291.002u 0
+vselcode selcode 0 pwl(0 {vdd} 157.7u {vdd} 157.702u 0)
+vselseq selseq 0 pwl(0 {vdd} 157.7u {vdd} 157.702u 0 287.7u 0 287.702u {vdd})
+vbcal bcal 0 pwl(0 {vdd} 12u {vdd} 12.002u 0 287.7u 0 287.702u {vdd})
+vbrstout brstout 0 pwl(0 {vdd} 12u {vdd} 12.002u 0 287.7u 0 287.702u {vdd} 291u {vdd} 291.002u 0
 + 308u 0 308.002u {vdd} 309u {vdd} 309.002u 0)
-vbdone bdone 0 dc {vdd} pwl(0 0 12u 0 12.002u {vdd} 114u {vdd} 114.002u 0)
-vbhalf bhalf 0 dc 0 pwl(0 0 102u 0 102.002u {vdd} 112u {vdd} 112.002u 0 308u 0 308.002u {vdd})
-vbt5 btrim5 0 dc 0 pwl(0 0 22u 0 22.002u {vdd} 32u {vdd} 32.002u 0 92u 0 92.002u {vdd} 102u {vdd}
+vbdone bdone 0 pwl(0 0 12u 0 12.002u {vdd} 114u {vdd} 114.002u 0)
+vbhalf bhalf 0 pwl(0 0 102u 0 102.002u {vdd} 112u {vdd} 112.002u 0 308u 0 308.002u {vdd})
+vbt5 btrim5 0 pwl(0 0 22u 0 22.002u {vdd} 32u {vdd} 32.002u 0 92u 0 92.002u {vdd} 102u {vdd}
 + 102.002u 0)
-vbt4 btrim4 0 dc {vdd} pwl(0 {vdd} 12u {vdd} 12.002u 0 22u 0 22.002u {vdd} 82u {vdd} 82.002u 0
+vbt4 btrim4 0 pwl(0 {vdd} 12u {vdd} 12.002u 0 22u 0 22.002u {vdd} 82u {vdd} 82.002u 0
 + 102u 0 102.002u {vdd})
-vbt3 btrim3 0 dc {vdd} pwl(0 {vdd} 12u {vdd} 12.002u 0 22u 0 22.002u {vdd} 72u {vdd} 72.002u 0
+vbt3 btrim3 0 pwl(0 {vdd} 12u {vdd} 12.002u 0 22u 0 22.002u {vdd} 72u {vdd} 72.002u 0
 + 82u 0 82.002u {vdd} 92u {vdd} 92.002u 0 102u 0 102.002u {vdd})
-vbt2 btrim2 0 dc {vdd} pwl(0 {vdd} 12u {vdd} 12.002u 0 22u 0 22.002u {vdd} 62u {vdd} 62.002u 0
+vbt2 btrim2 0 pwl(0 {vdd} 12u {vdd} 12.002u 0 22u 0 22.002u {vdd} 62u {vdd} 62.002u 0
 + 72u 0 72.002u {vdd} 92u {vdd} 92.002u 0 102u 0 102.002u {vdd})
-vbt1 btrim1 0 dc {vdd} pwl(0 {vdd} 12u {vdd} 12.002u 0 22u 0 22.002u {vdd} 52u {vdd} 52.002u 0
+vbt1 btrim1 0 pwl(0 {vdd} 12u {vdd} 12.002u 0 22u 0 22.002u {vdd} 52u {vdd} 52.002u 0
 + 62u 0 62.002u {vdd} 92u {vdd} 92.002u 0 102u 0 102.002u {vdd})
-vbt0 btrim0 0 dc {vdd} pwl(0 {vdd} 12u {vdd} 12.002u 0 22u 0 22.002u {vdd} 42u {vdd} 42.002u 0
+vbt0 btrim0 0 pwl(0 {vdd} 12u {vdd} 12.002u 0 22u 0 22.002u {vdd} 42u {vdd} 42.002u 0
 + 52u 0 52.002u {vdd} 92u {vdd} 92.002u 0 102u 0 102.002u {vdd})
 
 * Comparator fires: 20 on the ramp, then one after each integration. The two sources never
 * pulse together, so their sum is their OR.
-vbfireramp bfiremid 0 dc 0 pulse(0 {vdd} 137.5u 2n 2n 498n 1u 20)
-vbfireint bfire bfiremid dc 0 pwl(0 0 307u 0 307.002u {vdd} 308u {vdd} 308.002u 0
+vbfireramp bfiremid 0 pulse(0 {vdd} 137.5u 2n 2n 498n 1u 20)
+vbfireint bfire bfiremid pwl(0 0 307u 0 307.002u {vdd} 308u {vdd} 308.002u 0
 + 325u 0 325.002u {vdd} 326u {vdd} 326.002u 0)
 
 * CONTROLLER
@@ -71,18 +69,13 @@ Xctl vdd 0 clk pgood bypass cmp selcode selseq bcal brstout bfire bhalf
 Xdut vdd 0 ibias vcm inp inn outp outn phi1 phi2 cal rstout fire half
 + trim5 trim4 trim3 trim2 trim1 trim0 cmp puktrim
 
-* The sense node has no DC path but the phases, so two 1 Tohm bench resistors give it one for the
-* noise analysis. Their time constant with the sense capacitors is far beyond the run.
-rcmsp outp xdut.cms 1t noisy=0
-rcmsn outn xdut.cms 1t noisy=0
-
 * CHARGE AMPLIFIER
 * Two output levels of +-0.2 V for the gain, then a ramp of the output from -20 to +20 mV.
-vsp spsrc 0 dc {vdd/2} pwl(0 {vdd/2} 115u {vdd/2} 115.002u {vdd/2+0.1} 125u {vdd/2+0.1}
+vsp spsrc 0 pwl(0 {vdd/2} 115u {vdd/2} 115.002u {vdd/2+0.1} 125u {vdd/2+0.1}
 + 125.002u {vdd/2-0.1} 135u {vdd/2-0.1} 135.002u {vdd/2-0.01} 137u {vdd/2-0.01} 157u {vdd/2+0.01}
 + 157.5u {vdd/2})
 rsp spsrc sp 1k
-vsn snsrc 0 dc {vdd/2} pwl(0 {vdd/2} 115u {vdd/2} 115.002u {vdd/2-0.1} 125u {vdd/2-0.1}
+vsn snsrc 0 pwl(0 {vdd/2} 115u {vdd/2} 115.002u {vdd/2-0.1} 125u {vdd/2-0.1}
 + 125.002u {vdd/2+0.1} 135u {vdd/2+0.1} 135.002u {vdd/2+0.01} 137u {vdd/2+0.01} 157u {vdd/2-0.01}
 + 157.5u {vdd/2})
 rsn snsrc sn 1k

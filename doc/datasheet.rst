@@ -1,8 +1,9 @@
 puktrim datasheet
 =================
 
-puktrim is a fully differential folded-cascode OTA of about 16 uW for the
-switched-capacitor charge amplifier of an always-on MEMS readout. It is built
+puktrim is a fully differential folded-cascode OTA for the switched-capacitor
+charge amplifier of an always-on MEMS readout, drawing 16.5 uW at tt with its
+bias (``system`` bench, extracted, below). It is built
 on IHP SG13G2 with sg13_lv devices and runs from 1.08 to 1.32 V over -20 to
 85 C. At power-up it trims its own input offset to within 0.5 mV.
 
@@ -143,9 +144,9 @@ Usage rules
   A reset inside an integration window clamps the outputs, and the
   comparator then decides on its own offset.
 - During calibration each output carries its 2 pF load, the comparator and,
-  through Cf, the input capacitors. The integration gain (150 at ff_hot) is
-  inversely proportional to that load, so a larger load divides the
-  comparator's offset less.
+  through Cf, the input capacitors. The integration gain (149 at ff_hot in the
+  ``model`` bench, extracted) is inversely proportional to that load, so a
+  larger load divides the comparator's offset less.
 - The sense phases must keep running during calibration, because they hold
   the output common mode.
 - ``vcm`` must be settled before ``pgood`` rises, because the preset and the
@@ -236,7 +237,8 @@ the comparator's threshold. The residual is V(c, 0) at the final code. The
 ``model_agreement`` row holds the difference between this residual and the
 transistors' residual to 0.15 mV at each corner, over two draws.
 
-In the CI run the model found the controller's code in every draw:
+In the CI run of commit 7b5f78a (extracted for the transistors) the model
+found the controller's code in every draw:
 
 =================  ==========  ====================  ====================  =============  ===========
 Corner, draw       Pre-trim    Code, model and       Residual, model and   Difference     Integration
@@ -303,8 +305,8 @@ We sized it from the two equations of the current-mirror-loaded pair. The
 pair's common-mode gain is Acm = -1/(2 gm3 RSS), and the mirror-ratio error
 (1 - Am) gives a systematic output common-mode error of (1 - Am) Iss / (2 gm_e),
 referred to ``cms``. Because Q4's drain is the diode node ``cmc``, Q3 and Q4 both
-sit one VSG below ``vdd`` and their Vsd differ by 9 to 17 mV, so (1 - Am) stays
-below 1e-3.
+sit one VSG below ``vdd`` and their Vsd differ by 9 to 17 mV (schematic, table
+below), so (1 - Am) stays below 1e-3.
 
 ==============================  ==========  ==========  ==========
 Quantity (schematic)            tt          ss_cold     ff_hot

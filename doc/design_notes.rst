@@ -372,3 +372,15 @@ Metal3 spacing violation survived detailed-routing iterations 3 to 15, and
 routing took 77 to 91 s (``make flow``). It ended clean, so this cost time
 rather than correctness. A core margin of 20 um clears it by iteration 3, and
 routing now takes about 10 s.
+
+Comparator ramp of the model bench missed the threshold
+-------------------------------------------------------
+
+In the first ``model`` bench the code went from the last unity-feedback
+reading (0 with half) to 31 in the same instant that the reset opened. The
+charge amplifier then amplified that step, and the ramp meant to cross the
+comparator's threshold ran from -48 to -10 mV, so ``cmp`` never changed and
+the bench failed (tt, ``signoff sim signoff/puktrim.toml model --corner tt
+--samples 2 --seed 1``). The bench now sets code 31 two microseconds before
+the reset opens, so the ramp starts from the pre-trim offset and spans
++-20 mV about it.

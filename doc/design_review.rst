@@ -48,9 +48,10 @@ Findings of the plan review
      - serious
      - The model bench measures the comparator offset, the bit weights, the
        half cell and the integration gain, and replays the search with them
-     - ``model`` in CI: the model's code equals the controller's on
-       transistors in every draw at the three corners (codes 28 to 31), and
-       the residuals agree within 0.001 mV. Reading the bit steps far from
+     - ``model`` in the CI run of commit 7b5f78a (extracted OTA and CMFB
+       amplifier): the model's code equals the controller's on transistors
+       in every draw at the three corners (codes 28 to 31), and the
+       residuals agree within 0.001 mV. Reading the bit steps far from
        balance broke this at first (design notes)
    * - 4
      - The residual budget used the undegraded gm1
@@ -139,7 +140,7 @@ Cases of the second reading
        ``bypass`` release with ``pgood`` high clears ``done`` and calibrates
      - ``controller`` block bench (112 cycles from a ``bypass`` release),
        ``system``, and the ``rtl`` testbench, which checks both sequences
-       with 0 failures
+       with 0 failures in CI
 
 Review of the CMFB change
 -------------------------

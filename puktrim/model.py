@@ -1,7 +1,5 @@
-import argparse
 import json
 import math
-import sys
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -155,10 +153,12 @@ def record(readings, inputs, seed=0):
         "signal": signal, "offset": offset_left, "white": amplify + release, "flicker": slow}
 
 
+def sine_inputs(cycles, amplitude, periods=64):
+    return amplitude * np.sin(2 * math.pi * periods * np.arange(cycles) / cycles)
+
+
 def record_figures(readings, cycles=2**16, amplitude=0.2, seed=0):
-    periods = 64
-    phase = 2 * math.pi * periods * np.arange(cycles) / cycles
-    inputs = amplitude * np.sin(phase)
+    inputs = sine_inputs(cycles, amplitude)
     output, parts = record(readings, inputs, seed)
     error = output - (CIN / CF) * inputs
     return {
@@ -181,43 +181,3 @@ def save(readings, path):
 
 def load(path):
     return Readings(**json.loads(Path(path).read_text()))
-
-
-def summary(readings):
-    code, offset_left = residual(readings)
-    white, flicker = noise_fit(readings)
-    return [
-        ("model_code", code),
-        ("model_residual_mv", 1e3 * offset_left),
-        ("trim_step_mv", 1e3 * trim_step(readings)),
-        ("trim_range_mv", 1e3 * trim_range(readings)),
-        ("comparator_input_referred_uv", 1e6 * abs(readings.comparator_threshold) / readings.integration_gain),
-        ("noise_10k_nv", 1e9 * noise_at(readings, 10e3)),
-        ("noise_white_nv", 1e9 * math.sqrt(white)),
-        ("noise_corner_hz", flicker / white),
-    ]
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m puktrim.model")
-    parser.add_argument("readings", nargs="+", type=Path, help="readings files written by the model bench")
-    parser.add_argument("--cycles", type=int, default=2**16)
-    parser.add_argument("--seed", type=int, default=0)
-    options = parser.parse_args(argv)
-    try:
-        for path in options.readings:
-            readings = load(path)
-            print(f"# {path}")
-            for name, value in summary(readings):
-                print(f"{name} = {value:.6g}")
-            for name, value in record_figures(readings, options.cycles, seed=options.seed).items():
-                print(f"{name} = {value:.6g}")
-    except (OSError, ValueError, TypeError, KeyError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    print("noise figures are .noise estimates: ngspice has no periodic noise analysis")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -158,12 +158,7 @@ def readings_from_run(folder):
     readings.integration_gain = (integrated_high - integrated_low) / readings.half_step
     readings.integration_offset = integrated_low - readings.integration_gain * model.offset(readings, code, 0)
 
-    transistors = {
-        "code": code,
-        "residual": measure.window_mean(time, vod, RESIDUAL_WINDOW),
-        "integration_low": integrated_low,
-        "integration_high": integrated_high,
-    }
+    transistors = {"code": code, "residual": measure.window_mean(time, vod, RESIDUAL_WINDOW)}
     return readings, transistors
 
 
@@ -193,7 +188,7 @@ def bench():
     ]
     for name, value in figures:
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
-    print("noise_10k_nv is a .noise estimate of the OTA in unity feedback with the phases open")
+    print("noise_10k_nv is a .noise estimate of the OTA in unity feedback with the phases held")
 
 
 def main(argv=None):

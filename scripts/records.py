@@ -44,8 +44,7 @@ def readings_at(corner, jobs, run=True):
 # RECORDS
 
 def long_record(readings, seed):
-    phase = 2 * np.pi * 64 * np.arange(CYCLES) / CYCLES
-    inputs = AMPLITUDE * np.sin(phase)
+    inputs = model.sine_inputs(CYCLES, AMPLITUDE)
     output, parts = model.record(readings, inputs, seed)
     return output - (model.CIN / model.CF) * inputs, parts
 

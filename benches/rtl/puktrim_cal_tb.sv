@@ -186,6 +186,19 @@ module puktrim_cal_tb;
     check_search();
   endtask
 
+  // Bypass must hold for 20 cycles without a search, and its release must calibrate
+  task automatic hold_bypass_then_release(input string name, input real offset);
+    hold_no_search = 1'b1;
+    repeat (20) @(negedge clk);
+    check_bypassed("held");
+    begin_case(name);
+    offset_uv = offset;
+    #(QUARTER_CYCLE);
+    hold_no_search = 1'b0;
+    request_bypass_release();
+    check_search();
+  endtask
+
   task automatic request_bypass_release();
     bypass = 1'b0;
     edges = 0;
@@ -365,16 +378,7 @@ module puktrim_cal_tb;
     hold_outputs = 1'b0;
     @(negedge clk);
     check_bypassed("on the third edge");
-    hold_no_search = 1'b1;
-    repeat (20) @(negedge clk);
-    check_bypassed("held");
-
-    begin_case("bypass released after done");
-    offset_uv = -12600.0;
-    #(QUARTER_CYCLE);
-    hold_no_search = 1'b0;
-    request_bypass_release();
-    check_search();
+    hold_bypass_then_release("bypass released after done", -12600.0);
 
     // bypass raised during a search aborts it
     begin_case("bypass raised during a search");
@@ -386,16 +390,7 @@ module puktrim_cal_tb;
     edges = 0;
     do @(negedge clk); while (edges < SYNC_STAGES + 1);
     check_bypassed("on the third edge");
-    hold_no_search = 1'b1;
-    repeat (20) @(negedge clk);
-    check_bypassed("held");
-
-    begin_case("bypass released after an aborted search");
-    offset_uv = -400.0;
-    #(QUARTER_CYCLE);
-    hold_no_search = 1'b0;
-    request_bypass_release();
-    check_search();
+    hold_bypass_then_release("bypass released after an aborted search", -400.0);
 
     $display("%0d cases", cases);
     $display("failures = %0d", failures);

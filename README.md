@@ -155,7 +155,8 @@ against the specification. Only a last line of SIGNOFF PASS from
 listed in `signoff/pending`, which is the state of this release.
 
 A `system` run takes about one CPU-minute (`make mismatch`: 103 CPU-minutes
-for 101 runs), and a `model` run about two. The whole of `.ci/run` took
+for 101 runs), and a `model` run about two (108 s of transient at tt with
+the machine otherwise idle). The whole of `.ci/run` took
 24.1 minutes of wall time (101 CPU-minutes) on 8 cores, from a clean clone of
 commit 7b5f78a with an empty HOME while other work shared the machine, and
 18.8 minutes (94 CPU-minutes) on commit a5e31b0 with the machine to itself.
