@@ -19,18 +19,7 @@ module puktrim_cal_reset_tb;
   logic        done;
   logic [10:0] outputs;
 
-  puktrim_cal controller (
-      .clk   (clk),
-      .pgood (pgood),
-      .bypass(bypass),
-      .cmp   (cmp),
-      .cal   (cal),
-      .rstout(rstout),
-      .fire  (fire),
-      .half  (half),
-      .trim  (trim),
-      .done  (done)
-  );
+  puktrim_cal controller (.*);
 
   assign outputs = {cal, rstout, fire, half, trim, done};
 

@@ -28,18 +28,7 @@ module puktrim_cal_tb;
   logic [5:0] trim;
   logic       done;
 
-  puktrim_cal controller (
-      .clk   (clk),
-      .pgood (pgood),
-      .bypass(bypass),
-      .cmp   (cmp),
-      .cal   (cal),
-      .rstout(rstout),
-      .fire  (fire),
-      .half  (half),
-      .trim  (trim),
-      .done  (done)
-  );
+  puktrim_cal controller (.*);
 
   always #(PERIOD / 2) clk = ~clk;
 
