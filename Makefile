@@ -43,8 +43,12 @@ CORE_PNG  := doc/puktrim_ota_layout.png doc/puktrim_cmfb_amp_layout.png
 
 layout: $(CORE_GDS)
 
+# The kit's PCell library writes fixed-name files into the temporary folder and deletes them,
+# so each drawing gets a folder of its own to avoid a clash with another drawing at the same time.
 $(CORE_GDS) &: layout/puktrim_core.py cells/puktrim_ota.spice cells/puktrim_cmfb_amp.spice
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/puktrim_core.py
+	scratch=$$(mktemp -d) && \
+	  TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/puktrim_core.py; \
+	  status=$$?; rm -rf $$scratch; exit $$status
 
 rules: layout
 	$(PYTHON) layout/rules.py --check $(CORE_GDS)

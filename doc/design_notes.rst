@@ -384,3 +384,15 @@ the bench failed (tt, ``signoff sim signoff/puktrim.toml model --corner tt
 --samples 2 --seed 1``). The bench now sets code 31 two microseconds before
 the reset opens, so the ramp starts from the pre-trim offset and spans
 +-20 mV about it.
+
+Parallel layout builds clashed in the kit's PCell library
+---------------------------------------------------------
+
+In the ``.ci/run`` of commit 21dc580 two planted circuit faults were not
+judged. Their builds (``make -B layout``) ran at the same time, and the kit's
+PCell library writes a preprocessed module under a fixed name in the
+temporary folder and deletes it after loading. One build deleted
+``/tmp/NoFillerStack_code_pre.py`` and ``/tmp/bondpad_code_pre.py`` while the
+other was reading them, so both stopped. Earlier runs had not overlapped
+that way. Each drawing now runs with a temporary folder of its own (TMPDIR),
+and three parallel ``make -B layout`` in separate copies all finished.
