@@ -1,4 +1,4 @@
-.subckt puktrim_bias vdd vss ibias vbp vbpc vbnc vbdac
+.subckt puktrim_bias vdd vss ibias vbp vbpc vbnc
 
 * NMOS MASTER, CASCODED
 * ibias lands on the cascode drain, which is vbn, so the master sees the same
@@ -14,35 +14,16 @@ XMPB2 vbnc vbp  vdd vdd sg13_lv_pmos w=1u l=2u      ; 0.5 uA into the vbnc diode
 * The pull-downs of vbp and vbpc carry no cascode, because a cascode gated by
 * vbnc would let the whole bias rest with every current at zero.
 XMNB2 vbp  ibias vss vss sg13_lv_nmos w=4u l=8u     ; 0.5 uA from vbn
-XMPM  pm   vbp  vdd vdd sg13_lv_pmos w=1u l=2u      ; 0.5 uA, feeds only the bias branches and the DAC
-XMPMC vbp  vbpc pm  vdd sg13_lv_pmos w=4u l=2u      ; cascode, so the master matches its cascoded DAC copy
+XMPM  pm   vbp  vdd vdd sg13_lv_pmos w=1u l=2u      ; 0.5 uA, feeds only the bias branches and the trim reference
+XMPMC vbp  vbpc pm  vdd sg13_lv_pmos w=4u l=2u      ; cascode, so the master matches its cascoded copies
 
 * PMOS CASCODE GATE
 XMNB3 vbpc ibias vss vss sg13_lv_nmos w=4u l=8u     ; 0.5 uA from vbn
 XMPCD vbpc vbpc vdd vdd sg13_lv_pmos w=1u l=4u      ; VSG above the cascode VSG by about 0.18 V of source Vsd, which splits the top headroom at 1.08 V
-
-* DAC UNIT BIAS
-* A 1.5 uA copy runs into a replica of the DAC unit stack with m=150, so the
-* unit cell carries about 12 nA and the range stays near +-12.8 mV where gm1
-* is highest (ss_cold). m=50 at 0.5 uA would set the same unit current, but
-* vbdac carries the whole array's gate, and the larger replica settles it
-* within 0.1 % before the first decision when pgood rises at the end of the
-* supply ramp.
-XMPD  pd   vbp  vdd vdd sg13_lv_pmos w=1u l=2u m=3
-XMPDC vbdac vbpc pd vdd sg13_lv_pmos w=4u l=2u m=3
-XMD1 vbdac vbdac d1 vss sg13_lv_nmos w=1u l=10u m=150
-XMD2 d1 vbdac d2  vss sg13_lv_nmos w=1u l=10u m=150
-XMD3 d2 vbdac d3  vss sg13_lv_nmos w=1u l=10u m=150
-XMD4 d3 vbdac d4  vss sg13_lv_nmos w=1u l=10u m=150
-XMD5 d4 vbdac d5  vss sg13_lv_nmos w=1u l=10u m=150
-XMD6 d5 vbdac d6  vss sg13_lv_nmos w=1u l=10u m=150
-XMD7 d6 vbdac d7  vss sg13_lv_nmos w=1u l=10u m=150
-XMD8 d7 vbdac vss vss sg13_lv_nmos w=1u l=10u m=150
 
 * ESTIMATED WIRE LOADS
 Cw1 ibias vss 10f   ; estimated wire load, distribution to every block
 Cw2 vbp vss 10f     ; estimated wire load
 Cw3 vbpc vss 5f     ; estimated wire load
 Cw4 vbnc vss 5f     ; estimated wire load
-Cw5 vbdac vss 10f   ; estimated wire load, runs under the DAC array
 .ends puktrim_bias
