@@ -7,12 +7,15 @@ module puktrim_cal_tb;
   localparam real PERIOD = 1000.0;  // 1 MHz clock
   localparam real QUARTER_CYCLE = PERIOD / 4;
   localparam int SYNC_STAGES = 2;
+  localparam int BYPASS_FILTER = 1;  // further edges that a bypass level must hold
   localparam int BITS = 6;
   localparam int INTEGRATION_CYCLES = 16;
   localparam int MAX_CYCLES = 120;
 
-  // Synchroniser, preset to entry, entry to first trial, then reset, integration and fire per bit
-  localparam int EXPECTED_CYCLES = SYNC_STAGES + 2 + BITS * (1 + INTEGRATION_CYCLES + 1);
+  // Preset or bypass to entry, entry to first trial, then reset, integration and fire per bit,
+  // after the edges that the request itself takes
+  localparam int SEARCH_CYCLES = 2 + BITS * (1 + INTEGRATION_CYCLES + 1);
+  localparam int EXPECTED_CYCLES = SYNC_STAGES + SEARCH_CYCLES;
 
   localparam logic [5:0] MID_SCALE = 6'd31;
 
@@ -105,8 +108,9 @@ module puktrim_cal_tb;
   endtask
 
   // EDGE COUNT
-  int edges;  // rising clock edges since the last request
-  int fires;  // comparator decisions since the last request
+  int edges;                        // rising clock edges since the last request
+  int fires;                        // comparator decisions since the last request
+  int request_edges = SYNC_STAGES;  // edges before the request takes effect
 
   always @(posedge clk) edges++;
 
@@ -158,6 +162,7 @@ module puktrim_cal_tb;
     pgood = 1'b1;
     edges = 0;
     fires = 0;
+    request_edges = SYNC_STAGES;
     hold_outputs = 1'b1;
   endtask
 
@@ -171,6 +176,7 @@ module puktrim_cal_tb;
     pgood = 1'b1;
     edges = 0;
     fires = 0;
+    request_edges = SYNC_STAGES;
     hold_outputs = 1'b1;
     check_search();
   endtask
@@ -192,13 +198,14 @@ module puktrim_cal_tb;
     bypass = 1'b0;
     edges = 0;
     fires = 0;
+    request_edges = SYNC_STAGES + BYPASS_FILTER;
     hold_outputs = 1'b1;
   endtask
 
-  // A search must start on the third edge after its request and end exactly on the
+  // A search must start on the edge after its request takes effect and end exactly on the
   // sequence's count, with the code the model gives.
   task automatic check_search_start();
-    do @(negedge clk); while (edges < SYNC_STAGES);
+    do @(negedge clk); while (edges < request_edges);
     hold_outputs = 1'b0;
     @(negedge clk);
     check(done === 1'b0 && half === 1'b1 && cal === 1'b1, {"search not started: ", outputs_text()});
@@ -212,8 +219,8 @@ module puktrim_cal_tb;
     while (done !== 1'b1 && edges < 2 * MAX_CYCLES) @(negedge clk);
     cycles = edges;
     if (cycles > worst_cycles) worst_cycles = cycles;
-    check(cycles == EXPECTED_CYCLES,
-          $sformatf("done after %0d cycles, the sequence gives %0d", cycles, EXPECTED_CYCLES));
+    check(cycles == request_edges + SEARCH_CYCLES,
+          $sformatf("done after %0d cycles, the sequence gives %0d", cycles, request_edges + SEARCH_CYCLES));
     check(cycles <= MAX_CYCLES, $sformatf("done after %0d cycles, limit %0d", cycles, MAX_CYCLES));
     check(fires == BITS, $sformatf("%0d decisions", fires));
     check_finished(code, "at done");
@@ -338,16 +345,16 @@ module puktrim_cal_tb;
     fires = 0;
     check_search();
 
-    // bypass high at power-up: done on the third edge and no search
+    // bypass high at power-up: done on the fourth edge and no search
     begin_case("bypass high at power-up");
     bypass = 1'b1;
     offset_uv = 8000.0;
     request_power_up(QUARTER_CYCLE);
     hold_no_search = 1'b1;
-    do @(negedge clk); while (edges < SYNC_STAGES);
+    do @(negedge clk); while (edges < SYNC_STAGES + BYPASS_FILTER);
     hold_outputs = 1'b0;
     @(negedge clk);
-    check_bypassed("on the third edge");
+    check_bypassed("on the fourth edge");
     repeat (3 * MAX_CYCLES) @(negedge clk);
     check_bypassed("held");
 
@@ -363,10 +370,10 @@ module puktrim_cal_tb;
     bypass = 1'b1;
     edges = 0;
     hold_outputs = 1'b1;
-    do @(negedge clk); while (edges < SYNC_STAGES);
+    do @(negedge clk); while (edges < SYNC_STAGES + BYPASS_FILTER);
     hold_outputs = 1'b0;
     @(negedge clk);
-    check_bypassed("on the third edge");
+    check_bypassed("on the fourth edge");
     hold_bypass_then_release("bypass released after done", -12600.0);
 
     // bypass raised during a search aborts it
@@ -377,8 +384,8 @@ module puktrim_cal_tb;
     await_integration(2);
     bypass = 1'b1;
     edges = 0;
-    do @(negedge clk); while (edges < SYNC_STAGES + 1);
-    check_bypassed("on the third edge");
+    do @(negedge clk); while (edges < SYNC_STAGES + BYPASS_FILTER + 1);
+    check_bypassed("on the fourth edge");
     hold_bypass_then_release("bypass released after an aborted search", -400.0);
 
     $display("%0d cases", cases);
