@@ -124,6 +124,11 @@ module puktrim_cal_tb;
   always @(posedge fire, posedge half, trim)
     if (hold_no_search) check(1'b0, {"search activity: ", outputs_text()});
 
+  // With done high the charge amplifier is in use, so it must never see a reset or a decision
+  always @(negedge clk)
+    if (done === 1'b1 && (rstout !== 1'b0 || fire !== 1'b0))
+      check(1'b0, {"rstout or fire with done high: ", outputs_text()});
+
   // PROTOCOL MONITOR
   // Integration cycles are counted only with half high, so the idle state after done
   // (rstout low, fire low) does not count as one.
@@ -247,8 +252,73 @@ module puktrim_cal_tb;
     #(QUARTER_CYCLE);
   endtask
 
+  // PARTIAL RESET
+  // A runt on pgood can clear some flops and keep others. The bench writes the named flops a
+  // quarter cycle before a rising edge. done must fall on that edge, and one whole search must
+  // follow and end on the model's code.
+  int worst_recovery_cycles = 0;
+
+  // Static, because a force cannot read an automatic variable
+  task upset(input logic [2:0] forced_state, input logic [5:0] forced_trial);
+    @(negedge clk);
+    #(QUARTER_CYCLE);
+    force controller.state = forced_state;
+    force controller.trial = forced_trial;
+    #0.001;
+    release controller.state;
+    release controller.trial;
+  endtask
+
+  task automatic check_recovery();
+    int code;
+
+    code = expected_code();
+    edges = 0;
+    fires = 0;
+    @(negedge clk);
+    check(done === 1'b0, {"done high on the edge after the partial reset: ", outputs_text()});
+    while (done !== 1'b1 && edges < 2 * MAX_CYCLES) @(negedge clk);
+    if (edges > worst_recovery_cycles) worst_recovery_cycles = edges;
+    check(edges <= MAX_CYCLES, $sformatf("done %0d cycles after the partial reset", edges));
+    check(fires == BITS, $sformatf("%0d decisions", fires));
+    check_finished(code, "after the partial reset");
+
+    // A search time later, so a loop would show
+    repeat (MAX_CYCLES) @(negedge clk);
+    check(fires == BITS, $sformatf("%0d decisions a search time after done", fires));
+    check_finished(code, "a search time after done");
+  endtask
+
+  // BYPASS GLITCHES
+  // The pulse starts 1 ps before a rising edge, so it covers exactly one edge if it is
+  // shorter than a period and two if it is shorter than two.
+  task automatic pulse_bypass(input logic level, input real width);
+    @(negedge clk);
+    #(PERIOD / 2 - 0.001);
+    bypass = level;
+    #(width);
+    bypass = ~level;
+  endtask
+
+  task automatic check_bypass_ignored_after_done(input string name, input real width);
+    int code;
+
+    begin_case(name);
+    code = expected_code();
+    hold_outputs = 1'b1;
+    pulse_bypass(1'b1, width);
+    repeat (10) @(negedge clk);
+    hold_outputs = 1'b0;
+    check_finished(code, "after the glitch");
+  endtask
+
   // CASES
   real boundary_uv;
+  string state_names[8] = '{"PRESET", "ENTRY", "TRIAL", "INTEGRATE", "DECIDE", "FINISHED", "BYPASSED",
+                            "illegal 7"};
+  logic [5:0] broken_trials[3] = '{6'b000011, 6'b101000, 6'b111111};
+  real bypass_glitch_widths[3] = '{0.002, PERIOD / 2, PERIOD - 0.002};
+  real recovery_offset_uv = -9000.0;
   real low_offsets_uv[4] = '{-100000.0, -20000.0, -16000.0, -14500.0};
   real edge_phases[2] = '{0.001, PERIOD - 0.001};  // 1 ps after and 1 ps before a rising edge
   real glitch_starts[4] = '{QUARTER_CYCLE, QUARTER_CYCLE, PERIOD - 1.0, QUARTER_CYCLE};
@@ -388,9 +458,148 @@ module puktrim_cal_tb;
     check_bypassed("on the fourth edge");
     hold_bypass_then_release("bypass released after an aborted search", -400.0);
 
+    // Partial reset after done into every other state, with trial cleared as the search leaves it.
+    // The offset moves first, so only a new search can reach the expected code.
+    calibrate("before the partial resets", 2100.0, QUARTER_CYCLE);
+    for (int state = 0; state < 8; state++) begin
+      if (state == 5) continue;
+      begin_case($sformatf("%s forced after done", state_names[state]));
+      offset_uv = recovery_offset_uv;
+      recovery_offset_uv += 1300.0;
+      upset(state[2:0], 6'b000000);
+      check_recovery();
+    end
+
+    // trial not one-hot in the search states after done
+    for (int state = 2; state <= 4; state++)
+      foreach (broken_trials[index]) begin
+        begin_case($sformatf("%s with trial %b forced after done", state_names[state], broken_trials[index]));
+        offset_uv = recovery_offset_uv;
+        recovery_offset_uv += 700.0;
+        upset(state[2:0], broken_trials[index]);
+        check_recovery();
+      end
+
+    // Runts that clear other groups of flops after done
+    begin_case("runt clears the control outputs and trim after done");
+    offset_uv = 4700.0;
+    @(negedge clk);
+    #(QUARTER_CYCLE);
+    force controller.cal = 1'b1;
+    force controller.rstout = 1'b1;
+    force controller.done = 1'b0;
+    force controller.trim = MID_SCALE;
+    #0.001;
+    release controller.cal;
+    release controller.rstout;
+    release controller.done;
+    release controller.trim;
+    check_recovery();
+
+    begin_case("runt clears rstout alone after done");
+    offset_uv = -3300.0;
+    @(negedge clk);
+    #(QUARTER_CYCLE);
+    force controller.rstout = 1'b1;
+    #0.001;
+    release controller.rstout;
+    check_recovery();
+
+    begin_case("runt clears state bit 0 and done after done");
+    offset_uv = 800.0;
+    @(negedge clk);
+    #(QUARTER_CYCLE);
+    force controller.state = 3'd4;
+    force controller.done = 1'b0;
+    #0.001;
+    release controller.state;
+    release controller.done;
+    check_recovery();
+
+    begin_case("runt clears the pgood synchroniser alone after done");
+    offset_uv = -600.0;
+    @(negedge clk);
+    #(QUARTER_CYCLE);
+    force controller.pgood_sync = 2'b00;
+    #0.001;
+    release controller.pgood_sync;
+    check_recovery();
+
+    // trial not one-hot in the middle of a search
+    begin_case("trial 001100 forced during a search");
+    offset_uv = 10200.0;
+    request_power_up(QUARTER_CYCLE);
+    check_search_start();
+    await_integration(3);
+    upset(3'd3, 6'b001100);
+    check_recovery();
+
+    // A runt in bypass leaves TRIAL, and the controller must go straight back to bypass
+    begin_case("TRIAL forced in bypass");
+    bypass = 1'b1;
+    repeat (SYNC_STAGES + BYPASS_FILTER + 1) @(negedge clk);
+    check_bypassed("before the partial reset");
+    hold_no_search = 1'b1;
+    upset(3'd2, 6'b000000);
+    repeat (3) @(negedge clk);
+    check_bypassed("two edges after the partial reset");
+    hold_bypass_then_release("bypass released after the partial reset", -7700.0);
+
+    // One-cycle bypass glitches after done leave the code alone
+    foreach (bypass_glitch_widths[index])
+      check_bypass_ignored_after_done($sformatf("bypass high for %0.3f ns after done", bypass_glitch_widths[index]),
+                                      bypass_glitch_widths[index]);
+
+    // One-cycle bypass glitches in a search neither abort nor delay it
+    foreach (bypass_glitch_widths[index]) begin
+      begin_case($sformatf("bypass high for %0.3f ns in a search", bypass_glitch_widths[index]));
+      offset_uv = -2000.0 + 3000.0 * index;
+      request_power_up(QUARTER_CYCLE);
+      check_search_start();
+      await_integration(2 + 2 * index);
+      pulse_bypass(1'b1, bypass_glitch_widths[index]);
+      check_search_end();
+    end
+
+    // A glitch on the first edge after pgood delays the start by two cycles and no more
+    begin_case("bypass high for one edge as pgood rises");
+    offset_uv = 5600.0;
+    request_power_up(QUARTER_CYCLE);
+    pulse_bypass(1'b1, PERIOD / 2);
+    request_edges = SYNC_STAGES + 2;
+    check_search();
+
+    // One-cycle bypass glitches low in bypass leave it held
+    begin_case("bypass held before low glitches");
+    bypass = 1'b1;
+    edges = 0;
+    do @(negedge clk); while (edges < SYNC_STAGES + BYPASS_FILTER + 1);
+    check_bypassed("before the glitches");
+    foreach (bypass_glitch_widths[index]) begin
+      begin_case($sformatf("bypass low for %0.3f ns in bypass", bypass_glitch_widths[index]));
+      hold_outputs = 1'b1;
+      pulse_bypass(1'b0, bypass_glitch_widths[index]);
+      repeat (10) @(negedge clk);
+      hold_outputs = 1'b0;
+      check_bypassed("after the glitch");
+    end
+    hold_bypass_then_release("bypass released after low glitches", 12100.0);
+
+    // A pulse over two edges is a request, and its end releases a new search
+    begin_case("bypass high over two edges after done");
+    pulse_bypass(1'b1, 2 * PERIOD - 0.002);
+    offset_uv = -11300.0;
+    edges = 0;
+    fires = 0;
+    request_edges = SYNC_STAGES + BYPASS_FILTER;
+    repeat (2) @(negedge clk);
+    check_bypassed("on the second edge after the pulse");
+    check_search();
+
     $display("%0d cases", cases);
     $display("failures = %0d", failures);
     $display("cycles_to_done = %0d", worst_cycles);
+    $display("%0d cycles from a partial reset to done, at worst", worst_recovery_cycles);
     $finish;
   end
 
