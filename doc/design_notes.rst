@@ -396,3 +396,56 @@ temporary folder and deletes it after loading. One build deleted
 other was reading them, so both stopped. Earlier runs had not overlapped
 that way. Each drawing now runs with a temporary folder of its own (TMPDIR),
 and three parallel ``make -B layout`` in separate copies all finished.
+
+Controller after a partial reset
+--------------------------------
+
+A runt on ``pgood`` can clear some of the controller's flops and leave the
+others. After ``done`` the state is FINISHED (5) and ``trial`` is 0, so
+clearing one state bit gave DECIDE or ENTRY. DECIDE with ``trial`` at 0 never
+reached the last trial, and the controller cycled through TRIAL, INTEGRATE
+and DECIDE with ``rstout`` and ``fire`` pulsing while ``done`` stayed high.
+ENTRY loaded code 0 and ran a search with the FINISHED outputs still in
+place. The control outputs were registers that changed only on transitions,
+so they could also disagree with the state for good.
+
+The controller now checks itself on every edge and returns to PRESET, with
+``done`` low, when any of these holds:
+
+- the state is not one of the seven that the sequence uses,
+- ``trial`` is not one-hot in TRIAL, INTEGRATE or DECIDE, or is not the first
+  trial in ENTRY,
+- ``cal``, ``rstout``, ``fire``, ``half`` or ``done`` differs from the value
+  that belongs to the state.
+
+Those five outputs are now loaded from the next state alone, and ENTRY loads
+the first trial as a constant. A runt that clears ``trim`` and nothing else is
+not seen, because every code is legal. Yosys had found the state register as
+an FSM and recoded it, which would have replaced the encoding on which this
+recovery depends, so the register carries ``fsm_encoding = "none"``.
+
+The ``rtl`` testbench forces each state other than FINISHED after ``done``,
+the three search states with three non-one-hot ``trial`` values, four
+patterns of cleared flops, a broken ``trial`` inside a search and TRIAL in
+bypass. Every case after ``done`` must drop ``done`` on the next edge, run one
+whole search to the model's code and keep it for a search time, with no
+``rstout`` or ``fire`` while ``done`` is high. The previous controller failed
+18 of these 22 cases. PRESET or BYPASSED forced after ``done``, a cleared
+``pgood`` synchroniser and TRIAL in bypass passed, because the old sequence
+already led from them to a new search or back to bypass. That run used a
+copy of the previous controller with its state type replaced by a plain
+vector, so that the testbench could force it, and is not kept.
+
+A glitch on bypass
+------------------
+
+``bypass`` acted on a single sample after its two-stage synchroniser, so a
+glitch that covered one clock edge set the trim to mid-scale and then started
+a new calibration with the inputs shorted while the amplifier was in use. A
+level on ``bypass`` now counts only once two successive edges after the
+synchroniser have seen it, in both directions. This costs one cycle on each
+bypass change: ``done`` comes 113 cycles after the release instead of 112
+(``controller`` bench, tt), and the bypass outputs come on the fourth edge.
+The start from ``pgood`` with ``bypass`` low is unchanged at 112 cycles. A
+glitch on the first edge after ``pgood`` holds PRESET for two more cycles, so
+that search ends after 114 (``rtl`` testbench).

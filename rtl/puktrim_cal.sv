@@ -38,8 +38,8 @@ module puktrim_cal (
   localparam logic [4:0] DECIDE_CONTROLS = 5'b10110;
   localparam logic [4:0] IDLE_CONTROLS = 5'b00001;
 
-  function automatic logic [4:0] controls_of(input logic [2:0] s);
-    case (s)
+  function automatic logic [4:0] controls_of(input logic [2:0] encoding);
+    case (encoding)
       ENTRY, TRIAL:       return SEARCH_CONTROLS;
       INTEGRATE:          return INTEGRATE_CONTROLS;
       DECIDE:             return DECIDE_CONTROLS;
