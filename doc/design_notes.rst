@@ -445,7 +445,8 @@ a new calibration with the inputs shorted while the amplifier was in use. A
 level on ``bypass`` now counts only once two successive edges after the
 synchroniser have seen it, in both directions. This costs one cycle on each
 bypass change: ``done`` comes 113 cycles after the release instead of 112
-(``controller`` bench, tt, commit 2a3675f), and the bypass outputs come on the fourth edge.
-The start from ``pgood`` with ``bypass`` low is unchanged at 112 cycles. A
+(``controller`` bench, tt, commit 2a3675f), and the bypass outputs come on
+the fourth edge. The start from ``pgood`` with ``bypass`` low is unchanged at
+112 cycles. A
 glitch on the first edge after ``pgood`` holds PRESET for two more cycles, so
 that search ends after 114 (``rtl`` testbench, same commit).
