@@ -43,11 +43,12 @@ RAIL = {"nmos": "vss", "pmos": "vdd"}
 
 
 # PLACEMENT PLAN
-# Rows run bottom to top. A pair row is one line of the pattern with a dummy
-# at each end; the other rows are split into the given number of lines.
+# Rows run bottom to top. A pair or centroid row is one line of its pattern
+# with a dummy at each end; the other rows are split into the given number of
+# lines. In a centroid pattern the letters A, B, C name the instances in order.
 PLANS = {
     "puktrim_ota": [
-        ("interdigitated", ["XM9", "XM10", "XM0"], 2),
+        ("centroid", ["XM9", "XM10", "XM0"], "CCCABCCC"),
         ("simple", ["XM7", "XM0C", "XM8"], 2),
         ("pair", ["XM1", "XM2"], "ABBAABBA"),
         ("interdigitated", ["XM3", "XM4"], 2),
@@ -57,9 +58,15 @@ PLANS = {
         ("simple", ["XMET", "XMQF"], 2),
         ("simple", ["XMQFC"], 1),
         ("pair", ["XME1", "XME2"], "ABBAABBA"),
-        ("interdigitated", ["XMQ3", "XMQ5", "XMQ4"], 2),
+        ("centroid", ["XMQ3", "XMQ4", "XMQ5"], "CCCBAACBBACCC"),
         ("simple", ["XMQ5C"], 1),
     ],
+}
+
+# Pairs whose centroid offset is printed
+MATCHED = {
+    "puktrim_ota": [("XM1", "XM2"), ("XM9", "XM10")],
+    "puktrim_cmfb_amp": [("XME1", "XME2"), ("XMQ3", "XMQ4")],
 }
 
 
@@ -188,6 +195,23 @@ def row_lines(style, names, option, devices):
         line[0]["name"] = line[-1]["name"] = "dummy"
         return [line]
 
+    if style == "centroid":
+        letters = {chr(ord("A") + order): devices[name] for order, name in enumerate(names)}
+        first = letters["A"]
+        if any(device[key] != first[key] for device in letters.values() for key in ("kind", "w", "l", "ng")):
+            raise LayoutError(f"{', '.join(names)} differ in unit size, so they cannot share one pattern")
+        if set(option) != set(letters):
+            raise LayoutError(f"pattern {option} does not use exactly the letters {''.join(letters)}")
+        for letter, device in letters.items():
+            if option.count(letter) != device["m"]:
+                raise LayoutError(f"pattern {option} gives {device['name']} {option.count(letter)} units, not m={device['m']}")
+        width = nm(first["w"])
+        line = [unit_of(first, width, dummy_nets(first["kind"]))]
+        line += [unit_of(letters[letter], width, device_nets(letters[letter])) for letter in option]
+        line.append(unit_of(first, width, dummy_nets(first["kind"])))
+        line[0]["name"] = line[-1]["name"] = "dummy"
+        return [line]
+
     counts = {name: devices[name]["m"] for name in names}
     if style == "interdigitated":
         sequence = mirrored_sequence(names, counts)
@@ -298,6 +322,7 @@ def draw_cell(name):
     if lines[0][0]["kind"] != "nmos":
         raise LayoutError(f"{name}: the bottom row must be NMOS, beside the substrate ring")
     y = 0
+    centres = {}
     tracks = []
     ties = []
     wells = []
@@ -331,6 +356,8 @@ def draw_cell(name):
             x = line_left + unit["x"] - unit["active"].left
             drawing.place(unit["cell"], x, base - unit["active"].bottom)
             wire_unit(drawing, unit, x, base - unit["active"].bottom, sd_track, gate_track)
+            middle = unit["active"].center()
+            centres.setdefault(unit["name"], []).append((x + middle.x, base - unit["active"].bottom + middle.y))
 
         y = gate_track[gate_nets[-1]] + TRACK // 2 + TIE_GAP - TIE_METAL[0]
         if kind == "pmos":
@@ -414,7 +441,16 @@ def draw_cell(name):
             drawing.box(METAL3_PIN, strap["x"] - TRACK // 2, low, strap["x"] + TRACK // 2, high)
             drawing.top.shapes(drawing.layer(METAL3_PIN)).insert(db.Text(net, db.Trans(strap["x"], (low + high) // 2)))
 
+    drawing.centres = centres
     return drawing
+
+
+def centroid_offset(centres, first, second):
+    means = []
+    for name in (first, second):
+        points = centres[name]
+        means.append((sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points)))
+    return (means[1][0] - means[0][0]) / 1000, (means[1][1] - means[0][1]) / 1000
 
 
 def wire_unit(drawing, unit, x, base, sd_track, gate_track):
@@ -454,6 +490,9 @@ def main():
         drawing.layout.write(str(path), options)
         box = drawing.top.dbbox()
         print(f"{name}: {box.width():.2f} x {box.height():.2f} um, {path.relative_to(ROOT)}")
+        for first, second in MATCHED[name]:
+            dx, dy = centroid_offset(drawing.centres, first, second)
+            print(f"  {first}/{second} centroid offset {dx:+.2f}, {dy:+.2f} um")
 
 
 main()
