@@ -38,4 +38,9 @@ for layer_index in layout.layer_indexes():
     view.insert_layer(view.end_layers(), node)
 view.max_hier()
 view.zoom_fit()
-view.save_image_with_options(png, 800, 1000, 0, 0, 0, db.DBox(), False)
+
+# image height follows the cell's aspect
+box = layout.top_cell().dbbox()
+width = 800
+height = int(round(width * box.height() / box.width())) + 20
+view.save_image_with_options(png, width, height, 0, 0, 0, db.DBox(), False)
