@@ -396,3 +396,54 @@ temporary folder and deletes it after loading. One build deleted
 other was reading them, so both stopped. Earlier runs had not overlapped
 that way. Each drawing now runs with a temporary folder of its own (TMPDIR),
 and three parallel ``make -B layout`` in separate copies all finished.
+
+Mirror and sinks drawn off centre
+---------------------------------
+
+The mirror row of ``puktrim_cmfb_amp`` spread Q3, Q4 and Q5 (13 units) over
+two lines by count. The odd counts left one unit of each in the middle of the
+mirrored sequence, and the split into lines of 7 and 6 put two units of Q3 in
+one line and two of Q4 in the other. The centroids of Q3 and Q4 ended 6.1 um
+apart along the row (1.5 unit pitches) and 2.3 um across it, with a unit of Q4
+at a line end. The same style placed the single sinks XM9 and XM10 of
+``puktrim_ota`` at opposite ends of two lines, 27.2 um and 8.7 um apart, with
+no dummies.
+
+Both rows are now one line of a fixed pattern with a dummy at each end. The
+letters name the instances in order (A, B, C), every unit is the same kit
+device, and the build stops if a letter's count differs from the instance's
+m. The build prints the centroid offsets of the matched pairs.
+
+==========================  =================  ================
+Row                         Pattern            Offset (x, y)
+==========================  =================  ================
+XMQ3, XMQ4, XMQ5            ``CCCBAACBBACCC``  0, 0 um
+XM9, XM10, XM0              ``CCCABCCC``       9.08, 0 um
+==========================  =================  ================
+
+Q4 is the mirror image of Q3 about the row centre, and both are centred on it
+(units at -2, -1, +3 and -3, +1, +2 pitches), so a linear gradient cancels and
+a quadratic one gives both the same shift. Q5 is centred too.
+
+A single unit cannot share a centroid with another, so XM9 and XM10 sit side
+by side in the middle of the tail's six units, one pitch apart. Splitting each
+sink into two W=2 fingers would shift its current by the narrow-width effect:
+in an operating point with the kit's tt models (gate from a W=4 L=8 diode at
+0.5 uA, 0.6 V on the drain) two W=2 L=8 fingers carried 0.479 uA against
+0.567 uA for one W=4 device. A common centroid for the sinks therefore needs
+two units each in the netlist.
+
+The two rows save a line in each cell. With the cells extracted from commit
+dd4a3c4 the figures moved as follows (the earlier ones are from the CI run of
+commit 7b5f78a):
+
+=============================================  ==========  ==========
+Figure                                         Before      After
+=============================================  ==========  ==========
+``puktrim_ota`` area                           9429 um2    8602 um2
+``puktrim_cmfb_amp`` area                      5564 um2    5041 um2
+``core`` gain, ff_hot                          72.2 dB     72.2 dB
+``core`` CM phase margin, ss_cold              61.6 deg    62.3 deg
+``gain``, ff_hot                               70.2 dB     70.2 dB
+``stability`` lower margin, ss_cold            61.6 deg    62.3 deg
+=============================================  ==========  ==========
