@@ -33,7 +33,7 @@ Xctl vdd 0 clk pgood bypass cmp cal rstout fire half trim5 trim4 trim3 trim2 tri
 * The top cell is wired out here so that the offset source can sit in series
 * with the OTA's inp gate, and so that ammeters can read the DAC currents.
 Xbias vdd 0 ibias vbp vbpc vbnc puktrim_bias
-Xref vdd 0 ibias vbp vbpc vbnc vbdac puktrim_trim_ref
+Xref vdd 0 ibias vcm vbpc vbnc vbdac puktrim_trim_ref
 Xota vdd 0 inpg inn outp outn ibias vbnc vbpc cmc foldp foldn puktrim_ota
 Xcmfb vdd 0 cms vcm ibias vbnc vbpc cmc puktrim_cmfb_amp
 Xsense vdd 0 outp outn cms vcm phi1 phi1b phi2 phi2b puktrim_cmfb_sense

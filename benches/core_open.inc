@@ -5,7 +5,7 @@
 * CMFB amplifier, cmcb to the OTA sources) so that it can be broken.
 .subckt puktrim_open vdd vss ibias vcm inp inn outp outn cmca cmcb
 Xbias vdd vss ibias vbp vbpc vbnc puktrim_bias
-Xref vdd vss ibias vbp vbpc vbnc vbdac puktrim_trim_ref
+Xref vdd vss ibias vcm vbpc vbnc vbdac puktrim_trim_ref
 Xota vdd vss inp inn outp outn ibias vbnc vbpc cmcb foldp foldn puktrim_ota
 Xcmfb vdd vss cms vcm ibias vbnc vbpc cmca puktrim_cmfb_amp
 Xsense vdd vss outp outn cms vcm vss vdd vdd vss puktrim_cmfb_sense

@@ -3,7 +3,7 @@
 
 * ANALOG CORE
 Xbias vdd vss ibias vbp vbpc vbnc puktrim_bias
-Xref vdd vss ibias vbp vbpc vbnc vbdac puktrim_trim_ref
+Xref vdd vss ibias vcm vbpc vbnc vbdac puktrim_trim_ref
 Xota vdd vss inp inn outp outn ibias vbnc vbpc cmc foldp foldn puktrim_ota
 Xcmfb vdd vss cms vcm ibias vbnc vbpc cmc puktrim_cmfb_amp
 Xsense vdd vss outp outn cms vcm phi1 phi1b phi2 phi2b puktrim_cmfb_sense

@@ -1,18 +1,18 @@
 .subckt puktrim_trim_dac_stack top vbdac vss units=1
 
-* One unit is eight 10 um devices in series (W/L = 1/80) at about 12 nA.
+* One unit is six 10 um devices in series (W/L = 1/60) at 8.5 to 12 nA.
 * A longer stack matches better but its gate time constant holds vbdac back
-* after power-up, and 80 um^2 still gives sigma(Iu)/Iu of about 0.45 %.
+* after power-up. Eight devices missed the first decision at ff_hot, where
+* the unit current is lowest, and 60 um^2 gives sigma(Iu)/Iu of about 1 %
+* (0.08 LSB at the 31 to 32 step).
 * A cell of N units takes m=N on each device, which gives it the area, and so
 * the sigma, of N units in parallel.
-XS1 top vbdac n1  vss sg13_lv_nmos w=1u l=10u m={units}
-XS2 n1  vbdac n2  vss sg13_lv_nmos w=1u l=10u m={units}
-XS3 n2  vbdac n3  vss sg13_lv_nmos w=1u l=10u m={units}
-XS4 n3  vbdac n4  vss sg13_lv_nmos w=1u l=10u m={units}
-XS5 n4  vbdac n5  vss sg13_lv_nmos w=1u l=10u m={units}
-XS6 n5  vbdac n6  vss sg13_lv_nmos w=1u l=10u m={units}
-XS7 n6  vbdac n7  vss sg13_lv_nmos w=1u l=10u m={units}
-XS8 n7  vbdac vss vss sg13_lv_nmos w=1u l=10u m={units}
+XS1 top   vbdac n1    vss sg13_lv_nmos w=1u l=10u m={units}
+XS2 n1    vbdac n2    vss sg13_lv_nmos w=1u l=10u m={units}
+XS3 n2    vbdac n3    vss sg13_lv_nmos w=1u l=10u m={units}
+XS4 n3    vbdac n4    vss sg13_lv_nmos w=1u l=10u m={units}
+XS5 n4    vbdac n5    vss sg13_lv_nmos w=1u l=10u m={units}
+XS6 n5    vbdac vss   vss sg13_lv_nmos w=1u l=10u m={units}
 .ends puktrim_trim_dac_stack
 
 .subckt puktrim_trim_dac vss vbdac foldp foldn trim5 trim4 trim3 trim2 trim1 trim0

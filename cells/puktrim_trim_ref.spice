@@ -3,8 +3,8 @@
 * The unit current follows gm1, so the input-referred trim step hardly moves
 * with temperature or process. A replica of the input pair, at its size,
 * length and tail current, sees a fixed dV across its gates. Its current
-* difference, about gm1 dV, lands on a stack of 79 DAC units, so the step is
-* near 2 dV / 79. dV is a copy of ibias through rppd, whose sheet corner
+* difference, about gm1 dV, is doubled onto 160 DAC unit stacks, so the step
+* is near 2 dV / 80. dV is a copy of ibias through rppd, whose sheet corner
 * (+-10 %) sets the spread of the step.
 
 * DELTA-V
@@ -40,25 +40,25 @@ XML2C diff vbpc l2  vdd sg13_lv_pmos w=4u l=2u
 * DIFFERENCE MIRROR
 * The narrow diode holds diff about 0.1 V below dio. The replica's drain
 * conductance then takes a share of the difference that grows with
-* temperature, which offsets most of the resistor's 170 ppm/K and the
-* fading tanh compression (2.8 % from -20 to 85 C at tt, against 5 % with
-* both drains level).
+* temperature, which offsets part of the resistor's 170 ppm/K and of the
+* fading tanh compression (step +3.2 % from -20 to 85 C at tt, against
+* +5.0 % with the drains within 20 mV). The output doubles the difference,
+* because twice the current into twice the stacks settles vbdac before the
+* first decision.
 XMDD  d1   diff vdd vdd sg13_lv_pmos w=3u l=8u
 XMDDC diff vbpc d1  vdd sg13_lv_pmos w=4u l=2u
-XMDO  d2   diff vdd vdd sg13_lv_pmos w=3u l=8u
-XMDOC vbdac vbpc d2 vdd sg13_lv_pmos w=4u l=2u
+XMDO  d2   diff vdd vdd sg13_lv_pmos w=3u l=8u m=2
+XMDOC vbdac vbpc d2 vdd sg13_lv_pmos w=4u l=2u m=2
 
 * REPLICA STACK
-* 79 unit stacks in parallel, of the units' own device, so each DAC unit
-* carries 1/79 of the difference.
-XMS1 vbdac vbdac s1    vss sg13_lv_nmos w=1u l=10u m=79
-XMS2 s1    vbdac s2    vss sg13_lv_nmos w=1u l=10u m=79
-XMS3 s2    vbdac s3    vss sg13_lv_nmos w=1u l=10u m=79
-XMS4 s3    vbdac s4    vss sg13_lv_nmos w=1u l=10u m=79
-XMS5 s4    vbdac s5    vss sg13_lv_nmos w=1u l=10u m=79
-XMS6 s5    vbdac s6    vss sg13_lv_nmos w=1u l=10u m=79
-XMS7 s6    vbdac s7    vss sg13_lv_nmos w=1u l=10u m=79
-XMS8 s7    vbdac vss   vss sg13_lv_nmos w=1u l=10u m=79
+* 160 unit stacks in parallel, of the units' own device, so each DAC unit
+* carries 1/80 of the difference.
+XMS1 vbdac vbdac s1    vss sg13_lv_nmos w=1u l=10u m=160
+XMS2 s1    vbdac s2    vss sg13_lv_nmos w=1u l=10u m=160
+XMS3 s2    vbdac s3    vss sg13_lv_nmos w=1u l=10u m=160
+XMS4 s3    vbdac s4    vss sg13_lv_nmos w=1u l=10u m=160
+XMS5 s4    vbdac s5    vss sg13_lv_nmos w=1u l=10u m=160
+XMS6 s5    vbdac vss   vss sg13_lv_nmos w=1u l=10u m=160
 
 * ESTIMATED WIRE LOADS
 Cw1 vbdac vss 10f   ; estimated wire load, runs under the DAC array

@@ -16,7 +16,7 @@ vphi2b phi2b 0 0
 
 * CORE
 Xbias vdd 0 ibias vbp vbpc vbnc puktrim_bias
-Xref vdd 0 ibias vbp vbpc vbnc vbdac puktrim_trim_ref
+Xref vdd 0 ibias vcm vbpc vbnc vbdac puktrim_trim_ref
 Xota vdd 0 inp inn outp outn ibias vbnc vbpc cmc foldp foldn puktrim_ota
 Xcmfb vdd 0 cms vcm ibias vbnc vbpc cmc puktrim_cmfb_amp
 Xsense vdd 0 outp outn cms vcm phi1 phi1b phi2 phi2b puktrim_cmfb_sense

@@ -2,8 +2,10 @@ trim DAC alone, currents into held folded nodes at codes 31 and 32
 vdd vdd 0 {vdd}
 ibias vdd ibias 1u
 rbias vdd ibias 100meg
+vcmsrc vcmx 0 {vdd/2}
+rcm vcmx vcm 10k
 Xbias vdd 0 ibias vbp vbpc vbnc puktrim_bias
-Xref vdd 0 ibias vbp vbpc vbnc vbdac puktrim_trim_ref
+Xref vdd 0 ibias vcm vbpc vbnc vbdac puktrim_trim_ref
 
 * Folded nodes held 0.25 V below the supply, with ammeters
 vfp vdd fp {0.25}

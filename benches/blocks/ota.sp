@@ -11,7 +11,7 @@ vphi2 phi2 0 {vdd}
 vphi2b phi2b 0 0
 
 Xbias vdd 0 ibias vbp vbpc vbnc puktrim_bias
-Xref vdd 0 ibias vbp vbpc vbnc vbdac puktrim_trim_ref
+Xref vdd 0 ibias vcm vbpc vbnc vbdac puktrim_trim_ref
 Xota vdd 0 inp inn outp outn ibias vbnc vbpc cmc foldp foldn puktrim_ota
 Xcmfb vdd 0 cms vcm ibias vbnc vbpc cmc puktrim_cmfb_amp
 Xsense vdd 0 outp outn cms vcm phi1 phi1b phi2 phi2b puktrim_cmfb_sense
