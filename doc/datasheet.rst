@@ -9,7 +9,9 @@ on IHP SG13G2 with sg13_lv devices and runs from 1.08 to 1.32 V over -20 to
 
 The input pair is NMOS in weak inversion. A 6-bit binary-weighted current DAC
 steers current between the folded nodes, with a half-LSB cell that centres
-the residual. A successive-approximation controller uses the OTA as an
+the residual. Its unit current comes from a replica of the input pair
+unbalanced by a fixed voltage, so the input-referred step follows the input
+pair's transconductance and holds over temperature. A successive-approximation controller uses the OTA as an
 open-loop integrator in front of a StrongARM comparator, so the comparator's
 offset is divided by the integration gain. The output common mode is sensed
 by switched capacitors (cap_cmim) and held by a current-mirror-loaded error
@@ -39,8 +41,11 @@ Block diagram
 
 ::
 
-    ibias --> puktrim_bias --vbn, vbnc, vbpc, vbdac--+--------------------+
-                                                     |                    |
+    ibias --> puktrim_bias --vbn, vbnc, vbpc---------+
+                   |                                 |
+                   v                                 |
+    vcm -----> puktrim_trim_ref --vbdac-------------------------------------+
+               (replica pair, dV)                    |                    |
     inp, inn --+-- puktrim_switch (cal to vcm)       v                    v
                |                              puktrim_ota <-- foldp, foldn -- puktrim_trim_dac
                +----------------------------> (folded cascode)               ^ trim[5:0], half
@@ -65,14 +70,14 @@ Pin                  Direction  Description
 ===================  =========  ==========================================================
 ``vdd``, ``vss``     supply     1.08 to 1.32 V
 ``ibias``            input      1 uA drawn from ``vdd`` into the bias diode
-``vcm``              input      common-mode reference, vdd/2, through 10 kohm or less
+``vcm``              input      common-mode reference, vdd/2, through 10 kohm or less; carries the trim reference's mismatch current, within 30 nA
 ``inp``, ``inn``     input      OTA inputs, the charge amplifier's virtual ground
 ``outp``, ``outn``   output     OTA outputs, 2 pF each, 0.8 Vpp differential
 ``phi1``, ``phi2``   input      non-overlapping phases of the output common-mode sense
 ``cal``              input      ties both inputs to ``vcm`` while high
 ``rstout``           input      ties the outputs and the sense node to ``vcm`` while high
 ``fire``             input      comparator clock, evaluates while high
-``half``             input      half-LSB cell on while high
+``half``             input      steers the half-LSB cell to ``foldn`` while high; the cell always conducts
 ``trim[5:0]``        input      trim code, offset binary, mid-scale 31
 ``cmp``              output     comparator decision, held between fires
 ``clk``              input      controller clock, 1 MHz
@@ -122,7 +127,18 @@ Bypass
 While ``bypass`` is high, the controller leaves the OTA free (``cal`` and
 ``rstout`` low) at code 31 with ``half`` low, and raises ``done``. Production
 test reads the raw offset this way. Releasing ``bypass`` with ``pgood`` high
-clears ``done`` and runs a full calibration.
+clears ``done`` and runs a full calibration. ``bypass`` takes effect only
+after it has been stable for two clock cycles in either direction, so a
+one-cycle glitch changes nothing.
+
+Recovery
+~~~~~~~~
+
+The controller checks its own state on every clock edge. An illegal state, a
+``trial`` register that is not one-hot while a bit is under test, or an
+output that does not match the state (as a runt on ``pgood`` can leave them)
+returns it to the preset, and a new calibration starts with ``done`` low.
+``done`` is never high while ``rstout`` or ``fire`` pulses.
 
 Recalibration
 ~~~~~~~~~~~~~

@@ -501,3 +501,67 @@ Figure                                         Before      After
 ``gain``, ff_hot                               70.2 dB     70.2 dB
 ``stability`` lower margin, ss_cold            61.6 deg    62.3 deg
 =============================================  ==========  ==========
+
+Trim step that followed temperature
+-----------------------------------
+
+The first DAC fed its units from a fixed copy of ``ibias``, so the
+input-referred step 2 Iu n UT / I1 grew as absolute temperature: 0.450,
+0.549 and 0.663 mV at ss_cold, tt and ff_hot in the ``model`` bench, and a
+code stored at 27 C drifted by about 30 uV/C for a 10 mV offset. We replaced
+the copy with a scale reference (``puktrim_trim_ref``) whose current follows
+gm1. The figures below are nominal operating points of the OTA with the new
+reference in unity feedback (schematic, outside the project benches), taking
+the step as the span from code 0 to code 63 over 63.
+
+- The replica pair first sat at a third of the input pair's size and current,
+  with its gates lifted by a PMOS diode from ``vdd``. Its output went
+  straight into the replica stack, whose gate sits at only 0.24 V, so the
+  replica device ran with 10 mV of Vds. The current difference now leaves
+  through a PMOS diode and a mirror.
+- With both replica gates about one VSG below ``vdd`` the replica's tail
+  cascode went into triode at ss_cold, and its gate level rose with
+  temperature while the input pair's stays at ``vcm``. The gates now sit at
+  ``vcm``, and the sink's current is returned to ``vcm`` by a PMOS mirror, so
+  ``vcm`` carries only their mismatch.
+- The step still grew 9 to 15 % from -20 to 85 C at tt. The cause was the
+  drain voltage of the replica pair: the kit's NMOS at L=4 moves its current
+  by about 0.75 uS times the drain difference (23 nA for 30 mV at 1 uA,
+  measured on the pair alone), and the two drains sat up to 80 mV apart,
+  against 15 to 20 mV of dV. Doubling L to 8 cut that by a fifth only. Wide
+  PMOS loads in weak inversion and a narrow difference diode now set the two
+  drains, and the diode is sized to leave ``diff`` 0.1 V below ``dio``, so the
+  remaining drain term offsets part of the resistor's positive coefficient.
+  The step now moves +3.2 % from -20 to 85 C at tt (+5.0 % with the drains
+  within 20 mV).
+- A replica at a third of the pair gave a 3.7 % sigma of the step over 12
+  mismatch draws, against a window of about +-7 % between the 12 mV range at
+  ff_hot and the 0.50 mV step at ss_cold. The replica is now the input
+  device at the input tail's current (2.4 % over 16 draws), which costs
+  2 uA more than the third-size replica.
+- The first benches to run the new cell passed ``vbp`` into the reference's
+  ``vcm`` port, left over from an earlier port list. The DAC then ran 15 %
+  below the current of the unity-feedback decks, and the calibration at
+  ff_hot ended on the last code with +-12 mV of bench offset. Every
+  instance now passes ``vcm``, and the ``dac`` bench has a ``vcm`` source of
+  its own.
+
+DAC bias settling with the new reference
+----------------------------------------
+
+The reference feeds the replica stack with the current difference of the
+replica pair, 0.62 to 0.91 uA, where the first circuit used a 1.5 uA copy.
+At ff_hot, where the unit current is lowest, ``calibrate_offset`` gave a DAC
+scale error of 2.2 % at the first decision (limit 0.5 %) and a residual of
+0.60 mV for -12 mV, with units of eight W=1 L=10 devices and 79 replica
+stacks. More replica stacks alone cannot help much, because the time
+constant tends to that of one unit stack. With four devices a unit the
+error fell to 0.05 %, but the 31 to 32 step's sigma rose to 0.13 LSB (``dac``,
+five draws at tt), against 0.05 LSB with eight. These runs still had the
+``vbp`` miswiring above, which left the unit current about 15 % low, and
+eight devices were not run again after it was fixed.
+
+The units are now six devices in series, and the output mirror doubles the
+difference into 160 replica stacks. ``calibrate_offset`` then gives 0.024 %
+at ff_hot and 0.006 % at ss_cold, and the 31 to 32 step's sigma is
+0.085 LSB at tt.

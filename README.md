@@ -4,7 +4,8 @@ puktrim is a microwatt, fully differential folded-cascode OTA for the
 switched-capacitor charge amplifier of an always-on MEMS readout, on IHP
 SG13G2 with sg13_lv devices (1.08 to 1.32 V, -20 to 85 C). It trims its own
 input offset at power-up: a 6-bit binary-weighted current DAC steers current
-between the folded nodes, and a successive-approximation controller uses the
+between the folded nodes, with a unit current that follows the input pair's
+transconductance, and a successive-approximation controller uses the
 OTA as an open-loop integrator in front of a StrongARM comparator, so the
 comparator's offset is divided by the integration gain. The output common
 mode is held by a switched-capacitor sense and a current-mirror-loaded error
@@ -12,8 +13,11 @@ amplifier. Bias current, the common-mode reference `vcm`, the 1 MHz clock and
 the two non-overlapping phases come from outside.
 
 ```
- ibias --> puktrim_bias --vbn, vbnc, vbpc, vbdac--+---------------------+
-                                                  |                     |
+ ibias --> puktrim_bias --vbn, vbnc, vbpc---------+
+                |                                 |
+                v                                 |
+ vcm -----> puktrim_trim_ref --vbdac--------------|---------------------+
+            (replica pair, dV)                    |                     |
  inp, inn --+-- puktrim_switch (cal to vcm)       v                     v
             |                              puktrim_ota <-- foldp, foldn -- puktrim_trim_dac <-- trim[5:0], half
             +----------------------------> (folded cascode)
