@@ -16,6 +16,16 @@ cinn srcn inn 1
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}
 
 .control
+set wr_singlescale
+set wr_vecnames
+
+* OPERATING POINT
+op
+let vocm_error = (v(outp)+v(outn))/2 - v(vcm)
+let vod = v(outp) - v(outn)
+wrdata op.dat vocm_error vod
+
+* UNITY-GAIN FREQUENCY
 ac dec 40 1 1g
 let a = (v(outp)-v(outn))/(v(inp)-v(inn))
 let adb = db(a)

@@ -17,6 +17,16 @@ cinn srcn inn 1
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}
 
 .control
+set wr_singlescale
+set wr_vecnames
+
+* OPERATING POINT
+op
+let vocm_error = (v(outp)+v(outn))/2 - v(vcm)
+let vod = v(outp) - v(outn)
+wrdata op.dat vocm_error vod
+
+* DM, THEN CM
 ac lin 1 10 10
 let adm = mag((v(outp)-v(outn))/(v(inp)-v(inn)))
 alter vinn acphase = 0

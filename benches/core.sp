@@ -41,6 +41,15 @@ iprobe_cm 0 cmcb dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 
+* OPERATING POINT
+* Both copies, the loop copy under the prefix loop_
+op
+let vocm_error = (v(outp)+v(outn))/2 - v(vcm)
+let vod = v(outp) - v(outn)
+let loop_vocm_error = (v(loutp)+v(loutn))/2 - v(vcm)
+let loop_vod = v(loutp) - v(loutn)
+wrdata op.dat vocm_error vod loop_vocm_error loop_vod
+
 * GAIN AT 10 HZ
 alter vin acmag = 1
 ac lin 1 10 10

@@ -15,6 +15,16 @@ cinn 0 inn 1
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}
 
 .control
+set wr_singlescale
+set wr_vecnames
+
+* OPERATING POINT
+op
+let vocm_error = (v(outp)+v(outn))/2 - v(vcm)
+let vod = v(outp) - v(outn)
+wrdata op.dat vocm_error vod
+
+* NOISE AT 10 KHZ
 noise v(outp,outn) vin lin 1 10k 10k
 setplot noise1
 let vn_10k_nv = inoise_spectrum*1e9

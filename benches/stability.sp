@@ -19,6 +19,12 @@ iprobe_cm 0 cmcb dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 
+* OPERATING POINT
+op
+let vocm_error = (v(outp)+v(outn))/2 - v(vcm)
+let vod = v(outp) - v(outn)
+wrdata op.dat vocm_error vod
+
 * DM LOOP
 alter vprobe_p acmag = 0.5
 alter vprobe_n acmag = 0.5

@@ -176,3 +176,18 @@ def settling_time(time, outp, outn, vcm, start, tolerance=0.02):
     fraction = (vocm_error[last] - tolerance) / (vocm_error[last] - vocm_error[last + 1])
     settled = time[last] + fraction * (time[last + 1] - time[last])
     return float(settled - start)
+
+
+# OPERATING POINT
+
+def check_operating_point(vocm_error, vod, vocm_window, vod_window):
+    for name, value in (("output common mode", vocm_error), ("differential output", vod)):
+        if not np.isfinite(value):
+            raise MeasurementError(f"{name} at the operating point is not a number")
+    if abs(vocm_error) > vocm_window:
+        raise MeasurementError(
+            f"output common mode is {vocm_error * 1e3:+.1f} mV from vcm at the operating point, "
+            f"outside +-{vocm_window * 1e3:g} mV")
+    if abs(vod) > vod_window:
+        raise MeasurementError(
+            f"differential output is {vod * 1e3:+.1f} mV at the operating point, outside +-{vod_window * 1e3:g} mV")

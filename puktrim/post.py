@@ -19,7 +19,36 @@ class Parser(argparse.ArgumentParser):
         raise Failure(message)
 
 
+# OPERATING-POINT WINDOWS
+# A correct point sits within 6 mV of vcm at every corner and sample, against the
+# specification's 20 mV of CM error. Vod is the input offset in unity feedback, so
+# it is allowed 2.5 times the 12 mV trim range.
+OP_VOCM_WINDOW = 0.02
+OP_VOD_WINDOW = 0.03
+
+
 # BENCHES
+
+def post_op(folder, options):
+    wave = read_waveform(folder / options.file)
+    prefixes = sorted(name[:-3] for name in wave.vectors if name == "vod" or name.endswith("_vod"))
+    if not prefixes:
+        raise Failure(f"{wave.path}: no vod column")
+    if wave.scale.size != 1:
+        raise Failure(f"{wave.path}: {wave.scale.size} rows, expected one operating point")
+
+    lines, faults = [], []
+    for prefix in prefixes:
+        vocm_error, vod = wave[prefix + "vocm_error"][0], wave[prefix + "vod"][0]
+        lines += [(f"op_{prefix}vocm_error_mv", vocm_error * 1e3), (f"op_{prefix}vod_mv", vod * 1e3)]
+        try:
+            measure.check_operating_point(vocm_error, vod, options.vocm_window, options.vod_window)
+        except measure.MeasurementError as error:
+            faults.append(f"{prefix.rstrip('_')} copy: {error}" if prefix else str(error))
+    if faults:
+        raise Failure("; ".join(faults))
+    return lines
+
 
 def post_gain(folder, options):
     wave = read_waveform(folder / options.file)
@@ -95,6 +124,15 @@ def build_parser():
     def bench(name, text):
         return benches.add_parser(name, help=text, description=text)
 
+    op = bench("op", "op_vocm_error_mv and op_vod_mv, the output common mode against vcm and the differential "
+                     "output at the operating point, and a failure outside their windows (one row of columns "
+                     "vocm_error and vod, and PREFIX_vocm_error and PREFIX_vod for a second copy)")
+    op.add_argument("--file", default="op.dat", help="default: %(default)s")
+    op.add_argument("--vocm-window", type=float, default=OP_VOCM_WINDOW,
+                    help="largest output common-mode error, default: %(default)s")
+    op.add_argument("--vod-window", type=float, default=OP_VOD_WINDOW,
+                    help="largest differential output, default: %(default)s")
+
     gain = bench("gain", "gain_db from the mean of vod and vid in two windows (columns time, vod, vid)")
     gain.add_argument("--file", default="gain.dat", help="default: %(default)s")
     gain.add_argument("--window1", nargs=2, type=float, default=[32e-6, 64e-6], metavar=("START", "STOP"),
@@ -139,6 +177,7 @@ def build_parser():
 
 
 POSTS = {
+    "op": post_op,
     "gain": post_gain,
     "stability": post_stability,
     "swing": post_swing,

@@ -72,6 +72,76 @@ def test_unknown_option_is_one_line(tmp_path, capsys, monkeypatch):
     assert_one_line_failure(status, output, "unrecognized arguments")
 
 
+# OPERATING POINT
+
+def op_file(path, **columns):
+    write_wrdata(path, "vsrc", np.array([1.2]), {name: np.array([value]) for name, value in columns.items()})
+
+
+def test_op_two_copies(tmp_path, capsys, monkeypatch):
+    (tmp_path / "op.dat").write_text((CASES / "op_two_copies.dat").read_text())
+    status, figures, _ = run_post(tmp_path, "op", capsys=capsys, monkeypatch=monkeypatch)
+    assert status == 0
+    assert figures == {
+        "op_vocm_error_mv": pytest.approx(-0.67377, rel=1e-4),
+        "op_vod_mv": pytest.approx(0.10166, rel=1e-4),
+        "op_loop_vocm_error_mv": pytest.approx(-0.67194, rel=1e-4),
+        "op_loop_vod_mv": pytest.approx(0.10166, rel=1e-4),
+    }
+
+
+def test_op_transient_fallback_fails(tmp_path, capsys, monkeypatch):
+    (tmp_path / "op.dat").write_text((CASES / "op_transient_fallback.dat").read_text())
+    status, _, output = run_post(tmp_path, "op", capsys=capsys, monkeypatch=monkeypatch)
+    assert_one_line_failure(status, output, "output common mode is +244.2 mV from vcm", "outside +-20 mV")
+
+
+@pytest.mark.parametrize("vocm_error, vod, fragment", [
+    (0.019, 0.029, None),
+    (-0.021, 0.0, "output common mode is -21.0 mV"),
+    (0.0, -0.031, "differential output is -31.0 mV"),
+    (0.0, 0.031, "differential output is +31.0 mV"),
+])
+def test_op_window_edges(tmp_path, capsys, monkeypatch, vocm_error, vod, fragment):
+    op_file(tmp_path / "op.dat", vocm_error=vocm_error, vod=vod)
+    status, figures, output = run_post(tmp_path, "op", capsys=capsys, monkeypatch=monkeypatch)
+    if fragment is None:
+        assert status == 0
+        assert figures == {"op_vocm_error_mv": pytest.approx(vocm_error * 1e3),
+                           "op_vod_mv": pytest.approx(vod * 1e3)}
+    else:
+        assert_one_line_failure(status, output, fragment)
+
+
+def test_op_names_the_failing_copy(tmp_path, capsys, monkeypatch):
+    op_file(tmp_path / "op.dat", vocm_error=0.002, vod=0.0, loop_vocm_error=0.3, loop_vod=0.0)
+    status, _, output = run_post(tmp_path, "op", capsys=capsys, monkeypatch=monkeypatch)
+    assert_one_line_failure(status, output, "loop copy: output common mode is +300.0 mV")
+
+
+def test_op_missing_value(tmp_path, capsys, monkeypatch):
+    op_file(tmp_path / "op.dat", vod=0.0)
+    status, _, output = run_post(tmp_path, "op", capsys=capsys, monkeypatch=monkeypatch)
+    assert_one_line_failure(status, output, "no column 'vocm_error'")
+
+
+def test_op_without_vod(tmp_path, capsys, monkeypatch):
+    op_file(tmp_path / "op.dat", vocm_error=0.0)
+    status, _, output = run_post(tmp_path, "op", capsys=capsys, monkeypatch=monkeypatch)
+    assert_one_line_failure(status, output, "no vod column")
+
+
+def test_op_missing_file(tmp_path, capsys, monkeypatch):
+    status, _, output = run_post(tmp_path, "op", capsys=capsys, monkeypatch=monkeypatch)
+    assert_one_line_failure(status, output, "op.dat: file not found")
+
+
+def test_op_header_only(tmp_path, capsys, monkeypatch):
+    (tmp_path / "op.dat").write_text(" vsrc vocm_error vod\n")
+    status, _, output = run_post(tmp_path, "op", capsys=capsys, monkeypatch=monkeypatch)
+    assert_one_line_failure(status, output, "header only")
+
+
 # GAIN
 
 def test_gain(tmp_path, capsys, monkeypatch):
