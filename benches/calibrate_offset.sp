@@ -83,7 +83,15 @@ XCLP outp 0 cap_cmim w=36.4u l=36.4u
 XCLN outn 0 cap_cmim w=36.4u l=36.4u
 
 .control
+set wr_singlescale
+set wr_vecnames
+
 tran 20n 150u 0 100n
+
+* CLOCK EDGES FROM PGOOD TO DONE
+* Counted by the post on the controller's own clock node
+wrdata calibration.dat v(clk) v(pgood) v(done)
+
 let vod = v(outp)-v(outn)
 let idac = i(vdacp)+i(vdacn)
 

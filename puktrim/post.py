@@ -94,6 +94,13 @@ def post_system(folder, options):
     return [("cal_cycles", calibration.cycles), ("reset_open_during_cal", int(reset_open))]
 
 
+def post_calibrate_offset(folder, options):
+    wave = read_waveform(folder / options.file)
+    time, clk, pgood, done = (wave[name] for name in ("time", "clk", "pgood", "done"))
+    calibration = measure.calibration_cycles(time, clk, pgood, done, options.vdd)
+    return [("cal_cycles_pgood", calibration.cycles)]
+
+
 def post_startup(folder, options):
     wave = read_waveform(folder / options.file)
     settle = measure.settling_time(
@@ -163,6 +170,12 @@ def build_parser():
                         help="request edge that starts the count: rising for pgood, falling for a bypass "
                              "release, default: %(default)s")
 
+    calibrate_offset = bench("calibrate_offset", "cal_cycles_pgood, the clk rising edges after pgood rises up to "
+                                                 "done rising (columns time, clk, pgood, done)")
+    calibrate_offset.add_argument("--file", default="calibration.dat", help="default: %(default)s")
+    calibrate_offset.add_argument("--vdd", type=float, default=1.2,
+                                  help="supply, logic thresholds are at vdd/2, default: %(default)s")
+
     startup = bench("startup", "settle_us, the last time the output common mode is more than the tolerance "
                                "from vcm after the start, and the same without the preset for information "
                                "(columns time, outp, outn, vcm)")
@@ -182,6 +195,7 @@ POSTS = {
     "stability": post_stability,
     "swing": post_swing,
     "system": post_system,
+    "calibrate_offset": post_calibrate_offset,
     "startup": post_startup,
 }
 

@@ -283,6 +283,53 @@ def test_system_without_reset(tmp_path, capsys, monkeypatch):
     assert_one_line_failure(status, output, "system.dat: no column 'reset'")
 
 
+# CALIBRATE_OFFSET
+
+def calibration_file(path, clock_rises, pgood_at, done_at, vdd=1.2):
+    def logic(events):
+        times, values = [0.0], [0.0]
+        for event in events:
+            times += [event - 1e-9, event + 1e-9]
+            values += [values[-1], vdd - values[-1]]
+        return np.array(times), np.array(values)
+
+    signals = {
+        "v(clk)": logic(np.sort(np.concatenate([clock_rises, clock_rises + 0.5e-6]))),
+        "v(pgood)": logic([pgood_at]),
+        "v(done)": logic(done_at),
+    }
+    time = np.unique(np.concatenate([corners for corners, _ in signals.values()] + [[150e-6]]))
+    write_wrdata(path, "time", time, {name: np.interp(time, *signal) for name, signal in signals.items()})
+
+
+def test_calibrate_offset(tmp_path, capsys, monkeypatch):
+    calibration_file(tmp_path / "calibration.dat", np.arange(11e-6, 150e-6, 1e-6), 10e-6, [124.005e-6], vdd=1.32)
+    status, _, output = run_post(tmp_path, "calibrate_offset", "--vdd", "1.32", capsys=capsys, monkeypatch=monkeypatch)
+    assert status == 0
+    assert output.out == "cal_cycles_pgood = 114\n"
+
+
+def test_calibrate_offset_counts_edges_not_time(tmp_path, capsys, monkeypatch):
+    rises = np.arange(11e-6, 150e-6, 1e-6)
+    calibration_file(tmp_path / "calibration.dat", np.delete(rises, 50), 10e-6, [124.005e-6])
+    status, _, output = run_post(tmp_path, "calibrate_offset", capsys=capsys, monkeypatch=monkeypatch)
+    assert status == 0
+    assert output.out == "cal_cycles_pgood = 113\n"
+
+
+def test_calibrate_offset_done_never_rises(tmp_path, capsys, monkeypatch):
+    calibration_file(tmp_path / "calibration.dat", np.arange(11e-6, 150e-6, 1e-6), 10e-6, [])
+    status, _, output = run_post(tmp_path, "calibrate_offset", capsys=capsys, monkeypatch=monkeypatch)
+    assert_one_line_failure(status, output, "done never rises")
+
+
+def test_calibrate_offset_without_clock(tmp_path, capsys, monkeypatch):
+    time = np.linspace(0, 1e-6, 11)
+    write_wrdata(tmp_path / "calibration.dat", "time", time, {"v(pgood)": time, "v(done)": time})
+    status, _, output = run_post(tmp_path, "calibrate_offset", capsys=capsys, monkeypatch=monkeypatch)
+    assert_one_line_failure(status, output, "calibration.dat: no column 'clk'")
+
+
 # STARTUP
 
 def startup_file(path, initial, tau):
