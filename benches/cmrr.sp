@@ -15,10 +15,17 @@ rsrcn srcnv srcn 1k
 cinp srcp inp 1
 cinn srcn inn 1
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}
+* One mismatch draw at ss_cold (sample 4) does not reach its operating point
+* within the default iteration limits.
+.options itl1=1000 itl2=1000
 
 .control
 set wr_singlescale
 set wr_vecnames
+
+* Stop on a failed operating point. ngspice would otherwise fall back to a
+* transient one, which need not be a DC solution.
+optran 1 1 1 0 10u 0
 
 * OPERATING POINT
 op

@@ -18,6 +18,10 @@ cinn 0 inn 1
 set wr_singlescale
 set wr_vecnames
 
+* Stop on a failed operating point. ngspice would otherwise fall back to a
+* transient one, which need not be a DC solution.
+optran 1 1 1 0 10u 0
+
 * OPERATING POINT
 op
 let vocm_error = (v(outp)+v(outn))/2 - v(vcm)
