@@ -501,3 +501,57 @@ Figure                                         Before      After
 ``gain``, ff_hot                               70.2 dB     70.2 dB
 ``stability`` lower margin, ss_cold            61.6 deg    62.3 deg
 =============================================  ==========  ==========
+
+Operating points of the small-signal benches
+--------------------------------------------
+
+The ``ac``, ``stability``, ``noise``, ``cmrr`` and ``core`` benches run an
+operating point ahead of their analyses and write the output common mode
+against ``vcm`` and Vod to ``op.dat``. ``python3 -m puktrim.post op`` prints
+them as ``op_vocm_error_mv`` and ``op_vod_mv`` (``op_loop_...`` for the second
+copy in ``core``) and fails the run outside these windows:
+
+==========================  ==========  ========================================
+Figure                      Window      Correct points (OTA, CMFB amp extracted)
+==========================  ==========  ========================================
+Output CM error             +-20 mV     -1.6 to +5.4 mV
+Vod                         +-30 mV     -0.35 to +0.81 mV
+==========================  ==========  ========================================
+
+The correct points span tt, ss_cold and ff_hot, nominal and the five
+``cmrr`` mismatch samples of each corner (commit 06e48bc). The CM window is
+the specification's CM error limit. Vod is the input offset in unity
+feedback, so its window is 2.5 times the 12 mV trim range.
+
+The first run of the check failed ``cmrr`` at ss_cold, sample 4. Dynamic
+gmin, true gmin and source stepping had all failed, and ngspice had fallen
+back to a transient operating point, which left ``inp`` and ``inn`` at about
+30 uV behind the 1 GH inductors. The outputs sat at 0.84 and 0.73 V (244 mV
+of CM error, 113 mV of Vod), and the bench had printed 30.4 dB of CMRR with
+no error. Each analysis finds its own operating point, so the fallback can
+strike one analysis and not the next. With the ``op`` in front, the first
+``ac`` converged and the second fell back, and the bench printed 107.5 dB.
+
+We made two changes:
+
+- Every small-signal deck turns the fallback off (``optran 1 1 1 0 10u 0``),
+  so a failed operating point is an ngspice error and the run has no value.
+  A converged point is a DC solution, and the window checks that it is the
+  amplifier's.
+- ``cmrr`` raises ``itl1`` and ``itl2`` to 1000, with which samples 3 and 4
+  converge at ss_cold. A nodeset of ``vdd/2`` on ``cms`` and ``cmc`` was
+  tried first. It cured sample 4 and broke sample 3.
+
+``cmrr`` at ss_cold now gives 88.6 to 106.1 dB over its five samples. The
+other benches' figures did not move.
+
+Calibration time from pgood
+---------------------------
+
+The binding ``cal_cycles`` row counts from the ``bypass`` release. The
+``calibrate_offset`` bench, with ``pgood`` at the end of the supply ramp
+(10 us) and the clock from 11 us, now writes ``clk``, ``pgood`` and ``done``,
+and its post counts the rising edges of ``clk`` after ``pgood`` rises, up to
+``done``. The count is 112 cycles at tt, ss_cold and ff_hot for each of the
++12, -12 and +6 mV offsets (commit 9957c96, OTA and CMFB amp extracted),
+against the 120 of the ``cal_cycles_from_pgood`` row.
