@@ -41,6 +41,19 @@ iprobe_cm 0 cmcb dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 
+* Stop on a failed operating point. ngspice would otherwise fall back to a
+* transient one, which need not be a DC solution.
+optran 1 1 1 0 10u 0
+
+* OPERATING POINT
+* Both copies, the loop copy under the prefix loop_
+op
+let vocm_error = (v(outp)+v(outn))/2 - v(vcm)
+let vod = v(outp) - v(outn)
+let loop_vocm_error = (v(loutp)+v(loutn))/2 - v(vcm)
+let loop_vod = v(loutp) - v(loutn)
+wrdata op.dat vocm_error vod loop_vocm_error loop_vod
+
 * GAIN AT 10 HZ
 alter vin acmag = 1
 ac lin 1 10 10

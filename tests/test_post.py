@@ -72,6 +72,76 @@ def test_unknown_option_is_one_line(tmp_path, capsys, monkeypatch):
     assert_one_line_failure(status, output, "unrecognized arguments")
 
 
+# OPERATING POINT
+
+def op_file(path, **columns):
+    write_wrdata(path, "vsrc", np.array([1.2]), {name: np.array([value]) for name, value in columns.items()})
+
+
+def test_op_two_copies(tmp_path, capsys, monkeypatch):
+    (tmp_path / "op.dat").write_text((CASES / "op_two_copies.dat").read_text())
+    status, figures, _ = run_post(tmp_path, "op", capsys=capsys, monkeypatch=monkeypatch)
+    assert status == 0
+    assert figures == {
+        "op_vocm_error_mv": pytest.approx(-0.67377, rel=1e-4),
+        "op_vod_mv": pytest.approx(0.10166, rel=1e-4),
+        "op_loop_vocm_error_mv": pytest.approx(-0.67194, rel=1e-4),
+        "op_loop_vod_mv": pytest.approx(0.10166, rel=1e-4),
+    }
+
+
+def test_op_transient_fallback_fails(tmp_path, capsys, monkeypatch):
+    (tmp_path / "op.dat").write_text((CASES / "op_transient_fallback.dat").read_text())
+    status, _, output = run_post(tmp_path, "op", capsys=capsys, monkeypatch=monkeypatch)
+    assert_one_line_failure(status, output, "output common mode is +244.2 mV from vcm", "outside +-20 mV")
+
+
+@pytest.mark.parametrize("vocm_error, vod, fragment", [
+    (0.019, 0.029, None),
+    (-0.021, 0.0, "output common mode is -21.0 mV"),
+    (0.0, -0.031, "differential output is -31.0 mV"),
+    (0.0, 0.031, "differential output is +31.0 mV"),
+])
+def test_op_window_edges(tmp_path, capsys, monkeypatch, vocm_error, vod, fragment):
+    op_file(tmp_path / "op.dat", vocm_error=vocm_error, vod=vod)
+    status, figures, output = run_post(tmp_path, "op", capsys=capsys, monkeypatch=monkeypatch)
+    if fragment is None:
+        assert status == 0
+        assert figures == {"op_vocm_error_mv": pytest.approx(vocm_error * 1e3),
+                           "op_vod_mv": pytest.approx(vod * 1e3)}
+    else:
+        assert_one_line_failure(status, output, fragment)
+
+
+def test_op_names_the_failing_copy(tmp_path, capsys, monkeypatch):
+    op_file(tmp_path / "op.dat", vocm_error=0.002, vod=0.0, loop_vocm_error=0.3, loop_vod=0.0)
+    status, _, output = run_post(tmp_path, "op", capsys=capsys, monkeypatch=monkeypatch)
+    assert_one_line_failure(status, output, "loop copy: output common mode is +300.0 mV")
+
+
+def test_op_missing_value(tmp_path, capsys, monkeypatch):
+    op_file(tmp_path / "op.dat", vod=0.0)
+    status, _, output = run_post(tmp_path, "op", capsys=capsys, monkeypatch=monkeypatch)
+    assert_one_line_failure(status, output, "no column 'vocm_error'")
+
+
+def test_op_without_vod(tmp_path, capsys, monkeypatch):
+    op_file(tmp_path / "op.dat", vocm_error=0.0)
+    status, _, output = run_post(tmp_path, "op", capsys=capsys, monkeypatch=monkeypatch)
+    assert_one_line_failure(status, output, "no vod column")
+
+
+def test_op_missing_file(tmp_path, capsys, monkeypatch):
+    status, _, output = run_post(tmp_path, "op", capsys=capsys, monkeypatch=monkeypatch)
+    assert_one_line_failure(status, output, "op.dat: file not found")
+
+
+def test_op_header_only(tmp_path, capsys, monkeypatch):
+    (tmp_path / "op.dat").write_text(" vsrc vocm_error vod\n")
+    status, _, output = run_post(tmp_path, "op", capsys=capsys, monkeypatch=monkeypatch)
+    assert_one_line_failure(status, output, "header only")
+
+
 # GAIN
 
 def test_gain(tmp_path, capsys, monkeypatch):
@@ -211,6 +281,53 @@ def test_system_without_reset(tmp_path, capsys, monkeypatch):
     write_wrdata(tmp_path / "system.dat", "time", time, {"clk": time, "request": time, "done": time})
     status, _, output = run_post(tmp_path, "system", capsys=capsys, monkeypatch=monkeypatch)
     assert_one_line_failure(status, output, "system.dat: no column 'reset'")
+
+
+# CALIBRATE_OFFSET
+
+def calibration_file(path, clock_rises, pgood_at, done_at, vdd=1.2):
+    def logic(events):
+        times, values = [0.0], [0.0]
+        for event in events:
+            times += [event - 1e-9, event + 1e-9]
+            values += [values[-1], vdd - values[-1]]
+        return np.array(times), np.array(values)
+
+    signals = {
+        "v(clk)": logic(np.sort(np.concatenate([clock_rises, clock_rises + 0.5e-6]))),
+        "v(pgood)": logic([pgood_at]),
+        "v(done)": logic(done_at),
+    }
+    time = np.unique(np.concatenate([corners for corners, _ in signals.values()] + [[150e-6]]))
+    write_wrdata(path, "time", time, {name: np.interp(time, *signal) for name, signal in signals.items()})
+
+
+def test_calibrate_offset(tmp_path, capsys, monkeypatch):
+    calibration_file(tmp_path / "calibration.dat", np.arange(11e-6, 150e-6, 1e-6), 10e-6, [124.005e-6], vdd=1.32)
+    status, _, output = run_post(tmp_path, "calibrate_offset", "--vdd", "1.32", capsys=capsys, monkeypatch=monkeypatch)
+    assert status == 0
+    assert output.out == "cal_cycles_pgood = 114\n"
+
+
+def test_calibrate_offset_counts_edges_not_time(tmp_path, capsys, monkeypatch):
+    rises = np.arange(11e-6, 150e-6, 1e-6)
+    calibration_file(tmp_path / "calibration.dat", np.delete(rises, 50), 10e-6, [124.005e-6])
+    status, _, output = run_post(tmp_path, "calibrate_offset", capsys=capsys, monkeypatch=monkeypatch)
+    assert status == 0
+    assert output.out == "cal_cycles_pgood = 113\n"
+
+
+def test_calibrate_offset_done_never_rises(tmp_path, capsys, monkeypatch):
+    calibration_file(tmp_path / "calibration.dat", np.arange(11e-6, 150e-6, 1e-6), 10e-6, [])
+    status, _, output = run_post(tmp_path, "calibrate_offset", capsys=capsys, monkeypatch=monkeypatch)
+    assert_one_line_failure(status, output, "done never rises")
+
+
+def test_calibrate_offset_without_clock(tmp_path, capsys, monkeypatch):
+    time = np.linspace(0, 1e-6, 11)
+    write_wrdata(tmp_path / "calibration.dat", "time", time, {"v(pgood)": time, "v(done)": time})
+    status, _, output = run_post(tmp_path, "calibrate_offset", capsys=capsys, monkeypatch=monkeypatch)
+    assert_one_line_failure(status, output, "calibration.dat: no column 'clk'")
 
 
 # STARTUP
