@@ -3,6 +3,8 @@ puktrim model readings and a calibration on transistors, one mismatch draw
 .include model_controller.inc
 .include charge_amp.inc
 
+.param vos=0
+
 * SUPPLY, BIAS AND REFERENCE
 vsupply vsrc 0 pwl(0 0 10u {vdd})
 rsupply vsrc vdd 10
@@ -22,7 +24,7 @@ vphi2 phi2src 0 pulse(0 {vdd} 4.1u 2n 2n 3.8u 8u)
 rphi2 phi2src phi2 1k
 
 * POWER-GOOD
-vpgood pgoodsrc 0 pwl(0 0 159.3u 0 159.302u {vdd})
+vpgood pgoodsrc 0 pwl(0 0 199.3u 0 199.302u {vdd})
 rpgood pgoodsrc pgood 1k
 vbypass bypass 0 0
 
@@ -32,15 +34,18 @@ vbypass bypass 0 0
 *                10 us each
 * 112 to 157 us  code 31, amplify from 114 us: two output levels for the gain, then a slow ramp
 *                through the comparator
-* 157.7 us       the controller takes over, pgood at 159.3 us, residual in unity feedback after done
-* 287.7 us       two integrations of 16 cycles at the controller's code, half low and then high
-vselcode selcode 0 pwl(0 {vdd} 157.7u {vdd} 157.702u 0)
-vselseq selseq 0 pwl(0 {vdd} 157.7u {vdd} 157.702u 0 287.7u 0 287.702u {vdd})
-vbcal bcal 0 pwl(0 {vdd} 12u {vdd} 12.002u 0 287.7u 0 287.702u {vdd})
-vbrstout brstout 0 pwl(0 {vdd} 12u {vdd} 12.002u 0 287.7u 0 287.702u {vdd} 291u {vdd} 291.002u 0
-+ 308u 0 308.002u {vdd} 309u {vdd} 309.002u 0)
+* 157.7 us       code 31, two integrations of 16 cycles, half low and then high, each read by a fire
+* 197.7 us       the controller takes over, pgood at 199.3 us, residual in unity feedback after done
+* 328.5 us       amplify, and a charge step of 0.2 V through Cin at 330 us
+* The controller's own sequence starts 40 us (five phase periods) later than in the system bench,
+* so its windows keep their place against phi1 and phi2.
+vselcode selcode 0 pwl(0 {vdd} 197.7u {vdd} 197.702u 0)
+vselseq selseq 0 pwl(0 {vdd} 197.7u {vdd} 197.702u 0)
+vbcal bcal 0 pwl(0 {vdd} 12u {vdd} 12.002u 0 157.7u 0 157.702u {vdd})
+vbrstout brstout 0 pwl(0 {vdd} 12u {vdd} 12.002u 0 157.7u 0 157.702u {vdd} 161u {vdd} 161.002u 0
++ 178u 0 178.002u {vdd} 179u {vdd} 179.002u 0)
 vbdone bdone 0 pwl(0 0 12u 0 12.002u {vdd} 114u {vdd} 114.002u 0)
-vbhalf bhalf 0 pwl(0 0 102u 0 102.002u {vdd} 112u {vdd} 112.002u 0 308u 0 308.002u {vdd})
+vbhalf bhalf 0 pwl(0 0 102u 0 102.002u {vdd} 112u {vdd} 112.002u 0 178u 0 178.002u {vdd})
 vbt5 btrim5 0 pwl(0 0 22u 0 22.002u {vdd} 32u {vdd} 32.002u 0 92u 0 92.002u {vdd} 102u {vdd}
 + 102.002u 0)
 vbt4 btrim4 0 pwl(0 {vdd} 12u {vdd} 12.002u 0 22u 0 22.002u {vdd} 82u {vdd} 82.002u 0
@@ -57,8 +62,8 @@ vbt0 btrim0 0 pwl(0 {vdd} 12u {vdd} 12.002u 0 22u 0 22.002u {vdd} 42u {vdd} 42.0
 * Comparator fires: 20 on the ramp, then one after each integration. The two sources never
 * pulse together, so their sum is their OR.
 vbfireramp bfiremid 0 pulse(0 {vdd} 137.5u 2n 2n 498n 1u 20)
-vbfireint bfire bfiremid pwl(0 0 307u 0 307.002u {vdd} 308u {vdd} 308.002u 0
-+ 325u 0 325.002u {vdd} 326u {vdd} 326.002u 0)
+vbfireint bfire bfiremid pwl(0 0 177u 0 177.002u {vdd} 178u {vdd} 178.002u 0
++ 195u 0 195.002u {vdd} 196u {vdd} 196.002u 0)
 
 * CONTROLLER
 Xctl vdd 0 clk pgood bypass cmp selcode selseq bcal brstout bfire bhalf
@@ -66,21 +71,25 @@ Xctl vdd 0 clk pgood bypass cmp selcode selseq bcal brstout bfire bhalf
 + cal rstout fire half trim5 trim4 trim3 trim2 trim1 trim0 done model_controller
 
 * DEVICE UNDER TEST
+* puktrim_offset is the top cell with a source of vos in series with the OTA's inp gate, inside
+* the calibration switch. puktrim/model_bench.py derives it from cells/puktrim.spice.
 Xdut vdd 0 ibias vcm inp inn outp outn phi1 phi2 cal rstout fire half
-+ trim5 trim4 trim3 trim2 trim1 trim0 cmp puktrim
++ trim5 trim4 trim3 trim2 trim1 trim0 cmp puktrim_offset
 
 * CHARGE AMPLIFIER
-* Two output levels of +-0.2 V for the gain, then a ramp of the output from -20 to +20 mV.
+* Two output levels of +-0.2 V for the gain, then a ramp of the output from -20 to +20 mV, and
+* after the calibration a step of +0.1 V on sp and -0.1 V on sn, as in the system bench.
 vsp spsrc 0 pwl(0 {vdd/2} 115u {vdd/2} 115.002u {vdd/2+0.1} 125u {vdd/2+0.1}
 + 125.002u {vdd/2-0.1} 135u {vdd/2-0.1} 135.002u {vdd/2-0.01} 137u {vdd/2-0.01} 157u {vdd/2+0.01}
-+ 157.5u {vdd/2})
++ 157.5u {vdd/2} 330u {vdd/2} 330.002u {vdd/2+0.1})
 rsp spsrc sp 1k
 vsn snsrc 0 pwl(0 {vdd/2} 115u {vdd/2} 115.002u {vdd/2-0.1} 125u {vdd/2-0.1}
 + 125.002u {vdd/2+0.1} 135u {vdd/2+0.1} 135.002u {vdd/2+0.01} 137u {vdd/2+0.01} 157u {vdd/2-0.01}
-+ 157.5u {vdd/2})
++ 157.5u {vdd/2} 330u {vdd/2} 330.002u {vdd/2-0.1})
 rsn snsrc sn 1k
 Xamp vdd 0 sp sn inp inn outp outn rst charge_amp
-venable enable 0 {vdd}
+venable enablesrc 0 pwl(0 {vdd} 328.5u {vdd} 328.502u 0)
+renable enablesrc enable 1k
 Xrstand rst enable done vdd 0 sg13g2_and2_1
 
 * NEXT STAGE
@@ -91,15 +100,17 @@ XCLN outn 0 cap_cmim w=36.4u l=36.4u
 set wr_singlescale
 set wr_vecnames
 
-tran 20n 327u 0 100n
+tran 20n 346u 0 100n
 let vod = v(outp)-v(outn)
 let vid = v(inp)-v(inn)
 wrdata model.dat vod vid v(vsrc) v(cmp) v(fire) v(rstout) v(half) v(done)
 + v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
-* OTA NOISE
-* d_cosim does not survive a second analysis of this circuit, so the noise runs on the open-loop
-* core in a second circuit of the same session, written beside this deck.
+* OPEN-LOOP CORE
+* d_cosim does not survive a second analysis of this circuit, so the noise, the input capacitance,
+* the transconductance and the slew current are read on the open-loop core in two more circuits of
+* the same session, written beside this deck.
 source model_noise.sp
+source model_slew.sp
 .endc
 .end

@@ -9,7 +9,8 @@ BITS = 6
 MID_SCALE = 31
 CIN = 1e-12
 CF = 1e-12
-CLOCK = 1e6
+CYCLE_RATE = 125e3            # charge amplifier cycles, one period of phi1 and phi2
+PHASE_SHARE = 0.475           # each phase is closed for 3.8 us of the 8 us period
 
 
 @dataclass
@@ -30,6 +31,11 @@ class Readings:
     comparator_sense: int         # +1 when cmp is high above the threshold
     integration_gain: float       # output after 16 cycles per volt of offset
     integration_offset: float     # output after 16 cycles at zero offset
+    input_capacitance: float      # F on each input, differential drive
+    feedback_capacitance: float   # F from each output to the input that Cf ties it to, net of the other
+    transconductance: float       # A/V, outp current less outn current over the input difference
+    output_capacitance: float     # F on each output, 2 pF next stage included
+    slew_current: float           # A, outp current less outn current with the pair fully switched
     noise_frequency: list = field(default_factory=list)   # Hz
     noise_density: list = field(default_factory=list)     # V/rtHz, .noise estimate
 
@@ -110,45 +116,140 @@ def white_power_unity(readings):
     return float(np.trapezoid(np.clip(power, 0, None), frequency))
 
 
-# CHARGE AMPLIFIER RECORDS
+# CHARGE AMPLIFIER
+# The OTA's own input capacitance Cp sits beside Cin at each input, and its coupling Cfb from the
+# output adds to Cf, so beta = (Cf + Cfb) / (Cf + Cfb + Cin + Cp). Loads and time constants are
+# those of one side in differential mode.
 
-def feedback_factor():
-    return CF / (CF + CIN)
+def feedback(readings):
+    return CF + readings.feedback_capacitance
+
+
+def feedback_factor(readings):
+    return feedback(readings) / (feedback(readings) + CIN + readings.input_capacitance)
 
 
 def closed_loop_gain(readings):
     a0 = 10 ** (readings.gain_db / 20)
-    return (CIN / CF) / (1 + 1 / (feedback_factor() * a0))
+    return (CIN / feedback(readings)) / (1 + 1 / (feedback_factor(readings) * a0))
 
 
-def flicker_samples(flicker, cycles, generator):
+def amplify_load(readings):
+    """Each output carries its own capacitance and the feedback in series with Cin and Cp."""
+    return readings.output_capacitance + feedback(readings) * (1 - feedback_factor(readings))
+
+
+def reset_load(readings):
+    """In reset the output is the input node, with Cin and Cp on it and Cf shorted."""
+    return readings.output_capacitance + CIN + readings.input_capacitance
+
+
+def time_constant(readings, load, beta):
+    return load / (beta * readings.transconductance)
+
+
+def slew_rate(readings, load):
+    return readings.slew_current / load
+
+
+def unsettled(step, time, tau, slew):
+    """What is left of a step after time, falling as exp(-t/tau) but never faster than slew."""
+    step = np.asarray(step, dtype=float)
+    size = np.abs(step)
+    linear = slew * tau
+    slewing = np.maximum(size - linear, 0) / slew
+    left = np.where(time < slewing, size - slew * time,
+                    np.minimum(size, linear) * np.exp(-np.maximum(time - slewing, 0) / tau))
+    return np.sign(step) * left
+
+
+def feedthrough(readings):
+    """Output jump per volt at Cin before the OTA responds, opposite in sign to the settled output."""
+    c0, cp, cf = readings.output_capacitance, readings.input_capacitance, feedback(readings)
+    return CIN * cf / ((CIN + cp) * (cf + c0) + cf * c0)
+
+
+def settled_outputs(readings, inputs, rate=CYCLE_RATE):
+    """Output of each cycle, without offset and noise, when each phase lasts PHASE_SHARE / rate.
+
+    An input is the step at Cin from reset to amplify, signed so that the output follows it. Reset
+    joins the output to the input node, so it starts from their shared charge, and what it leaves
+    reaches the next output as -(Cin + Cp) / (Cf + Cfb) of itself. The previous output is taken as settled.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    phase = PHASE_SHARE / rate
+    beta = feedback_factor(readings)
+    c0, cp = readings.output_capacitance, readings.input_capacitance
+    gain = closed_loop_gain(readings)
+
+    # reset
+    previous_input = np.concatenate([[0.0], inputs[:-1]])
+    merged = (c0 * gain * previous_input + CIN * previous_input) / (c0 + CIN + cp)
+    load = reset_load(readings)
+    reset_left = unsettled(merged, phase, time_constant(readings, load, 1.0), slew_rate(readings, load))
+
+    # amplify
+    target = gain * inputs - (CIN + cp) / feedback(readings) * reset_left
+    start = reset_left - feedthrough(readings) * inputs
+    load = amplify_load(readings)
+    amplify_left = unsettled(target - start, phase, time_constant(readings, load, beta), slew_rate(readings, load))
+    return target - amplify_left
+
+
+def charge_step_error(readings, step, window):
+    """Charge error in percent of a step at Cin, with amplify held, averaged over a window after the step."""
+    beta = feedback_factor(readings)
+    load = amplify_load(readings)
+    final = closed_loop_gain(readings) * step
+    times = np.linspace(*window, 81)
+    left = unsettled(final + feedthrough(readings) * step, times,
+                     time_constant(readings, load, beta), slew_rate(readings, load))
+    return float(100 * ((final - np.mean(left)) / (CIN / CF * step) - 1))
+
+
+# NOISE IN THE RECORDS
+# The noise run is the OTA in unity feedback with Cp beside its own load. With one pole, a loop of
+# feedback factor b and load C passes en^2 Gm / (4 b C) to the output through a noise gain 1/b, so
+# each phase scales the measured white power by its own load and feedback factor.
+
+def white_power(readings):
+    """Output white noise power in amplify, and in reset when the switch opens."""
+    unity = white_power_unity(readings)
+    measured_load = readings.output_capacitance + readings.input_capacitance
+    beta = feedback_factor(readings)
+    amplify = unity * measured_load / (beta * amplify_load(readings))
+    reset = unity * measured_load / reset_load(readings)
+    return amplify, reset
+
+
+def flicker_samples(flicker, cycles, generator, rate=CYCLE_RATE):
     """A 1/f process of density flicker / f, sampled once a cycle."""
     spectrum = np.fft.rfft(generator.standard_normal(cycles))
-    frequency = np.fft.rfftfreq(cycles, 1 / CLOCK)
+    frequency = np.fft.rfftfreq(cycles, 1 / rate)
     shape = np.zeros_like(frequency)
-    shape[1:] = np.sqrt(flicker / frequency[1:] * CLOCK / 2)
+    shape[1:] = np.sqrt(flicker / frequency[1:] * rate / 2)
     return np.fft.irfft(spectrum * shape, cycles)
 
 
-def record(readings, inputs, seed=0):
+def record(readings, inputs, seed=0, rate=CYCLE_RATE):
     """Output of the clocked charge amplifier, one sample a cycle, for input steps of inputs volts.
 
-    Each cycle resets with the output on the input (unity feedback) and then amplifies the step, so
-    the residual offset and the flicker reach the output once, the amplify-phase noise through 1/beta
-    and the noise sampled at the reset's release through Cin/Cf.
+    Charge balance on the input node gives the output of a cycle as -en_amplify / beta +
+    en_release (Cin + Cp) / (Cf + Cfb), where en is the OTA's input noise at the end of each phase.
+    Noise slower than a cycle, and the residual offset, therefore reach the output once, while white
+    noise sampled as the reset opens reaches it through (Cin + Cp) / (Cf + Cfb).
     """
     generator = np.random.default_rng(seed)
     inputs = np.asarray(inputs, dtype=float)
     cycles = len(inputs)
-    beta = feedback_factor()
     code, offset_left = residual(readings)
-    white_unity = white_power_unity(readings)
+    amplify_power, reset_power = white_power(readings)
     _, flicker = noise_fit(readings)
 
-    amplify = generator.standard_normal(cycles) * math.sqrt(white_unity / beta)
-    release = generator.standard_normal(cycles) * math.sqrt(white_unity) * CIN / CF
-    slow = flicker_samples(flicker, cycles, generator)
-    signal = closed_loop_gain(readings) * inputs
+    amplify = generator.standard_normal(cycles) * math.sqrt(amplify_power)
+    release = generator.standard_normal(cycles) * math.sqrt(reset_power) * (CIN + readings.input_capacitance) / feedback(readings)
+    slow = flicker_samples(flicker, cycles, generator, rate)
+    signal = settled_outputs(readings, inputs, rate)
     return signal + offset_left + amplify + release + slow, {
         "signal": signal, "offset": offset_left, "white": amplify + release, "flicker": slow}
 
@@ -157,13 +258,17 @@ def sine_inputs(cycles, amplitude, periods=64):
     return amplitude * np.sin(2 * math.pi * periods * np.arange(cycles) / cycles)
 
 
-def record_figures(readings, cycles=2**16, amplitude=0.2, seed=0):
+def record_figures(readings, cycles=2**16, amplitude=0.2, seed=0, rate=CYCLE_RATE):
     inputs = sine_inputs(cycles, amplitude)
-    output, parts = record(readings, inputs, seed)
+    output, parts = record(readings, inputs, seed, rate)
     error = output - (CIN / CF) * inputs
+    settling = parts["signal"] - closed_loop_gain(readings) * inputs
     return {
         "cycles": cycles,
+        "rate_khz": rate / 1e3,
+        "beta": feedback_factor(readings),
         "gain_error_pct": 100 * (closed_loop_gain(readings) / (CIN / CF) - 1),
+        "settling_peak_uv": 1e6 * float(np.max(np.abs(settling))),
         "offset_mv": 1e3 * parts["offset"],
         "noise_white_uv": 1e6 * float(np.std(parts["white"])),
         "noise_flicker_uv": 1e6 * float(np.std(parts["flicker"])),

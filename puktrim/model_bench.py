@@ -14,6 +14,8 @@ from puktrim.waveform import read_waveform
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/model.sp"
 NOISE_DECK = ROOT / "benches/model_noise.sp"
+SLEW_DECK = ROOT / "benches/model_slew.sp"
+TOP = ROOT / "cells/puktrim.spice"
 VVP = ROOT / "build/rtl/puktrim_cal_cosim.vvp"
 
 US = 1e-6
@@ -28,9 +30,22 @@ SLOT_GUARD = 0.05 * US
 GAIN_WINDOWS = ((117 * US, 125 * US), (127 * US, 135 * US))
 RAMP_FIRST_FIRE = 137.5 * US
 RAMP_FIRES = 20
-RESIDUAL_WINDOW = (279.5 * US, 287.5 * US)
-INTEGRATION_FIRES = (307 * US, 325 * US)
-CODE_TIME = 279 * US
+INTEGRATION_FIRES = (177 * US, 195 * US)
+PGOOD = 199.3 * US
+CODE_TIME = 319 * US
+RESIDUAL_WINDOW = (319.5 * US, 327.5 * US)
+CHARGE_STEP = 0.2
+CHARGE_STEP_TIME = 330 * US
+CHARGE_HOLD_WINDOW = (329 * US, 329.9 * US)
+CHARGE_STEP_WINDOW = (338 * US, 346 * US)
+
+# OPEN-LOOP READINGS
+# These follow benches/model_noise.sp and benches/model_slew.sp.
+# The admittance is read where the open-loop gain is large and its phase still near -90 degrees,
+# and the gain where the one-pole form holds to well within a percent.
+ADMITTANCE_FREQUENCY = 10e3
+GAIN_FREQUENCY = 100e3
+EXTRA_LOAD = 1e-12
 
 
 class Failure(Exception):
@@ -39,22 +54,49 @@ class Failure(Exception):
 
 # RUN
 
-def write_deck(source, target):
+def offset_top(text):
+    """The top cell renamed puktrim_offset, with a source of vos between its inp port and the OTA's gate."""
+    lines, inside, found = [], False, False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "puktrim"]:
+            inside = True
+            line = line.replace("puktrim", "puktrim_offset", 1)
+        elif inside and words and words[0].lower() == ".ends":
+            inside = False
+        elif inside and words and words[0].lower() == "xota":
+            if len(words) < 4 or words[3] != "inp":
+                raise Failure(f"{TOP}: expected the OTA's inp gate as the third node of: {line}")
+            words[3] = "inpgate"
+            line = " ".join(words) + "\nvos inpgate inp {vos}"
+            found = True
+        lines.append(line)
+    if not found:
+        raise Failure(f"{TOP}: no Xota line in subcircuit puktrim")
+    return "\n".join(lines) + "\n"
+
+
+def write_deck(source, target, offset=None):
     title, _, body = inline(source).partition("\n")
 
     # ngspice lowers the case of a path in sim_args, so the Icarus image is linked into the run folder.
     body = body.replace("$ROOT/build/rtl/puktrim_cal_cosim.vvp", "./cosim.vvp")
+    if offset is not None:
+        if ".param vos=0\n" not in body:
+            raise Failure(f"{source}: no line .param vos=0 for the bench offset")
+        body = offset_top(body).replace(".param vos=0\n", f".param vos={offset:.9g}\n")
     target.write_text(f"{title}\n.include \"{os.environ['SIGNOFF_HEADER']}\"\n"
                       f".include \"{os.environ['SIGNOFF_NETLIST']}\"\n{body}")
 
 
-def run_deck(folder):
+def run_deck(folder, offset):
     link = folder / "cosim.vvp"
     if not link.exists():
         link.symlink_to(VVP)
     write_deck(NOISE_DECK, folder / "model_noise.sp")
+    write_deck(SLEW_DECK, folder / "model_slew.sp")
     deck = folder / "model.sp"
-    write_deck(DECK, deck)
+    write_deck(DECK, deck, offset)
 
     log = folder / "model.log"
     with open(log, "w") as stream:
@@ -118,12 +160,97 @@ def trim_code(wave, instant):
     return sum(1 << bit for bit, high in enumerate(bits) if high)
 
 
+def charge_error_pct(time, vod, step, hold_window, step_window):
+    """Signed error of a charge step against Cin/Cf = 1, as the system bench reads it."""
+    if step == 0:
+        raise Failure("a charge step of 0 V measures nothing")
+    change = measure.window_mean(time, vod, step_window) - measure.window_mean(time, vod, hold_window)
+    return 100 * (change / step - 1)
+
+
+# READINGS FROM THE OPEN-LOOP CORE
+
 def noise_spectrum(path):
     wave = read_waveform(path)
     frequency, density = wave["frequency"], wave["onoise_spectrum"]
     if not (np.all(np.isfinite(density)) and np.all(density > 0)):
         raise Failure(f"{path}: noise density is not finite and positive")
     return frequency, density
+
+
+def at_frequency(frequency, values, target):
+    if not frequency[0] <= target <= frequency[-1]:
+        raise Failure(f"{target:g} Hz lies outside the sweep from {frequency[0]:g} to {frequency[-1]:g} Hz")
+    log_f = np.log(frequency)
+    return complex(np.interp(np.log(target), log_f, values.real) + 1j * np.interp(np.log(target), log_f, values.imag))
+
+
+def input_capacitances(frequency, voltage, current, gain, target=ADMITTANCE_FREQUENCY):
+    """Capacitance to ground and feedback capacitance of one input, from its admittance.
+
+    A feedback capacitance Cfb to the output that Cf ties the input to carries jw Cfb (1 + A), so
+    Y = jw (Cp + Cfb (1 + A)), and with A = vod / vid the real part of Y gives Cfb.
+    """
+    admittance = at_frequency(frequency, current, target) / at_frequency(frequency, voltage, target)
+    a = at_frequency(frequency, gain, target)
+    omega = 2 * np.pi * target
+    if abs(a.imag) < 1:
+        raise Failure(f"open-loop gain at {target:g} Hz is {a:.3g}, too small to read a feedback capacitance")
+    feedback = -admittance.real / (omega * a.imag)
+    capacitance = admittance.imag / omega - feedback * (1 + a.real)
+    if capacitance <= 0:
+        raise Failure(f"input admittance at {target:g} Hz is not capacitive ({admittance:.3g} S)")
+    return capacitance, feedback
+
+
+def load_over_gm(frequency, gain, target=GAIN_FREQUENCY):
+    """C / Gm of a one-pole open-loop gain Gm / (G + jwC), from Im(1 / A) = w C / Gm."""
+    sign = np.sign(gain[0].real)
+    if sign == 0:
+        raise Failure("open-loop gain has no sign at the lowest frequency")
+    return sign * (1 / at_frequency(frequency, gain, target)).imag / (2 * np.pi * target)
+
+
+def transconductance(frequency, gain, gain_loaded, extra=EXTRA_LOAD, target=GAIN_FREQUENCY):
+    """Gm and the load on each output, from the open-loop gain with and without extra on each output."""
+    light = load_over_gm(frequency, gain, target)
+    loaded = load_over_gm(frequency, gain_loaded, target)
+    if not 0 < light < loaded:
+        raise Failure(f"C/Gm is {light:.3g} s without and {loaded:.3g} s with {extra:g} F more load, "
+                      "expected both positive and the second larger")
+    gm = extra / (loaded - light)
+    return gm, light * gm
+
+
+def slew_current(apart, current_p, current_n):
+    """Half the change of outp less outn current from the most negative to the most positive drive."""
+    if len(apart) < 2 or not np.all(np.diff(apart) > 0):
+        raise Failure("the input difference must rise through at least two points")
+    if not apart[0] < 0 < apart[-1]:
+        raise Failure(f"the drive runs from {apart[0]:g} to {apart[-1]:g} V and does not straddle 0")
+    difference = current_p - current_n
+    current = (difference[-1] - difference[0]) / 2
+    if current <= 0:
+        raise Failure(f"outp less outn current falls as the input difference rises ({current:.3g} A)")
+    return float(current)
+
+
+def open_loop_readings(folder):
+    small = read_waveform(folder / "model_open.dat")
+    loaded = read_waveform(folder / "model_open_loaded.dat")
+    frequency = small["frequency"]
+    if not np.array_equal(frequency, loaded["frequency"]):
+        raise Failure("the two open-loop sweeps have different frequencies")
+    gain = small["vod"] / small["vid"]
+    sides = [input_capacitances(frequency, small[f"v({node})"], small[f"i({ammeter})"], gain)
+             for node, ammeter in (("inpa", "vammp"), ("inna", "vammn"))]
+    gm, load = transconductance(frequency, gain, loaded["vod"] / loaded["vid"])
+
+    held = read_waveform(folder / "model_slew.dat")
+    slew = slew_current(held["apart"], held["i(vholdp)"], held["i(vholdn)"])
+    return {"input_capacitance": float(np.mean([side[0] for side in sides])),
+            "feedback_capacitance": float(np.mean([side[1] for side in sides])),
+            "transconductance": gm, "output_capacitance": load, "slew_current": slew}
 
 
 def readings_from_run(folder):
@@ -134,31 +261,35 @@ def readings_from_run(folder):
     offsets = slot_offsets(time, vod)
     low = offsets[(model.MID_SCALE, 0)]
     threshold, sense = comparator_threshold(time, vod, wave["v(cmp)"], wave["v(fire)"], supply)
-    code = trim_code(wave, CODE_TIME)
     integrated_low, integrated_high = integration_outputs(time, vod, wave["v(fire)"], supply)
     frequency, density = noise_spectrum(folder / "model_noise.dat")
+
+    # Both integrations ran at code 31 before pgood, half low and then high.
+    half_step = offsets[(model.MID_SCALE, 1)] - low
+    integration_gain = (integrated_high - integrated_low) / half_step
 
     readings = model.Readings(
         offset_low=low,
         offset_high=offsets[(model.MID_SCALE + 1, 0)],
         bit_steps=[low - offsets[(model.MID_SCALE - (1 << bit), 0)] for bit in range(model.BITS - 1)],
-        half_step=offsets[(model.MID_SCALE, 1)] - low,
+        half_step=half_step,
         offset_zero=offsets[(0, 0)],
         offset_full=offsets[(2**model.BITS - 1, 0)],
         gain_db=measure.gain_db(time, vod, vid, *GAIN_WINDOWS),
         comparator_threshold=threshold,
         comparator_sense=sense,
-        integration_gain=0.0,
-        integration_offset=0.0,
+        integration_gain=integration_gain,
+        integration_offset=integrated_low - integration_gain * low,
         noise_frequency=frequency.tolist(),
         noise_density=density.tolist(),
+        **open_loop_readings(folder),
     )
 
-    # Both integrations ran at the controller's code, half low and then high.
-    readings.integration_gain = (integrated_high - integrated_low) / readings.half_step
-    readings.integration_offset = integrated_low - readings.integration_gain * model.offset(readings, code, 0)
-
-    transistors = {"code": code, "residual": measure.window_mean(time, vod, RESIDUAL_WINDOW)}
+    transistors = {
+        "code": trim_code(wave, CODE_TIME),
+        "residual": measure.window_mean(time, vod, RESIDUAL_WINDOW),
+        "charge_error_pct": charge_error_pct(time, vod, CHARGE_STEP, CHARGE_HOLD_WINDOW, CHARGE_STEP_WINDOW),
+    }
     return readings, transistors
 
 
@@ -166,16 +297,30 @@ def readings_from_run(folder):
 
 def bench():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    run_deck(folder)
+    offset = float(os.environ.get("SIGNOFF_VOS", "0"))
+    run_deck(folder, offset)
     readings, transistors = readings_from_run(folder)
     model.save(readings, folder / "readings.json")
+
     code, residual = model.residual(readings)
+    window = tuple(edge - CHARGE_STEP_TIME for edge in CHARGE_STEP_WINDOW)
+    charge_error = model.charge_step_error(readings, CHARGE_STEP, window)
+    beta = model.feedback_factor(readings)
+    load = model.amplify_load(readings)
+    tau = model.time_constant(readings, load, beta)
+    slew = model.slew_rate(readings, load)
+    phase = model.PHASE_SHARE / model.CYCLE_RATE
+    left = model.unsettled(CHARGE_STEP, phase, tau, slew)
     figures = [
         ("residual_error_mv", 1e3 * abs(residual - transistors["residual"])),
         ("model_residual_mv", 1e3 * residual),
         ("transistor_residual_mv", 1e3 * transistors["residual"]),
         ("model_code", code),
         ("transistor_code", transistors["code"]),
+        ("bench_offset_mv", 1e3 * offset),
+        ("charge_error_difference_pct", abs(charge_error - transistors["charge_error_pct"])),
+        ("model_charge_error_pct", charge_error),
+        ("transistor_charge_error_pct", transistors["charge_error_pct"]),
         ("pretrim_mv", 1e3 * readings.offset_low),
         ("trim_step_mv", 1e3 * model.trim_step(readings)),
         ("trim_range_mv", 1e3 * model.trim_range(readings)),
@@ -184,11 +329,25 @@ def bench():
         ("comparator_threshold_mv", 1e3 * readings.comparator_threshold),
         ("integration_gain", readings.integration_gain),
         ("integration_offset_mv", 1e3 * readings.integration_offset),
+        ("input_capacitance_pf", 1e12 * readings.input_capacitance),
+        ("feedback_capacitance_ff", 1e15 * readings.feedback_capacitance),
+        ("feedback_factor", beta),
+        ("transconductance_us", 1e6 * readings.transconductance),
+        ("output_capacitance_pf", 1e12 * readings.output_capacitance),
+        ("ugf_mhz", readings.transconductance / (2 * np.pi * readings.output_capacitance) / 1e6),
+        ("loop_bandwidth_mhz", 1 / (2 * np.pi * tau) / 1e6),
+        ("slew_current_ua", 1e6 * readings.slew_current),
+        ("slew_rate_v_per_us", 1e-6 * slew),
+        ("unsettled_125k_uv", 1e6 * float(left)),
         ("noise_10k_nv", 1e9 * model.noise_at(readings, 10e3)),
     ]
     for name, value in figures:
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
     print("noise_10k_nv is a .noise estimate of the OTA in unity feedback with the phases held")
+    print("input_capacitance_pf, feedback_capacitance_ff, transconductance_us, output_capacitance_pf and "
+          "slew_current_ua are read on the "
+          "open-loop core with the phases held; loop_bandwidth_mhz, slew_rate_v_per_us and unsettled_125k_uv "
+          "(a 0.2 V step after one 3.8 us phase) are the model's")
 
 
 def main(argv=None):

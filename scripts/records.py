@@ -19,6 +19,7 @@ NOISE_PLOT = ROOT / "doc/records_noise.png"
 ERROR_PLOT = ROOT / "doc/records_error.png"
 CYCLES = 2**16
 AMPLITUDE = 0.2
+FASTER_RATES = (250e3, 500e3, 1e6, 2e6)
 
 
 class Failure(Exception):
@@ -49,7 +50,14 @@ def long_record(readings, seed):
     return output - (model.CIN / model.CF) * inputs, parts
 
 
-def error_density(error, segments=16):
+def settling_peak(readings, rate):
+    """Largest settling error of a cycle on the record's sine, in volts at the output."""
+    inputs = model.sine_inputs(CYCLES, AMPLITUDE)
+    settled = model.settled_outputs(readings, inputs, rate)
+    return float(np.max(np.abs(settled - model.closed_loop_gain(readings) * inputs)))
+
+
+def error_density(error, segments=16, rate=model.CYCLE_RATE):
     """Output error density, averaged over Hann-windowed segments of the record."""
     length = len(error) // segments
     if length < 16:
@@ -57,13 +65,15 @@ def error_density(error, segments=16):
     window = np.hanning(length)
     pieces = error[:segments * length].reshape(segments, length) * window
     power = np.mean(np.abs(np.fft.rfft(pieces, axis=1)) ** 2, axis=0)
-    density = np.sqrt(2 * power / (model.CLOCK * np.sum(window**2)))
-    return np.fft.rfftfreq(length, 1 / model.CLOCK), density
+    density = np.sqrt(2 * power / (rate * np.sum(window**2)))
+    return np.fft.rfftfreq(length, 1 / rate), density
 
 
 # DOCUMENT
 
 def document(results, seed):
+    rate = model.CYCLE_RATE
+    phase_us = 1e6 * model.PHASE_SHARE / rate
     lines = [
         "Charge-amplifier records from the model",
         "=======================================",
@@ -72,10 +82,17 @@ def document(results, seed):
         "",
         "For each corner the ``model`` bench was run once on the nominal circuit (no mismatch draw), with the",
         "OTA and the CMFB amplifier extracted and the other cells schematic. The model then replayed the",
-        f"search and ran a record of {CYCLES} cycles of the clocked charge amplifier (Cin = Cf = 1 pF, 1 MHz),",
-        f"driven by a sine of {AMPLITUDE} V amplitude at the input capacitor, with noise seed {seed}.",
-        "Every noise figure is a .noise estimate: ngspice has no periodic noise analysis, so the white and",
-        "flicker parts come from the OTA's .noise spectrum in unity feedback and are sampled once a cycle.",
+        f"search and ran a record of {CYCLES} cycles of the clocked charge amplifier (Cin = Cf = 1 pF) at",
+        f"{rate / 1e3:.0f} kHz, the period of phi1 and phi2, with {phase_us:.2f} us for reset and for amplify. The",
+        f"record is driven by a sine of {AMPLITUDE} V amplitude at the input capacitor, with noise seed {seed}.",
+        "",
+        "The feedback factor counts the OTA's own input capacitance Cp and its coupling Cfb from each output",
+        "to the input that Cf ties it to, both read on the open-loop core from the input admittance at",
+        "10 kHz, so beta = (Cf + Cfb) / (Cf + Cfb + Cin + Cp). Each phase settles with the time",
+        "constant that the transconductance and the loads of that phase give, and no faster than the",
+        "output current of the fully switched pair allows. Every noise figure is a .noise estimate:",
+        "ngspice has no periodic noise analysis, so the white and flicker parts come from the OTA's .noise",
+        "spectrum in unity feedback, are scaled to the bandwidth of each phase and are sampled once a cycle.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -83,7 +100,11 @@ def document(results, seed):
         "   * - Corner",
         "     - Code",
         "     - Residual (mV)",
+        "     - Cp each side (pF)",
+        "     - Cfb each side (fF)",
+        "     - Beta",
         "     - Gain error (%)",
+        "     - Loop bandwidth (MHz)",
         "     - Noise at 10 kHz (nV/rtHz)",
         "     - White output noise (uV rms)",
         "     - Flicker output noise (uV rms)",
@@ -91,22 +112,48 @@ def document(results, seed):
     ]
     for corner, readings, figures, _ in results:
         code, _ = model.residual(readings)
+        load = model.amplify_load(readings)
+        tau = model.time_constant(readings, load, figures["beta"])
         lines += [
             f"   * - {corner}",
             f"     - {code}",
             f"     - {figures['offset_mv']:.3f}",
+            f"     - {1e12 * readings.input_capacitance:.3f}",
+            f"     - {1e15 * readings.feedback_capacitance:.3f}",
+            f"     - {figures['beta']:.3f}",
             f"     - {figures['gain_error_pct']:.4f}",
+            f"     - {1 / (2 * np.pi * tau) / 1e6:.2f}",
             f"     - {1e9 * model.noise_at(readings, 10e3):.1f}",
             f"     - {figures['noise_white_uv']:.1f}",
             f"     - {figures['noise_flicker_uv']:.1f}",
             f"     - {figures['error_rms_mv']:.3f}",
         ]
-    lines += ["", "Commands:", ""]
-    lines += [f"- ``{command}``" for *_, command in results]
     lines += [
         "",
         "The error of a record is its output less Cin/Cf times the input. Its mean is the residual offset,",
-        "its gain part follows the open-loop gain and the feedback factor, and the rest is noise.",
+        "its gain part follows the open-loop gain and the feedback factor, and the rest is noise and, at",
+        "faster rates, settling.",
+        "",
+        "Settling against the cycle rate",
+        "-------------------------------",
+        "",
+        "The largest settling error of a cycle on the same sine (model, microvolts at the output), with",
+        f"each phase {model.PHASE_SHARE * 100:.1f} % of the period as in the benches. Reset and amplify both count, and",
+        "what reset leaves reaches the next output through (Cin + Cp) / (Cf + Cfb).",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Cycle rate (kHz)",
+        "     - Phase (us)",
+    ]
+    lines += [f"     - {corner}" for corner, *_ in results]
+    for rate_row in (rate, *FASTER_RATES):
+        lines += [f"   * - {rate_row / 1e3:.0f}", f"     - {1e6 * model.PHASE_SHARE / rate_row:.3f}"]
+        lines += [f"     - {1e6 * settling_peak(readings, rate_row):.3g}" for _, readings, *_ in results]
+    lines += ["", "Commands:", ""]
+    lines += [f"- ``{command}``" for *_, command in results]
+    lines += [
         "",
         ".. image:: records_noise.png",
         "",
@@ -116,7 +163,7 @@ def document(results, seed):
         ".. image:: records_error.png",
         "",
         "The density of each record's error (model), averaged over 16 segments. The peak is the gain error at",
-        f"the signal's frequency ({64 * model.CLOCK / CYCLES:.0f} Hz), and the floor is the sampled white noise.",
+        f"the signal's frequency ({64 * rate / CYCLES:.0f} Hz), and the floor is the sampled white noise.",
         "",
     ]
     DOCUMENT.write_text("\n".join(lines))

@@ -7,7 +7,7 @@ import pytest
 from puktrim import model, model_bench
 
 
-def ideal(offset_raw=3e-3, step=0.45e-3, gain=150.0, threshold=0.0, sense=1, injection=0.0):
+def ideal(offset_raw=3e-3, step=0.45e-3, gain=150.0, threshold=0.0, sense=1, injection=0.0, input_capacitance=0.8e-12):
     """An ideal DAC that removes step per code from the raw offset, mid-scale at 31.5."""
     frequency = np.logspace(0, 8, 81)
     density = np.sqrt(4e-15 + 4e-11 / frequency)
@@ -23,6 +23,11 @@ def ideal(offset_raw=3e-3, step=0.45e-3, gain=150.0, threshold=0.0, sense=1, inj
         comparator_sense=sense,
         integration_gain=gain,
         integration_offset=injection,
+        input_capacitance=input_capacitance,
+        feedback_capacitance=0.0,
+        transconductance=40e-6,
+        output_capacitance=2.2e-12,
+        slew_current=1e-6,
         noise_frequency=frequency.tolist(),
         noise_density=density.tolist(),
     )
@@ -99,7 +104,8 @@ def test_record_mean_is_the_residual_and_gain_error_follows_a0():
     readings = ideal(1.0e-3)
     figures = model.record_figures(readings, cycles=4096)
     a0 = 10 ** (70 / 20)
-    assert figures["gain_error_pct"] == pytest.approx(-100 / (1 + 0.5 * a0), rel=1e-3)
+    beta = 1 / 2.8
+    assert figures["gain_error_pct"] == pytest.approx(-100 / (1 + beta * a0), rel=1e-3)
     output, parts = model.record(readings, np.zeros(4096), seed=3)
     assert parts["offset"] == pytest.approx(model.residual(readings)[1])
     assert np.mean(output) == pytest.approx(parts["offset"], abs=5 * np.std(output) / 64 + 1e-6)
@@ -175,3 +181,196 @@ def test_integration_outputs_need_both_fires():
         model_bench.integration_outputs(time, vod, fire, 1.2)
     fire[(time >= second) & (time < second + 1e-6)] = 1.2
     assert model_bench.integration_outputs(time, vod, fire, 1.2) == pytest.approx([15e-3, 68e-3])
+
+
+# CHARGE AMPLIFIER
+
+def test_feedback_factor_counts_the_input_capacitance():
+    assert model.feedback_factor(ideal(input_capacitance=0.0)) == pytest.approx(0.5)
+    assert model.feedback_factor(ideal(input_capacitance=1e-12)) == pytest.approx(1 / 3)
+
+
+def test_feedback_capacitance_lowers_the_closed_loop_gain():
+    readings = ideal()
+    readings.gain_db = 200.0
+    readings.feedback_capacitance = 0.1e-15
+    assert model.closed_loop_gain(readings) == pytest.approx(1 - 1e-4, rel=1e-7)
+
+
+def test_unsettled_is_exponential_below_the_slew_limit():
+    tau, slew = 200e-9, 1e6
+    assert model.unsettled(0.1, 400e-9, tau, slew) == pytest.approx(0.1 * math.exp(-2))
+    assert model.unsettled(-0.1, 400e-9, tau, slew) == pytest.approx(-0.1 * math.exp(-2))
+
+
+def test_unsettled_slews_a_large_step_first():
+    # Linear below slew * tau = 0.2 V, so a 0.5 V step slews for 0.3 us and then falls from 0.2 V.
+    tau, slew = 200e-9, 1e6
+    assert model.unsettled(0.5, 100e-9, tau, slew) == pytest.approx(0.4)
+    assert model.unsettled(0.5, 300e-9, tau, slew) == pytest.approx(0.2)
+    assert model.unsettled(0.5, 500e-9, tau, slew) == pytest.approx(0.2 * math.exp(-1))
+    assert model.unsettled(-0.5, 500e-9, tau, slew) == pytest.approx(-0.2 * math.exp(-1))
+
+
+def test_charge_step_error_is_one_over_beta_a0_when_settled():
+    readings = ideal()
+    beta = model.feedback_factor(readings)
+    a0 = 10 ** (readings.gain_db / 20)
+    expected = -100 / (1 + beta * a0)
+    assert model.charge_step_error(readings, 0.2, (8e-6, 16e-6)) == pytest.approx(expected, rel=1e-6)
+
+
+def test_charge_step_error_grows_when_the_window_comes_early():
+    readings = ideal()
+    settled = model.charge_step_error(readings, 0.2, (8e-6, 16e-6))
+    early = model.charge_step_error(readings, 0.2, (0.2e-6, 0.3e-6))
+    assert early < settled - 1
+
+
+def test_settled_outputs_at_the_cycle_rate_follow_the_closed_loop_gain():
+    readings = ideal()
+    inputs = model.sine_inputs(1024, 0.2)
+    outputs = model.settled_outputs(readings, inputs)
+    assert outputs == pytest.approx(model.closed_loop_gain(readings) * inputs, abs=1e-7)
+
+
+def test_settled_outputs_fall_short_at_a_fast_rate():
+    readings = ideal()
+    inputs = np.full(8, 0.2)
+    outputs = model.settled_outputs(readings, inputs, rate=4e6)
+    assert np.all(outputs < 0.9 * model.closed_loop_gain(readings) * 0.2)
+
+
+def test_reset_noise_reaches_the_output_through_cin_and_cp_over_cf():
+    readings = ideal()
+    readings.noise_density = (np.sqrt(4e-15) * np.ones_like(readings.noise_density)).tolist()
+    amplify_power, reset_power = model.white_power(readings)
+    output, parts = model.record(readings, np.zeros(2**14), seed=2)
+    gain = (model.CIN + readings.input_capacitance) / model.CF
+    assert np.var(parts["white"]) == pytest.approx(amplify_power + reset_power * gain**2, rel=0.05)
+
+
+# CHARGE STEP AND OPEN-LOOP READINGS
+
+def charge_step_run(hold, change):
+    time = np.arange(325e-6, 346e-6, 20e-9)
+    vod = np.where(time < 330e-6, hold, hold + change)
+    return time, vod
+
+
+@pytest.mark.parametrize("hold", [-3e-3, 5e-3])
+def test_charge_error_of_a_short_step(hold):
+    time, vod = charge_step_run(hold, 0.2 * (1 - 0.00086))
+    error = model_bench.charge_error_pct(time, vod, 0.2, (329e-6, 329.9e-6), (338e-6, 346e-6))
+    assert error == pytest.approx(-0.086, abs=1e-4)
+
+
+def test_charge_error_of_a_long_step_is_positive():
+    time, vod = charge_step_run(0.0, 0.2 * 1.002)
+    assert model_bench.charge_error_pct(time, vod, 0.2, (329e-6, 329.9e-6), (338e-6, 346e-6)) == pytest.approx(0.2)
+
+
+def test_charge_error_without_a_step_fails():
+    time, vod = charge_step_run(0.0, 0.2)
+    with pytest.raises(model_bench.Failure):
+        model_bench.charge_error_pct(time, vod, 0.0, (329e-6, 329.9e-6), (338e-6, 346e-6))
+    with pytest.raises(ValueError):
+        model_bench.charge_error_pct(time, vod, 0.2, (329e-6, 329.9e-6), (350e-6, 360e-6))
+
+
+def sweep():
+    return np.logspace(4, 6, 21)
+
+
+def one_pole(gm, load, frequency, conductance=10e-9):
+    return gm / (conductance + 2j * np.pi * frequency * load)
+
+
+def input_run(capacitance, feedback, sign=1):
+    """An input with capacitance to ground and feedback to the output that Cf ties it to, driven by 0.5 V."""
+    frequency = sweep()
+    gain = one_pole(40e-6, 2.2e-12, frequency)
+    voltage = sign * 0.5 * np.ones_like(frequency, dtype=complex)
+    current = 2j * np.pi * frequency * (capacitance + feedback * (1 + gain)) * voltage
+    return frequency, voltage, current, gain
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_input_capacitances_split_ground_and_feedback(sign):
+    capacitance, feedback = model_bench.input_capacitances(*input_run(0.8e-12, 0.1e-15, sign))
+    assert capacitance == pytest.approx(0.8e-12, rel=1e-6)
+    assert feedback == pytest.approx(0.1e-15, rel=1e-6)
+
+
+def test_input_capacitances_see_the_sign_of_the_feedback():
+    capacitance, feedback = model_bench.input_capacitances(*input_run(0.8e-12, -0.05e-15))
+    assert feedback == pytest.approx(-0.05e-15, rel=1e-6)
+    assert capacitance == pytest.approx(0.8e-12, rel=1e-6)
+
+
+def test_input_capacitances_fail_on_an_inductive_input_or_outside_the_sweep():
+    frequency, voltage, current, gain = input_run(0.8e-12, 0.0)
+    with pytest.raises(model_bench.Failure):
+        model_bench.input_capacitances(frequency, voltage, voltage / (2j * np.pi * frequency * 1e3), gain)
+    with pytest.raises(model_bench.Failure):
+        model_bench.input_capacitances(frequency, voltage, current, gain, target=5e6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_transconductance_and_load_from_two_loads(sign):
+    frequency = sweep()
+    light = sign * one_pole(40e-6, 2.2e-12, frequency)
+    loaded = sign * one_pole(40e-6, 3.2e-12, frequency)
+    gm, load = model_bench.transconductance(frequency, light, loaded)
+    assert gm == pytest.approx(40e-6, rel=1e-6)
+    assert load == pytest.approx(2.2e-12, rel=1e-6)
+
+
+def test_transconductance_with_the_loads_swapped_fails():
+    frequency = sweep()
+    with pytest.raises(model_bench.Failure):
+        model_bench.transconductance(frequency, one_pole(40e-6, 3.2e-12, frequency), one_pole(40e-6, 2.2e-12, frequency))
+
+
+def test_slew_current_is_half_the_swing_of_the_difference():
+    apart = np.array([-0.15, 0.0, 0.15])
+    current_p = np.array([-0.5e-6, -0.08e-6, 0.45e-6])
+    current_n = np.array([0.45e-6, -0.08e-6, -0.5e-6])
+    assert model_bench.slew_current(apart, current_p, current_n) == pytest.approx(0.95e-6)
+
+
+def test_slew_current_fails_on_a_falling_drive_or_a_reversed_output():
+    apart = np.array([-0.15, 0.0, 0.15])
+    current_p = np.array([-0.5e-6, 0.0, 0.45e-6])
+    current_n = np.array([0.45e-6, 0.0, -0.5e-6])
+    with pytest.raises(model_bench.Failure):
+        model_bench.slew_current(apart[::-1], current_p, current_n)
+    with pytest.raises(model_bench.Failure):
+        model_bench.slew_current(apart, current_n, current_p)
+    with pytest.raises(model_bench.Failure):
+        model_bench.slew_current(apart[1:], current_p[1:], current_n[1:])
+
+
+# BENCH OFFSET
+
+TOP_CELL = """.subckt puktrim vdd vss ibias vcm inp inn outp outn
+Xbias vdd vss ibias vbp vbpc vbnc vbdac puktrim_bias
+Xota vdd vss inp inn outp outn ibias vbnc vbpc cmc foldp foldn puktrim_ota
+.ends puktrim
+Xother vdd vss inp inn outp outn ibias vbnc vbpc cmc foldp foldn puktrim_ota
+"""
+
+
+def test_offset_top_puts_the_source_at_the_ota_gate_only():
+    text = model_bench.offset_top(TOP_CELL)
+    assert ".subckt puktrim_offset vdd" in text
+    assert "Xota vdd vss inpgate inn outp" in text
+    assert "vos inpgate inp {vos}" in text
+    assert "Xother vdd vss inp inn" in text
+
+
+def test_offset_top_without_the_ota_or_with_another_gate_fails():
+    with pytest.raises(model_bench.Failure):
+        model_bench.offset_top(TOP_CELL.replace("Xota", "Xamp"))
+    with pytest.raises(model_bench.Failure):
+        model_bench.offset_top(TOP_CELL.replace("Xota vdd vss inp inn", "Xota vdd vss inn inp"))
