@@ -396,3 +396,84 @@ temporary folder and deletes it after loading. One build deleted
 other was reading them, so both stopped. Earlier runs had not overlapped
 that way. Each drawing now runs with a temporary folder of its own (TMPDIR),
 and three parallel ``make -B layout`` in separate copies all finished.
+
+Model fitted to the controller's answer
+---------------------------------------
+
+The ``model`` bench read the integration gain G and offset Vi from two
+integrations after ``done``, at the code that the controller had found, so
+G V + Vi was fitted exactly at the last decision. The model then agreed with
+the transistors by construction, and a wrong Vi, a code-dependent
+integration offset or a shifted comparator threshold would all have passed.
+Every reading is now taken before ``pgood``: the two integrations run at
+code 31 with the half cell off and on, between the comparator ramp and the
+controller's start, so the model predicts the code and the residual from
+block readings alone. The controller's own sequence starts 40 us later than
+before (five phase periods), so its windows keep their place against phi1 and
+phi2.
+
+The deck also takes a bench offset in series with the OTA's ``inp`` gate
+(``--at vos=VOLTS``). The bench derives that cell from the top cell at run
+time, so it follows whatever the top cell wires.
+
+Feedback factor and settling of the charge amplifier
+----------------------------------------------------
+
+The model took beta = Cf / (Cf + Cin) = 0.5, but the W=72 L=4 input pair adds
+its own capacitance at each input, and the model's records ran at 1 MHz with
+no settling term. The ``model`` bench now reads the OTA on the open-loop core
+in two more circuits of its ngspice session, with the phases held:
+
+- Cp and Cfb from the input admittance at 10 kHz under a differential drive.
+  A coupling Cfb from an output to the input that Cf ties it to carries
+  jw Cfb (1 + A), so the real part of the admittance gives Cfb and the
+  imaginary part then gives Cp.
+- Gm and the output capacitance C0 from Im(1/A) at 100 kHz, with and without
+  1 pF more on each output.
+- The output current with the pair fully switched (0.3 V apart), with both
+  outputs held at mid-rail.
+
+At tt (nominal, OTA and CMFB amplifier extracted) Cp is 0.780 pF per side,
+Cfb 0.108 fF, Gm 39.5 uS and C0 2.22 pF, so beta is 0.360 and the amplify
+loop's bandwidth 0.79 MHz. The fully switched output current is 1.03 uA,
+about a third of the 3 uA tail. We did not find which device limits it.
+
+Cfb is small but not negligible, because it adds to Cf. It is 0.051 fF on
+``inp`` and 0.165 fF on ``inn``. The difference matches the extracted wiring
+(0.09 fF from ``inn`` to ``outp``, which adds to that side's Cf, and 0.03 fF
+from ``inp`` to ``outp``, which subtracts), and the common 0.08 fF comes
+through the OTA itself, which we did not trace further. A model with Cp alone gave a charge error of -0.0755 % against the transistors'
+-0.0863 %. With Cfb it gives -0.0863 %, and the ``model_charge_error`` row
+holds the difference (6e-5 % at tt). The row is judged on the nominal
+circuit, because a mismatch draw moves the Cin/Cf ratio by about 0.055 %
+(sigma, 1 % over the square root of the area in um2 for each cap_cmim), which
+no block reading gives. The two samples at tt differ from the model by
+0.032 % and 0.035 % for that reason.
+
+The records now run at 125 kHz, the period of phi1 and phi2, with 3.8 us for
+each phase. A cycle settles through reset (beta = 1, load C0 + Cin + Cp) and
+amplify (load C0 + (Cf + Cfb)(1 - beta)), each exponential with its own time
+constant and never faster than the fully switched output current allows.
+What reset leaves reaches the next output through (Cin + Cp) / (Cf + Cfb).
+At 125 kHz a 0.2 V step leaves nanovolts, while at 1 MHz the amplify phase
+is still slewing at its end (``doc/records.rst`` has the table).
+
+The white noise sampled as the reset opens now reaches the output through
+(Cin + Cp) / (Cf + Cfb). Charge balance on the input node over one cycle gives
+an output of -en_amplify / beta + en_release (Cin + Cp) / (Cf + Cfb), with en
+the OTA's input noise at the end of each phase, so an error slower than a
+cycle (offset and flicker) reaches the output once. The white power of each
+phase is scaled from the unity-feedback .noise run by its own load and
+feedback factor.
+
+Slew reading in the small-signal circuit
+----------------------------------------
+
+The first copy of the core with held outputs sat in the same circuit as the
+noise and AC copies. Its DC sweep needed source stepping at its first point
+and took 36 s of the 48 s of that circuit, and a transient of the same circuit
+stopped with "timestep too small" at the reference node of the AC copy, whose
+1 F drive capacitors and 1 GH inductors it could not step. The held copy now
+runs alone in a third circuit (``benches/model_slew.sp``), where the sweep
+converges by gmin stepping in about 3 s.
+
