@@ -444,7 +444,38 @@ Cfb is small but not negligible, because it adds to Cf. It is 0.051 fF on
 from ``inp`` to ``outp``, which subtracts), and the common 0.08 fF comes
 through the OTA itself, which we did not trace further. A model with Cp alone gave a charge error of -0.0755 % against the transistors'
 -0.0863 %. With Cfb it gives -0.0863 %, and the ``model_charge_error`` row
-holds the difference (6e-5 % at tt). The row is judged on the nominal
+holds the difference against 0.005 %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cp (pF)
+     - Cfb (fF)
+     - Beta
+     - Model's charge error (%)
+     - Transistors' charge error (%)
+   * - tt
+     - 0.780
+     - 0.108
+     - 0.360
+     - -0.0863
+     - -0.0863
+   * - ss_cold
+     - 0.791
+     - 0.115
+     - 0.358
+     - -0.0832
+     - -0.0867
+   * - ff_hot
+     - 0.781
+     - 0.145
+     - 0.360
+     - -0.1055
+     - -0.1024
+
+These are the nominal runs of ``signoff sim signoff/puktrim.toml model``
+at each corner (OTA and CMFB amplifier extracted). The row is judged on the nominal
 circuit, because a mismatch draw moves the Cin/Cf ratio by about 0.055 %
 (sigma, 1 % over the square root of the area in um2 for each cap_cmim), which
 no block reading gives. The two samples at tt differ from the model by

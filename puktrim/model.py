@@ -174,7 +174,8 @@ def settled_outputs(readings, inputs, rate=CYCLE_RATE):
 
     An input is the step at Cin from reset to amplify, signed so that the output follows it. Reset
     joins the output to the input node, so it starts from their shared charge, and what it leaves
-    reaches the next output as -(Cin + Cp) / (Cf + Cfb) of itself. The previous output is taken as settled.
+    reaches the next output as -(Cin + Cp) / (Cf + Cfb) of itself. The previous output is taken as
+    settled.
     """
     inputs = np.asarray(inputs, dtype=float)
     phase = PHASE_SHARE / rate
@@ -246,8 +247,9 @@ def record(readings, inputs, seed=0, rate=CYCLE_RATE):
     amplify_power, reset_power = white_power(readings)
     _, flicker = noise_fit(readings)
 
+    carried = (CIN + readings.input_capacitance) / feedback(readings)
     amplify = generator.standard_normal(cycles) * math.sqrt(amplify_power)
-    release = generator.standard_normal(cycles) * math.sqrt(reset_power) * (CIN + readings.input_capacitance) / feedback(readings)
+    release = generator.standard_normal(cycles) * math.sqrt(reset_power) * carried
     slow = flicker_samples(flicker, cycles, generator, rate)
     signal = settled_outputs(readings, inputs, rate)
     return signal + offset_left + amplify + release + slow, {
