@@ -414,7 +414,41 @@ phi2.
 
 The deck also takes a bench offset in series with the OTA's ``inp`` gate
 (``--at vos=VOLTS``). The bench derives that cell from the top cell at run
-time, so it follows whatever the top cell wires.
+time, so it follows whatever the top cell wires. We used it to look for a
+draw where the model and the controller disagree, near the boundary between
+codes 31 and 32 at tt (nominal, ``signoff sim signoff/puktrim.toml model
+--corner tt --samples 0 --at vos=...``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench offset (mV)
+     - Model's code
+     - Model's residual (mV)
+     - Transistors' code
+     - Transistors' residual (mV)
+   * - 0.118
+     - 31
+     - 0.2411
+     - 31
+     - 0.2411
+   * - 0.1226
+     - 32
+     - -0.2856
+     - 31
+     - 0.2457
+   * - 0.125
+     - 32
+     - -0.2832
+     - 32
+     - -0.2833
+
+At 0.1226 mV the codes differ. The model's MSB decision there sits 2 uV above
+its threshold at the comparator (0.01 uV at the input), while the comparator
+threshold is read from a ramp in 2 mV steps, so the model places the boundary
+only to about 5 uV at the input. The transistors' boundary lies between 0.1226
+and 0.125 mV. A residual error of 0.53 mV at such a draw is one step, and the
+``model_agreement`` row, which runs without a bench offset, does not see it.
 
 Feedback factor and settling of the charge amplifier
 ----------------------------------------------------
