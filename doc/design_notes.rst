@@ -520,7 +520,7 @@ each phase. A cycle settles through reset (beta = 1, load C0 + Cin + Cp) and
 amplify (load C0 + (Cf + Cfb)(1 - beta)), each exponential with its own time
 constant and never faster than the fully switched output current allows.
 What reset leaves reaches the next output through (Cin + Cp) / (Cf + Cfb).
-At 125 kHz a 0.2 V step leaves nanovolts, while at 1 MHz the amplify phase
+At 125 kHz a 0.2 V step leaves at most 0.2 uV (ff_hot), while at 1 MHz the amplify phase
 is still slewing at its end (``doc/records.rst`` has the table).
 
 The white noise sampled as the reset opens now reaches the output through
