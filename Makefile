@@ -87,8 +87,13 @@ test: build
 crossings: $(COSIM_VVP) layout
 	$(PYTHON) scripts/crossings.py -j 2
 
+# A stored code replayed at -20 and 85 C: mismatch draws and bench offsets of +10 and -10 mV,
+# about 2.5 CPU-minutes a case.
+RECAL_SAMPLES ?= 5
+RECAL_SEED    ?= 0
+
 recalibration: $(COSIM_VVP) layout
-	$(PYTHON) scripts/recalibration.py document --seed 0 -j 2
+	$(PYTHON) scripts/recalibration.py document --samples $(RECAL_SAMPLES) --seed $(RECAL_SEED) -j 2
 
 # MISMATCH SWEEP
 # Outside CI: the system bench over 30 draws at each corner and the recorded draw, about an hour at -j 2.

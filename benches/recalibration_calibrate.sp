@@ -1,5 +1,4 @@
 puktrim calibration at one temperature, keeping the code for the replay deck
-.include ../cells/puktrim.spice
 .include controller.inc
 .include charge_amp.inc
 
@@ -12,6 +11,8 @@ Xctl vdd vss clk pgood bypass cmp cal rstout fire half trim5 trim4 trim3 trim2 t
 .control
 tran 20n 160u 0 100n
 let vod = v(outp)-v(outn)
+let vgate = v(inpg)-v(inp)
+meas tran vos_applied avg vgate from=24u to=160u
 meas tran vod_before avg vod from=24u to=32u
 meas tran vod_after avg vod from=152u to=160u
 meas tran vsupply_avg avg v(vdd) from=152u to=160u
@@ -20,7 +21,8 @@ meas tran stored_code find trim_code at=150u
 meas tran half_after find v(half) at=150u
 let offset_before_mv = 1000*vod_before
 let residual_mv = 1000*vod_after
-let draw_check_uv = 1e6*@n.xdut.xcmp.xminp.nsg13_lv_nmos[delvto]
-print offset_before_mv residual_mv draw_check_uv
+let bench_offset_mv = 1000*vos_applied
+let draw_check_uv = 1e6*@n.xcmp.xminp.nsg13_lv_nmos[delvto]
+print bench_offset_mv offset_before_mv residual_mv draw_check_uv
 .endc
 .end

@@ -1,6 +1,8 @@
 * Whole circuit as in the system bench, with the trim code from code_source. Both recalibration decks
 * include this file unchanged, because mismatch draws follow the order of the instances.
 
+.param vos=0
+
 * SUPPLY, BIAS AND REFERENCE
 vsupply vsrc 0 pwl(0 0 10u {vdd})
 rsupply vsrc vdd 10
@@ -31,8 +33,44 @@ rbypass bypasssrc bypass 1k
 Xcode vdd 0 clk pgood bypass cmp cal rstout fire half trim5 trim4 trim3 trim2 trim1 trim0 done code_source
 
 * DEVICE UNDER TEST
-Xdut vddip 0 ibias vcm inp inn outp outn phi1 phi2 cal rstout fire half
-+ trim5 trim4 trim3 trim2 trim1 trim0 cmp puktrim
+* The top cell is wired out, in its own order of instances, so that the bench offset can sit in
+* series with the OTA's inp gate, where the cal switch and the charge amplifier both see inp.
+Xbias vddip 0 ibias vbp vbpc vbnc puktrim_bias
+Xref vddip 0 ibias vcm vbpc vbnc vbdac puktrim_trim_ref
+Xota vddip 0 inpg inn outp outn ibias vbnc vbpc cmc foldp foldn puktrim_ota
+Xcmfb vddip 0 cms vcm ibias vbnc vbpc cmc puktrim_cmfb_amp
+Xsense vddip 0 outp outn cms vcm phi1 phi1b phi2 phi2b puktrim_cmfb_sense
+Xdac 0 vbdac foldp foldn trimd5 trimd4 trimd3 trimd2 trimd1 trimd0
++ trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 halfd halfb puktrim_trim_dac
+Xsw vddip 0 vcm inp inn outp outn cms cald calb rstd rstb puktrim_switch
+Xcmp vddip 0 outp outn fired cmp puktrim_comparator
+Cwcmc cmc 0 10f
+
+* BENCH OFFSET
+vos inpg inp {vos}
+
+* PHASE COMPLEMENTS AND CONTROL BUFFERS
+Xiphi1 phi1b phi1 vddip 0 sg13g2_inv_1
+Xiphi2 phi2b phi2 vddip 0 sg13g2_inv_1
+Xbcal cald cal vddip 0 sg13g2_buf_1
+Xical calb cald vddip 0 sg13g2_inv_1
+Xbrst rstd rstout vddip 0 sg13g2_buf_1
+Xirst rstb rstd vddip 0 sg13g2_inv_1
+Xbfire fired fire vddip 0 sg13g2_buf_1
+Xbhalf halfd half vddip 0 sg13g2_buf_1
+Xihalf halfb halfd vddip 0 sg13g2_inv_1
+Xbt5 trimd5 trim5 vddip 0 sg13g2_buf_1
+Xit5 trimb5 trimd5 vddip 0 sg13g2_inv_1
+Xbt4 trimd4 trim4 vddip 0 sg13g2_buf_1
+Xit4 trimb4 trimd4 vddip 0 sg13g2_inv_1
+Xbt3 trimd3 trim3 vddip 0 sg13g2_buf_1
+Xit3 trimb3 trimd3 vddip 0 sg13g2_inv_1
+Xbt2 trimd2 trim2 vddip 0 sg13g2_buf_1
+Xit2 trimb2 trimd2 vddip 0 sg13g2_inv_1
+Xbt1 trimd1 trim1 vddip 0 sg13g2_buf_1
+Xit1 trimb1 trimd1 vddip 0 sg13g2_inv_1
+Xbt0 trimd0 trim0 vddip 0 sg13g2_buf_1
+Xit0 trimb0 trimd0 vddip 0 sg13g2_inv_1
 
 * CHARGE AMPLIFIER
 vsp spsrc 0 pwl(0 0 10u {vdd/2})

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import textwrap
 from pathlib import Path
 
 from corners_doc import ERROR, Failure, inline, write_section
@@ -23,9 +24,10 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 # DECKS
 
-def run_deck(name, folder, parameters=""):
+def run_deck(name, folder, offset, parameters=""):
     body = inline(BENCHES / f"recalibration_{name}.sp")
     title, _, body = body.partition("\n")
+    body = with_offset(body, offset)
     # ngspice lowers the case of a path in sim_args, so the Icarus image is linked into the run folder.
     link = folder / "cosim.vvp"
     if not link.exists():
@@ -42,6 +44,14 @@ def run_deck(name, folder, parameters=""):
     if code or (error := ERROR.search(text)):
         raise Failure(f"ngspice failed on {deck}: {error[0].strip() if not code else f'exit code {code}'}; see {log}")
     return figures(text)
+
+
+def with_offset(body, offset):
+    # The last .param of a name wins in ngspice, so the bench offset replaces the circuit's own line.
+    body, count = re.subn(r"^\.param vos=0$", f".param vos={offset:.9g}", body, flags=re.M)
+    if count != 1:
+        raise Failure(f"a recalibration deck needs one '.param vos=0' line, found {count}")
+    return body
 
 
 def figures(text):
@@ -62,21 +72,39 @@ def need(found, *names):
     return [found[name] for name in names]
 
 
+def bench_offset():
+    values = [value for name, value in os.environ.items() if name.upper() == "SIGNOFF_VOS"]
+    return float(values[0]) if values else 0.0
+
+
 def bench():
     folder = Path(os.environ["SIGNOFF_DIR"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
-    calibrated = run_deck("calibrate", folder)
-    before, residual, code, half, draw = need(calibrated, "offset_before_mv", "residual_mv", "stored_code", "half_after",
-                                              "draw_check_uv")
+    offset = bench_offset()
+
+    calibrated = run_deck("calibrate", folder, offset)
+    applied, before, residual, code, half, draw = need(calibrated, "bench_offset_mv", "offset_before_mv", "residual_mv",
+                                                       "stored_code", "half_after", "draw_check_uv")
     code = round(code)
     if not 0 <= code <= 63 or half > 0.1:
         raise Failure(f"calibration left code {code} with half at {half:.3g} V")
-    replayed = run_deck("replay", folder, f".param stored_code={code}\n")
-    names = ("replay_offset_before_mv", "replay_residual_mv", "replay_draw_check_uv", "residual_cold_mv", "residual_hot_mv")
-    replay_before, replay_residual, replay_draw, cold, hot = need(replayed, *names)
+
+    replayed = run_deck("replay", folder, offset, f".param stored_code={code}\n")
+    names = ("replay_bench_offset_mv", "bench_offset_cold_mv", "bench_offset_hot_mv", "replay_offset_before_mv",
+             "replay_residual_mv", "replay_draw_check_uv", "residual_cold_mv", "residual_hot_mv")
+    replay_applied, cold_applied, hot_applied, replay_before, replay_residual, replay_draw, cold, hot = \
+        need(replayed, *names)
+
+    # The offset must be the one source, at its set value, in the calibration and at every replay temperature.
+    for where, value in (("calibration", applied), ("replay", replay_applied), ("cold replay", cold_applied),
+                         ("hot replay", hot_applied)):
+        if abs(value - 1000 * offset) > 1e-3:
+            raise Failure(f"bench offset in the {where} reads {value:.6g} mV, set {1000 * offset:.6g} mV")
+
     drift_cold = 1000 * (cold - replay_residual) / (COLD - temperature)
     drift_hot = 1000 * (hot - replay_residual) / (HOT - temperature)
     results = {
+        "bench_offset_mv": 1000 * offset,
         "stored_code": code,
         "offset_before_mv": before,
         "residual_mv": residual,
@@ -96,91 +124,220 @@ def bench():
 
 # DOCUMENT
 
-def samples(folder):
-    runs = sorted(folder.glob("spec/recalibration/*sample_*"), key=lambda path: int(path.name.rpartition("_")[2]))
-    if not runs:
-        raise Failure(f"no sample runs under {folder}")
-    table = []
-    for run in runs:
-        found = figures((run / "command.log").read_text(errors="replace"))
-        need(found, "stored_code", "residual_mv", "drift_uv_per_c")
-        table.append((run.name.rpartition("_")[2], found))
-    return table
+OFFSETS_V = (0.01, -0.01)
+CASE_FIGURES = ("bench_offset_mv", "stored_code", "offset_before_mv", "residual_mv", "repeat_error_uv", "draw_error_uv",
+                "residual_cold_mv", "residual_hot_mv", "drift_cold_uv_per_c", "drift_hot_uv_per_c", "drift_uv_per_c")
+SPAN_SHOWN_C = 1000
 
 
-def section(table, command):
-    worst_residual = max(abs(found["residual_mv"]) for _, found in table)
-    worst_drift = max(found["drift_uv_per_c"] for _, found in table)
-    span = 1000 * (LIMIT_MV - worst_residual) / worst_drift if worst_drift > 0 else math.inf
-    repeat = max(found["repeat_error_uv"] for _, found in table)
-    draw = max(found["draw_error_uv"] for _, found in table)
-    corrected = [(found, found["offset_before_mv"] - found["residual_mv"]) for _, found in table]
-    per_mv = max((found["drift_uv_per_c"] / abs(correction) for found, correction in corrected if abs(correction) > 0.2),
-                 default=math.nan)
+class Case:
+    def __init__(self, label, offset_mv, found=None, reason=""):
+        self.label, self.offset_mv, self.found, self.reason = label, offset_mv, found, reason
+
+    def __getitem__(self, name):
+        return self.found[name]
+
+    @property
+    def correction_mv(self):
+        return self["offset_before_mv"] - self["residual_mv"]
+
+    @property
+    def span_cold_c(self):
+        return hold_span(self["residual_mv"], self["drift_cold_uv_per_c"], -1)
+
+    @property
+    def span_hot_c(self):
+        return hold_span(self["residual_mv"], self["drift_hot_uv_per_c"], +1)
+
+    @property
+    def whole_range(self):
+        return max(abs(self[name]) for name in ("residual_mv", "residual_cold_mv", "residual_hot_mv")) <= LIMIT_MV
+
+
+def hold_span(residual_mv, drift_uv_per_c, direction):
+    """Temperature change, in the given direction, until a residual moving at the drift leaves the limit."""
+    rate = direction * drift_uv_per_c / 1000
+    if abs(residual_mv) >= LIMIT_MV:
+        return 0.0
+    if rate == 0:
+        return math.inf
+    return (LIMIT_MV - math.copysign(1, rate) * residual_mv) / abs(rate)
+
+
+def read_case(run, label, offset_mv):
+    log = run / "command.log"
+    if not log.exists():
+        return Case(label, offset_mv, reason=f"no command.log in {run}")
+    text = log.read_text(errors="replace")
+    found = figures(text)
+    try:
+        need(found, *CASE_FIGURES)
+    except Failure as error:
+        said = [line.partition(":")[2].strip() for line in text.splitlines() if line.startswith("recalibration:")]
+        return Case(label, offset_mv, reason=said[-1] if said else str(error))
+    if abs(found["bench_offset_mv"] - offset_mv) > 1e-6:
+        return Case(label, offset_mv, reason=f"bench offset {found['bench_offset_mv']:g} mV, expected {offset_mv:g} mV")
+    return Case(label, offset_mv, found)
+
+
+def draw_cases(folder, count):
+    runs = {int(path.name.rpartition("_")[2]): path for path in folder.glob("spec/recalibration/*_sample_*")}
+    return [read_case(runs[sample], f"draw {sample}", 0.0) if sample in runs
+            else Case(f"draw {sample}", 0.0, reason=f"no run folder under {folder}")
+            for sample in range(1, count + 1)]
+
+
+def offset_cases(folder):
+    cases = []
+    for offset in OFFSETS_V:
+        label = f"{1000 * offset:+.0f} mV"
+        runs = list(folder.glob(f"spec/recalibration/*_vos_{offset:g}"))
+        cases.append(read_case(runs[0], label, 1000 * offset) if len(runs) == 1
+                     else Case(label, 1000 * offset, reason=f"{len(runs)} run folders for vos={offset:g} under {folder}"))
+    return cases
+
+
+def span_text(span):
+    return f"over {SPAN_SHOWN_C}" if span > SPAN_SHOWN_C else f"{span:.0f}"
+
+
+def names(cases):
+    return ", ".join(case.label for case in cases) or "none"
+
+
+def table(cases):
     lines = [
-        BEGIN,
-        "",
-        "This section is generated by ``make recalibration`` (``scripts/recalibration.py``).",
-        "",
-        "Each sample is calibrated at 27 C by the controller, and its code is then forced on the trim lines",
-        "and replayed at 27, -20 and 85 C in one ngspice session, so every temperature sees the same",
-        "mismatch draw. Residuals are signed, in mV, from the schematic, with the charge amplifier in its",
-        "reset phase. Drift is taken from 27 C to each end of the range.",
-        "",
-        f"Command: ``{command}``.",
-        "",
         ".. list-table::",
         "   :header-rows: 1",
         "",
-        "   * - Sample",
+        "   * - Case",
         "     - Code",
         "     - Pre-trim (mV)",
-        "     - Residual 27 C",
-        "     - Replay 27 C",
-        "     - Residual -20 C",
-        "     - Residual 85 C",
+        "     - Residual 27 C (mV)",
+        "     - Residual -20 C (mV)",
+        "     - Residual 85 C (mV)",
         "     - Drift to -20 C (uV/C)",
         "     - Drift to 85 C (uV/C)",
+        "     - Holds 0.5 mV, cooling (C)",
+        "     - Holds 0.5 mV, warming (C)",
+        "     - Within 0.5 mV, -20 to 85 C",
     ]
-    for sample, found in table:
-        lines += [f"   * - {sample}", f"     - {found['stored_code']:.0f}"]
-        lines += [f"     - {found[name]:.3f}" for name in ("offset_before_mv", "residual_mv", "replay_residual_mv",
-                                                           "residual_cold_mv", "residual_hot_mv")]
-        lines += [f"     - {found[name]:.2f}" for name in ("drift_cold_uv_per_c", "drift_hot_uv_per_c")]
+    for case in cases:
+        lines.append(f"   * - {case.label}")
+        if not case.found:
+            lines += ["     - failed"] + ["     -"] * 9
+            continue
+        lines.append(f"     - {case['stored_code']:.0f}")
+        lines += [f"     - {case[name]:.3f}" for name in ("offset_before_mv", "residual_mv", "residual_cold_mv",
+                                                           "residual_hot_mv")]
+        lines += [f"     - {case[name]:.2f}" for name in ("drift_cold_uv_per_c", "drift_hot_uv_per_c")]
+        lines += [f"     - {span_text(case.span_cold_c)}", f"     - {span_text(case.span_hot_c)}",
+                  f"     - {'yes' if case.whole_range else 'no'}"]
+    return lines
+
+
+def summary(cases, kind):
+    done = [case for case in cases if case.found]
+    if not done:
+        return [f"No {kind} gave figures."]
+    worst = max(done, key=lambda case: case["drift_uv_per_c"])
+    residual = max(abs(case["residual_mv"]) for case in done)
+    ends = max(max(abs(case["residual_cold_mv"]), abs(case["residual_hot_mv"])) for case in done)
+    span = min(min(case.span_cold_c, case.span_hot_c) for case in done)
+    per_mv = [case["drift_uv_per_c"] / abs(case.correction_mv) for case in done if abs(case.correction_mv) > 0.2]
+    text = (f"For the {kind} the worst drift is {worst['drift_uv_per_c']:.2f} uV/C ({worst.label}), the worst residual "
+            f"is {residual:.3f} mV at 27 C and {ends:.3f} mV at -20 or 85 C, and a stored code holds 0.5 mV for a change "
+            f"of at least {span_text(span)} C either way.")
+    if per_mv:
+        text += f" The drift is at most {max(per_mv):.2f} uV/C for each mV of correction (pre-trim offset less residual)."
+    return textwrap.wrap(text, 104)
+
+
+def section(cases, commands, failures):
+    draws = [case for case in cases if case.offset_mv == 0]
+    offsets = [case for case in cases if case.offset_mv != 0]
+    done = [case for case in cases if case.found]
+    lines = [
+        BEGIN,
+        "",
+        "The controller calibrates once, after ``pgood``, so a stored code has to hold while the temperature",
+        "moves afterwards. ``make recalibration`` (``scripts/recalibration.py``) calibrates each case at tt,",
+        "1.2 V and 27 C with the controller, keeps the code, and then forces it on the trim lines and replays",
+        "it at 27, -20 and 85 C in one ngspice session, so every temperature sees the same mismatch draw.",
+        "",
+        "The cases are mismatch draws with no bench offset, and two bench offsets of +10 and -10 mV on the",
+        "nominal circuit. The bench offset is a source in series with the OTA's ``inp`` gate, behind the cal",
+        "switch and the charge amplifier, so the controller trims it as it would an offset of the input pair.",
+        "It is the same source in the calibration and in the replay, and every run reads it back across the",
+        "source at each temperature. Residuals are signed, in mV, read with the charge amplifier in reset,",
+        "and come from the schematic. Drift is taken from 27 C to each end of the range.",
+        "",
+        "Commands:",
+        "",
+    ]
+    lines += [f"- ``{command}``" for command in commands]
+    lines += [""] + table(cases) + [""]
+    if done:
+        worst = max(done, key=lambda case: case["drift_uv_per_c"])
+        side = "-20" if abs(worst["drift_cold_uv_per_c"]) >= abs(worst["drift_hot_uv_per_c"]) else "85"
+        lines += [
+            f"The worst drift is {worst['drift_uv_per_c']:.2f} uV/C ({worst.label}, towards {side} C).",
+            "",
+        ]
+    lines += summary(offsets, "bench offsets") + [""] + summary(draws, "draws") + [""]
     lines += [
+        "We take the residual as linear in temperature on each side of 27 C. The change over which a code",
+        "holds 0.5 mV is then the margin on the side towards which the residual moves, divided by the drift,",
+        "(0.5 mV - s r27) / |drift| with s the sign of the residual's movement, for cooling and for warming.",
+        "Beyond 47 C of cooling or 58 C of warming it is an extrapolation.",
         "",
-        f"The replay at 27 C gives the calibrated residual again within {repeat:.3f} uV, and the pre-trim offset",
-        f"within {draw:.3f} uV, so the replays share the calibration's draw. The worst drift is {worst_drift:.2f} uV/C",
-        f"and the worst residual at 27 C is {worst_residual:.3f} mV, so the residual stays within the",
-        f"specification's {LIMIT_MV} mV for a temperature change of {span:.0f} C from the calibration.",
+        f"Within 0.5 mV at 27, -20 and 85 C: {names([case for case in done if case.whole_range])}.",
+        f"Outside 0.5 mV somewhere in -20 to 85 C: {names([case for case in done if not case.whole_range])}.",
         "",
-        "The drift follows the correction that the code applies (pre-trim offset less residual), because the",
-        "DAC current is fixed while the input step moves with temperature. Among the samples with more than",
-        f"0.2 mV of correction it is at most {per_mv:.2f} uV/C for each mV. These five draws trim at most",
-        f"{max(abs(correction) for _, correction in corrected):.2f} mV, and a larger pre-trim offset drifts faster in proportion.",
-        "",
-        END,
     ]
+    if done:
+        repeat = max(case["repeat_error_uv"] for case in done)
+        draw = max(case["draw_error_uv"] for case in done)
+        lines += [
+            f"The replay at 27 C gives the calibrated residual again within {repeat:.3f} uV and the pre-trim",
+            f"offset within {draw:.3f} uV, so the replays share the calibration's draw and bench offset.",
+            "",
+        ]
+    if failures:
+        lines += ["The run did not complete:", ""] + [f"- {failure}" for failure in failures] + [""]
+    lines.append(END)
     return "\n".join(lines)
 
 
-def document(seed, jobs):
-    command = ["signoff", "sim", CONFIG, "recalibration", "--schematic", "--samples", "5", "--seed", str(seed),
-               "--out", str(OUT.relative_to(ROOT)), "-j", str(jobs)]
-    done = subprocess.run(command, cwd=ROOT)
-    if done.returncode:
-        raise Failure(f"{' '.join(command)} exited with {done.returncode}")
-    write_section(BEGIN, END, section(samples(OUT), " ".join(command)))
+def simulate(arguments, folder, jobs):
+    command = ["signoff", "sim", CONFIG, "recalibration", "--schematic", "--corner", "tt", *arguments,
+               "--out", str(folder.relative_to(ROOT)), "-j", str(jobs)]
+    code = subprocess.run(command, cwd=ROOT).returncode
+    return " ".join(command), (f"``{' '.join(command)}`` exited with {code}." if code else None)
+
+
+def document(count, seed, jobs):
+    draw_command, draw_failure = simulate(["--samples", str(count), "--seed", str(seed)], OUT / "draws", jobs)
+    at = ",".join(f"{offset:g}" for offset in OFFSETS_V)
+    offset_command, offset_failure = simulate(["--at", f"vos={at}"], OUT / "offsets", jobs)
+
+    cases = draw_cases(OUT / "draws", count) + offset_cases(OUT / "offsets")
+    failures = [failure for failure in (draw_failure, offset_failure) if failure]
+    failures += [f"{case.label}: {case.reason}" for case in cases if not case.found]
+    write_section(BEGIN, END, section(cases, (draw_command, offset_command), failures))
+    if failures:
+        raise Failure("; ".join(failures))
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=("bench", "document"))
+    parser.add_argument("--samples", type=int, default=5)
     parser.add_argument("--seed", type=int, default=0)
     parser.add_argument("-j", "--jobs", type=int, default=2)
     options = parser.parse_args()
     try:
-        bench() if options.mode == "bench" else document(options.seed, options.jobs)
+        bench() if options.mode == "bench" else document(options.samples, options.seed, options.jobs)
     except (Failure, KeyError, OSError) as error:
         print(f"recalibration: {error}", file=sys.stderr)
         return 1
