@@ -91,9 +91,10 @@ def bench():
 
     replayed = run_deck("replay", folder, offset, f".param stored_code={code}\n")
     names = ("replay_bench_offset_mv", "bench_offset_cold_mv", "bench_offset_hot_mv", "replay_offset_before_mv",
-             "replay_residual_mv", "replay_draw_check_uv", "residual_cold_mv", "residual_hot_mv")
-    replay_applied, cold_applied, hot_applied, replay_before, replay_residual, replay_draw, cold, hot = \
-        need(replayed, *names)
+             "replay_residual_mv", "replay_draw_check_uv", "residual_cold_mv", "residual_hot_mv", "offset_before_cold_mv",
+             "offset_before_hot_mv")
+    replay_applied, cold_applied, hot_applied, replay_before, replay_residual, replay_draw, cold, hot, before_cold, \
+        before_hot = need(replayed, *names)
 
     # The offset must be the one source, at its set value, in the calibration and at every replay temperature.
     for where, value in (("calibration", applied), ("replay", replay_applied), ("cold replay", cold_applied),
@@ -117,6 +118,13 @@ def bench():
         "drift_cold_uv_per_c": drift_cold,
         "drift_hot_uv_per_c": drift_hot,
         "drift_uv_per_c": max(abs(drift_cold), abs(drift_hot)),
+        "offset_before_cold_mv": before_cold,
+        "offset_before_hot_mv": before_hot,
+        "pretrim_drift_cold_uv_per_c": 1000 * (before_cold - replay_before) / (COLD - temperature),
+        "pretrim_drift_hot_uv_per_c": 1000 * (before_hot - replay_before) / (HOT - temperature),
+        "correction_mv": replay_before - replay_residual,
+        "correction_cold_mv": before_cold - cold,
+        "correction_hot_mv": before_hot - hot,
     }
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
@@ -126,8 +134,11 @@ def bench():
 
 OFFSETS_V = (0.01, -0.01)
 CASE_FIGURES = ("bench_offset_mv", "stored_code", "offset_before_mv", "residual_mv", "repeat_error_uv", "draw_error_uv",
-                "residual_cold_mv", "residual_hot_mv", "drift_cold_uv_per_c", "drift_hot_uv_per_c", "drift_uv_per_c")
+                "residual_cold_mv", "residual_hot_mv", "drift_cold_uv_per_c", "drift_hot_uv_per_c", "drift_uv_per_c",
+                "pretrim_drift_cold_uv_per_c", "pretrim_drift_hot_uv_per_c", "correction_mv", "correction_cold_mv",
+                "correction_hot_mv")
 SPAN_SHOWN_C = 1000
+RANGE_END_MV = 12
 
 
 class Case:
@@ -138,8 +149,11 @@ class Case:
         return self.found[name]
 
     @property
-    def correction_mv(self):
-        return self["offset_before_mv"] - self["residual_mv"]
+    def pretrim_drift(self):
+        return max(abs(self["pretrim_drift_cold_uv_per_c"]), abs(self["pretrim_drift_hot_uv_per_c"]))
+
+    def correction_change_pct(self, side):
+        return 100 * (self[f"correction_{side}_mv"] / self["correction_mv"] - 1)
 
     @property
     def span_cold_c(self):
@@ -236,6 +250,26 @@ def table(cases):
     return lines
 
 
+def split_table(cases):
+    lines = [
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Case",
+        "     - Correction 27 C (mV)",
+        "     - Correction -20 C (mV)",
+        "     - Correction 85 C (mV)",
+        "     - Pre-trim drift to -20 C (uV/C)",
+        "     - Pre-trim drift to 85 C (uV/C)",
+    ]
+    for case in cases:
+        if case.found:
+            lines.append(f"   * - {case.label}")
+            lines += [f"     - {case[name]:.3f}" for name in ("correction_mv", "correction_cold_mv", "correction_hot_mv")]
+            lines += [f"     - {case[name]:.2f}" for name in ("pretrim_drift_cold_uv_per_c", "pretrim_drift_hot_uv_per_c")]
+    return lines
+
+
 def summary(cases, kind):
     done = [case for case in cases if case.found]
     if not done:
@@ -244,13 +278,36 @@ def summary(cases, kind):
     residual = max(abs(case["residual_mv"]) for case in done)
     ends = max(max(abs(case["residual_cold_mv"]), abs(case["residual_hot_mv"])) for case in done)
     span = min(min(case.span_cold_c, case.span_hot_c) for case in done)
-    per_mv = [case["drift_uv_per_c"] / abs(case.correction_mv) for case in done if abs(case.correction_mv) > 0.2]
-    text = (f"For the {kind} the worst drift is {worst['drift_uv_per_c']:.2f} uV/C ({worst.label}), the worst residual "
-            f"is {residual:.3f} mV at 27 C and {ends:.3f} mV at -20 or 85 C, and a stored code holds 0.5 mV for a change "
-            f"of at least {span_text(span)} C either way.")
-    if per_mv:
-        text += f" The drift is at most {max(per_mv):.2f} uV/C for each mV of correction (pre-trim offset less residual)."
-    return textwrap.wrap(text, 104)
+    return textwrap.wrap(
+        f"For the {kind} the worst drift is {worst['drift_uv_per_c']:.2f} uV/C ({worst.label}), the worst residual is "
+        f"{residual:.3f} mV at 27 C and {ends:.3f} mV at -20 or 85 C, and a stored code holds 0.5 mV for a change of at "
+        f"least {span_text(span)} C either way.", 104)
+
+
+def sources(offsets, draws):
+    offsets = [case for case in offsets if case.found and abs(case["correction_mv"]) > 1]
+    draws = [case for case in draws if case.found]
+    text = ["The residual's drift is the pre-trim offset's drift (at the preset code) less the drift of the",
+            "correction that the stored code applies over the preset code."]
+    if offsets:
+        cold = max((case.correction_change_pct("cold") for case in offsets), key=abs)
+        hot = max((case.correction_change_pct("hot") for case in offsets), key=abs)
+        pretrim = max(case.pretrim_drift for case in offsets)
+        per_mv = max(case["drift_uv_per_c"] / abs(case["correction_mv"]) for case in offsets)
+        text += textwrap.wrap(
+            f"For the bench offsets the pre-trim offset moves at most {pretrim:.2f} uV/C, and the correction changes "
+            f"by {cold:+.1f} % from 27 to -20 C and by {hot:+.1f} % from 27 to 85 C, so their drift is the trim "
+            f"step's own temperature dependence, {per_mv:.2f} uV/C for each mV of correction. At the {RANGE_END_MV} mV "
+            f"end of the trim range this scaling gives about {RANGE_END_MV * per_mv:.1f} uV/C, an estimate rather "
+            f"than a run.", 104)
+    if draws:
+        largest = max(draws, key=lambda case: case.pretrim_drift)
+        correction = max(abs(case["correction_mv"]) for case in draws)
+        text += textwrap.wrap(
+            f"The draws correct at most {correction:.3f} mV over the preset code, so their drift is mostly the "
+            f"pre-trim offset's own, up to {largest.pretrim_drift:.2f} uV/C ({largest.label}), which a stored code "
+            f"cannot follow.", 104)
+    return text
 
 
 def section(cases, commands, failures):
@@ -270,7 +327,8 @@ def section(cases, commands, failures):
         "switch and the charge amplifier, so the controller trims it as it would an offset of the input pair.",
         "It is the same source in the calibration and in the replay, and every run reads it back across the",
         "source at each temperature. Residuals are signed, in mV, read with the charge amplifier in reset,",
-        "and come from the schematic. Drift is taken from 27 C to each end of the range.",
+        "and come from the schematic. Pre-trim offsets are read at the preset code before the search. Drift",
+        "is taken from 27 C to each end of the range.",
         "",
         "Commands:",
         "",
@@ -289,12 +347,15 @@ def section(cases, commands, failures):
         "We take the residual as linear in temperature on each side of 27 C. The change over which a code",
         "holds 0.5 mV is then the margin on the side towards which the residual moves, divided by the drift,",
         "(0.5 mV - s r27) / |drift| with s the sign of the residual's movement, for cooling and for warming.",
-        "Beyond 47 C of cooling or 58 C of warming it is an extrapolation.",
+        "Beyond 47 C of cooling or 58 C of warming it is an extrapolation. Temperatures between 27 C and the",
+        "ends were not run, and on that linear reading a case within 0.5 mV at both ends is within it over",
+        "the whole range.",
         "",
-        f"Within 0.5 mV at 27, -20 and 85 C: {names([case for case in done if case.whole_range])}.",
-        f"Outside 0.5 mV somewhere in -20 to 85 C: {names([case for case in done if not case.whole_range])}.",
+        f"- Within 0.5 mV at 27, -20 and 85 C: {names([case for case in done if case.whole_range])}.",
+        f"- Outside 0.5 mV at one of them: {names([case for case in done if not case.whole_range])}.",
         "",
     ]
+    lines += sources(offsets, draws) + [""] + split_table(cases) + [""]
     if done:
         repeat = max(case["repeat_error_uv"] for case in done)
         draw = max(case["draw_error_uv"] for case in done)
