@@ -287,30 +287,30 @@ def summary(cases, kind):
 def sources(offsets, draws):
     offsets = [case for case in offsets if case.found and abs(case["correction_mv"]) > 1]
     draws = [case for case in draws if case.found]
-    text = ["The residual's drift is the pre-trim offset's drift (at the preset code) less the drift of the",
-            "correction that the stored code applies over the preset code."]
+    text = ("The residual's drift is the pre-trim offset's drift (at the preset code) less the drift of the correction "
+            "that the stored code applies over the preset code.")
     if offsets:
         cold = max((case.correction_change_pct("cold") for case in offsets), key=abs)
         hot = max((case.correction_change_pct("hot") for case in offsets), key=abs)
         pretrim = max(case.pretrim_drift for case in offsets)
         per_mv = max(case["drift_uv_per_c"] / abs(case["correction_mv"]) for case in offsets)
-        text += textwrap.wrap(
-            f"For the bench offsets the pre-trim offset moves at most {pretrim:.2f} uV/C, and the correction changes "
-            f"by {cold:+.1f} % from 27 to -20 C and by {hot:+.1f} % from 27 to 85 C, so their drift is the trim "
-            f"step's own temperature dependence, {per_mv:.2f} uV/C for each mV of correction. At the {RANGE_END_MV} mV "
-            f"end of the trim range this scaling gives about {RANGE_END_MV * per_mv:.1f} uV/C, an estimate rather "
-            f"than a run.", 104)
+        text += (f" For the bench offsets the pre-trim offset moves at most {pretrim:.2f} uV/C, and the correction "
+                 f"changes by {cold:+.1f} % from 27 to -20 C and by {hot:+.1f} % from 27 to 85 C, so their drift is the "
+                 f"trim step's own temperature dependence, {per_mv:.2f} uV/C for each mV of correction. At the "
+                 f"{RANGE_END_MV} mV end of the trim range this scaling gives about {RANGE_END_MV * per_mv:.1f} uV/C, "
+                 f"an estimate rather than a run.")
+    lines = textwrap.wrap(text, 104)
     if draws:
         largest = max(draws, key=lambda case: case.pretrim_drift)
         correction = max(abs(case["correction_mv"]) for case in draws)
-        text += textwrap.wrap(
+        lines += [""] + textwrap.wrap(
             f"The draws correct at most {correction:.3f} mV over the preset code, so their drift is mostly the "
             f"pre-trim offset's own, up to {largest.pretrim_drift:.2f} uV/C ({largest.label}), which a stored code "
             f"cannot follow.", 104)
-    return text
+    return lines
 
 
-def section(cases, commands, failures):
+def section(cases, commands, failures, commit):
     draws = [case for case in cases if case.offset_mv == 0]
     offsets = [case for case in cases if case.offset_mv != 0]
     done = [case for case in cases if case.found]
@@ -330,7 +330,7 @@ def section(cases, commands, failures):
         "and come from the schematic. Pre-trim offsets are read at the preset code before the search. Drift",
         "is taken from 27 C to each end of the range.",
         "",
-        "Commands:",
+        f"Commands, on the circuits of commit {commit}:",
         "",
     ]
     lines += [f"- ``{command}``" for command in commands]
@@ -377,7 +377,17 @@ def simulate(arguments, folder, jobs):
     return " ".join(command), (f"``{' '.join(command)}`` exited with {code}." if code else None)
 
 
+def revision():
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if commit.returncode:
+        raise Failure(f"git rev-parse failed: {commit.stderr.strip()}")
+    changed = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches", "signoff", "scripts", "rtl"],
+                             cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    return commit.stdout.strip() + (" with uncommitted changes" if changed else "")
+
+
 def document(count, seed, jobs):
+    commit = revision()
     draw_command, draw_failure = simulate(["--samples", str(count), "--seed", str(seed)], OUT / "draws", jobs)
     at = ",".join(f"{offset:g}" for offset in OFFSETS_V)
     offset_command, offset_failure = simulate(["--at", f"vos={at}"], OUT / "offsets", jobs)
@@ -385,7 +395,7 @@ def document(count, seed, jobs):
     cases = draw_cases(OUT / "draws", count) + offset_cases(OUT / "offsets")
     failures = [failure for failure in (draw_failure, offset_failure) if failure]
     failures += [f"{case.label}: {case.reason}" for case in cases if not case.found]
-    write_section(BEGIN, END, section(cases, (draw_command, offset_command), failures))
+    write_section(BEGIN, END, section(cases, (draw_command, offset_command), failures, commit))
     if failures:
         raise Failure("; ".join(failures))
 

@@ -45,7 +45,7 @@ def test_both_decks_carry_one_offset_line(name):
 def test_draws_are_read_and_missing_or_failed_ones_listed():
     cases = recalibration.draw_cases(CASES / "draws", 3)
     assert [case.label for case in cases] == ["draw 1", "draw 2", "draw 3"]
-    assert cases[0].found["stored_code"] == 29
+    assert cases[0].found["stored_code"] == 32
     assert cases[0].whole_range
     assert "Timestep too small" in cases[1].reason
     assert "no run folder" in cases[2].reason
@@ -62,8 +62,18 @@ def test_an_offset_run_must_print_its_own_offset():
 def test_section_lists_failed_cases():
     cases = recalibration.draw_cases(CASES / "draws", 2) + recalibration.offset_cases(CASES / "offsets")
     failures = [f"{case.label}: {case.reason}" for case in cases if not case.found]
-    text = recalibration.section(cases, ["first command", "second command"], failures)
+    text = recalibration.section(cases, ["first command", "second command"], failures, "0000000")
     assert text.startswith(recalibration.BEGIN) and text.endswith(recalibration.END)
     assert "Within 0.5 mV at 27, -20 and 85 C: draw 1, +10 mV." in text
     assert "   * - draw 2\n     - failed" in text
     assert "- -10 mV: bench offset 0 mV, expected -10 mV" in text
+
+
+def test_drift_is_split_into_pre_trim_and_correction():
+    positive, _ = recalibration.offset_cases(CASES / "offsets")
+    assert positive.correction_change_pct("hot") == pytest.approx(100 * (10.3445 / 10.1367 - 1), abs=0.01)
+    draw = recalibration.draw_cases(CASES / "draws", 1)[0]
+    assert draw.pretrim_drift == pytest.approx(0.991937)
+    text = "\n".join(recalibration.sources([positive], [draw]))
+    assert "0.35 uV/C for each mV of correction" in text
+    assert "up to 0.99 uV/C (draw 1)" in text
