@@ -102,8 +102,6 @@ def bench():
         if abs(value - 1000 * offset) > 1e-3:
             raise Failure(f"bench offset in the {where} reads {value:.6g} mV, set {1000 * offset:.6g} mV")
 
-    drift_cold = 1000 * (cold - replay_residual) / (COLD - temperature)
-    drift_hot = 1000 * (hot - replay_residual) / (HOT - temperature)
     results = {
         "bench_offset_mv": 1000 * offset,
         "stored_code": code,
@@ -113,19 +111,21 @@ def bench():
         "repeat_error_uv": 1000 * abs(replay_residual - residual),
         "draw_error_uv": 1000 * abs(replay_before - before),
         "draw_check_error_uv": abs(replay_draw - draw),
-        "residual_cold_mv": cold,
-        "residual_hot_mv": hot,
-        "drift_cold_uv_per_c": drift_cold,
-        "drift_hot_uv_per_c": drift_hot,
-        "drift_uv_per_c": max(abs(drift_cold), abs(drift_hot)),
-        "offset_before_cold_mv": before_cold,
-        "offset_before_hot_mv": before_hot,
-        "pretrim_drift_cold_uv_per_c": 1000 * (before_cold - replay_before) / (COLD - temperature),
-        "pretrim_drift_hot_uv_per_c": 1000 * (before_hot - replay_before) / (HOT - temperature),
         "correction_mv": replay_before - replay_residual,
-        "correction_cold_mv": before_cold - cold,
-        "correction_hot_mv": before_hot - hot,
     }
+
+    # A calibration at an end of the range gives that side no drift.
+    drifts = []
+    for side, end, end_residual, end_before in (("cold", COLD, cold, before_cold), ("hot", HOT, hot, before_hot)):
+        results[f"residual_{side}_mv"] = end_residual
+        results[f"offset_before_{side}_mv"] = end_before
+        results[f"correction_{side}_mv"] = end_before - end_residual
+        if end != temperature:
+            drifts.append(1000 * (end_residual - replay_residual) / (end - temperature))
+            results[f"drift_{side}_uv_per_c"] = drifts[-1]
+            results[f"pretrim_drift_{side}_uv_per_c"] = 1000 * (end_before - replay_before) / (end - temperature)
+    results["drift_uv_per_c"] = max(abs(drift) for drift in drifts)
+
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
 
