@@ -87,8 +87,8 @@ test: build
 crossings: $(COSIM_VVP) layout
 	$(PYTHON) scripts/crossings.py -j 2
 
-# A stored code replayed at -20 and 85 C: mismatch draws and bench offsets of +10 and -10 mV,
-# about 2.5 CPU-minutes a case.
+# A stored code replayed at -20 and 85 C: mismatch draws calibrated at 27 C, and bench offsets of
+# +10 and -10 mV calibrated at 27, -20 and 85 C, about 2.5 CPU-minutes a case.
 RECAL_SAMPLES ?= 5
 RECAL_SEED    ?= 0
 

@@ -137,13 +137,16 @@ CASE_FIGURES = ("bench_offset_mv", "stored_code", "offset_before_mv", "residual_
                 "residual_cold_mv", "residual_hot_mv", "drift_cold_uv_per_c", "drift_hot_uv_per_c", "drift_uv_per_c",
                 "pretrim_drift_cold_uv_per_c", "pretrim_drift_hot_uv_per_c", "correction_mv", "correction_cold_mv",
                 "correction_hot_mv")
+END_FIGURES = ("bench_offset_mv", "stored_code", "residual_mv", "residual_cold_mv", "residual_hot_mv", "repeat_error_uv",
+               "draw_error_uv", "drift_uv_per_c")
 SPAN_SHOWN_C = 1000
 RANGE_END_MV = 12
 
 
 class Case:
-    def __init__(self, label, offset_mv, found=None, reason=""):
+    def __init__(self, label, offset_mv, found=None, reason="", calibrated_c=27.0):
         self.label, self.offset_mv, self.found, self.reason = label, offset_mv, found, reason
+        self.calibrated_c = calibrated_c
 
     def __getitem__(self, name):
         return self.found[name]
@@ -164,6 +167,15 @@ class Case:
         return hold_span(self["residual_mv"], self["drift_hot_uv_per_c"], +1)
 
     @property
+    def other_end(self):
+        return "cold" if self.calibrated_c == HOT else "hot"
+
+    @property
+    def span_other_end_c(self):
+        side = self.other_end
+        return hold_span(self["residual_mv"], self[f"drift_{side}_uv_per_c"], -1 if side == "cold" else +1)
+
+    @property
     def whole_range(self):
         return max(abs(self[name]) for name in ("residual_mv", "residual_cold_mv", "residual_hot_mv")) <= LIMIT_MV
 
@@ -178,20 +190,23 @@ def hold_span(residual_mv, drift_uv_per_c, direction):
     return (LIMIT_MV - math.copysign(1, rate) * residual_mv) / abs(rate)
 
 
-def read_case(run, label, offset_mv):
+def read_case(run, label, offset_mv, calibrated_c=27.0):
     log = run / "command.log"
     if not log.exists():
-        return Case(label, offset_mv, reason=f"no command.log in {run}")
+        return Case(label, offset_mv, reason=f"no command.log in {run}", calibrated_c=calibrated_c)
     text = log.read_text(errors="replace")
     found = figures(text)
+    wanted = CASE_FIGURES if calibrated_c not in (COLD, HOT) else \
+        END_FIGURES + (f"drift_{'cold' if calibrated_c == HOT else 'hot'}_uv_per_c",)
     try:
-        need(found, *CASE_FIGURES)
+        need(found, *wanted)
     except Failure as error:
         said = [line.partition(":")[2].strip() for line in text.splitlines() if line.startswith("recalibration:")]
-        return Case(label, offset_mv, reason=said[-1] if said else str(error))
+        return Case(label, offset_mv, reason=said[-1] if said else str(error), calibrated_c=calibrated_c)
     if abs(found["bench_offset_mv"] - offset_mv) > 1e-6:
-        return Case(label, offset_mv, reason=f"bench offset {found['bench_offset_mv']:g} mV, expected {offset_mv:g} mV")
-    return Case(label, offset_mv, found)
+        return Case(label, offset_mv, reason=f"bench offset {found['bench_offset_mv']:g} mV, expected {offset_mv:g} mV",
+                    calibrated_c=calibrated_c)
+    return Case(label, offset_mv, found, calibrated_c=calibrated_c)
 
 
 def draw_cases(folder, count):
@@ -201,13 +216,14 @@ def draw_cases(folder, count):
             for sample in range(1, count + 1)]
 
 
-def offset_cases(folder):
+def offset_cases(folder, calibrated_c=27.0):
     cases = []
     for offset in OFFSETS_V:
-        label = f"{1000 * offset:+.0f} mV"
+        label = f"{1000 * offset:+.0f} mV" + (f" at {calibrated_c:g} C" if calibrated_c != 27 else "")
         runs = list(folder.glob(f"spec/recalibration/*_vos_{offset:g}"))
-        cases.append(read_case(runs[0], label, 1000 * offset) if len(runs) == 1
-                     else Case(label, 1000 * offset, reason=f"{len(runs)} run folders for vos={offset:g} under {folder}"))
+        cases.append(read_case(runs[0], label, 1000 * offset, calibrated_c) if len(runs) == 1
+                     else Case(label, 1000 * offset, reason=f"{len(runs)} run folders for vos={offset:g} under {folder}",
+                               calibrated_c=calibrated_c))
     return cases
 
 
@@ -270,6 +286,48 @@ def split_table(cases):
     return lines
 
 
+def end_table(cases):
+    lines = [
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Offset and calibration",
+        "     - Code",
+        "     - Residual at calibration (mV)",
+        "     - Residual at the other end (mV)",
+        "     - Drift (uV/C)",
+        "     - Holds 0.5 mV for (C)",
+        "     - Within 0.5 mV at the other end",
+    ]
+    for case in cases:
+        lines.append(f"   * - {case.label}")
+        if not case.found:
+            lines += ["     - failed"] + ["     -"] * 5
+            continue
+        other = case[f"residual_{case.other_end}_mv"]
+        lines += [f"     - {case['stored_code']:.0f}", f"     - {case['residual_mv']:.3f}", f"     - {other:.3f}",
+                  f"     - {case[f'drift_{case.other_end}_uv_per_c']:.2f}", f"     - {span_text(case.span_other_end_c)}",
+                  f"     - {'yes' if abs(other) <= LIMIT_MV else 'no'}"]
+    return lines
+
+
+def ends_text(cases):
+    done = [case for case in cases if case.found]
+    if not done:
+        return ["No calibration at an end of the range gave figures."]
+    meet = [case for case in done if abs(case[f"residual_{case.other_end}_mv"]) <= LIMIT_MV]
+    miss = [case for case in done if case not in meet]
+    worst = max(done, key=lambda case: abs(case[f"residual_{case.other_end}_mv"]))
+    text = (f"Calibrated at one end of the range and used at the other, a code sees a change of {HOT - COLD:g} C. "
+            f"The worst residual at the other end is {worst[f'residual_{worst.other_end}_mv']:.3f} mV ({worst.label}), "
+            f"from {worst['residual_mv']:.3f} mV at the calibration.")
+    return textwrap.wrap(text, 104) + [
+        "",
+        f"- Within 0.5 mV at the other end: {names(meet)}.",
+        f"- Outside 0.5 mV at the other end: {names(miss)}.",
+    ]
+
+
 def summary(cases, kind):
     done = [case for case in cases if case.found]
     if not done:
@@ -311,6 +369,8 @@ def sources(offsets, draws):
 
 
 def section(cases, commands, failures, commit):
+    ends = [case for case in cases if case.calibrated_c != 27]
+    cases = [case for case in cases if case.calibrated_c == 27]
     draws = [case for case in cases if case.offset_mv == 0]
     offsets = [case for case in cases if case.offset_mv != 0]
     done = [case for case in cases if case.found]
@@ -356,12 +416,21 @@ def section(cases, commands, failures, commit):
         "",
     ]
     lines += sources(offsets, draws) + [""] + split_table(cases) + [""]
-    if done:
-        repeat = max(case["repeat_error_uv"] for case in done)
-        draw = max(case["draw_error_uv"] for case in done)
+    if ends:
         lines += [
-            f"The replay at 27 C gives the calibrated residual again within {repeat:.3f} uV and the pre-trim",
-            f"offset within {draw:.3f} uV, so the replays share the calibration's draw and bench offset.",
+            "The bench offsets are also calibrated at -20 and at 85 C (tt, ``--at temp``) and replayed at the",
+            "other end, with the drift taken over the whole range.",
+            "",
+        ]
+        lines += end_table(ends) + [""] + ends_text(ends) + [""]
+    replayed = [case for case in done + ends if case.found]
+    if replayed:
+        repeat = max(case["repeat_error_uv"] for case in replayed)
+        draw = max(case["draw_error_uv"] for case in replayed)
+        lines += [
+            f"The replay at the calibration temperature gives the calibrated residual again within {repeat:.3f} uV",
+            f"and the pre-trim offset within {draw:.3f} uV, so the replays share the calibration's draw and bench",
+            "offset.",
             "",
         ]
     if failures:
@@ -390,12 +459,16 @@ def document(count, seed, jobs):
     commit = revision()
     draw_command, draw_failure = simulate(["--samples", str(count), "--seed", str(seed)], OUT / "draws", jobs)
     at = ",".join(f"{offset:g}" for offset in OFFSETS_V)
-    offset_command, offset_failure = simulate(["--at", f"vos={at}"], OUT / "offsets", jobs)
+    runs = [(draw_command, draw_failure)]
+    runs.append(simulate(["--at", f"vos={at}"], OUT / "offsets", jobs))
+    for end in (COLD, HOT):
+        runs.append(simulate(["--at", f"vos={at}", "--at", f"temp={end:g}"], OUT / f"offsets-cal{end:g}", jobs))
 
     cases = draw_cases(OUT / "draws", count) + offset_cases(OUT / "offsets")
-    failures = [failure for failure in (draw_failure, offset_failure) if failure]
+    cases += [case for end in (COLD, HOT) for case in offset_cases(OUT / f"offsets-cal{end:g}", end)]
+    failures = [failure for _, failure in runs if failure]
     failures += [f"{case.label}: {case.reason}" for case in cases if not case.found]
-    write_section(BEGIN, END, section(cases, (draw_command, offset_command), failures, commit))
+    write_section(BEGIN, END, section(cases, [command for command, _ in runs], failures, commit))
     if failures:
         raise Failure("; ".join(failures))
 

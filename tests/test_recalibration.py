@@ -77,3 +77,13 @@ def test_drift_is_split_into_pre_trim_and_correction():
     text = "\n".join(recalibration.sources([positive], [draw]))
     assert "0.35 uV/C for each mV of correction" in text
     assert "up to 0.99 uV/C (draw 1)" in text
+
+
+def test_a_calibration_at_85_c_is_judged_at_minus_20_c():
+    positive, negative = recalibration.offset_cases(CASES / "ends", 85.0)
+    assert positive.label == "+10 mV at 85 C"
+    assert positive.other_end == "cold"
+    assert positive.span_other_end_c == pytest.approx((0.5 - 0.205794) / 3.35317e-3, rel=1e-4)
+    assert "no run folder" in negative.reason or "0 run folders" in negative.reason
+    text = "\n".join(recalibration.ends_text([positive]))
+    assert "- Outside 0.5 mV at the other end: +10 mV at 85 C." in text
