@@ -407,7 +407,7 @@ def section(cases, commands, failures, commit):
     lines += [
         "We take the residual as linear in temperature on each side of 27 C. The change over which a code",
         "holds 0.5 mV is then the margin on the side towards which the residual moves, divided by the drift,",
-        "(0.5 mV - s r27) / |drift| with s the sign of the residual's movement, for cooling and for warming.",
+        "``(0.5 mV - s * r27) / |drift|`` with s the sign of the residual's movement, for cooling and warming.",
         "Beyond 47 C of cooling or 58 C of warming it is an extrapolation. Temperatures between 27 C and the",
         "ends were not run, and on that linear reading a case within 0.5 mV at both ends is within it over",
         "the whole range.",
