@@ -501,3 +501,27 @@ Figure                                         Before      After
 ``gain``, ff_hot                               70.2 dB     70.2 dB
 ``stability`` lower margin, ss_cold            61.6 deg    62.3 deg
 =============================================  ==========  ==========
+
+Stored code across the whole temperature range
+----------------------------------------------
+
+With the DAC's scale reference a code stored at 27 C holds 0.5 mV at -20 and
+85 C for five mismatch draws and for bench offsets of +10 and -10 mV, with a
+worst drift of 3.57 uV/C (``make recalibration``, tt, schematic, circuits of
+commit 99f0c6a, ``doc/corners.rst``). A code stored at one end of the range
+and used at the other sees 105 C, and there one case fails. A +10 mV offset
+calibrated at 85 C got code 53 with 0.206 mV left, and the same code read
+0.558 mV at -20 C.
+
+The cause is the trim step's own temperature dependence. The pre-trim offset
+of the bench offsets moves by less than 0.04 uV/C, while the correction of
+code 53 falls from 9.889 mV at 85 C to 9.535 mV at -20 C (3.6 %, a step of
+0.450 to 0.433 mV). A residual near half a step at the calibration leaves
+only 0.29 mV for that walk.
+
+The cells are unchanged here. To hold 0.5 mV over 105 C at the 12 mV end of
+the trim range with half a step (about 0.23 mV) left at the calibration, the
+correction may change by no more than about 2.3 % over the range, an estimate
+from these runs. Until the step is that flat, ``pgood`` must be pulsed again
+after a temperature change of more than about 88 C, the shortest hold of the
+runs.
