@@ -523,5 +523,6 @@ The cells are unchanged here. To hold 0.5 mV over 105 C at the 12 mV end of
 the trim range with half a step (about 0.23 mV) left at the calibration, the
 correction may change by no more than about 2.3 % over the range, an estimate
 from these runs. Until the step is that flat, ``pgood`` must be pulsed again
-after a temperature change of more than about 88 C, the shortest hold of the
-runs.
+after a large temperature change. The shortest hold of the runs is 88 C (the
+case above), and at the 12 mV end the same scaling (0.36 uV/C for each mV of
+correction) gives about 60 C, an estimate.
