@@ -144,14 +144,16 @@ Recalibration
 ~~~~~~~~~~~~~
 
 A low pulse on ``pgood`` of any width presets the controller at once, and a
-full calibration follows when it rises again. A stored code drifts with
-temperature, because the DAC current is fixed while the input-referred step
-grows with absolute temperature. In ``make recalibration`` (schematic, tt, five
-draws, ``doc/corners.rst``) the worst drift was 2.1 uV/C and the worst
-residual at 27 C 0.26 mV, so those draws stay within 0.5 mV for about 110 C.
-The drift grows by about 2 uV/C for each millivolt that the code corrects, so
-an offset near the end of the trim range should be recalibrated after about
-10 C. That figure is scaled from the five draws, not simulated.
+full calibration follows when it rises again. A stored code holds over
+temperature, because the DAC's unit current follows gm1: the trim step moves
+-1.6 % from 27 to -20 C and +2.1 % from 27 to 85 C at tt. In ``make
+recalibration`` (schematic, tt, ``doc/corners.rst``) a code stored at 27 C
+stayed within 0.5 mV at both ends of the range for five mismatch draws and
+for bench offsets of +10 and -10 mV, with a worst drift of 3.6 uV/C. The
+drift is about 0.36 uV/C for each millivolt of correction. A +10 mV offset
+calibrated at 85 C and used at -20 C read 0.558 mV, so a part that may be
+calibrated at one end of the range and used at the other should pulse
+``pgood`` after a change of more than about 88 C.
 
 Usage rules
 -----------

@@ -243,3 +243,108 @@ CMFB amplifier extracted from their layout and the other cells schematic.
      - Latch NMOS devices W=4 L=1 (4 um2, from 1 um2)
      - ``comparator_offset`` row, 30 draws at each corner (CI run): 5.8 mV
        at worst (ff_hot)
+
+Review of the drawn core, the model and the controller
+------------------------------------------------------
+
+The landed design was run whole on a clean clone, ``system`` was run over
+other mismatch draws and at ss, 85 C, 1.08 V, a stored code was replayed at
+both ends of the temperature range, and the cells, benches, layout script,
+controller and model were read. Each finding below was fixed at its cause,
+except where the fix column says otherwise, and no limit was eased. Figures
+marked CI come from ``.ci/run`` on a clean clone of CI_COMMIT, with the OTA
+and the CMFB amplifier extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 26 8 22 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 19
+     - The trim step grew as absolute temperature
+     - ``model``: 0.450, 0.549 and 0.663 mV at ss_cold, tt and ff_hot. At
+       tt a code stored at 27 C for a +10 mV bench offset read 1.47 mV at
+       -20 C and -1.56 mV at 85 C, about 30 uV/C
+     - serious
+     - Scale reference ``puktrim_trim_ref``: a replica of the input pair
+       with its gates at ``vcm`` and unbalanced by 20 mV (``ibias`` through
+       rppd), whose current difference sets ``vbdac``. Units of six
+       devices and a doubled replica current keep the first decision
+       settled (see the design notes)
+     - ``trim_range`` and ``trim_step`` (0.35 to 0.50 mV) at every corner:
+       CI_TRIM. ``make recalibration`` (schematic, tt): a code stored at
+       27 C holds 0.5 mV over -20 to 85 C for +-10 mV and five draws, at
+       3.6 uV/C at worst. Calibrated at 85 C and used at -20 C, +10 mV
+       reads 0.558 mV, so 0.5 mV holds over 88 C there and not over the
+       whole range
+   * - 20
+     - The model's agreement was fitted to the transistors' answer
+     - ``model``: the integration gain and offset were read after the
+       calibration at the controller's code, so the residuals differed by
+       0.0006 mV whatever the model's comparator and integration figures
+     - serious
+     - Every model input is read before ``pgood`` (integrations at code 31
+       with the half cell off and on), and the model replays the search
+       blind
+     - ``model_agreement``: CI_AGREE. At tt with a bench offset of
+       0.1226 mV the model chose code 32 and the transistors 31 (design
+       notes)
+   * - 21
+     - The model's records used the wrong feedback factor and no settling
+     - The input pair adds about 0.78 pF on each input, so beta is 0.36,
+       not 0.5, and the records ran one sample a microsecond with no
+       settling term
+     - serious
+     - beta, Cp, Cfb, Gm and the slew current read from the open-loop core
+       at the same corner; records at the 125 kHz cycle rate with settling
+       and slew; the reset noise written from charge balance (its white
+       part through (Cin + Cp)/(Cf + Cfb), offset and flicker once)
+     - ``model_charge_error`` (own row, 0.005 %): CI_CHARGE.
+       ``doc/records.rst`` shows the settling cost of faster rates
+   * - 22
+     - A runt on ``pgood`` or a glitch on ``bypass`` derailed the controller
+     - Icarus, state forced to DECIDE after ``done``: 11 ``rstout`` and 11
+       ``fire`` pulses in 200 cycles with ``done`` high. A one-cycle
+       ``bypass`` glitch replaced the code and recalibrated with the inputs
+       shorted
+     - serious
+     - A self-check on every edge returns an illegal state, a non-one-hot
+       ``trial`` or outputs that do not match the state to PRESET; ``bypass``
+       acts after two stable cycles either way
+     - ``rtl``: 320 cases with forced states, ``trial`` values and glitches,
+       0 failures (the old controller fails 417 of them); ``flow``: 0
+       violations, CI_SLACK
+   * - 23
+     - The CMFB mirror and the OTA sinks were not drawn to match
+     - Q3/Q4 centroids 6.1 and 2.3 um apart; XM9 and XM10 at opposite ends
+       of different rows with no dummies
+     - minor
+     - Q3, Q4 and Q5 in one centroid row with end dummies (offset 0, 0).
+       XM9 and XM10 are one unit each, so they sit side by side between
+       dummies, one pitch (9.08 um) apart. A common centroid needs two
+       units each, which changes the sink current, so it was not drawn
+     - ``puktrim_core``: DRC clean, LVS matched, CI_CORE
+   * - 24
+     - Calibration time was counted from the ``bypass`` release only
+     - The binding row's bench starts the search from ``bypass``
+     - minor
+     - ``calibrate_offset`` counts clock edges from ``pgood`` to ``done``
+     - ``cal_cycles_from_pgood`` (own row, 120): CI_PGOOD
+   * - 25
+     - The small-signal benches never checked their operating point
+     - ``cmrr`` at ss_cold, sample 4: the operating point failed over to
+       ngspice's transient one and the bench printed 30.4 dB
+     - minor
+     - Each bench prints the output common mode against ``vcm`` and Vod,
+       and fails outside +-20 mV and +-30 mV; the transient fallback is
+       turned off, and ``cmrr`` has more iterations
+     - ``ac``, ``stability``, ``noise``, ``cmrr``, ``core``: CI_OP
+
+What this review did not do: no layout of the DAC, its reference or the sense
+capacitors exists yet, so the reference runs from its schematic; the
+recalibration replay ran at tt only, on the schematic.

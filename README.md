@@ -137,14 +137,15 @@ The charge amplifier around the OTA must hold its reset switches open while
 `done` is low, because a reset inside an integration window clamps the
 outputs and the comparator would then decide on its own offset.
 
-A stored code drifts with temperature, because the DAC current is fixed while
-the input step grows as T. In `make recalibration` (schematic, tt, five seeds)
-the worst drift was 2.1 uV/C and the worst residual at 27 C 0.26 mV, so
-`pgood` must be pulsed again after a temperature change of about 110 C to keep the
-residual within 0.5 mV, more than the whole range. The drift grows by about
-2 uV/C for each mV that the code corrects, so an offset near the 12 mV end of
-the trim range would need a new calibration after about 10 C (an estimate
-from that scaling, not a run).
+A stored code holds over temperature, because the DAC's unit current follows
+the input pair's transconductance. In `make recalibration` (schematic, tt,
+five draws and bench offsets of +10 and -10 mV, `doc/corners.rst`) a code
+stored at 27 C stayed within 0.5 mV at -20 and at 85 C in every case, with
+a worst drift of 3.6 uV/C and a worst residual at 27 C of 0.21 mV. The drift
+is about 0.36 uV/C for each millivolt that the code corrects. A code stored
+at one end of the range and used at the other is the hardest case: +10 mV
+calibrated at 85 C read 0.558 mV at -20 C, so there `pgood` should be pulsed
+again after a change of more than about 88 C.
 
 ## Tools
 
