@@ -37,7 +37,12 @@ vammp drivep inpa 0
 vammn drivenc inna 0
 .nodeset v(outpa)={vdd/2} v(outna)={vdd/2} v(inpa)={vdd/2} v(inna)={vdd/2}
 
+* The trim reference's loops need more iterations at ss_cold, and a failed operating point must
+* stop the bench rather than fall back to a transient one.
+.options itl1=1000 itl2=1000
+
 .control
+optran 1 1 1 0 10u 0
 set wr_singlescale
 set wr_vecnames
 noise v(outp,outn) vin dec 10 1 100meg

@@ -790,3 +790,15 @@ from these runs. Until the step is that flat, ``pgood`` must be pulsed again
 after a large temperature change. The shortest hold of the runs is 88 C (the
 case above), and at the 12 mV end the same scaling (0.36 uV/C for each mV of
 correction) gives about 60 C, an estimate.
+
+Model bench operating point at ss_cold
+--------------------------------------
+
+With the trim reference in place, the open-loop copy in ``model_noise.sp``
+found no DC solution at ss_cold, and ngspice fell back to a transient
+operating point in each ``ac`` run. The transconductance read from the two
+load cases then came out negative, and the model bench stopped (first
+``.ci/run`` after the reference). The deck now allows 1000 iterations for
+the operating point, as ``cmrr`` does, and stops on a failed one instead of
+falling back. The nominal run at ss_cold then reads Gm = 46.3 uS and 2.0 pF
+at the output, the values of the circuit before the reference.
