@@ -109,8 +109,9 @@ wrdata model.dat vod vid v(vsrc) v(cmp) v(fire) v(rstout) v(half) v(done)
 * OPEN-LOOP CORE
 * d_cosim does not survive a second analysis of this circuit, so the noise, the input capacitance,
 * the transconductance and the slew current are read on the open-loop core in two more circuits of
-* the same session, written beside this deck.
-source model_noise.sp
+* the same session, written beside this deck. The slew circuit runs first, because its fully
+* switched pair can need ngspice's transient operating point, which the noise circuit turns off.
 source model_slew.sp
+source model_noise.sp
 .endc
 .end

@@ -225,11 +225,12 @@ Model and records
 
 ``puktrim/model.py`` predicts the calibration and long charge-amplifier
 records from block figures. The ``model`` bench (``puktrim/model_bench.py``,
-decks ``benches/model.sp`` and ``benches/model_noise.sp``) reads them in one
-ngspice session for each corner and draw, so the block figures and the
-transistor calibration share one mismatch draw. In a single transient of the
-whole circuit the bench takes over the controller's outputs in the digital
-domain and reads, in order:
+decks ``benches/model.sp``, ``benches/model_noise.sp`` and
+``benches/model_slew.sp``) reads them in one ngspice session for each corner
+and draw, so the block figures and the transistor calibration share one
+mismatch draw. In a single transient of the whole circuit the bench takes
+over the controller's outputs in the digital domain and reads, before
+``pgood`` rises:
 
 - the offset in unity feedback at codes 0, 63, 31, 30, 29, 27, 23, 15 and 32,
   and at 31 with the half cell on, which gives the pre-trim offset (code 31),
@@ -238,14 +239,17 @@ domain and reads, in order:
 - the open-loop DC gain, from two output levels of the charge amplifier,
 - the comparator's threshold, from a slow ramp of the outputs with a fire
   every microsecond,
-- a calibration by the controller itself, and the residual after ``done``,
 - the integration gain and the integration's own offset, from two
-  integrations of 16 cycles at the controller's code with the half cell off
-  and on.
+  integrations of 16 cycles at code 31 with the half cell off and on.
 
-The OTA's noise spectrum comes from ``.noise`` on the open-loop core in unity
-feedback, a second circuit of the same session, because d_cosim does not
-survive a second analysis of the first one.
+Then ``pgood`` rises, the controller calibrates, and the bench reads the
+transistors' code, their residual and a 0.2 V charge step through
+Cin = Cf = 1 pF. The model never sees any of these. The OTA's noise spectrum,
+its input capacitance Cp, the coupling Cfb from each output to its input,
+the transconductance, the output capacitance and the output current of the
+fully switched pair come from the open-loop core, in second and third
+circuits of the same session, because d_cosim does not survive a second
+analysis of the first one.
 
 The model replays the successive-approximation search exactly as the
 controller runs it. A trial code c with the half cell on integrates to
@@ -253,58 +257,33 @@ G V(c, 1) + Vi at the comparator, where G is the integration gain and Vi the
 integration offset, and the bit is kept when that lies on the high side of
 the comparator's threshold. The residual is V(c, 0) at the final code. The
 ``model_agreement`` row holds the difference between this residual and the
-transistors' residual to 0.15 mV at each corner, over two draws.
+transistors' residual to 0.15 mV at each corner, over two draws. A bench
+offset can be set (``--at vos=``), and with 0.1226 mV at tt the model chose
+code 32 where the transistors chose 31, because the model's first decision
+lay 2 uV from its threshold (``doc/design_notes.rst``).
 
-In the CI run of commit 7b5f78a (extracted for the transistors) the model
-found the controller's code in every draw:
+MODEL_TABLE
 
-=================  ==========  ====================  ====================  =============  ===========
-Corner, draw       Pre-trim    Code, model and       Residual, model and   Difference     Integration
-                               transistors           transistors                          gain
-=================  ==========  ====================  ====================  =============  ===========
-tt                 0.123 mV    31, 31                0.1232, 0.1231 mV     0.00005 mV     190
-tt, 1              -1.218 mV   29, 29                -0.1422, -0.1422 mV   0.00005 mV     191
-tt, 2              -0.339 mV   30, 30                0.2019, 0.2018 mV     0.00007 mV     189
-ss_cold            0.100 mV    31, 31                0.0996, 0.0996 mV     0.00001 mV     231
-ss_cold, 1         -1.205 mV   28, 28                0.1135, 0.1139 mV     0.0004 mV      229
-ss_cold, 2         -0.327 mV   30, 30                0.1157, 0.1151 mV     0.0006 mV      229
-ff_hot             0.151 mV    31, 31                0.1513, 0.1513 mV     0.00006 mV     149
-ff_hot, 1          -1.230 mV   29, 29                0.0786, 0.0786 mV     0.00001 mV     149
-ff_hot, 2          -0.348 mV   31, 31                -0.3481, -0.3481 mV   0.00004 mV     150
-=================  ==========  ====================  ====================  =============  ===========
+For the charge step and the records, the feedback factor counts the OTA's
+own input, beta = (Cf + Cfb) / (Cf + Cfb + Cin + Cp), about 0.36 at every
+corner, and the charge error is -Cfb / Cf - 1 / (beta A0). Each cycle resets
+with the output on the input and then amplifies. The residual offset and the
+flicker reach the output once, the white noise of the amplify phase through
+1/beta and the white noise sampled at the reset's release through
+(Cin + Cp) / (Cf + Cfb). Each phase settles with the time constant of its
+transconductance and loads, and no faster than the fully switched pair's
+output current allows (0.9 to 1.2 uA in the bench's reading, about a third
+of the tail). ``make records`` runs the model bench on the nominal circuit at
+each corner and then a record of 65536 cycles at 125 kHz, the rate of the
+sense phases, and writes ``doc/records.rst`` and its two plots.
 
-Where the codes agree, the model's residual is built from readings at or
-next to that code, so the difference is only the drift between two readings
-of the same circuit. What the row really tests is that the model reaches the
-controller's code. The comparator's thresholds were -0.3 to -3.9 mV, which
-the integration gain divides to at most 26 uV at the input.
-
-For records, the model takes the charge amplifier's gain from A0 and the
-feedback factor (1 pF on 1 pF), the residual offset from the search, and the
-noise from the ``.noise`` spectrum. Each cycle resets with the output on the
-input and then amplifies, so the residual offset and the flicker reach the
-output once, the white noise of the amplify phase through 1/beta and the
-white noise sampled at the reset's release through Cin/Cf. ``make records``
-runs the model bench on the nominal circuit at each corner and then a record
-of 65536 cycles, and writes ``doc/records.rst`` and its two plots.
-
-``make records`` on the nominal circuit (``doc/records.rst``, seed 1, 65536
-cycles, a 0.2 V sine at the input capacitor) gives:
-
-==================================  ==========  ==========  ==========
-Figure (model)                      tt          ss_cold     ff_hot
-==================================  ==========  ==========  ==========
-Code                                31          31          31
-Residual offset                     0.123 mV    0.100 mV    0.151 mV
-Gain error against Cin/Cf           -0.054 %    -0.051 %    -0.065 %
-Input noise at 10 kHz (.noise)      61.7 nV     53.6 nV     71.3 nV
-White output noise (.noise)         126 uV      119 uV      133 uV
-Flicker output noise (.noise)       16 uV       14 uV       18 uV
-Error rms                           0.192 mV    0.172 mV    0.222 mV
-==================================  ==========  ==========  ==========
+RECORDS_TABLE
 
 The noise densities are per root hertz and the output noise is rms over the
-record. Every noise figure is a ``.noise`` estimate.
+record. Every noise figure is a ``.noise`` estimate. At 250 kHz the largest
+settling error of a cycle stays below 0.4 mV at the output at every corner,
+and at 1 MHz the amplify phase is still slewing when it ends
+(``doc/records.rst``), so the charge amplifier is specified at 125 kHz.
 
 .. image:: records_noise.png
 .. image:: records_error.png
