@@ -2,7 +2,7 @@ puktrim datasheet
 =================
 
 puktrim is a fully differential folded-cascode OTA for the switched-capacitor
-charge amplifier of an always-on MEMS readout, drawing 16.5 uW at tt with its
+charge amplifier of an always-on MEMS readout, drawing 20.9 uW at tt with its
 bias (``system`` bench, extracted, below). It is built
 on IHP SG13G2 with sg13_lv devices and runs from 1.08 to 1.32 V over -20 to
 85 C. At power-up it trims its own input offset to within 0.5 mV.
@@ -176,49 +176,52 @@ Electrical characteristics
 
 Every figure is the worst over the corners tt, ss_cold and ff_hot, and over
 the mismatch draws where the row has them, from ``.ci/run`` on a clean clone
-of commit 7b5f78a (24 minutes on 8 cores). A limit is the specification's,
-and a row marked "own" is a row of ours.
+of commit CI_COMMIT. A limit is the specification's, and a row marked "own"
+is a row of ours.
 
 ========================================================  =====================  =================  ====================  ==========================
 Parameter                                                 Limit                  Worst              Where                 Source, bench
 ========================================================  =====================  =================  ====================  ==========================
-Input offset after calibration, 5 draws a corner          at most 0.5 mV         0.348 mV           ff_hot, draw 2        extracted, ``system``
-Input offset before calibration, 5 draws a corner         at most 12 mV          1.23 mV            ff_hot, draw 1        extracted, ``system``
-Input offset after calibration, 30 draws a corner         at most 0.5 mV         0.36 mV            ff_hot                extracted, ``make mismatch``
-Offset after calibration, pgood at ramp end (own)         at most 0.5 mV         0.305 mV           ff_hot, -12 mV        extracted, ``calibrate_offset``
-Model against transistors, residual offset                at most 0.15 mV        0.0006 mV          ss_cold, draw 2       model, ``model``
-Trim range, input-referred (own)                          at least +-12 mV       +-13.8 mV          ss_cold               extracted, ``model``
-Trim step, input-referred (own)                           0.3 to 0.6 mV          0.663 mV, missed   ff_hot                extracted, ``model``
-Half-LSB cell (own)                                       0.47 to 0.53 LSB       0.517 LSB          ss_cold               schematic, ``dac``
-Open-loop DC gain                                         at least 65 dB         70.2 dB            ff_hot                extracted, ``gain``
-Open-loop DC gain at -20/85 C and 1.08/1.32 V (own)       at least 65 dB         68.1 dB            ff_hot, 85 C, 1.08 V  extracted, ``gain``
-Unity-gain frequency, 2 pF on each output                 at least 1.5 MHz       2.14 MHz           ff_hot                extracted, ``ac``
-Lower of the DM and CM loop phase margins                 at least 50 deg        61.6 deg           ss_cold               extracted, ``stability``
-Output common-mode error over 0.8 Vpp                     at most 20 mV          4.0 mV              ff_hot                extracted, ``swing``
-Calibration time                                          at most 120 cycles     112 cycles         every corner          extracted, ``system``
-Supply power after calibration, ``ibias`` included        at most 24 uW          16.5 uW            tt                    extracted, ``system``
-Charge amplifier error against Cin/Cf, typical            at most 0.5 %          0.086 %            tt                    extracted, ``system``
-Charge amplifier error against Cin/Cf                     at most 0.5 %          0.102 %            ff_hot                extracted, ``system``
-Charge amplifier error, steps to +-0.4 V (own)            at most 0.5 %          0.205 %            ff_hot, 85 C, 1.08 V  extracted, ``step``
-Start-up, end of supply ramp to output CM within 20 mV    at most 20 us          2.50 us            ff_hot                extracted, ``startup``
+Input offset after calibration, 5 draws a corner          at most 0.5 mV         0.218 mV           ss_cold, draw 2       extracted, ``system``
+Input offset before calibration, 5 draws a corner         at most 12 mV          0.805 mV           ff_hot, draw 3        extracted, ``system``
+Offset after calibration, pgood at ramp end (own)         at most 0.5 mV         0.182 mV           ss_cold, +6 mV        extracted, ``calibrate_offset``
+DAC scale at the first decision, pgood at ramp end (own)  at most 0.5 %          0.025 %            ff_hot, -12 mV        extracted, ``calibrate_offset``
+Model against transistors, residual offset                at most 0.15 mV        CI_AGREE           CI_AGREE_WHERE        model, ``model``
+Model against transistors, charge error (own)             at most 0.005 %        0.0048 %           ff_hot                model, ``model``
+Trim range, input-referred (own)                          at least +-12 mV       +-13.4 mV          ff_hot                extracted, ``model``
+Trim step, input-referred (own)                           0.35 to 0.50 mV        0.432 to 0.452 mV  ff_hot to ss_cold     extracted, ``model``
+Half-LSB cell (own)                                       0.47 to 0.53 LSB       0.514 LSB          ss_cold               schematic, ``dac``
+Open-loop DC gain                                         at least 65 dB         70.4 dB            ff_hot                extracted, ``gain``
+Open-loop DC gain at -20/85 C and 1.08/1.32 V (own)       at least 65 dB         68.3 dB            ff_hot, 85 C, 1.08 V  extracted, ``gain``
+Unity-gain frequency, 2 pF on each output                 at least 1.5 MHz       2.15 MHz           ff_hot                extracted, ``ac``
+Lower of the DM and CM loop phase margins                 at least 50 deg        62.6 deg           ss_cold               extracted, ``stability``
+Output common-mode error over 0.8 Vpp                     at most 20 mV          5.6 mV             ff_hot                extracted, ``swing``
+Calibration time from the ``bypass`` release              at most 120 cycles     113 cycles         every corner          extracted, ``system``
+Calibration time from ``pgood`` (own)                     at most 120 cycles     112 cycles         every corner          extracted, ``calibrate_offset``
+Supply power after calibration, ``ibias`` included        at most 24 uW          20.9 uW            tt                    extracted, ``system``
+Charge amplifier error against Cin/Cf, typical            at most 0.5 %          0.085 %            tt                    extracted, ``system``
+Charge amplifier error against Cin/Cf                     at most 0.5 %          0.101 %            ff_hot                extracted, ``system``
+Charge amplifier error, steps to +-0.4 V (own)            at most 0.5 %          0.204 %            ff_hot, 85 C, 1.08 V  extracted, ``step``
+Start-up, end of supply ramp to output CM within 20 mV    at most 20 us          0 us               every corner          extracted, ``startup``
 Comparator offset, mean +-3 sigma of 30 draws (own)       within +-9 mV          5.8 mV             ff_hot                schematic, ``comparator``
-Input noise at 10 kHz (stretch)                           at most 60 nV/rtHz     71.3, missed       ff_hot (61.7 at tt)   .noise estimate, ``noise``
-DC CMRR, 5 draws (stretch)                                at least 80 dB         87.8 dB            tt, draw 1            extracted, ``cmrr``
-Open-loop DC gain, drawn OTA alone                        at least 65 dB         72.2 dB            ff_hot                extracted, ``core``
-CM loop phase margin, drawn CMFB amplifier                at least 50 deg        61.6 deg           ss_cold               extracted, ``core``
+Input noise at 10 kHz (stretch)                           at most 60 nV/rtHz     69.1, missed       ff_hot (60.5 at tt)   .noise estimate, ``noise``
+DC CMRR, 5 draws (stretch)                                at least 80 dB         90.9 dB            tt, draw 4            extracted, ``cmrr``
+Open-loop DC gain, drawn OTA alone                        at least 65 dB         CORE_GAIN          ff_hot                extracted, ``core``
+CM loop phase margin, drawn CMFB amplifier                at least 50 deg        CORE_PM            ss_cold               extracted, ``core``
 ========================================================  =====================  =================  ====================  ==========================
 
 The offset rows are on the whole circuit with the controller in d_cosim. The
 comparator and the DAC alone have no extracted cell in their benches, so
 their rows are schematic. The last two rows are from ``signoff run
-signoff/puktrim_core.toml``, where only the drawn cell is extracted.
+signoff/puktrim_core.toml``, where only the drawn cell is extracted. With the
+preset held until the end of the supply ramp, the output common mode is
+already within 20 mV of ``vcm`` when the ramp ends, so the start-up figure is
+0 us.
 
-The trim step grows with absolute temperature, because every current comes
-from the one bench reference and gm1 follows Id / (n UT). From ss_cold to
-ff_hot it grows 1.47 times, so a step of at most 0.6 mV at ff_hot would leave
-the range at ss_cold at 12.5 mV, 4 % above the specification's 12 mV and
-close to its spread over mismatch draws. We keep the range and list the step
-as open in ``signoff/pending``.
+The OTA's inputs each carry 0.78 to 0.79 pF of their own (Cp, ``model``
+bench, open-loop core at 10 kHz), so the charge amplifier's feedback factor
+is about 0.36 with Cin = Cf = 1 pF. A 30-draw sweep of the whole circuit
+(``make mismatch``) has not been run on the circuit with the trim reference.
 
 Model and records
 -----------------
@@ -339,32 +342,35 @@ lie outside the operating range, so they bound it.
 =======================  ================  =========================================
 Figure                   Value             Source
 =======================  ================  =========================================
-Cells                    175               flow, 31 flip-flops, fill excluded
-Standard-cell area       2816 um2          flow, core 5343 um2 at 53 % utilisation
+Cells                    236               flow, 29 flip-flops, fill excluded
+Standard-cell area       3358 um2          flow, core 6554 um2 at 51 % utilisation
 Routing violations       0                 flow
 Worst setup slack        698.6 ns          flow, slow corner
-Worst hold slack         0.101 ns          flow, fast corner
-Power at 1 MHz           3.0 uW            flow, fast corner, default switching activity
+Worst hold slack         0.087 ns          flow, fast corner
+Power at 1 MHz           4.8 uW            flow, fast corner, default switching activity
 =======================  ================  =========================================
 
 The power is OpenSTA's estimate with its default activity, since no
 activity file is given, and it is not part of the transistor figure of the
 analog macro. The controller's own testbench (``benches/rtl``, ``rtl`` bench)
 checks the code of every search against a behavioural OTA and comparator,
-the ``pgood`` and ``bypass`` sequences and the 112 cycles to ``done``, and its
-reset test finds no unknown output with ``pgood`` low.
+the ``pgood`` and ``bypass`` sequences, the 112 cycles from ``pgood`` to
+``done``, and recovery from every illegal state, non-one-hot ``trial``
+values and one-cycle ``bypass`` glitches (320 cases), and its reset test
+finds no unknown output with ``pgood`` low.
 
 Area
 ----
 
-The drawn core is reported only. The other analog cells are not drawn.
+The drawn core is reported only. The other analog cells, the DAC and its
+reference among them, are not drawn yet.
 
 =====================  ==========  ====================================
 Cell                   Area        Source
 =====================  ==========  ====================================
-``puktrim_ota``        9429 um2    drawn layout, DRC clean, LVS matched
-``puktrim_cmfb_amp``   5564 um2    drawn layout, DRC clean, LVS matched
-``puktrim_cal``        2816 um2    flow, standard cells without fill
+``puktrim_ota``        8602 um2    drawn layout, DRC clean, LVS matched
+``puktrim_cmfb_amp``   5041 um2    drawn layout, DRC clean, LVS matched
+``puktrim_cal``        3358 um2    flow, standard cells without fill
 =====================  ==========  ====================================
 
 .. image:: puktrim_ota_layout.png
@@ -377,14 +383,16 @@ Plots
 plots below from its own signoff runs, and prints each command. The mismatch
 plot reads the run folders of ``make mismatch``, which must have run in the
 same checkout. Every run has the OTA and the CMFB amplifier extracted and
-the other cells schematic.
+the other cells schematic. The loop-gain, swing and calibration plots were
+made on commit 6b44547, with the trim reference. The mismatch plot is
+from the circuit before the reference and was not made again.
 
 .. image:: loop_gain.png
 
 DM and CM loop gain and phase at tt, ss_cold and ff_hot, with the phase
 margin marked at each unity-gain frequency
 (``signoff sim signoff/puktrim.toml stability --corner C``). The margins are
-74.2 and 64.4 degrees at tt, 72.5 and 61.6 at ss_cold, and 75.8 and 66.4 at
+74.1 and 65.4 degrees at tt, 72.4 and 62.6 at ss_cold, and 75.6 and 67.4 at
 ff_hot (DM and CM).
 
 .. image:: offset_mismatch.png
@@ -404,6 +412,6 @@ three corners (``signoff sim signoff/puktrim.toml swing --corner C``, 16 to
 One calibration at tt, mismatch draw 20002
 (``signoff sim signoff/puktrim.toml system --corner tt --samples 2 --seed 2``):
 the differential output, the trim code and the controller's ``fire``,
-``rstout`` and ``done``. The raw offset of 0.51 mV is read in bypass (24 to
-32 us), the search ends at code 30, and the residual is 0.05 mV. The charge
+``rstout`` and ``done``. The raw offset of 0.70 mV is read in bypass (24 to
+32 us), the search ends at code 33, and the residual is 0.12 mV. The charge
 step at 162 us shows the amplifier in use after ``done``.

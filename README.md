@@ -38,44 +38,48 @@ simulated from their schematics.
 ## Results
 
 The figures below come from one `signoff run signoff/puktrim.toml` in
-`.ci/run` on a clean clone of commit 7b5f78a (report in
+`.ci/run` on a clean clone of commit CI_COMMIT (report in
 `build/signoff/puktrim/report.json`), at the corners tt (1.2 V, 27 C),
 ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C), with 5 mismatch
 seeds where the row asks for them (2 for the model). The datasheet,
 `doc/datasheet.rst`, gives every figure with its source and run. The OTA and the CMFB amplifier
 are simulated from their extracted layouts (capacitance only), and every
-other cell from its schematic, so every figure here mixes the two. The model's
-figure compares the model with those transistors, and the controller's rows
-come from Icarus and the stock OpenROAD flow. Noise is a `.noise` estimate.
+other cell, the trim reference among them, from its schematic, so every
+figure here mixes the two. The model's figures compare the model with those
+transistors, and the controller's rows come from Icarus and the stock
+OpenROAD flow. Noise is a `.noise` estimate.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| Input offset after calibration | at most 0.5 mV | 0.348 mV | ff_hot, sample 2 | `system` |
-| Input offset before calibration (stretch) | at most 12 mV | 1.23 mV | ff_hot, sample 1 | `system` |
-| Open-loop DC gain | at least 65 dB | 70.2 dB | ff_hot | `gain` |
-| Open-loop DC gain, -20/85 C and 1.08/1.32 V (own row) | at least 65 dB | 68.1 dB | ff_hot, 85 C, 1.08 V | `gain` |
-| Unity-gain frequency, 2 pF each output | at least 1.5 MHz | 2.14 MHz | ff_hot | `ac` |
-| Lower of DM and CM phase margins | at least 50 deg | 61.6 deg | ss_cold | `stability` |
-| Output CM error over 0.8 Vpp | at most 20 mV | 4.0 mV | ff_hot | `swing` |
-| Calibration time | at most 120 cycles | 112 cycles | every corner | `system` |
-| Supply power after calibration | at most 24 uW | 16.5 uW | tt | `system` |
-| Charge amplifier error, typical | at most 0.5 % | 0.086 % | tt | `system` |
-| Charge amplifier error, every corner | at most 0.5 % | 0.102 % | ff_hot | `system` |
-| Charge amplifier error, 0.8 V step at 85 C, 1.08 V (own row) | at most 0.5 % | 0.205 % | ff_hot | `step` |
-| Start-up settling | at most 20 us | 2.50 us | ff_hot | `startup` |
-| Offset after calibration, pgood at ramp end, +12/-12/+6 mV (own row) | at most 0.5 mV | 0.305 mV | ff_hot, -12 mV | `calibrate_offset` |
-| DAC scale error at the first decision (own row) | at most 0.5 % | 0.030 % | ff_hot | `calibrate_offset` |
-| Half-LSB cell (own row) | 0.47 to 0.53 LSB | 0.517 LSB | ss_cold | `dac` |
+| Input offset after calibration | at most 0.5 mV | 0.218 mV | ss_cold, sample 2 | `system` |
+| Input offset before calibration (stretch) | at most 12 mV | 0.805 mV | ff_hot, sample 3 | `system` |
+| Open-loop DC gain | at least 65 dB | 70.4 dB | ff_hot | `gain` |
+| Open-loop DC gain, -20/85 C and 1.08/1.32 V (own row) | at least 65 dB | 68.3 dB | ff_hot, 85 C, 1.08 V | `gain` |
+| Unity-gain frequency, 2 pF each output | at least 1.5 MHz | 2.15 MHz | ff_hot | `ac` |
+| Lower of DM and CM phase margins | at least 50 deg | 62.6 deg | ss_cold | `stability` |
+| Output CM error over 0.8 Vpp | at most 20 mV | 5.6 mV | ff_hot | `swing` |
+| Calibration time from the `bypass` release | at most 120 cycles | 113 cycles | every corner | `system` |
+| Calibration time from `pgood`, pgood at ramp end (own row) | at most 120 cycles | 112 cycles | every corner | `calibrate_offset` |
+| Supply power after calibration | at most 24 uW | 20.9 uW | tt | `system` |
+| Charge amplifier error, typical | at most 0.5 % | 0.085 % | tt | `system` |
+| Charge amplifier error, every corner | at most 0.5 % | 0.101 % | ff_hot | `system` |
+| Charge amplifier error, 0.8 V step at 85 C, 1.08 V (own row) | at most 0.5 % | 0.204 % | ff_hot | `step` |
+| Start-up settling | at most 20 us | 0 us (within the band at the ramp end) | every corner | `startup` |
+| Offset after calibration, pgood at ramp end, +12/-12/+6 mV (own row) | at most 0.5 mV | 0.182 mV | ss_cold, +6 mV | `calibrate_offset` |
+| DAC scale error at the first decision (own row) | at most 0.5 % | 0.025 % | ff_hot, -12 mV | `calibrate_offset` |
+| Half-LSB cell (own row) | 0.47 to 0.53 LSB | 0.514 LSB | ss_cold | `dac` |
+| DAC step at the 31 to 32 transition (own row, stretch) | 0.8 to 1.2 LSB | 0.869 LSB | tt, sample 5 | `dac` |
 | Comparator offset, mean +- 3 sigma of 30 draws (own row) | within +-9 mV | 5.8 mV | ff_hot | `comparator` |
-| Input noise at 10 kHz (stretch, .noise estimate) | at most 60 nV/rtHz | 71.3 nV/rtHz, missed (61.7 at tt) | ff_hot | `noise` |
-| DC CMRR under mismatch (stretch) | at least 80 dB | 87.8 dB | tt, sample 1 | `cmrr` |
-| Model against transistors, residual offset | at most 0.15 mV | 0.0006 mV | ss_cold, sample 2 | `model` |
-| Trim range, input-referred (own row) | at least 12 mV | 13.8 mV | ss_cold | `model` |
-| Trim step, input-referred (own row) | 0.3 to 0.6 mV | 0.663 mV, missed | ff_hot | `model` |
-| Controller testbench failures | 0 | 0 | | `rtl` |
+| Input noise at 10 kHz (stretch, .noise estimate) | at most 60 nV/rtHz | 69.1 nV/rtHz, missed (60.5 at tt) | ff_hot | `noise` |
+| DC CMRR under mismatch (stretch) | at least 80 dB | 90.9 dB | tt, sample 4 | `cmrr` |
+| Model against transistors, residual offset | at most 0.15 mV | CI_AGREE | CI_AGREE_WHERE | `model` |
+| Model against transistors, charge error (own row) | at most 0.005 % | 0.0048 % | ff_hot | `model` |
+| Trim range, input-referred (own row) | at least 12 mV | 13.4 mV | ff_hot | `model` |
+| Trim step, input-referred (own row) | 0.35 to 0.50 mV | 0.432 to 0.452 mV | ss_cold (highest) | `model` |
+| Controller testbench failures | 0 | 0 (320 cases) | | `rtl` |
 | Controller outputs unknown in reset | 0 | 0 | | `rtl` |
 | Controller routing violations, stock flow | 0 | 0 | | `flow` |
-| Controller setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 698.6 ns and 0.101 ns | | `flow` |
+| Controller setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 698.6 ns and 0.087 ns | | `flow` |
 
 The drawn core has its own configuration, `signoff/puktrim_core.toml`, which
 runs the kit's DRC, LVS against the schematics, extraction, and the `core`
@@ -83,8 +87,13 @@ bench on the extracted cells (one `signoff run` in `.ci/run`).
 
 | Cell | Area | DRC | LVS | Row on the extracted cell | Limit | Worst |
 |---|---|---|---|---|---|---|
-| `puktrim_ota` | 9429 um2 | clean | matched | open-loop DC gain | at least 65 dB | 72.2 dB (ff_hot) |
-| `puktrim_cmfb_amp` | 5564 um2 | clean | matched | CM loop phase margin | at least 50 deg | 61.6 deg (ss_cold) |
+| `puktrim_ota` | 8602 um2 | clean | matched | open-loop DC gain | at least 65 dB | 72.2 dB (ff_hot) |
+| `puktrim_cmfb_amp` | 5041 um2 | clean | matched | CM loop phase margin | at least 50 deg | 62.3 deg (ss_cold) |
+
+Both input pairs are drawn ABBA with end dummies. The CMFB mirror Q3/Q4
+shares one row with Q5's units in a common-centroid pattern with a dummy at
+each end, and the OTA's sinks XM9 and XM10, one unit each, sit side by side
+between dummies in the tail's row.
 
 The latch-up and wide-metal rules are measured on the drawn GDS by
 `layout/rules.py` (`make rules`, run by `make test`): the farthest N+ active
@@ -97,7 +106,10 @@ reason.
 ![puktrim_cmfb_amp](doc/puktrim_cmfb_amp_layout.png)
 
 The crossings of supply and temperature, the passive corners, the mismatch
-sweep and the drift of a stored code are recorded in `doc/corners.rst`.
+sweep and the drift of a stored code are recorded in `doc/corners.rst`. The
+crossings and the stored-code replay ran on the circuit with the trim
+reference. The 30-draw mismatch sweep in that file is from the circuit
+before the reference and was not run again.
 Everything still open is listed in `signoff/pending`.
 
 ## Use
