@@ -802,3 +802,16 @@ load cases then came out negative, and the model bench stopped (first
 the operating point, as ``cmrr`` does, and stops on a failed one instead of
 falling back. The nominal run at ss_cold then reads Gm = 46.3 uS and 2.0 pF
 at the output, the values of the circuit before the reference.
+
+Planted faults against the centroid rows
+----------------------------------------
+
+The first ``.ci/run`` with the centroid rows failed two planted faults at
+their build: ``weak_cmc_diode`` gives Q5 three units where the mirror row's
+pattern has seven, and ``short_nmos_sink`` gives the sinks a length that no
+longer matches the tail's units, and the layout script stopped on both. A
+fault that cannot be drawn is no catch. The script now draws a centroid row
+whose netlist no longer fits its pattern as one mirrored line for each unit
+size, between dummies, so the changed devices reach the extracted netlist.
+Both faulted layouts then extract (LVS matched), and the nominal layout is
+unchanged.

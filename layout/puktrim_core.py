@@ -197,20 +197,32 @@ def row_lines(style, names, option, devices):
 
     if style == "centroid":
         letters = {chr(ord("A") + order): devices[name] for order, name in enumerate(names)}
-        first = letters["A"]
-        if any(device[key] != first[key] for device in letters.values() for key in ("kind", "w", "l", "ng")):
-            raise LayoutError(f"{', '.join(names)} differ in unit size, so they cannot share one pattern")
         if set(option) != set(letters):
             raise LayoutError(f"pattern {option} does not use exactly the letters {''.join(letters)}")
-        for letter, device in letters.items():
-            if option.count(letter) != device["m"]:
-                raise LayoutError(f"pattern {option} gives {device['name']} {option.count(letter)} units, not m={device['m']}")
-        width = nm(first["w"])
-        line = [unit_of(first, width, dummy_nets(first["kind"]))]
-        line += [unit_of(letters[letter], width, device_nets(letters[letter])) for letter in option]
-        line.append(unit_of(first, width, dummy_nets(first["kind"])))
-        line[0]["name"] = line[-1]["name"] = "dummy"
-        return [line]
+        sizes = {tuple(device[key] for key in ("kind", "w", "l", "ng")) for device in letters.values()}
+        fits = all(option.count(letter) == device["m"] for letter, device in letters.items())
+
+        # A netlist that no longer fits the drawn pattern is still drawn, each unit size in a
+        # mirrored line of its own, so that a changed size reaches the extracted figures.
+        if len(sizes) > 1 or not fits:
+            groups = {}
+            for name in names:
+                groups.setdefault(tuple(devices[name][key] for key in ("kind", "w", "l", "ng")), []).append(name)
+            patterns = [[devices[name] for name in mirrored_sequence(group, {name: devices[name]["m"] for name in group})]
+                        for group in groups.values()]
+        else:
+            patterns = [[letters[letter] for letter in option]]
+
+        lines = []
+        for pattern in patterns:
+            first = pattern[0]
+            width = nm(first["w"])
+            line = [unit_of(first, width, dummy_nets(first["kind"]))]
+            line += [unit_of(device, width, device_nets(device)) for device in pattern]
+            line.append(unit_of(first, width, dummy_nets(first["kind"])))
+            line[0]["name"] = line[-1]["name"] = "dummy"
+            lines.append(line)
+        return lines
 
     counts = {name: devices[name]["m"] for name in names}
     if style == "interdigitated":
