@@ -204,7 +204,7 @@ Charge amplifier error against Cin/Cf                     at most 0.5 %         
 Charge amplifier error, steps to +-0.4 V (own)            at most 0.5 %          0.204 %            ff_hot, 85 C, 1.08 V  extracted, ``step``
 Start-up, end of supply ramp to output CM within 20 mV    at most 20 us          0 us               every corner          extracted, ``startup``
 Comparator offset, mean +-3 sigma of 30 draws (own)       within +-9 mV          5.8 mV             ff_hot                schematic, ``comparator``
-Input noise at 10 kHz (stretch)                           at most 60 nV/rtHz     69.1, missed       ff_hot (60.5 at tt)   .noise estimate, ``noise``
+Input noise at 10 kHz (stretch)                           at most 60 nV/rtHz     69.1, missed       ff_hot (60.8 at tt)   .noise estimate, ``noise``
 DC CMRR, 5 draws (stretch)                                at least 80 dB         90.9 dB            tt, draw 4            extracted, ``cmrr``
 Open-loop DC gain, drawn OTA alone                        at least 65 dB         CORE_GAIN          ff_hot                extracted, ``core``
 CM loop phase margin, drawn CMFB amplifier                at least 50 deg        CORE_PM            ss_cold               extracted, ``core``

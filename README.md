@@ -70,7 +70,7 @@ OpenROAD flow. Noise is a `.noise` estimate.
 | Half-LSB cell (own row) | 0.47 to 0.53 LSB | 0.514 LSB | ss_cold | `dac` |
 | DAC step at the 31 to 32 transition (own row, stretch) | 0.8 to 1.2 LSB | 0.869 LSB | tt, sample 5 | `dac` |
 | Comparator offset, mean +- 3 sigma of 30 draws (own row) | within +-9 mV | 5.8 mV | ff_hot | `comparator` |
-| Input noise at 10 kHz (stretch, .noise estimate) | at most 60 nV/rtHz | 69.1 nV/rtHz, missed (60.5 at tt) | ff_hot | `noise` |
+| Input noise at 10 kHz (stretch, .noise estimate) | at most 60 nV/rtHz | 69.1 nV/rtHz, missed (60.8 at tt) | ff_hot | `noise` |
 | DC CMRR under mismatch (stretch) | at least 80 dB | 90.9 dB | tt, sample 4 | `cmrr` |
 | Model against transistors, residual offset | at most 0.15 mV | CI_AGREE | CI_AGREE_WHERE | `model` |
 | Model against transistors, charge error (own row) | at most 0.005 % | 0.0048 % | ff_hot | `model` |
