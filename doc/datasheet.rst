@@ -176,7 +176,7 @@ Electrical characteristics
 
 Every figure is the worst over the corners tt, ss_cold and ff_hot, and over
 the mismatch draws where the row has them, from ``.ci/run`` on a clean clone
-of commit CI_COMMIT. A limit is the specification's, and a row marked "own"
+of commit e269860. A limit is the specification's, and a row marked "own"
 is a row of ours.
 
 ========================================================  =====================  =================  ====================  ==========================
@@ -280,11 +280,27 @@ of the tail). ``make records`` runs the model bench on the nominal circuit at
 each corner and then a record of 65536 cycles at 125 kHz, the rate of the
 sense phases, and writes ``doc/records.rst`` and its two plots.
 
-RECORDS_TABLE
+``make records`` on the nominal circuit of commit e269860 (``doc/records.rst``,
+seed 1, 65536 cycles at 125 kHz, a 0.2 V sine at the input capacitor) gives:
+
+==================================  ==========  ==========  ==========
+Figure (model)                      tt          ss_cold     ff_hot
+==================================  ==========  ==========  ==========
+Code                                31          31          31
+Residual offset                     0.098 mV    0.096 mV    0.098 mV
+OTA input capacitance Cp            0.781 pF    0.791 pF    0.782 pF
+Feedback factor                     0.360       0.358       0.359
+Gain error against Cin/Cf           -0.087 %    -0.084 %    -0.105 %
+Loop bandwidth                      0.80 MHz    1.00 MHz    0.63 MHz
+Input noise at 10 kHz (.noise)      60.8 nV     53.6 nV     69.1 nV
+White output noise (.noise)         165 uV      158 uV      175 uV
+Flicker output noise (.noise)       16 uV       14 uV       18 uV
+Error rms                           0.228 mV    0.220 mV    0.250 mV
+==================================  ==========  ==========  ==========
 
 The noise densities are per root hertz and the output noise is rms over the
 record. Every noise figure is a ``.noise`` estimate. At 250 kHz the largest
-settling error of a cycle stays below 0.4 mV at the output at every corner,
+settling error of a cycle stays below 0.2 mV at the output at every corner,
 and at 1 MHz the amplify phase is still slewing when it ends
 (``doc/records.rst``), so the charge amplifier is specified at 125 kHz.
 

@@ -252,7 +252,7 @@ other mismatch draws and at ss, 85 C, 1.08 V, a stored code was replayed at
 both ends of the temperature range, and the cells, benches, layout script,
 controller and model were read. Each finding below was fixed at its cause,
 except where the fix column says otherwise, and no limit was eased. Figures
-marked CI come from ``.ci/run`` on a clean clone of CI_COMMIT, with the OTA
+marked CI come from ``.ci/run`` on a clean clone of e269860, with the OTA
 and the CMFB amplifier extracted.
 
 .. list-table::
@@ -277,7 +277,7 @@ and the CMFB amplifier extracted.
        devices and a doubled replica current keep the first decision
        settled (see the design notes)
      - ``trim_range`` and ``trim_step`` (0.35 to 0.50 mV) at every corner:
-       CI_TRIM. ``make recalibration`` (schematic, tt): a code stored at
+       range 13.4 mV at worst (ff_hot), step 0.432 to 0.452 mV. ``make recalibration`` (schematic, tt): a code stored at
        27 C holds 0.5 mV over -20 to 85 C for +-10 mV and five draws, at
        3.6 uV/C at worst. Calibrated at 85 C and used at -20 C, +10 mV
        reads 0.558 mV, so 0.5 mV holds over 88 C there and not over the
@@ -304,7 +304,7 @@ and the CMFB amplifier extracted.
        at the same corner; records at the 125 kHz cycle rate with settling
        and slew; the reset noise written from charge balance (its white
        part through (Cin + Cp)/(Cf + Cfb), offset and flicker once)
-     - ``model_charge_error`` (own row, 0.005 %): CI_CHARGE.
+     - ``model_charge_error`` (own row, 0.005 %): 0.0048 % at worst (ff_hot).
        ``doc/records.rst`` shows the settling cost of faster rates
    * - 22
      - A runt on ``pgood`` or a glitch on ``bypass`` derailed the controller
@@ -318,7 +318,7 @@ and the CMFB amplifier extracted.
        acts after two stable cycles either way
      - ``rtl``: 320 cases with forced states, ``trial`` values and glitches,
        0 failures (the old controller fails 417 of them); ``flow``: 0
-       violations, CI_SLACK
+       violations, setup slack 698.6 ns and hold slack 0.087 ns
    * - 23
      - The CMFB mirror and the OTA sinks were not drawn to match
      - Q3/Q4 centroids 6.1 and 2.3 um apart; XM9 and XM10 at opposite ends
@@ -334,7 +334,7 @@ and the CMFB amplifier extracted.
      - The binding row's bench starts the search from ``bypass``
      - minor
      - ``calibrate_offset`` counts clock edges from ``pgood`` to ``done``
-     - ``cal_cycles_from_pgood`` (own row, 120): CI_PGOOD
+     - ``cal_cycles_from_pgood`` (own row, 120): 112 cycles at every corner and offset
    * - 25
      - The small-signal benches never checked their operating point
      - ``cmrr`` at ss_cold, sample 4: the operating point failed over to
@@ -343,7 +343,7 @@ and the CMFB amplifier extracted.
      - Each bench prints the output common mode against ``vcm`` and Vod,
        and fails outside +-20 mV and +-30 mV; the transient fallback is
        turned off, and ``cmrr`` has more iterations
-     - ``ac``, ``stability``, ``noise``, ``cmrr``, ``core``: CI_OP
+     - ``ac``, ``stability``, ``noise``, ``cmrr``, ``core``: every run inside both windows, and the figures unchanged
 
 What this review did not do: no layout of the DAC, its reference or the sense
 capacitors exists yet, so the reference runs from its schematic; the

@@ -38,7 +38,7 @@ simulated from their schematics.
 ## Results
 
 The figures below come from one `signoff run signoff/puktrim.toml` in
-`.ci/run` on a clean clone of commit CI_COMMIT (report in
+`.ci/run` on a clean clone of commit e269860 (report in
 `build/signoff/puktrim/report.json`), at the corners tt (1.2 V, 27 C),
 ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C), with 5 mismatch
 seeds where the row asks for them (2 for the model). The datasheet,
