@@ -186,7 +186,7 @@ Input offset after calibration, 5 draws a corner          at most 0.5 mV        
 Input offset before calibration, 5 draws a corner         at most 12 mV          0.805 mV           ff_hot, draw 3        extracted, ``system``
 Offset after calibration, pgood at ramp end (own)         at most 0.5 mV         0.182 mV           ss_cold, +6 mV        extracted, ``calibrate_offset``
 DAC scale at the first decision, pgood at ramp end (own)  at most 0.5 %          0.025 %            ff_hot, -12 mV        extracted, ``calibrate_offset``
-Model against transistors, residual offset                at most 0.15 mV        CI_AGREE           CI_AGREE_WHERE        model, ``model``
+Model against transistors, residual offset                at most 0.15 mV        0.0003 mV          ss_cold, draw 1       model, ``model``
 Model against transistors, charge error (own)             at most 0.005 %        0.0048 %           ff_hot                model, ``model``
 Trim range, input-referred (own)                          at least +-12 mV       +-13.4 mV          ff_hot                extracted, ``model``
 Trim step, input-referred (own)                           0.35 to 0.50 mV        0.432 to 0.452 mV  ff_hot to ss_cold     extracted, ``model``
@@ -265,7 +265,29 @@ offset can be set (``--at vos=``), and with 0.1226 mV at tt the model chose
 code 32 where the transistors chose 31, because the model's first decision
 lay 2 uV from its threshold (``doc/design_notes.rst``).
 
-MODEL_TABLE
+In the CI run of commit e269860 (extracted for the transistors) the model
+found the controller's code in every draw, from readings taken before
+``pgood``:
+
+=================  ==========  ====================  ====================  ==============  ===========
+Corner, draw       Pre-trim    Code, model and       Residual, model and   Difference      Integration
+                               transistors           transistors                           gain
+=================  ==========  ====================  ====================  ==============  ===========
+tt                 0.098 mV    31, 31                0.0983, 0.0983 mV     0.00004 mV      192
+tt, 1              0.153 mV    32, 32                -0.2149, -0.2149 mV   0.00003 mV      192
+tt, 2              0.637 mV    33, 33                -0.1817, -0.1817 mV   0.00003 mV      196
+ss_cold            0.096 mV    31, 31                0.0961, 0.0961 mV     0.00001 mV      233
+ss_cold, 1         0.118 mV    31, 31                0.1177, 0.1173 mV     0.0003 mV       231
+ss_cold, 2         0.609 mV    33, 33                -0.2181, -0.2179 mV   0.0002 mV       234
+ff_hot             0.098 mV    31, 31                0.0976, 0.0976 mV     0.00003 mV      151
+ff_hot, 1          0.195 mV    32, 32                -0.1714, -0.1715 mV   0.00005 mV      151
+ff_hot, 2          0.659 mV    33, 33                -0.1367, -0.1367 mV   0.00002 mV      154
+=================  ==========  ====================  ====================  ==============  ===========
+
+Where the codes agree, both residuals are unity-feedback readings at the same
+code, so the difference is microvolts. What the row tests is that the model
+reaches the controller's code, which it now does without any reading taken
+after ``pgood``.
 
 For the charge step and the records, the feedback factor counts the OTA's
 own input, beta = (Cf + Cfb) / (Cf + Cfb + Cin + Cp), about 0.36 at every

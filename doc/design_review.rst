@@ -291,7 +291,7 @@ and the CMFB amplifier extracted.
      - Every model input is read before ``pgood`` (integrations at code 31
        with the half cell off and on), and the model replays the search
        blind
-     - ``model_agreement``: CI_AGREE. At tt with a bench offset of
+     - ``model_agreement``: 0.0003 mV at worst (ss_cold, draw 1), codes equal in every draw. At tt with a bench offset of
        0.1226 mV the model chose code 32 and the transistors 31 (design
        notes)
    * - 21

@@ -72,7 +72,7 @@ OpenROAD flow. Noise is a `.noise` estimate.
 | Comparator offset, mean +- 3 sigma of 30 draws (own row) | within +-9 mV | 5.8 mV | ff_hot | `comparator` |
 | Input noise at 10 kHz (stretch, .noise estimate) | at most 60 nV/rtHz | 69.1 nV/rtHz, missed (60.8 at tt) | ff_hot | `noise` |
 | DC CMRR under mismatch (stretch) | at least 80 dB | 90.9 dB | tt, sample 4 | `cmrr` |
-| Model against transistors, residual offset | at most 0.15 mV | CI_AGREE | CI_AGREE_WHERE | `model` |
+| Model against transistors, residual offset | at most 0.15 mV | 0.0003 mV | ss_cold, draw 1 | `model` |
 | Model against transistors, charge error (own row) | at most 0.005 % | 0.0048 % | ff_hot | `model` |
 | Trim range, input-referred (own row) | at least 12 mV | 13.4 mV | ff_hot | `model` |
 | Trim step, input-referred (own row) | 0.35 to 0.50 mV | 0.432 to 0.452 mV | ss_cold (highest) | `model` |
@@ -171,12 +171,12 @@ against the specification. Only a last line of SIGNOFF PASS from
 `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`, which is the state of this release.
 
-A `system` run takes about one CPU-minute (`make mismatch`: 103 CPU-minutes
-for 101 runs), and a `model` run about two (108 s of transient at tt with
-the machine otherwise idle). The whole of `.ci/run` took
-24.1 minutes of wall time (101 CPU-minutes) on 8 cores, from a clean clone of
-commit 7b5f78a with an empty HOME while other work shared the machine, and
-18.8 minutes (94 CPU-minutes) on commit a5e31b0 with the machine to itself.
+A `system` run takes about 2.5 CPU-minutes and a `model` run about 6
+(`make mismatch` has not run on the present circuit). The whole of `.ci/run`
+took CI_WALL minutes of wall time (CI_CPU CPU-minutes) on 8 cores, from a clean
+clone of commit e269860 with an empty HOME, against the 30 minutes that CI
+aims at. The model bench (nine runs), `system` and the comparator's 90 runs
+take most of it.
 
 ## Layout of the repository
 
