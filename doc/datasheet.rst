@@ -206,8 +206,8 @@ Start-up, end of supply ramp to output CM within 20 mV    at most 20 us         
 Comparator offset, mean +-3 sigma of 30 draws (own)       within +-9 mV          5.8 mV             ff_hot                schematic, ``comparator``
 Input noise at 10 kHz (stretch)                           at most 60 nV/rtHz     69.1, missed       ff_hot (60.8 at tt)   .noise estimate, ``noise``
 DC CMRR, 5 draws (stretch)                                at least 80 dB         90.9 dB            tt, draw 4            extracted, ``cmrr``
-Open-loop DC gain, drawn OTA alone                        at least 65 dB         CORE_GAIN          ff_hot                extracted, ``core``
-CM loop phase margin, drawn CMFB amplifier                at least 50 deg        CORE_PM            ss_cold               extracted, ``core``
+Open-loop DC gain, drawn OTA alone                        at least 65 dB         72.4 dB            ff_hot                extracted, ``core``
+CM loop phase margin, drawn CMFB amplifier                at least 50 deg        62.7 deg           ss_cold               extracted, ``core``
 ========================================================  =====================  =================  ====================  ==========================
 
 The offset rows are on the whole circuit with the controller in d_cosim. The

@@ -328,7 +328,7 @@ and the CMFB amplifier extracted.
        XM9 and XM10 are one unit each, so they sit side by side between
        dummies, one pitch (9.08 um) apart. A common centroid needs two
        units each, which changes the sink current, so it was not drawn
-     - ``puktrim_core``: DRC clean, LVS matched, CI_CORE
+     - ``puktrim_core``: DRC clean, LVS matched, drawn OTA gain 72.4 dB and CM margin 62.7 deg at worst
    * - 24
      - Calibration time was counted from the ``bypass`` release only
      - The binding row's bench starts the search from ``bypass``

@@ -87,8 +87,8 @@ bench on the extracted cells (one `signoff run` in `.ci/run`).
 
 | Cell | Area | DRC | LVS | Row on the extracted cell | Limit | Worst |
 |---|---|---|---|---|---|---|
-| `puktrim_ota` | 8602 um2 | clean | matched | open-loop DC gain | at least 65 dB | 72.2 dB (ff_hot) |
-| `puktrim_cmfb_amp` | 5041 um2 | clean | matched | CM loop phase margin | at least 50 deg | 62.3 deg (ss_cold) |
+| `puktrim_ota` | 8602 um2 | clean | matched | open-loop DC gain | at least 65 dB | 72.4 dB (ff_hot) |
+| `puktrim_cmfb_amp` | 5041 um2 | clean | matched | CM loop phase margin | at least 50 deg | 62.7 deg (ss_cold) |
 
 Both input pairs are drawn ABBA with end dummies. The CMFB mirror Q3/Q4
 shares one row with Q5's units in a common-centroid pattern with a dummy at
@@ -173,9 +173,9 @@ listed in `signoff/pending`, which is the state of this release.
 
 A `system` run takes about 2.5 CPU-minutes and a `model` run about 6
 (`make mismatch` has not run on the present circuit). The whole of `.ci/run`
-took CI_WALL minutes of wall time (CI_CPU CPU-minutes) on 8 cores, from a clean
+took 64.3 minutes of wall time (240 CPU-minutes) on 8 cores, from a clean
 clone of commit e269860 with an empty HOME, against the 30 minutes that CI
-aims at. The model bench (nine runs), `system` and the comparator's 90 runs
+aims at (a model-records run shared the machine for its first 20 minutes). The model bench (nine runs), `system` and the comparator's 90 runs
 take most of it.
 
 ## Layout of the repository
