@@ -2,9 +2,10 @@
 
 * One unit is six 10 um devices in series (W/L = 1/60) at 8.5 to 12 nA.
 * A longer stack matches better but its gate time constant holds vbdac back
-* after power-up. Eight devices missed the first decision at ff_hot, where
-* the unit current is lowest, and 60 um^2 gives sigma(Iu)/Iu of about 1 %
-* (0.08 LSB at the 31 to 32 step).
+* after power-up. Eight devices left the scale 2.2 % short at the first
+* decision at ff_hot, where the unit current is lowest (a run with the
+* reference's vcm miswired, about 15 % low in current). Six settle, and
+* 60 um^2 gives sigma(Iu)/Iu of about 1 % (0.085 LSB at the 31 to 32 step).
 * A cell of N units takes m=N on each device, which gives it the area, and so
 * the sigma, of N units in parallel.
 XS1 top   vbdac n1    vss sg13_lv_nmos w=1u l=10u m={units}

@@ -70,7 +70,7 @@ Pin                  Direction  Description
 ===================  =========  ==========================================================
 ``vdd``, ``vss``     supply     1.08 to 1.32 V
 ``ibias``            input      1 uA drawn from ``vdd`` into the bias diode
-``vcm``              input      common-mode reference, vdd/2, through 10 kohm or less; carries the trim reference's mismatch current, within 30 nA
+``vcm``              input      common-mode reference, vdd/2, through 10 kohm or less; carries the trim reference's mismatch current, within 30 nA (nominal and six draws at tt, schematic, an operating-point deck not kept)
 ``inp``, ``inn``     input      OTA inputs, the charge amplifier's virtual ground
 ``outp``, ``outn``   output     OTA outputs, 2 pF each, 0.8 Vpp differential
 ``phi1``, ``phi2``   input      non-overlapping phases of the output common-mode sense

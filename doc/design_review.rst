@@ -251,9 +251,9 @@ The landed design was run whole on a clean clone, ``system`` was run over
 other mismatch draws and at ss, 85 C, 1.08 V, a stored code was replayed at
 both ends of the temperature range, and the cells, benches, layout script,
 controller and model were read. Each finding below was fixed at its cause,
-except where the fix column says otherwise, and no limit was eased. Figures
-marked CI come from ``.ci/run`` on a clean clone of e269860, with the OTA
-and the CMFB amplifier extracted.
+except where the fix column says otherwise, and no limit was eased. The covering
+figures come from ``.ci/run`` on a clean clone of e269860, with the OTA and
+the CMFB amplifier extracted, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
