@@ -1,4 +1,5 @@
 puktrim calibration from pgood at the end of the supply ramp, with an input offset
+.include ../cells/puktrim.spice
 .include controller.inc
 
 .param vos=0
@@ -33,12 +34,12 @@ Xctl vdd 0 clk pgood bypass cmp cal rstout fire half trim5 trim4 trim3 trim2 tri
 * The top cell is wired out here so that the offset source can sit in series
 * with the OTA's inp gate, and so that ammeters can read the DAC currents.
 Xbias vdd 0 ibias vbp vbpc vbnc puktrim_bias
-Xref vdd 0 ibias vcm vbpc vbnc vbdac puktrim_trim_ref
+Xref vdd 0 ibias vcm vbp vbpc vbnc vbdac puktrim_trim_ref
 Xota vdd 0 inpg inn outp outn ibias vbnc vbpc cmc foldp foldn puktrim_ota
 Xcmfb vdd 0 cms vcm ibias vbnc vbpc cmc puktrim_cmfb_amp
 Xsense vdd 0 outp outn cms vcm phi1 phi1b phi2 phi2b puktrim_cmfb_sense
-Xdac 0 vbdac dacp dacn trimd5 trimd4 trimd3 trimd2 trimd1 trimd0
-+ trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 halfd halfb puktrim_trim_dac
+Xdac 0 vbdac dacp dacn seg6 seg5 seg4 seg3 seg2 seg1 seg0
++ segb6 segb5 segb4 segb3 segb2 segb1 segb0 trimd2 trimd1 trimd0 trimb2 trimb1 trimb0 halfd halfb puktrim_trim_dac
 Xsw vdd 0 vcm inp inn outp outn cms cald calb rstd rstb puktrim_switch
 Xcmp vdd 0 outp outn fired cmp puktrim_comparator
 Cwcmc cmc 0 10f
@@ -70,6 +71,8 @@ Xbt1 trimd1 trim1 vdd 0 sg13g2_buf_1
 Xit1 trimb1 trimd1 vdd 0 sg13g2_inv_1
 Xbt0 trimd0 trim0 vdd 0 sg13g2_buf_1
 Xit0 trimb0 trimd0 vdd 0 sg13g2_inv_1
+Xcode vdd 0 trimd5 trimd4 trimd3 trimb5 trimb4 trimb3 seg6 seg5 seg4 seg3 seg2 seg1 seg0
++ segb6 segb5 segb4 segb3 segb2 segb1 segb0 puktrim_trim_code
 
 * CHARGE AMPLIFIER
 * Held in amplify until done, then reset (unity feedback) to read the residual.

@@ -1,6 +1,8 @@
 * Whole circuit as in the system bench, with the trim code from code_source. Both recalibration decks
 * include this file unchanged, because mismatch draws follow the order of the instances.
 
+.include ../cells/puktrim.spice
+
 .param vos=0
 
 * SUPPLY, BIAS AND REFERENCE
@@ -36,12 +38,12 @@ Xcode vdd 0 clk pgood bypass cmp cal rstout fire half trim5 trim4 trim3 trim2 tr
 * The top cell is wired out, in its own order of instances, so that the bench offset can sit in
 * series with the OTA's inp gate, where the cal switch and the charge amplifier both see inp.
 Xbias vddip 0 ibias vbp vbpc vbnc puktrim_bias
-Xref vddip 0 ibias vcm vbpc vbnc vbdac puktrim_trim_ref
+Xref vddip 0 ibias vcm vbp vbpc vbnc vbdac puktrim_trim_ref
 Xota vddip 0 inpg inn outp outn ibias vbnc vbpc cmc foldp foldn puktrim_ota
 Xcmfb vddip 0 cms vcm ibias vbnc vbpc cmc puktrim_cmfb_amp
 Xsense vddip 0 outp outn cms vcm phi1 phi1b phi2 phi2b puktrim_cmfb_sense
-Xdac 0 vbdac foldp foldn trimd5 trimd4 trimd3 trimd2 trimd1 trimd0
-+ trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 halfd halfb puktrim_trim_dac
+Xdac 0 vbdac foldp foldn seg6 seg5 seg4 seg3 seg2 seg1 seg0
++ segb6 segb5 segb4 segb3 segb2 segb1 segb0 trimd2 trimd1 trimd0 trimb2 trimb1 trimb0 halfd halfb puktrim_trim_dac
 Xsw vddip 0 vcm inp inn outp outn cms cald calb rstd rstb puktrim_switch
 Xcmp vddip 0 outp outn fired cmp puktrim_comparator
 Cwcmc cmc 0 10f
@@ -71,6 +73,8 @@ Xbt1 trimd1 trim1 vddip 0 sg13g2_buf_1
 Xit1 trimb1 trimd1 vddip 0 sg13g2_inv_1
 Xbt0 trimd0 trim0 vddip 0 sg13g2_buf_1
 Xit0 trimb0 trimd0 vddip 0 sg13g2_inv_1
+Xcode vddip 0 trimd5 trimd4 trimd3 trimb5 trimb4 trimb3 seg6 seg5 seg4 seg3 seg2 seg1 seg0
++ segb6 segb5 segb4 segb3 segb2 segb1 segb0 puktrim_trim_code
 
 * CHARGE AMPLIFIER
 vsp spsrc 0 pwl(0 0 10u {vdd/2})

@@ -1,60 +1,92 @@
-.subckt puktrim_trim_dac_stack top vbdac vss units=1
+.subckt puktrim_trim_dac_octet top vbdac vss
 
-* One unit is six 10 um devices in series (W/L = 1/60) at 8.5 to 12 nA.
-* A longer stack matches better but its gate time constant holds vbdac back
-* after power-up. Eight devices left the scale 2.2 % short at the first
-* decision at ff_hot, where the unit current is lowest (a run with the
-* reference's vcm miswired, about 15 % low in current). Six settle, and
-* 60 um^2 gives sigma(Iu)/Iu of about 1 % (0.085 LSB at the 31 to 32 step).
-* A cell of N units takes m=N on each device, which gives it the area, and so
-* the sigma, of N units in parallel.
-XS1 top   vbdac n1    vss sg13_lv_nmos w=1u l=10u m={units}
-XS2 n1    vbdac n2    vss sg13_lv_nmos w=1u l=10u m={units}
-XS3 n2    vbdac n3    vss sg13_lv_nmos w=1u l=10u m={units}
-XS4 n3    vbdac n4    vss sg13_lv_nmos w=1u l=10u m={units}
-XS5 n4    vbdac n5    vss sg13_lv_nmos w=1u l=10u m={units}
-XS6 n5    vbdac vss   vss sg13_lv_nmos w=1u l=10u m={units}
-.ends puktrim_trim_dac_stack
+* Eight separate unit devices, so that a cell's mismatch averages over its
+* units as it does on silicon.
+XU1 top vbdac vss vss sg13_lv_nmos w=1u l=40u
+XU2 top vbdac vss vss sg13_lv_nmos w=1u l=40u
+XU3 top vbdac vss vss sg13_lv_nmos w=1u l=40u
+XU4 top vbdac vss vss sg13_lv_nmos w=1u l=40u
+XU5 top vbdac vss vss sg13_lv_nmos w=1u l=40u
+XU6 top vbdac vss vss sg13_lv_nmos w=1u l=40u
+XU7 top vbdac vss vss sg13_lv_nmos w=1u l=40u
+XU8 top vbdac vss vss sg13_lv_nmos w=1u l=40u
+.ends puktrim_trim_dac_octet
 
-.subckt puktrim_trim_dac vss vbdac foldp foldn trim5 trim4 trim3 trim2 trim1 trim0
-+ trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 half halfb
+.subckt puktrim_trim_dac vss vbdac foldp foldn seg6 seg5 seg4 seg3 seg2 seg1 seg0
++ segb6 segb5 segb4 segb3 segb2 segb1 segb0 trim2 trim1 trim0 trimb2 trimb1 trimb0 half halfb
+
+* The unit is one W=1 L=40 device at about 10 nA, in moderate inversion at
+* vbdac near 0.2 V, where the thin oxide's gate current is a few pA. The three
+* upper bits drive seven thermometer segments of eight units, so the 31 to 32
+* step switches 15 units instead of 63 (sigma about 0.06 LSB at ss_cold, where
+* the binary array of 60 um^2 units gave 0.10).
+
+* BIAS DIODE
+* 48 units take the reference's 48 Iu, so vbdac is a low-impedance node that
+* settles before the first decision (about 2 us, 23 pF of gate).
+XD1 vbdac vbdac vss puktrim_trim_dac_octet
+XD2 vbdac vbdac vss puktrim_trim_dac_octet
+XD3 vbdac vbdac vss puktrim_trim_dac_octet
+XD4 vbdac vbdac vss puktrim_trim_dac_octet
+XD5 vbdac vbdac vss puktrim_trim_dac_octet
+XD6 vbdac vbdac vss puktrim_trim_dac_octet
+
+* SEGMENTS
+XS6 c6 vbdac vss puktrim_trim_dac_octet
+XS5 c5 vbdac vss puktrim_trim_dac_octet
+XS4 c4 vbdac vss puktrim_trim_dac_octet
+XS3 c3 vbdac vss puktrim_trim_dac_octet
+XS2 c2 vbdac vss puktrim_trim_dac_octet
+XS1 c1 vbdac vss puktrim_trim_dac_octet
+XS0 c0 vbdac vss puktrim_trim_dac_octet
 
 * BINARY CELLS
-* A set bit steers its cell to foldp, which lowers outp.
-XC5 c5 vbdac vss puktrim_trim_dac_stack units=32
-XC4 c4 vbdac vss puktrim_trim_dac_stack units=16
-XC3 c3 vbdac vss puktrim_trim_dac_stack units=8
-XC2 c2 vbdac vss puktrim_trim_dac_stack units=4
-XC1 c1 vbdac vss puktrim_trim_dac_stack units=2
-XC0 c0 vbdac vss puktrim_trim_dac_stack units=1
+XB2A cb2 vbdac vss vss sg13_lv_nmos w=1u l=40u
+XB2B cb2 vbdac vss vss sg13_lv_nmos w=1u l=40u
+XB2C cb2 vbdac vss vss sg13_lv_nmos w=1u l=40u
+XB2D cb2 vbdac vss vss sg13_lv_nmos w=1u l=40u
+XB1A cb1 vbdac vss vss sg13_lv_nmos w=1u l=40u
+XB1B cb1 vbdac vss vss sg13_lv_nmos w=1u l=40u
+XB0A cb0 vbdac vss vss sg13_lv_nmos w=1u l=40u
 
 * HALF-LSB CELL
-* Steered to foldn while half is asserted, so the search runs half a step
-* below the final code and the residual ends centred on zero. Two unit
-* stacks in series give half the unit current from unit devices, which
-* tracks the unit where a narrower device would not.
-XH1 ch    vbdac hmid puktrim_trim_dac_stack units=1
-XH2 hmid  vbdac vss  puktrim_trim_dac_stack units=1
+* A unit under a shorter device. Two units in series gave 0.45 LSB, because
+* the stack's extra source and drain edges weaken it, and L=29 for the upper
+* device brings the cell to 0.48 to 0.52 LSB over the corners.
+XHA hm vbdac vss vss sg13_lv_nmos w=1u l=40u
+XHB ch vbdac hm vss sg13_lv_nmos w=1u l=29u
 
 * STEERING SWITCHES
-* The folded nodes sit within 0.2 V of vdd, so a gate at vdd runs these in
-* triode and the off side sees about -0.9 V of VGS.
-XP5 foldp trim5 c5 vss sg13_lv_nmos w=1u l=0.5u    ; L=0.5 keeps gate feedthrough small
-XN5 foldn trimb5 c5 vss sg13_lv_nmos w=1u l=0.5u
-XP4 foldp trim4 c4 vss sg13_lv_nmos w=1u l=0.5u
-XN4 foldn trimb4 c4 vss sg13_lv_nmos w=1u l=0.5u
-XP3 foldp trim3 c3 vss sg13_lv_nmos w=1u l=0.5u
-XN3 foldn trimb3 c3 vss sg13_lv_nmos w=1u l=0.5u
-XP2 foldp trim2 c2 vss sg13_lv_nmos w=1u l=0.5u
-XN2 foldn trimb2 c2 vss sg13_lv_nmos w=1u l=0.5u
-XP1 foldp trim1 c1 vss sg13_lv_nmos w=1u l=0.5u
-XN1 foldn trimb1 c1 vss sg13_lv_nmos w=1u l=0.5u
-XP0 foldp trim0 c0 vss sg13_lv_nmos w=1u l=0.5u
-XN0 foldn trimb0 c0 vss sg13_lv_nmos w=1u l=0.5u
+* A set line steers its cell to foldp, which lowers outp. The folded nodes
+* sit within 0.25 V of vdd, so a gate at vdd runs these in weak triode, and
+* each switch is as wide as its cell has units. With equal switches the
+* segment's drop was tens of millivolts more than the binary cells', and the
+* units' drain conductance took 3.5 % off the 31 to 32 step.
+XP6 foldp seg6 c6 vss sg13_lv_nmos w=8u l=0.5u
+XN6 foldn segb6 c6 vss sg13_lv_nmos w=8u l=0.5u
+XP5 foldp seg5 c5 vss sg13_lv_nmos w=8u l=0.5u
+XN5 foldn segb5 c5 vss sg13_lv_nmos w=8u l=0.5u
+XP4 foldp seg4 c4 vss sg13_lv_nmos w=8u l=0.5u
+XN4 foldn segb4 c4 vss sg13_lv_nmos w=8u l=0.5u
+XP3 foldp seg3 c3 vss sg13_lv_nmos w=8u l=0.5u
+XN3 foldn segb3 c3 vss sg13_lv_nmos w=8u l=0.5u
+XP2 foldp seg2 c2 vss sg13_lv_nmos w=8u l=0.5u
+XN2 foldn segb2 c2 vss sg13_lv_nmos w=8u l=0.5u
+XP1 foldp seg1 c1 vss sg13_lv_nmos w=8u l=0.5u
+XN1 foldn segb1 c1 vss sg13_lv_nmos w=8u l=0.5u
+XP0 foldp seg0 c0 vss sg13_lv_nmos w=8u l=0.5u
+XN0 foldn segb0 c0 vss sg13_lv_nmos w=8u l=0.5u
+XPB2 foldp trim2 cb2 vss sg13_lv_nmos w=4u l=0.5u
+XNB2 foldn trimb2 cb2 vss sg13_lv_nmos w=4u l=0.5u
+XPB1 foldp trim1 cb1 vss sg13_lv_nmos w=2u l=0.5u
+XNB1 foldn trimb1 cb1 vss sg13_lv_nmos w=2u l=0.5u
+XPB0 foldp trim0 cb0 vss sg13_lv_nmos w=1u l=0.5u
+XNB0 foldn trimb0 cb0 vss sg13_lv_nmos w=1u l=0.5u
 XPH foldp halfb ch vss sg13_lv_nmos w=1u l=0.5u
 XNH foldn half ch vss sg13_lv_nmos w=1u l=0.5u
 
 * ESTIMATED WIRE LOADS
-Cw1 foldp vss 20f  ; estimated wire load, the DAC sits beside the OTA
-Cw2 foldn vss 20f  ; estimated wire load
+Cw1 foldp vss 20f   ; estimated wire load, the DAC sits beside the OTA
+Cw2 foldn vss 20f   ; estimated wire load
+Cw3 vbdac vss 50f   ; estimated wire load, runs under the unit rows
 .ends puktrim_trim_dac

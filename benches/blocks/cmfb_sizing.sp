@@ -16,27 +16,13 @@ vphi2b phi2b 0 0
 
 * CORE
 Xbias vdd 0 ibias vbp vbpc vbnc puktrim_bias
-Xref vdd 0 ibias vcm vbpc vbnc vbdac puktrim_trim_ref
+Xref vdd 0 ibias vcm vbp vbpc vbnc vbdac puktrim_trim_ref
 Xota vdd 0 inp inn outp outn ibias vbnc vbpc cmc foldp foldn puktrim_ota
 Xcmfb vdd 0 cms vcm ibias vbnc vbpc cmc puktrim_cmfb_amp
 Xsense vdd 0 outp outn cms vcm phi1 phi1b phi2 phi2b puktrim_cmfb_sense
-Xdac 0 vbdac foldp foldn t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 th thb puktrim_trim_dac
-
-* TRIM CODE AT MID SCALE
-vt5 t5 0 0
-vt4 t4 0 {vdd}
-vt3 t3 0 {vdd}
-vt2 t2 0 {vdd}
-vt1 t1 0 {vdd}
-vt0 t0 0 {vdd}
-vtb5 tb5 0 {vdd}
-vtb4 tb4 0 0
-vtb3 tb3 0 0
-vtb2 tb2 0 0
-vtb1 tb1 0 0
-vtb0 tb0 0 0
-vth th 0 0
-vthb thb 0 {vdd}
+* Mid-scale, trim = 011111 with half low
+Xdac 0 vbdac foldp foldn 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd 0 0 0
++ vdd vdd vdd 0 0 0 0 vdd puktrim_trim_dac
 
 * cms has no DC path with the phases held
 rcp outp cms 1g noisy=0

@@ -5,24 +5,34 @@ rbias vdd ibias 100meg
 vcmsrc vcmx 0 {vdd/2}
 rcm vcmx vcm 10k
 Xbias vdd 0 ibias vbp vbpc vbnc puktrim_bias
-Xref vdd 0 ibias vcm vbpc vbnc vbdac puktrim_trim_ref
+Xref vdd 0 ibias vcm vbp vbpc vbnc vbdac puktrim_trim_ref
 
 * Folded nodes held 0.25 V below the supply, with ammeters
 vfp vdd fp {0.25}
 vfn vdd fn {0.25}
-Xdac 0 vbdac fp fn t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 th thb puktrim_trim_dac
+Xdac 0 vbdac fp fn s6 s5 s4 s3 s2 s1 s0 sb6 sb5 sb4 sb3 sb2 sb1 sb0
++ t2 t1 t0 tb2 tb1 tb0 th thb puktrim_trim_dac
 
 * CODE
-.param c5=0 c4=1 c3=1 c2=1 c1=1 c0=1 ch=0
-vt5 t5 0 {c5*vdd}
-vt4 t4 0 {c4*vdd}
-vt3 t3 0 {c3*vdd}
+* Code 31 is three segments and the three binary cells, code 32 four segments.
+.param u=0 c2=1 c1=1 c0=1 ch=0
+vs6 s6 0 0
+vs5 s5 0 0
+vs4 s4 0 0
+vs3 s3 0 {u*vdd}
+vs2 s2 0 {vdd}
+vs1 s1 0 {vdd}
+vs0 s0 0 {vdd}
+vsb6 sb6 0 {vdd}
+vsb5 sb5 0 {vdd}
+vsb4 sb4 0 {vdd}
+vsb3 sb3 0 {(1-u)*vdd}
+vsb2 sb2 0 0
+vsb1 sb1 0 0
+vsb0 sb0 0 0
 vt2 t2 0 {c2*vdd}
 vt1 t1 0 {c1*vdd}
 vt0 t0 0 {c0*vdd}
-vtb5 tb5 0 {(1-c5)*vdd}
-vtb4 tb4 0 {(1-c4)*vdd}
-vtb3 tb3 0 {(1-c3)*vdd}
 vtb2 tb2 0 {(1-c2)*vdd}
 vtb1 tb1 0 {(1-c1)*vdd}
 vtb0 tb0 0 {(1-c0)*vdd}
@@ -31,9 +41,7 @@ vthb thb 0 {(1-ch)*vdd}
 
 .control
 op
-alterparam c5=1
-alterparam c4=0
-alterparam c3=0
+alterparam u=1
 alterparam c2=0
 alterparam c1=0
 alterparam c0=0
