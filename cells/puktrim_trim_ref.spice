@@ -3,19 +3,21 @@
 * The unit current follows gm1, so the input-referred trim step hardly moves
 * with temperature or process. A replica of the input pair, at its size,
 * length and tail current, sees a fixed dV across its gates. Its current
-* difference, gm1 dV, feeds the DAC's 48-unit bias diode, so Iu = gm1 dV / 48
-* and the step 2 Iu / gm1 is dV / 24. dV is a copy of ibias through rppd.
+* difference, gm1 dV, is halved into the DAC's 48-unit bias diode, so
+* Iu = gm1 dV / 96 and the step 2 Iu / gm1 is dV / 48. dV is a copy of ibias
+* through rppd.
 
 * DELTA-V
 * One current runs from a PMOS source through both halves of the resistor to
 * an NMOS sink, with vcm at the middle, so vcm carries only the mismatch of
-* the two copies of ibias and the gates sit at vcm +- dV/2.
-XMDP  dp   vbp  vdd vdd sg13_lv_pmos w=1u l=2u      ; 0.5 uA, unit of the bias's PMOS master
+* the two copies of ibias and the gates sit at vcm +- dV/2. The sink has no
+* cascode, so its drain sits near the drain of the bias's vbp pull-down, which
+* sets the PMOS copy. With a cascoded sink vcm carried 100 nA at tt.
+XMDP  dp   vbp  vdd vdd sg13_lv_pmos w=1u l=2u      ; unit of the bias's PMOS master, about 0.6 uA
 XMDPC gp   vbpc dp  vdd sg13_lv_pmos w=4u l=2u
-XRP   gp   vcm  vss rppd w=1u l=29u                 ; dV/2, far above the replica's 0.33 mV sigma, well below its tanh knee
-XRN   vcm  gn   vss rppd w=1u l=29u
-XMDNC gn   vbnc dn  vss sg13_lv_nmos w=16u l=8u     ; cascode unit of the OTA
-XMDN  dn   ibias vss vss sg13_lv_nmos w=4u l=8u     ; 0.5 uA, NMOS unit of the OTA
+XRP   gp   vcm  vss rppd w=1u l=55u                 ; dV/2, far above the replica's 0.33 mV sigma, well below its tanh knee
+XRN   vcm  gn   vss rppd w=1u l=55u
+XMDN  gn   ibias vss vss sg13_lv_nmos w=4u l=8u     ; NMOS unit of the OTA
 
 * REPLICA PAIR
 XMR1  diff gp   rtail vss sg13_lv_nmos w=72u l=4u   ; the input device, so gm/I tracks at every corner
@@ -34,9 +36,11 @@ XML2  l2   dio  vdd vdd sg13_lv_pmos w=64u l=4u
 XML2C diff vbpc l2  vdd sg13_lv_pmos w=4u l=2u
 
 * DIFFERENCE MIRROR
-* One to one into the DAC's bias diode.
-XMDD  d1   diff vdd vdd sg13_lv_pmos w=4u l=8u      ; 32 um^2 a side for 1 % matching at 0.45 uA
-XMDDC diff vbpc d1  vdd sg13_lv_pmos w=4u l=2u
+* Two to one into the DAC's bias diode, so dV is twice as large against the
+* replica's own offset (step sigma 4 % over ten draws at one to one). The
+* difference costs no supply current, because it is part of the tail's.
+XMDD  d1   diff vdd vdd sg13_lv_pmos w=4u l=8u m=2  ; 32 um^2 a unit for 1 % matching
+XMDDC diff vbpc d1  vdd sg13_lv_pmos w=4u l=2u m=2
 XMDO  d2   diff vdd vdd sg13_lv_pmos w=4u l=8u
 XMDOC vbdac vbpc d2 vdd sg13_lv_pmos w=4u l=2u
 
