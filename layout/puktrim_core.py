@@ -11,7 +11,9 @@ ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
 METAL2 = (10, 0)
+METAL2_PIN = (10, 2)
 PSD = (14, 0)
 VIA1 = (19, 0)
 VIA2 = (29, 0)
@@ -40,6 +42,7 @@ GRID = 5
 FINGER_MAX = 10000          # the PCell's widest finger
 
 RAIL = {"nmos": "vss", "pmos": "vdd"}
+CELLS = ["puktrim_ota", "puktrim_cmfb_amp", "puktrim_trim_dac"]
 
 
 # PLACEMENT PLAN
@@ -67,6 +70,7 @@ PLANS = {
 MATCHED = {
     "puktrim_ota": [("XM1", "XM2"), ("XM9", "XM10")],
     "puktrim_cmfb_amp": [("XME1", "XME2"), ("XMQ3", "XMQ4")],
+    "puktrim_trim_dac": [("c3", "cb2+cb1+cb0"), ("c3", "vbdac"), ("c6", "c0")],
 }
 
 
@@ -85,7 +89,7 @@ def number(text):
     return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
 
 
-def read_netlist(path, cell):
+def read_cards(path):
     lines = []
     for raw in path.read_text().splitlines():
         raw = raw.split(";")[0].split("$ ")[0].rstrip()
@@ -94,27 +98,57 @@ def read_netlist(path, cell):
         elif raw.strip() and not raw.lstrip().startswith("*"):
             lines.append(raw.strip())
 
-    ports, devices, inside = None, {}, False
+    circuits, current = {}, None
     for line in lines:
         tokens = line.split()
         keyword = tokens[0].lower()
-        if keyword == ".subckt" and tokens[1] == cell:
-            ports, inside = tokens[2:], True
+        if keyword == ".subckt":
+            current = tokens[1]
+            circuits[current] = (tokens[2:], [])
         elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("xm"):
-            nodes = [token for token in tokens[1:] if "=" not in token]
-            params = dict(token.lower().split("=", 1) for token in tokens[1:] if "=" in token)
-            drain, gate, source, bulk, model = nodes[:5]
-            kind = "pmos" if "pmos" in model else "nmos"
-            devices[tokens[0].upper()] = {
-                "name": tokens[0], "kind": kind, "model": model,
-                "d": drain, "g": gate, "s": source, "b": bulk,
-                "w": number(params["w"]), "l": number(params["l"]),
-                "m": int(number(params.get("m", "1"))), "ng": int(number(params.get("ng", "1"))),
-            }
-    if ports is None:
+            current = None
+        elif current:
+            circuits[current][1].append(tokens)
+    return circuits
+
+
+def read_netlist(path, cell):
+    circuits = read_cards(path)
+    if cell not in circuits:
         raise LayoutError(f"{path}: no .subckt {cell}")
+    ports = circuits[cell][0]
+    devices = {}
+
+    # Subcircuit instances are flattened, their devices named INSTANCE/DEVICE.
+    def walk(name, prefix, nets):
+        for tokens in circuits[name][1]:
+            if tokens[0][0] not in "xX":
+                continue
+            nodes = [nets.get(token, prefix + token) for token in tokens[1:] if "=" not in token]
+            params = dict(token.lower().split("=", 1) for token in tokens[1:] if "=" in token)
+            model = [token for token in tokens[1:] if "=" not in token][-1]
+            instance = prefix + tokens[0].upper()
+            if model in circuits:
+                walk(model, instance + "/", dict(zip(circuits[model][0], nodes[:-1])))
+            elif model == "rppd":
+                first, second, bulk = nodes[:3]
+                devices[instance] = {
+                    "name": instance, "kind": "rppd", "model": model, "a": first, "b": bulk, "c": second,
+                    "w": number(params["w"]), "l": number(params["l"]), "m": int(number(params.get("m", "1"))),
+                }
+            elif "mos" in model:
+                drain, gate, source, bulk = nodes[:4]
+                kind = "pmos" if "pmos" in model else "nmos"
+                devices[instance] = {
+                    "name": instance, "kind": kind, "model": model,
+                    "d": drain, "g": gate, "s": source, "b": bulk,
+                    "w": number(params["w"]), "l": number(params["l"]),
+                    "m": int(number(params.get("m", "1"))), "ng": int(number(params.get("ng", "1"))),
+                }
+            else:
+                raise LayoutError(f"{path}: {tokens[0]} uses {model}, which the layout cannot draw")
+
+    walk(cell, "", {})
     return ports, devices
 
 
@@ -459,8 +493,8 @@ def draw_cell(name):
 
 def centroid_offset(centres, first, second):
     means = []
-    for name in (first, second):
-        points = centres[name]
+    for group in (first, second):
+        points = [point for name in group.split("+") for point in centres[name]]
         means.append((sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points)))
     return (means[1][0] - means[0][0]) / 1000, (means[1][1] - means[0][1]) / 1000
 
@@ -492,16 +526,352 @@ def wire_unit(drawing, unit, x, base, sd_track, gate_track):
         drawing.via1(gate_x, track_y)
 
 
+# TRIM DAC
+# The unit lines stack long W=1 L=40 devices across their width. Every line
+# holds a left and a right unit whose drains face a bundle of Metal2 tracks in
+# the middle; the sources sit at the outer edges under the vss Metal1. Two
+# blocks of 28 lines lie between substrate tie strips, so no channel is more
+# than 20 um from a tie (LU.b).
+BLOCK_LINES = 28
+LINE_GAP = 210              # Act.b, the gate poly merges across it
+DUMMY_GAP = 540             # unit line to dummy line, Gat.b between their poly
+BAND_GAP = 820              # unit line to dummy line across the vbdac contact band
+TIE_TO_DUMMY = 460          # tie active to dummy active, over the dummy's poly contacts
+EDGE_GAP = 300              # ring active to unit active
+WIRE = 220                  # Metal2 tracks and Metal3 lines
+WIRE_PITCH = 440
+POLY_CONTACT_STEP = 2000
+PAD = 190                   # half a via pad that meets the minimum metal area
+
+# Slots next to the middle tie, from the middle outwards, as (left, right)
+# drain nets of the lower block; the upper block holds the point mirror. The
+# segment c3 and the binary cells share the middle, so the 31 to 32 step
+# compares units that sit together, and b0's mirror is the half cell's unit.
+DAC_CENTRE = [("cb0", "c3"), ("c3", "cb2"), ("cb2", "c3"), ("c3", "cb1")]
+DAC_MIRROR = {"cb0": "hm", "hm": "cb0"}
+DAC_SPREAD = ["vbdac", "c6", "c5", "c4", "c2", "c1", "c0"]
+DAC_TRACKS = ["vbdac", "hm", "c6", "c5", "c4", "c3", "c2", "c1", "c0", "cb2", "cb1", "cb0"]
+
+# Switch strips, each one PCell with one finger width, listed by cell node
+DAC_STRIPS = [["c6", "c5", "c4", "c3", "c2", "c1", "c0", "cb2"], ["cb1"], ["cb0", "ch"]]
+
+
+def dac_lines(units):
+    counts = {}
+    for device in units:
+        counts[device["d"]] = counts.get(device["d"], 0) + 1
+    lower = []
+    half = {net: count // 2 for net, count in counts.items() if net in DAC_SPREAD}
+    sequence = spread(DAC_SPREAD, half)
+    outer = BLOCK_LINES - len(DAC_CENTRE)
+    if len(sequence) != 2 * outer:
+        raise LayoutError(f"the spread units fill {len(sequence)} slots of the lower block's {2 * outer}")
+    for index in range(outer):
+        lower.append((sequence[2 * index], sequence[2 * index + 1]))
+    lower += DAC_CENTRE[::-1]
+    upper = [(DAC_MIRROR.get(right, right), DAC_MIRROR.get(left, left)) for left, right in lower[::-1]]
+    lines = lower + upper
+
+    drawn = {}
+    for line in lines:
+        for net in line:
+            drawn[net] = drawn.get(net, 0) + 1
+    if drawn != counts:
+        raise LayoutError(f"the unit plan draws {drawn}, the netlist has {counts}")
+    return lines
+
+
+def pad_via1(drawing, x, y, metal1=True, metal2=True):
+    drawing.via1(x, y)
+    if metal1:
+        drawing.box(METAL1, x - PAD, y - PAD, x + PAD, y + PAD)
+    if metal2:
+        drawing.box(METAL2, x - PAD, y - PAD, x + PAD, y + PAD)
+
+
+def pin(drawing, spec, net, x0, y0, x1, y1):
+    drawing.box(spec, x0, y0, x1, y1)
+    drawing.top.shapes(drawing.layer(spec)).insert(db.Text(net, db.Trans((x0 + x1) // 2, (y0 + y1) // 2)))
+
+
+def ring(drawing, left, bottom, right, top):
+    """Substrate ring whose tap actives span left..right and bottom..top."""
+    tie(drawing, "nmos", left, right, bottom)
+    tie(drawing, "nmos", left, right, top - TIE)
+    side = drawing.pcell("ptap1", {"w": f"{TIE / 1000:g}u", "l": f"{(top - bottom - 2 * TIE) / 1000:g}u"})
+    drawing.place(side, left, bottom + TIE)
+    drawing.place(side, right - TIE, bottom + TIE)
+    for x in (left, right - TIE):
+        drawing.box(METAL1, x + TIE_METAL[0], bottom + TIE_METAL[0], x + TIE_METAL[1], top - TIE + TIE_METAL[1])
+
+
+def strip_tie(drawing, left, right, y):
+    """A tie strip inside the ring from left to right, active bottom at y."""
+    tie(drawing, "nmos", left + TRACK, right - TRACK, y, metal=(left - TIE + TIE_METAL[0], right + TIE - TIE_METAL[0]))
+    drawing.box(PSD, left, y - 30, right, y + TIE + 30)
+
+
+def gate_contacts(drawing, x0, x1, y):
+    """Poly contacts along a gate from x0 to x1, the row's bottom at y."""
+    span = x1 - x0 - 2 * 300 - CONTACT
+    count = span // POLY_CONTACT_STEP + 1
+    for index in range(count):
+        x = on_grid(x0 + 300 + (index * span // (count - 1) if count > 1 else span // 2))
+        drawing.box(CONT, x, y, x + CONTACT, y + CONTACT)
+
+
+def draw_dac(name):
+    ports, devices = read_netlist(ROOT / "cells" / f"{name}.spice", name)
+    drawing = Drawing(name)
+    for device in devices.values():
+        if device["kind"] != "nmos" or device["b"] != "vss":
+            raise LayoutError(f"{device['name']}: the DAC draws only NMOS on vss")
+
+    # DEVICES
+    units = [device for device in devices.values() if nm(device["l"]) == 40000 and nm(device["w"]) == 1000]
+    bias = {device["g"] for device in units}
+    if len(bias) != 1 or any(device["s"] != "vss" for device in units):
+        raise LayoutError(f"{name}: the units do not share one gate and vss")
+    bias = bias.pop()
+    switches = [device for device in devices.values() if nm(device["l"]) == 500]
+    series = [device for device in devices.values() if device not in units and device not in switches]
+    if len(series) != 1 or series[0]["g"] != bias:
+        raise LayoutError(f"{name}: expected one series device on {bias} besides the units and switches")
+    series = series[0]
+    lines = dac_lines(units)
+    by_drain = {}
+    for device in units:
+        by_drain.setdefault(device["d"], []).append(device)
+
+    unit = {"kind": "nmos", "w": 1000, "l": 40000, "ng": 1, "name": "unit"}
+    cell, active, columns, gates = transistor(drawing, unit)
+    width = active.width()
+    gate = gates[0]
+
+    # COLUMNS, LEFT TO RIGHT
+    left_x = TIE + EDGE_GAP
+    left_drain = left_x + columns[1].center().x
+    tracks = {net: left_drain + WIRE_PITCH * (index + 1) for index, net in enumerate(DAC_TRACKS)}
+    right_drain = left_drain + WIRE_PITCH * (len(DAC_TRACKS) + 1)
+    right_x = right_drain - columns[0].center().x
+    right_end = right_x + width
+    ring_right = right_end + EDGE_GAP + TIE
+    track_points = {net: [] for net in DAC_TRACKS}
+    sheets = [(left_x + gate.left, left_x + gate.right), (right_x + gate.left, right_x + gate.right)]
+
+    # ROWS, BOTTOM TO TOP
+    y = TIE + TIE_TO_DUMMY
+    dummies, bands, line_y, ties = [(y, -1)], [], [], []
+    y += 1000 + DUMMY_GAP
+    for block in range(2):
+        if block:
+            dummies.append((y, -1))
+            y += 1000 + BAND_GAP
+            bands.append((y, -1))
+        for _ in range(BLOCK_LINES):
+            line_y.append(y)
+            y += 1000 + LINE_GAP
+        y -= LINE_GAP
+        if not block:
+            bands.append((y, 1))
+            y += BAND_GAP
+        else:
+            y += DUMMY_GAP
+        dummies.append((y, 1))
+        y += 1000 + TIE_TO_DUMMY
+        ties.append(y)
+        y += TIE + TIE_TO_DUMMY
+    array_top = ties[-1] + TIE
+
+    # UNIT LINES
+    centres = {}
+    for (left_net, right_net), base in zip(lines, line_y):
+        drawing.place(cell, left_x - active.left, base - active.bottom)
+        drawing.place(cell, right_x - active.left, base - active.bottom)
+        for net, x, drain, stub_y, reach in ((left_net, left_x, left_drain, base + 860, 1),
+                                             (right_net, right_x, right_drain, base + 140, -1)):
+            track = tracks[net]
+            drawing.box(METAL1, drain - reach * 80, stub_y - 140, track + reach * PAD, stub_y + 140)
+            drawing.via1(track, stub_y)
+            track_points[net].append(stub_y)
+            centres.setdefault(net, []).append((x + width // 2, base + 500))
+
+    # DUMMY LINES
+    # Dummies are shorted whole (gate, drain and source on vss), so LVS drops
+    # them; their poly stays apart from the vbdac sheet by Gat.b.
+    for base, side in dummies:
+        drawing.place(cell, left_x - active.left, base - active.bottom)
+        drawing.place(cell, right_x - active.left, base - active.bottom)
+        if side < 0:
+            poly, contact, metal = (base - 370, base), base - 300, (base - TIE_TO_DUMMY - TIE_METAL[0] - 100, base + 1000)
+        else:
+            poly, contact, metal = (base + 1000, base + 1370), base + 1140, (base, base + 1000 + TIE_TO_DUMMY + TIE_METAL[0] + 100)
+        for x0, x1 in sheets:
+            drawing.box(GATPOLY, x0, poly[0], x1, poly[1])
+            gate_contacts(drawing, x0, x1, contact)
+        drawing.box(METAL1, left_x + columns[0].left, metal[0], right_x + columns[1].right, metal[1])
+
+    # VBDAC BANDS
+    for base, side in bands:
+        if side > 0:
+            poly, metal = (base, base + 455), base + 200
+        else:
+            poly, metal = (base - 455, base), base - 410
+        for x0, x1 in sheets:
+            drawing.box(GATPOLY, x0, poly[0], x1, poly[1])
+            gate_contacts(drawing, x0, x1, metal + 25)
+        drawing.box(METAL1, sheets[0][0] + 100, metal, sheets[1][1] - 100, metal + 210)
+        drawing.via1(tracks[bias], metal + 105)
+        track_points[bias].append(metal + 105)
+
+    # TIES AND VSS
+    for tie_y in ties:
+        strip_tie(drawing, TIE, ring_right - TIE, tie_y)
+    drawing.box(METAL1, TIE_METAL[0], TIE_METAL[0], left_x + columns[0].right, array_top)
+    drawing.box(METAL1, right_x + columns[1].left, TIE_METAL[0], ring_right - TIE_METAL[0], array_top)
+
+    # SWITCHES AND THE SERIES DEVICE
+    # Above the array a channel of Metal3 lines carries each cell node from its
+    # track to its switch columns, and the folded nodes run above the channel.
+    by_node = {}
+    for device in switches:
+        by_node.setdefault(device["s"], {})[device["d"]] = device
+    folds = sorted({device["d"] for device in switches})
+    if len(folds) != 2 or any(set(pair) != set(folds) for pair in by_node.values()):
+        raise LayoutError(f"{name}: every cell node must have one switch to each of {', '.join(folds)}")
+    plus, minus = "foldp", "foldn"
+    right_going = [node for strip in DAC_STRIPS for node in strip]
+    if sorted(right_going) != sorted(by_node):
+        raise LayoutError(f"{name}: the switch strips hold {sorted(right_going)}, the netlist {sorted(by_node)}")
+    levels = {}
+    first_level = array_top + 500
+    for index, net in enumerate(right_going):
+        levels[net] = first_level + WIRE_PITCH * index
+    levels[minus] = first_level + WIRE_PITCH * len(right_going)
+    levels[plus] = levels[minus] + WIRE_PITCH
+    # The series device's source and the bias go left from the first tracks
+    # and share the levels of nodes that start two tracks further right.
+    left_levels = {series["s"]: levels[DAC_TRACKS[3]], bias: levels[DAC_TRACKS[2]]}
+    switch_bottom = levels[plus] + 800
+    via_y = switch_bottom - 300
+    lines3 = {}
+
+    def drop(net, x, level):
+        """Metal2 from a via1 at via_y down to a Metal3 line at level."""
+        drawing.box(METAL2, x - WIRE // 2, level - PAD, x + WIRE // 2, via_y + PAD)
+        drawing.via2(x, level)
+        lines3.setdefault((net, level), []).append(x)
+
+    strip_x = right_x
+    top = switch_bottom
+    for strip in DAC_STRIPS:
+        finger = min(nm(by_node[node][fold]["w"]) for node in strip for fold in folds)
+        columns_nets, finger_gates = [plus], []
+        for node in strip:
+            count = nm(by_node[node][plus]["w"]) // finger
+            for _ in range(2 * count):
+                here = columns_nets[-1]
+                if here == node:
+                    drain = minus if columns_nets[-2] == plus else plus
+                    columns_nets.append(drain)
+                else:
+                    drain = here
+                    columns_nets.append(node)
+                finger_gates.append(by_node[node][drain]["g"])
+        strip_unit = {"kind": "nmos", "w": finger * len(finger_gates), "l": 500, "ng": len(finger_gates),
+                      "name": f"switches {strip[0]}"}
+        strip_cell, strip_active, strip_columns, strip_gates = transistor(drawing, strip_unit)
+        origin_x, origin_y = strip_x - strip_active.left, switch_bottom - strip_active.bottom
+        drawing.place(strip_cell, origin_x, origin_y)
+        active_top = switch_bottom + strip_active.height()
+
+        for net, column in zip(columns_nets, strip_columns):
+            x = origin_x + column.center().x
+            drawing.box(METAL1, x - 105, via_y - 145, x + 105, switch_bottom + 100)
+            drawing.via1(x, via_y)
+            drop(net, x, levels[net])
+
+        # gate contacts, joined on Metal1 and pinned on Metal2
+        contact_y = active_top + 300
+        joins = {}
+        for net, poly in zip(finger_gates, strip_gates):
+            x = origin_x + poly.center().x
+            drawing.box(GATPOLY, origin_x + poly.left, active_top, origin_x + poly.right, contact_y + CONTACT + 70)
+            drawing.box(CONT, x - CONTACT // 2, contact_y, x + CONTACT // 2, contact_y + CONTACT)
+            joins.setdefault(net, []).append(x)
+        for net, xs in joins.items():
+            low, high = min(xs), max(xs)
+            if len(xs) == 1:
+                drawing.box(METAL1, low - 145, contact_y - 50, low + 145, contact_y + 560)
+                pad_via1(drawing, low, contact_y + 400, metal1=False)
+                pin(drawing, METAL2_PIN, net, low - PAD, contact_y + 400 - PAD, low + PAD, contact_y + 400 + PAD)
+                top = max(top, contact_y + 400 + PAD)
+                continue
+            level = contact_y + 80 if high - low < 1000 else contact_y + 780
+            for x in xs:
+                drawing.box(METAL1, x - 130, contact_y - 50, x + 130, level + 130)
+            drawing.box(METAL1, low - 130, level - 130, high + 130, level + 130)
+            middle = on_grid((low + high) // 2)
+            pad_via1(drawing, middle, level, metal1=False)
+            pin(drawing, METAL2_PIN, net, middle - PAD, level - PAD, middle + PAD, level + PAD)
+            top = max(top, level + PAD)
+        strip_x += strip_active.width() + UNIT_GAP
+    if strip_x - UNIT_GAP > right_end:
+        raise LayoutError(f"{name}: the switch strips run {(strip_x - UNIT_GAP - right_end) / 1000:g} um past the array")
+
+    series_unit = {"kind": "nmos", "w": nm(series["w"]), "l": nm(series["l"]), "ng": 1, "name": series["name"]}
+    series_cell, series_active, series_columns, series_gates = transistor(drawing, series_unit)
+    origin_x = left_x + width - series_active.right
+    origin_y = switch_bottom - series_active.bottom
+    drawing.place(series_cell, origin_x, origin_y)
+    for net, column in zip((series["d"], series["s"]), series_columns):
+        x = origin_x + column.center().x
+        drawing.box(METAL1, x - 105, via_y - 145, x + 105, switch_bottom + 100)
+        drawing.via1(x, via_y)
+        drop(net, x, left_levels.get(net, levels.get(net)))
+    gate_x = origin_x + series_gates[0].center().x
+    drawing.box(GATPOLY, gate_x - 150, switch_bottom - 480, gate_x + 150, switch_bottom)
+    drawing.box(CONT, gate_x - 80, switch_bottom - 410, gate_x + 80, switch_bottom - 250)
+    drawing.box(METAL1, gate_x - 130, switch_bottom - 460, gate_x + 600, switch_bottom - 200)
+    drawing.via1(gate_x + 400, switch_bottom - 330)
+    drawing.box(METAL2, gate_x + 400 - WIRE // 2, left_levels[bias] - PAD, gate_x + 400 + WIRE // 2, switch_bottom - 330 + PAD)
+    drawing.via2(gate_x + 400, left_levels[bias])
+    lines3.setdefault((bias, left_levels[bias]), []).append(gate_x + 400)
+
+    # TRACKS UP TO THE CHANNEL
+    for net, x in tracks.items():
+        level = left_levels.get(net, levels.get(net))
+        drawing.via2(x, level)
+        lines3.setdefault((net, level), []).append(x)
+        points = track_points[net] + [level]
+        drawing.box(METAL2, x - WIRE // 2, min(points) - PAD, x + WIRE // 2, max(points) + PAD)
+
+    for (net, level), xs in lines3.items():
+        x0, x1 = min(xs) - PAD, max(xs) + PAD
+        drawing.box(METAL3, x0, level - WIRE // 2, x1, level + WIRE // 2)
+        if net in ports:
+            pin(drawing, METAL3_PIN, net, x0, level - WIRE // 2, x1, level + WIRE // 2)
+
+    # RING
+    ring_top = top + 600 + TIE
+    ring(drawing, 0, 0, ring_right, ring_top)
+    pin(drawing, METAL1_PIN, "vss", TIE_METAL[0], TIE_METAL[0], ring_right - TIE_METAL[0], TIE_METAL[1])
+
+    drawing.centres = centres
+    return drawing
+
+
 def main():
     GDS_DIR.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()
     options.write_context_info = False
-    for name in PLANS:
-        drawing = draw_cell(name)
+    for name in CELLS:
+        drawing = draw_dac(name) if name == "puktrim_trim_dac" else draw_cell(name)
         path = GDS_DIR / f"{name}.gds"
         drawing.layout.write(str(path), options)
         box = drawing.top.dbbox()
-        print(f"{name}: {box.width():.2f} x {box.height():.2f} um, {path.relative_to(ROOT)}")
+        print(f"{name}: {box.width():.2f} x {box.height():.2f} um = {box.width() * box.height():.0f} um^2, "
+              f"{path.relative_to(ROOT)}")
         for first, second in MATCHED[name]:
             dx, dy = centroid_offset(drawing.centres, first, second)
             print(f"  {first}/{second} centroid offset {dx:+.2f}, {dy:+.2f} um")
