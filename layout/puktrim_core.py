@@ -540,6 +540,7 @@ TIE_TO_DUMMY = 460          # tie active to dummy active, over the dummy's poly 
 EDGE_GAP = 300              # ring active to unit active
 WIRE = 220                  # Metal2 tracks and Metal3 lines
 WIRE_PITCH = 440
+BUNDLE_EDGE = 480           # drain column to the nearest track, M1.b between stubs and columns
 POLY_CONTACT_STEP = 2000
 PAD = 190                   # half a via pad that meets the minimum metal area
 
@@ -651,8 +652,8 @@ def draw_dac(name):
     # COLUMNS, LEFT TO RIGHT
     left_x = TIE + EDGE_GAP
     left_drain = left_x + columns[1].center().x
-    tracks = {net: left_drain + WIRE_PITCH * (index + 1) for index, net in enumerate(DAC_TRACKS)}
-    right_drain = left_drain + WIRE_PITCH * (len(DAC_TRACKS) + 1)
+    tracks = {net: left_drain + BUNDLE_EDGE + WIRE_PITCH * index for index, net in enumerate(DAC_TRACKS)}
+    right_drain = tracks[DAC_TRACKS[-1]] + BUNDLE_EDGE
     right_x = right_drain - columns[0].center().x
     right_end = right_x + width
     ring_right = right_end + EDGE_GAP + TIE
