@@ -41,8 +41,8 @@ CHANNEL_GAP = 800           # widest line to the first strap
 GRID = 5
 FINGER_MAX = 10000          # the PCell's widest finger
 
-RAIL = {"nmos": "vss", "pmos": "vdd"}
-CELLS = ["puktrim_ota", "puktrim_cmfb_amp", "puktrim_trim_dac"]
+RAIL = {"nmos": "vss", "pmos": "vdd", "rppd": "vss"}
+CELLS = ["puktrim_ota", "puktrim_cmfb_amp", "puktrim_trim_dac", "puktrim_trim_ref"]
 
 
 # PLACEMENT PLAN
@@ -64,6 +64,14 @@ PLANS = {
         ("centroid", ["XMQ3", "XMQ4", "XMQ5"], "CCCBAACBBACCC"),
         ("simple", ["XMQ5C"], 1),
     ],
+    "puktrim_trim_ref": [
+        ("pair", ["XMR1", "XMR2"], "ABBAABBA"),
+        ("simple", ["XMDN", "XMDNC", "XRP", "XRN"], 1),
+        ("simple", ["XMRT"], 1),
+        ("simple", ["XMRTC"], 2),
+        ("pair", ["XML1", "XML2"], "ABABBABA"),
+        ("simple", ["XMDD", "XMDO", "XMDP", "XMDPC", "XML1C", "XML2C", "XMDDC", "XMDOC"], 1),
+    ],
 }
 
 # Pairs whose centroid offset is printed
@@ -71,6 +79,7 @@ MATCHED = {
     "puktrim_ota": [("XM1", "XM2"), ("XM9", "XM10")],
     "puktrim_cmfb_amp": [("XME1", "XME2"), ("XMQ3", "XMQ4")],
     "puktrim_trim_dac": [("c3", "cb2+cb1+cb0"), ("c3", "vbdac"), ("c6", "c0")],
+    "puktrim_trim_ref": [("XMR1", "XMR2"), ("XML1", "XML2")],
 }
 
 
@@ -258,6 +267,8 @@ def row_lines(style, names, option, devices):
             lines.append(line)
         return lines
 
+    resistors = [devices[name] for name in names if devices[name]["kind"] == "rppd"]
+    names = [name for name in names if devices[name]["kind"] != "rppd"]
     counts = {name: devices[name]["m"] for name in names}
     if style == "interdigitated":
         sequence = mirrored_sequence(names, counts)
@@ -265,8 +276,11 @@ def row_lines(style, names, option, devices):
         sequence = [name for name in names for _ in range(counts[name])]
     else:
         raise LayoutError(f"unknown row style {style}")
-    return [[unit_of(devices[name], nm(devices[name]["w"]), device_nets(devices[name])) for name in line]
-            for line in split(sequence, option)]
+    lines = [[unit_of(devices[name], nm(devices[name]["w"]), device_nets(devices[name])) for name in line]
+             for line in split(sequence, option)]
+    if resistors:
+        lines[-1].append(stack_of(resistors))
+    return lines
 
 
 # DRAWING
@@ -354,7 +368,7 @@ def draw_cell(name):
     for line in lines:
         x = 0
         for unit in line:
-            cell, active, columns, gates = transistor(drawing, unit)
+            cell, active, columns, gates = (resistor_stack if unit["kind"] == "rppd" else transistor)(drawing, unit)
             unit.update(cell=cell, active=active, columns=columns, gates=gates, x=x)
             x += active.width() + UNIT_GAP
         line_width = x - UNIT_GAP
@@ -376,8 +390,8 @@ def draw_cell(name):
     for line in lines:
         kind = line[0]["kind"]
         height = max(unit["active"].height() for unit in line)
-        source_nets = sorted({unit["nets"][key] for unit in line for key in ("s", "d")})
-        gate_nets = sorted({unit["nets"]["g"] for unit in line})
+        source_nets = sorted({net for unit in line for net in below_nets(unit)})
+        gate_nets = sorted({net for unit in line for net in above_nets(unit)})
         if previous is not None:
             ties.append((previous, y))
             y += TIE
@@ -401,7 +415,8 @@ def draw_cell(name):
         for unit in line:
             x = line_left + unit["x"] - unit["active"].left
             drawing.place(unit["cell"], x, base - unit["active"].bottom)
-            wire_unit(drawing, unit, x, base - unit["active"].bottom, sd_track, gate_track)
+            (wire_stack if unit["kind"] == "rppd" else wire_unit)(
+                drawing, unit, x, base - unit["active"].bottom, sd_track, gate_track)
             middle = unit["active"].center()
             centres.setdefault(unit["name"], []).append((x + middle.x, base - unit["active"].bottom + middle.y))
 
@@ -524,6 +539,111 @@ def wire_unit(drawing, unit, x, base, sd_track, gate_track):
         track_y = gate_track[nets["g"]]
         drawing.box(METAL1, gate_x - STUB // 2, contact_bottom - 50, gate_x + STUB // 2, track_y + TRACK // 2)
         drawing.via1(gate_x, track_y)
+
+
+# RESISTOR STACK
+# The resistors lie as rotated rppd strips, one above the other, between a
+# dummy strip at each side. Strips share their pSD, SalBlock and EXTBlock,
+# and their heads sit Gat.b apart. The first resistor's outer end leaves
+# downwards and the second's upwards, on Metal1 outside the dummies' heads,
+# and their shared end leaves downwards at the right.
+STRIP_PITCH = 1180
+STACK_REACH = 900           # head to the outer Metal1 riser
+
+
+def stack_of(resistors):
+    if len(resistors) != 2:
+        raise LayoutError("a resistor stack holds two resistors")
+    first, second = resistors
+    shared = ({first["a"], first["c"]} & {second["a"], second["c"]}) - {"vss"}
+    if len(shared) != 1 or any((device["w"], device["l"]) != (first["w"], first["l"]) for device in resistors):
+        raise LayoutError(f"{first['name']} and {second['name']} must be equal and share one end")
+    shared = shared.pop()
+    low = first["c"] if first["a"] == shared else first["a"]
+    high = second["c"] if second["a"] == shared else second["a"]
+    return {"kind": "rppd", "name": "resistors", "w": nm(first["w"]), "l": nm(first["l"]),
+            "bulk": first["b"], "nets": {"low": low, "high": high, "shared": shared}}
+
+
+def below_nets(unit):
+    if unit["kind"] == "rppd":
+        return [unit["nets"]["low"], unit["nets"]["shared"], unit["bulk"]]
+    return [unit["nets"]["s"], unit["nets"]["d"]]
+
+
+def above_nets(unit):
+    if unit["kind"] == "rppd":
+        return [unit["nets"]["high"], unit["bulk"]]
+    return [unit["nets"]["g"]]
+
+
+def resistor_stack(drawing, unit):
+    params = {"w": f"{unit['w'] / 1000:g}u", "l": f"{unit['l'] / 1000:g}u", "b": "0", "ps": "0.18u"}
+    strip = drawing.pcell("rppd", params)
+    layout = drawing.layout
+    cell = layout.create_cell(f"resistors_{unit['nets']['low']}_{unit['nets']['high']}")
+    heads = db.Region(strip.begin_shapes_rec(drawing.layer(METAL1))).merged()
+    heads = sorted((polygon.bbox() for polygon in heads.each()), key=lambda box: box.bottom)
+    outline = strip.bbox()
+    if len(heads) != 2:
+        raise LayoutError(f"the rppd PCell drew {len(heads)} Metal1 heads")
+
+    # strips, rotated so that the body runs along x
+    shift = outline.top
+    rotated = [db.Trans(1, False, shift, index * STRIP_PITCH) for index in range(4)]
+    for trans in rotated:
+        cell.insert(db.CellInstArray(strip.cell_index(), trans))
+    right_head = rotated[0] * heads[0]
+    left_head = rotated[0] * heads[1]
+    length = left_head.left - STACK_REACH, right_head.right + STACK_REACH
+    bottom = (rotated[0] * outline).bottom
+    top = (rotated[3] * outline).top
+    metal = cell.shapes(drawing.layer(METAL1))
+
+    def box(x0, y0, x1, y1):
+        metal.insert(db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    # dummies to the bulk, at both ends, down from the first strip and up from the last
+    for head in (left_head, right_head):
+        box(head.left, bottom, head.right, head.top)
+        box(head.left, head.bottom + 3 * STRIP_PITCH, head.right, top)
+
+    # the resistors' ends
+    middle = (left_head.bottom + left_head.top) // 2
+    riser = STUB // 2
+    low_y = middle + STRIP_PITCH
+    high_y = middle + 2 * STRIP_PITCH
+    box(length[0], low_y - 280, left_head.right, low_y + 280)
+    box(length[0], bottom, length[0] + 2 * riser, low_y + 280)
+    box(length[0], high_y - 280, left_head.right, high_y + 280)
+    box(length[0], high_y - 280, length[0] + 2 * riser, top)
+    box(right_head.left, right_head.bottom + STRIP_PITCH, right_head.right, right_head.top + 2 * STRIP_PITCH)
+    box(right_head.left, low_y - 280, length[1], low_y + 280)
+    box(length[1] - 2 * riser, bottom, length[1], low_y + 280)
+
+    unit["ports"] = {
+        "below": [(unit["nets"]["low"], length[0] + riser), (unit["bulk"], left_head.center().x),
+                  (unit["bulk"], right_head.center().x), (unit["nets"]["shared"], length[1] - riser)],
+        "above": [(unit["nets"]["high"], length[0] + riser), (unit["bulk"], left_head.center().x),
+                  (unit["bulk"], right_head.center().x)],
+    }
+    active = db.Box(length[0], bottom, length[1], top)
+    return cell, active, [], []
+
+
+def wire_stack(drawing, unit, x, base, sd_track, gate_track):
+    for net, port_x in unit["ports"]["below"]:
+        column_x = x + port_x
+        track_y = sd_track[net]
+        drawing.box(METAL1, column_x - STUB // 2, track_y - TRACK // 2, column_x + STUB // 2,
+                    base + unit["active"].bottom + 200)
+        drawing.via1(column_x, track_y)
+    for net, port_x in unit["ports"]["above"]:
+        column_x = x + port_x
+        track_y = gate_track[net]
+        drawing.box(METAL1, column_x - STUB // 2, base + unit["active"].top - 200, column_x + STUB // 2,
+                    track_y + TRACK // 2)
+        drawing.via1(column_x, track_y)
 
 
 # TRIM DAC
