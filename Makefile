@@ -36,8 +36,10 @@ rtl-bench:
 KLAYOUT   ?= klayout
 PDK_ROOT  ?= /opt/pdk
 GDS_DIR   := $(BUILD_DIR)/gds
-CORE_GDS  := $(GDS_DIR)/puktrim_ota.gds $(GDS_DIR)/puktrim_cmfb_amp.gds
-CORE_PNG  := doc/puktrim_ota_layout.png doc/puktrim_cmfb_amp_layout.png
+CORE_CELLS := puktrim_ota puktrim_cmfb_amp puktrim_trim_dac puktrim_trim_ref
+CORE_GDS   := $(CORE_CELLS:%=$(GDS_DIR)/%.gds)
+CORE_PNG   := $(CORE_CELLS:%=doc/%_layout.png)
+CORE_LVS   := $(BUILD_DIR)/schematic/puktrim_trim_dac.spice $(BUILD_DIR)/schematic/puktrim_trim_ref.spice
 
 .PHONY: layout rules snapshots
 
@@ -45,7 +47,7 @@ layout: $(CORE_GDS)
 
 # The kit's PCell library writes fixed-name files into the temporary folder and deletes them,
 # so each drawing gets a folder of its own to avoid a clash with another drawing at the same time.
-$(CORE_GDS) &: layout/puktrim_core.py cells/puktrim_ota.spice cells/puktrim_cmfb_amp.spice
+$(CORE_GDS) $(CORE_LVS) &: layout/puktrim_core.py $(CORE_CELLS:%=cells/%.spice)
 	scratch=$$(mktemp -d) && \
 	  TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/puktrim_core.py; \
 	  status=$$?; rm -rf $$scratch; exit $$status
@@ -54,8 +56,9 @@ rules: layout
 	$(PYTHON) layout/rules.py --check $(CORE_GDS)
 
 snapshots: layout
-	$(KLAYOUT) -zz -rd gds=$(GDS_DIR)/puktrim_ota.gds -rd png=doc/puktrim_ota_layout.png -r layout/snapshot.py
-	$(KLAYOUT) -zz -rd gds=$(GDS_DIR)/puktrim_cmfb_amp.gds -rd png=doc/puktrim_cmfb_amp_layout.png -r layout/snapshot.py
+	set -e; for cell in $(CORE_CELLS); do \
+	  $(KLAYOUT) -zz -rd gds=$(GDS_DIR)/$$cell.gds -rd png=doc/$${cell}_layout.png -r layout/snapshot.py; \
+	done
 
 # SIMULATION AND TESTS
 SIGNOFF  ?= signoff

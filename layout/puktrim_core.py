@@ -68,8 +68,7 @@ PLANS = {
     "puktrim_trim_ref": [
         ("pair", ["XMR1", "XMR2"], "ABBAABBA"),
         ("simple", ["XMDN", "XMDNC", "XRP", "XRN"], 1),
-        ("simple", ["XMRT"], 1),
-        ("simple", ["XMRTC"], 2),
+        ("interdigitated", ["XMRTC", "XMRT"], 2),
         ("pair", ["XML1", "XML2"], "ABABBABA"),
         ("simple", ["XMDD", "XMDO", "XMDP", "XMDPC", "XML1C", "XML2C", "XMDDC", "XMDOC"], 1),
     ],
