@@ -815,3 +815,28 @@ whose netlist no longer fits its pattern as one mirrored line for each unit
 size, between dummies, so the changed devices reach the extracted netlist.
 Both faulted layouts then extract (LVS matched), and the nominal layout is
 unchanged.
+
+Trim DAC stubs too close to the drain columns
+---------------------------------------------
+
+In the first drawing of ``puktrim_trim_dac`` the outer Metal2 tracks of the
+middle bundle sat 0.44 um from the units' drain columns. A stub that leaves
+the opposite unit for such a track ends 0.19 um past its via, so it came
+0.17 um from the drain column's Metal1, against 0.18 um (M1.b, 25 places in
+the kit's DRC run by ``signoff run signoff/puktrim_core.toml --only drc``).
+The outer tracks now sit 0.48 um from the drain columns, and the cell is DRC
+clean.
+
+Wire loads in the trim decks refused by LVS
+-------------------------------------------
+
+``cells/puktrim_trim_dac.spice`` and ``cells/puktrim_trim_ref.spice`` still
+carry their estimated wire loads (``Cw1`` and up) now that both cells are
+drawn. ``signoff run signoff/puktrim_core.toml --only lvs`` refused them as
+ideal elements, although ``signoff extract`` matched the devices. The layout
+script writes copies of the two decks without the lines marked "estimated
+wire load" to ``build/schematic``, and the core configuration points LVS of
+these two cells at the copies. Both cells then matched. The copies can go
+once the wire loads leave the decks, because the extracted netlists bring the
+drawn wiring's own capacitance.
+
