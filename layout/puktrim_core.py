@@ -760,9 +760,6 @@ def draw_dac(name):
         raise LayoutError(f"{name}: expected one series device on {bias} besides the units and switches")
     series = series[0]
     lines = dac_lines(units)
-    by_drain = {}
-    for device in units:
-        by_drain.setdefault(device["d"], []).append(device)
 
     unit = {"kind": "nmos", "w": 1000, "l": 40000, "ng": 1, "name": "unit"}
     cell, active, columns, gates = transistor(drawing, unit)
