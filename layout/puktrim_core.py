@@ -5,13 +5,16 @@ import klayout.db as db
 
 ROOT = Path.cwd()
 GDS_DIR = ROOT / "build" / "gds"
+SCHEMATIC_DIR = ROOT / "build" / "schematic"
 
 # LAYERS
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
 METAL2 = (10, 0)
+METAL2_PIN = (10, 2)
 PSD = (14, 0)
 VIA1 = (19, 0)
 VIA2 = (29, 0)
@@ -39,7 +42,8 @@ CHANNEL_GAP = 800           # widest line to the first strap
 GRID = 5
 FINGER_MAX = 10000          # the PCell's widest finger
 
-RAIL = {"nmos": "vss", "pmos": "vdd"}
+RAIL = {"nmos": "vss", "pmos": "vdd", "rppd": "vss"}
+CELLS = ["puktrim_ota", "puktrim_cmfb_amp", "puktrim_trim_dac", "puktrim_trim_ref"]
 
 
 # PLACEMENT PLAN
@@ -61,12 +65,21 @@ PLANS = {
         ("centroid", ["XMQ3", "XMQ4", "XMQ5"], "CCCBAACBBACCC"),
         ("simple", ["XMQ5C"], 1),
     ],
+    "puktrim_trim_ref": [
+        ("pair", ["XMR1", "XMR2"], "ABBAABBA"),
+        ("simple", ["XMDN", "XMDNC", "XRP", "XRN"], 1),
+        ("interdigitated", ["XMRTC", "XMRT"], 2),
+        ("pair", ["XML1", "XML2"], "ABABBABA"),
+        ("simple", ["XMDD", "XMDO", "XMDP", "XMDPC", "XML1C", "XML2C", "XMDDC", "XMDOC"], 1),
+    ],
 }
 
 # Pairs whose centroid offset is printed
 MATCHED = {
     "puktrim_ota": [("XM1", "XM2"), ("XM9", "XM10")],
     "puktrim_cmfb_amp": [("XME1", "XME2"), ("XMQ3", "XMQ4")],
+    "puktrim_trim_dac": [("c3", "cb2+cb1+cb0"), ("c3", "vbdac"), ("c6", "c0")],
+    "puktrim_trim_ref": [("XMR1", "XMR2"), ("XML1", "XML2")],
 }
 
 
@@ -85,7 +98,7 @@ def number(text):
     return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
 
 
-def read_netlist(path, cell):
+def read_cards(path):
     lines = []
     for raw in path.read_text().splitlines():
         raw = raw.split(";")[0].split("$ ")[0].rstrip()
@@ -94,27 +107,57 @@ def read_netlist(path, cell):
         elif raw.strip() and not raw.lstrip().startswith("*"):
             lines.append(raw.strip())
 
-    ports, devices, inside = None, {}, False
+    circuits, current = {}, None
     for line in lines:
         tokens = line.split()
         keyword = tokens[0].lower()
-        if keyword == ".subckt" and tokens[1] == cell:
-            ports, inside = tokens[2:], True
+        if keyword == ".subckt":
+            current = tokens[1]
+            circuits[current] = (tokens[2:], [])
         elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("xm"):
-            nodes = [token for token in tokens[1:] if "=" not in token]
-            params = dict(token.lower().split("=", 1) for token in tokens[1:] if "=" in token)
-            drain, gate, source, bulk, model = nodes[:5]
-            kind = "pmos" if "pmos" in model else "nmos"
-            devices[tokens[0].upper()] = {
-                "name": tokens[0], "kind": kind, "model": model,
-                "d": drain, "g": gate, "s": source, "b": bulk,
-                "w": number(params["w"]), "l": number(params["l"]),
-                "m": int(number(params.get("m", "1"))), "ng": int(number(params.get("ng", "1"))),
-            }
-    if ports is None:
+            current = None
+        elif current:
+            circuits[current][1].append(tokens)
+    return circuits
+
+
+def read_netlist(path, cell):
+    circuits = read_cards(path)
+    if cell not in circuits:
         raise LayoutError(f"{path}: no .subckt {cell}")
+    ports = circuits[cell][0]
+    devices = {}
+
+    # Subcircuit instances are flattened, their devices named INSTANCE/DEVICE.
+    def walk(name, prefix, nets):
+        for tokens in circuits[name][1]:
+            if tokens[0][0] not in "xX":
+                continue
+            nodes = [nets.get(token, prefix + token) for token in tokens[1:] if "=" not in token]
+            params = dict(token.lower().split("=", 1) for token in tokens[1:] if "=" in token)
+            model = [token for token in tokens[1:] if "=" not in token][-1]
+            instance = prefix + tokens[0].upper()
+            if model in circuits:
+                walk(model, instance + "/", dict(zip(circuits[model][0], nodes[:-1])))
+            elif model == "rppd":
+                first, second, bulk = nodes[:3]
+                devices[instance] = {
+                    "name": instance, "kind": "rppd", "model": model, "a": first, "b": bulk, "c": second,
+                    "w": number(params["w"]), "l": number(params["l"]), "m": int(number(params.get("m", "1"))),
+                }
+            elif "mos" in model:
+                drain, gate, source, bulk = nodes[:4]
+                kind = "pmos" if "pmos" in model else "nmos"
+                devices[instance] = {
+                    "name": instance, "kind": kind, "model": model,
+                    "d": drain, "g": gate, "s": source, "b": bulk,
+                    "w": number(params["w"]), "l": number(params["l"]),
+                    "m": int(number(params.get("m", "1"))), "ng": int(number(params.get("ng", "1"))),
+                }
+            else:
+                raise LayoutError(f"{path}: {tokens[0]} uses {model}, which the layout cannot draw")
+
+    walk(cell, "", {})
     return ports, devices
 
 
@@ -224,6 +267,8 @@ def row_lines(style, names, option, devices):
             lines.append(line)
         return lines
 
+    resistors = [devices[name] for name in names if devices[name]["kind"] == "rppd"]
+    names = [name for name in names if devices[name]["kind"] != "rppd"]
     counts = {name: devices[name]["m"] for name in names}
     if style == "interdigitated":
         sequence = mirrored_sequence(names, counts)
@@ -231,8 +276,11 @@ def row_lines(style, names, option, devices):
         sequence = [name for name in names for _ in range(counts[name])]
     else:
         raise LayoutError(f"unknown row style {style}")
-    return [[unit_of(devices[name], nm(devices[name]["w"]), device_nets(devices[name])) for name in line]
-            for line in split(sequence, option)]
+    lines = [[unit_of(devices[name], nm(devices[name]["w"]), device_nets(devices[name])) for name in line]
+             for line in split(sequence, option)]
+    if resistors:
+        lines[-1].append(stack_of(resistors))
+    return lines
 
 
 # DRAWING
@@ -320,7 +368,7 @@ def draw_cell(name):
     for line in lines:
         x = 0
         for unit in line:
-            cell, active, columns, gates = transistor(drawing, unit)
+            cell, active, columns, gates = (resistor_stack if unit["kind"] == "rppd" else transistor)(drawing, unit)
             unit.update(cell=cell, active=active, columns=columns, gates=gates, x=x)
             x += active.width() + UNIT_GAP
         line_width = x - UNIT_GAP
@@ -342,8 +390,8 @@ def draw_cell(name):
     for line in lines:
         kind = line[0]["kind"]
         height = max(unit["active"].height() for unit in line)
-        source_nets = sorted({unit["nets"][key] for unit in line for key in ("s", "d")})
-        gate_nets = sorted({unit["nets"]["g"] for unit in line})
+        source_nets = sorted({net for unit in line for net in below_nets(unit)})
+        gate_nets = sorted({net for unit in line for net in above_nets(unit)})
         if previous is not None:
             ties.append((previous, y))
             y += TIE
@@ -367,7 +415,8 @@ def draw_cell(name):
         for unit in line:
             x = line_left + unit["x"] - unit["active"].left
             drawing.place(unit["cell"], x, base - unit["active"].bottom)
-            wire_unit(drawing, unit, x, base - unit["active"].bottom, sd_track, gate_track)
+            (wire_stack if unit["kind"] == "rppd" else wire_unit)(
+                drawing, unit, x, base - unit["active"].bottom, sd_track, gate_track)
             middle = unit["active"].center()
             centres.setdefault(unit["name"], []).append((x + middle.x, base - unit["active"].bottom + middle.y))
 
@@ -459,8 +508,8 @@ def draw_cell(name):
 
 def centroid_offset(centres, first, second):
     means = []
-    for name in (first, second):
-        points = centres[name]
+    for group in (first, second):
+        points = [point for name in group.split("+") for point in centres[name]]
         means.append((sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points)))
     return (means[1][0] - means[0][0]) / 1000, (means[1][1] - means[0][1]) / 1000
 
@@ -492,16 +541,474 @@ def wire_unit(drawing, unit, x, base, sd_track, gate_track):
         drawing.via1(gate_x, track_y)
 
 
+# RESISTOR STACK
+# The resistors lie as rotated rppd strips, one above the other, between a
+# dummy strip at each side. Strips share their pSD, SalBlock and EXTBlock,
+# and their heads sit Gat.b apart. The first resistor's outer end leaves
+# downwards and the second's upwards, on Metal1 outside the dummies' heads,
+# and their shared end leaves downwards at the right.
+STRIP_PITCH = 1180
+STACK_REACH = 900           # head to the outer Metal1 riser
+
+
+def stack_of(resistors):
+    if len(resistors) != 2:
+        raise LayoutError("a resistor stack holds two resistors")
+    first, second = resistors
+    shared = ({first["a"], first["c"]} & {second["a"], second["c"]}) - {"vss"}
+    if len(shared) != 1 or any((device["w"], device["l"]) != (first["w"], first["l"]) for device in resistors):
+        raise LayoutError(f"{first['name']} and {second['name']} must be equal and share one end")
+    shared = shared.pop()
+    low = first["c"] if first["a"] == shared else first["a"]
+    high = second["c"] if second["a"] == shared else second["a"]
+    return {"kind": "rppd", "name": "resistors", "w": nm(first["w"]), "l": nm(first["l"]),
+            "bulk": first["b"], "nets": {"low": low, "high": high, "shared": shared}}
+
+
+def below_nets(unit):
+    if unit["kind"] == "rppd":
+        return [unit["nets"]["low"], unit["nets"]["shared"], unit["bulk"]]
+    return [unit["nets"]["s"], unit["nets"]["d"]]
+
+
+def above_nets(unit):
+    if unit["kind"] == "rppd":
+        return [unit["nets"]["high"], unit["bulk"]]
+    return [unit["nets"]["g"]]
+
+
+def resistor_stack(drawing, unit):
+    params = {"w": f"{unit['w'] / 1000:g}u", "l": f"{unit['l'] / 1000:g}u", "b": "0", "ps": "0.18u"}
+    strip = drawing.pcell("rppd", params)
+    layout = drawing.layout
+    cell = layout.create_cell(f"resistors_{unit['nets']['low']}_{unit['nets']['high']}")
+    heads = db.Region(strip.begin_shapes_rec(drawing.layer(METAL1))).merged()
+    heads = sorted((polygon.bbox() for polygon in heads.each()), key=lambda box: box.bottom)
+    outline = strip.bbox()
+    if len(heads) != 2:
+        raise LayoutError(f"the rppd PCell drew {len(heads)} Metal1 heads")
+
+    # strips, rotated so that the body runs along x
+    shift = outline.top
+    rotated = [db.Trans(1, False, shift, index * STRIP_PITCH) for index in range(4)]
+    for trans in rotated:
+        cell.insert(db.CellInstArray(strip.cell_index(), trans))
+    right_head = rotated[0] * heads[0]
+    left_head = rotated[0] * heads[1]
+    length = left_head.left - STACK_REACH, right_head.right + STACK_REACH
+    bottom = (rotated[0] * outline).bottom
+    top = (rotated[3] * outline).top
+    metal = cell.shapes(drawing.layer(METAL1))
+
+    def box(x0, y0, x1, y1):
+        metal.insert(db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    # dummies to the bulk, at both ends, down from the first strip and up from the last
+    for head in (left_head, right_head):
+        box(head.left, bottom, head.right, head.top)
+        box(head.left, head.bottom + 3 * STRIP_PITCH, head.right, top)
+
+    # the resistors' ends
+    middle = (left_head.bottom + left_head.top) // 2
+    riser = STUB // 2
+    low_y = middle + STRIP_PITCH
+    high_y = middle + 2 * STRIP_PITCH
+    box(length[0], low_y - 280, left_head.right, low_y + 280)
+    box(length[0], bottom, length[0] + 2 * riser, low_y + 280)
+    box(length[0], high_y - 280, left_head.right, high_y + 280)
+    box(length[0], high_y - 280, length[0] + 2 * riser, top)
+    box(right_head.left, right_head.bottom + STRIP_PITCH, right_head.right, right_head.top + 2 * STRIP_PITCH)
+    box(right_head.left, low_y - 280, length[1], low_y + 280)
+    box(length[1] - 2 * riser, bottom, length[1], low_y + 280)
+
+    unit["ports"] = {
+        "below": [(unit["nets"]["low"], length[0] + riser), (unit["bulk"], left_head.center().x),
+                  (unit["bulk"], right_head.center().x), (unit["nets"]["shared"], length[1] - riser)],
+        "above": [(unit["nets"]["high"], length[0] + riser), (unit["bulk"], left_head.center().x),
+                  (unit["bulk"], right_head.center().x)],
+    }
+    active = db.Box(length[0], bottom, length[1], top)
+    return cell, active, [], []
+
+
+def wire_stack(drawing, unit, x, base, sd_track, gate_track):
+    for net, port_x in unit["ports"]["below"]:
+        column_x = x + port_x
+        track_y = sd_track[net]
+        drawing.box(METAL1, column_x - STUB // 2, track_y - TRACK // 2, column_x + STUB // 2,
+                    base + unit["active"].bottom + 200)
+        drawing.via1(column_x, track_y)
+    for net, port_x in unit["ports"]["above"]:
+        column_x = x + port_x
+        track_y = gate_track[net]
+        drawing.box(METAL1, column_x - STUB // 2, base + unit["active"].top - 200, column_x + STUB // 2,
+                    track_y + TRACK // 2)
+        drawing.via1(column_x, track_y)
+
+
+# TRIM DAC
+# The unit lines stack long W=1 L=40 devices across their width. Every line
+# holds a left and a right unit whose drains face a bundle of Metal2 tracks in
+# the middle; the sources sit at the outer edges under the vss Metal1. Two
+# blocks of 28 lines lie between substrate tie strips, so no channel is more
+# than 20 um from a tie (LU.b).
+BLOCK_LINES = 28
+LINE_GAP = 210              # Act.b, the gate poly merges across it
+DUMMY_GAP = 540             # unit line to dummy line, Gat.b between their poly
+BAND_GAP = 820              # unit line to dummy line across the vbdac contact band
+TIE_TO_DUMMY = 460          # tie active to dummy active, over the dummy's poly contacts
+EDGE_GAP = 300              # ring active to unit active
+WIRE = 220                  # Metal2 tracks and Metal3 lines
+WIRE_PITCH = 440
+BUNDLE_EDGE = 480           # drain column to the nearest track, M1.b between stubs and columns
+POLY_CONTACT_STEP = 2000
+PAD = 190                   # half a via pad that meets the minimum metal area
+
+# Slots next to the middle tie, from the middle outwards, as (left, right)
+# drain nets of the lower block; the upper block holds the point mirror. The
+# segment c3 and the binary cells share the middle, so the 31 to 32 step
+# compares units that sit together, and b0's mirror is the half cell's unit.
+DAC_CENTRE = [("cb0", "c3"), ("c3", "cb2"), ("cb2", "c3"), ("c3", "cb1")]
+DAC_MIRROR = {"cb0": "hm", "hm": "cb0"}
+DAC_SPREAD = ["vbdac", "c6", "c5", "c4", "c2", "c1", "c0"]
+DAC_TRACKS = ["vbdac", "hm", "c6", "c5", "c4", "c3", "c2", "c1", "c0", "cb2", "cb1", "cb0"]
+
+# Switch strips, each one PCell with one finger width, listed by cell node
+DAC_STRIPS = [["c6", "c5", "c4", "c3", "c2", "c1", "c0", "cb2"], ["cb1"], ["cb0", "ch"]]
+
+
+def dac_lines(units):
+    counts = {}
+    for device in units:
+        counts[device["d"]] = counts.get(device["d"], 0) + 1
+    lower = []
+    half = {net: count // 2 for net, count in counts.items() if net in DAC_SPREAD}
+    sequence = spread(DAC_SPREAD, half)
+    outer = BLOCK_LINES - len(DAC_CENTRE)
+    if len(sequence) != 2 * outer:
+        raise LayoutError(f"the spread units fill {len(sequence)} slots of the lower block's {2 * outer}")
+    for index in range(outer):
+        lower.append((sequence[2 * index], sequence[2 * index + 1]))
+    lower += DAC_CENTRE[::-1]
+    upper = [(DAC_MIRROR.get(right, right), DAC_MIRROR.get(left, left)) for left, right in lower[::-1]]
+    lines = lower + upper
+
+    drawn = {}
+    for line in lines:
+        for net in line:
+            drawn[net] = drawn.get(net, 0) + 1
+    if drawn != counts:
+        raise LayoutError(f"the unit plan draws {drawn}, the netlist has {counts}")
+    return lines
+
+
+def pad_via1(drawing, x, y, metal1=True, metal2=True):
+    drawing.via1(x, y)
+    if metal1:
+        drawing.box(METAL1, x - PAD, y - PAD, x + PAD, y + PAD)
+    if metal2:
+        drawing.box(METAL2, x - PAD, y - PAD, x + PAD, y + PAD)
+
+
+def pin(drawing, spec, net, x0, y0, x1, y1):
+    drawing.box(spec, x0, y0, x1, y1)
+    drawing.top.shapes(drawing.layer(spec)).insert(db.Text(net, db.Trans((x0 + x1) // 2, (y0 + y1) // 2)))
+
+
+def ring(drawing, left, bottom, right, top):
+    """Substrate ring whose tap actives span left..right and bottom..top."""
+    tie(drawing, "nmos", left, right, bottom)
+    tie(drawing, "nmos", left, right, top - TIE)
+    side = drawing.pcell("ptap1", {"w": f"{TIE / 1000:g}u", "l": f"{(top - bottom - 2 * TIE) / 1000:g}u"})
+    drawing.place(side, left, bottom + TIE)
+    drawing.place(side, right - TIE, bottom + TIE)
+    for x in (left, right - TIE):
+        drawing.box(METAL1, x + TIE_METAL[0], bottom + TIE_METAL[0], x + TIE_METAL[1], top - TIE + TIE_METAL[1])
+
+
+def strip_tie(drawing, left, right, y):
+    """A tie strip inside the ring from left to right, active bottom at y."""
+    tie(drawing, "nmos", left + TRACK, right - TRACK, y, metal=(left - TIE + TIE_METAL[0], right + TIE - TIE_METAL[0]))
+    drawing.box(PSD, left, y - 30, right, y + TIE + 30)
+
+
+def gate_contacts(drawing, x0, x1, y):
+    """Poly contacts along a gate from x0 to x1, the row's bottom at y."""
+    span = x1 - x0 - 2 * 300 - CONTACT
+    count = span // POLY_CONTACT_STEP + 1
+    for index in range(count):
+        x = on_grid(x0 + 300 + (index * span // (count - 1) if count > 1 else span // 2))
+        drawing.box(CONT, x, y, x + CONTACT, y + CONTACT)
+
+
+def draw_dac(name):
+    ports, devices = read_netlist(ROOT / "cells" / f"{name}.spice", name)
+    drawing = Drawing(name)
+    for device in devices.values():
+        if device["kind"] != "nmos" or device["b"] != "vss":
+            raise LayoutError(f"{device['name']}: the DAC draws only NMOS on vss")
+
+    # DEVICES
+    units = [device for device in devices.values() if nm(device["l"]) == 40000 and nm(device["w"]) == 1000]
+    bias = {device["g"] for device in units}
+    if len(bias) != 1 or any(device["s"] != "vss" for device in units):
+        raise LayoutError(f"{name}: the units do not share one gate and vss")
+    bias = bias.pop()
+    switches = [device for device in devices.values() if nm(device["l"]) == 500]
+    series = [device for device in devices.values() if device not in units and device not in switches]
+    if len(series) != 1 or series[0]["g"] != bias:
+        raise LayoutError(f"{name}: expected one series device on {bias} besides the units and switches")
+    series = series[0]
+    lines = dac_lines(units)
+
+    unit = {"kind": "nmos", "w": 1000, "l": 40000, "ng": 1, "name": "unit"}
+    cell, active, columns, gates = transistor(drawing, unit)
+    width = active.width()
+    gate = gates[0]
+
+    # COLUMNS, LEFT TO RIGHT
+    left_x = TIE + EDGE_GAP
+    left_drain = left_x + columns[1].center().x
+    tracks = {net: left_drain + BUNDLE_EDGE + WIRE_PITCH * index for index, net in enumerate(DAC_TRACKS)}
+    right_drain = tracks[DAC_TRACKS[-1]] + BUNDLE_EDGE
+    right_x = right_drain - columns[0].center().x
+    right_end = right_x + width
+    ring_right = right_end + EDGE_GAP + TIE
+    track_points = {net: [] for net in DAC_TRACKS}
+    sheets = [(left_x + gate.left, left_x + gate.right), (right_x + gate.left, right_x + gate.right)]
+
+    # ROWS, BOTTOM TO TOP
+    y = TIE + TIE_TO_DUMMY
+    dummies, bands, line_y, ties = [(y, -1)], [], [], []
+    y += 1000 + DUMMY_GAP
+    for block in range(2):
+        if block:
+            dummies.append((y, -1))
+            y += 1000 + BAND_GAP
+            bands.append((y, -1))
+        for _ in range(BLOCK_LINES):
+            line_y.append(y)
+            y += 1000 + LINE_GAP
+        y -= LINE_GAP
+        if not block:
+            bands.append((y, 1))
+            y += BAND_GAP
+        else:
+            y += DUMMY_GAP
+        dummies.append((y, 1))
+        y += 1000 + TIE_TO_DUMMY
+        ties.append(y)
+        y += TIE + TIE_TO_DUMMY
+    array_top = ties[-1] + TIE
+
+    # UNIT LINES
+    centres = {}
+    for (left_net, right_net), base in zip(lines, line_y):
+        drawing.place(cell, left_x - active.left, base - active.bottom)
+        drawing.place(cell, right_x - active.left, base - active.bottom)
+        for net, x, drain, stub_y, reach in ((left_net, left_x, left_drain, base + 860, 1),
+                                             (right_net, right_x, right_drain, base + 140, -1)):
+            track = tracks[net]
+            drawing.box(METAL1, drain - reach * 80, stub_y - 140, track + reach * PAD, stub_y + 140)
+            drawing.via1(track, stub_y)
+            track_points[net].append(stub_y)
+            centres.setdefault(net, []).append((x + width // 2, base + 500))
+
+    # DUMMY LINES
+    # Dummies are shorted whole (gate, drain and source on vss), so LVS drops
+    # them; their poly stays apart from the vbdac sheet by Gat.b.
+    for base, side in dummies:
+        drawing.place(cell, left_x - active.left, base - active.bottom)
+        drawing.place(cell, right_x - active.left, base - active.bottom)
+        if side < 0:
+            poly, contact, metal = (base - 370, base), base - 300, (base - TIE_TO_DUMMY - TIE_METAL[0] - 100, base + 1000)
+        else:
+            poly, contact, metal = (base + 1000, base + 1370), base + 1140, (base, base + 1000 + TIE_TO_DUMMY + TIE_METAL[0] + 100)
+        for x0, x1 in sheets:
+            drawing.box(GATPOLY, x0, poly[0], x1, poly[1])
+            gate_contacts(drawing, x0, x1, contact)
+        drawing.box(METAL1, left_x + columns[0].left, metal[0], right_x + columns[1].right, metal[1])
+
+    # VBDAC BANDS
+    for base, side in bands:
+        if side > 0:
+            poly, metal = (base, base + 455), base + 200
+        else:
+            poly, metal = (base - 455, base), base - 410
+        for x0, x1 in sheets:
+            drawing.box(GATPOLY, x0, poly[0], x1, poly[1])
+            gate_contacts(drawing, x0, x1, metal + 25)
+        drawing.box(METAL1, sheets[0][0] + 100, metal, sheets[1][1] - 100, metal + 210)
+        drawing.via1(tracks[bias], metal + 105)
+        track_points[bias].append(metal + 105)
+
+    # TIES AND VSS
+    for tie_y in ties:
+        strip_tie(drawing, TIE, ring_right - TIE, tie_y)
+    drawing.box(METAL1, TIE_METAL[0], TIE_METAL[0], left_x + columns[0].right, array_top)
+    drawing.box(METAL1, right_x + columns[1].left, TIE_METAL[0], ring_right - TIE_METAL[0], array_top)
+
+    # SWITCHES AND THE SERIES DEVICE
+    # Above the array a channel of Metal3 lines carries each cell node from its
+    # track to its switch columns, and the folded nodes run above the channel.
+    by_node = {}
+    for device in switches:
+        by_node.setdefault(device["s"], {})[device["d"]] = device
+    folds = sorted({device["d"] for device in switches})
+    if len(folds) != 2 or any(set(pair) != set(folds) for pair in by_node.values()):
+        raise LayoutError(f"{name}: every cell node must have one switch to each of {', '.join(folds)}")
+    plus, minus = "foldp", "foldn"
+    right_going = [node for strip in DAC_STRIPS for node in strip]
+    if sorted(right_going) != sorted(by_node):
+        raise LayoutError(f"{name}: the switch strips hold {sorted(right_going)}, the netlist {sorted(by_node)}")
+    levels = {}
+    first_level = array_top + 500
+    for index, net in enumerate(right_going):
+        levels[net] = first_level + WIRE_PITCH * index
+    levels[minus] = first_level + WIRE_PITCH * len(right_going)
+    levels[plus] = levels[minus] + WIRE_PITCH
+    # The series device's source and the bias go left from the first tracks
+    # and share the levels of nodes that start two tracks further right.
+    left_levels = {series["s"]: levels[DAC_TRACKS[3]], bias: levels[DAC_TRACKS[2]]}
+    switch_bottom = levels[plus] + 800
+    via_y = switch_bottom - 300
+    lines3 = {}
+
+    def drop(net, x, level):
+        """Metal2 from a via1 at via_y down to a Metal3 line at level."""
+        drawing.box(METAL2, x - WIRE // 2, level - PAD, x + WIRE // 2, via_y + PAD)
+        drawing.via2(x, level)
+        lines3.setdefault((net, level), []).append(x)
+
+    strip_x = right_x
+    top = switch_bottom
+    for strip in DAC_STRIPS:
+        finger = min(nm(by_node[node][fold]["w"]) for node in strip for fold in folds)
+        columns_nets, finger_gates = [plus], []
+        for node in strip:
+            count = nm(by_node[node][plus]["w"]) // finger
+            for _ in range(2 * count):
+                here = columns_nets[-1]
+                if here == node:
+                    drain = minus if columns_nets[-2] == plus else plus
+                    columns_nets.append(drain)
+                else:
+                    drain = here
+                    columns_nets.append(node)
+                finger_gates.append(by_node[node][drain]["g"])
+        strip_unit = {"kind": "nmos", "w": finger * len(finger_gates), "l": 500, "ng": len(finger_gates),
+                      "name": f"switches {strip[0]}"}
+        strip_cell, strip_active, strip_columns, strip_gates = transistor(drawing, strip_unit)
+        origin_x, origin_y = strip_x - strip_active.left, switch_bottom - strip_active.bottom
+        drawing.place(strip_cell, origin_x, origin_y)
+        active_top = switch_bottom + strip_active.height()
+
+        for net, column in zip(columns_nets, strip_columns):
+            x = origin_x + column.center().x
+            drawing.box(METAL1, x - 105, via_y - 145, x + 105, switch_bottom + 100)
+            drawing.via1(x, via_y)
+            drop(net, x, levels[net])
+
+        # gate contacts, joined on Metal1 and pinned on Metal2
+        contact_y = active_top + 300
+        joins = {}
+        for net, poly in zip(finger_gates, strip_gates):
+            x = origin_x + poly.center().x
+            drawing.box(GATPOLY, origin_x + poly.left, active_top, origin_x + poly.right, contact_y + CONTACT + 70)
+            drawing.box(CONT, x - CONTACT // 2, contact_y, x + CONTACT // 2, contact_y + CONTACT)
+            joins.setdefault(net, []).append(x)
+        for net, xs in joins.items():
+            low, high = min(xs), max(xs)
+            if len(xs) == 1:
+                drawing.box(METAL1, low - 145, contact_y - 50, low + 145, contact_y + 560)
+                pad_via1(drawing, low, contact_y + 400, metal1=False)
+                pin(drawing, METAL2_PIN, net, low - PAD, contact_y + 400 - PAD, low + PAD, contact_y + 400 + PAD)
+                top = max(top, contact_y + 400 + PAD)
+                continue
+            level = contact_y + 80 if high - low < 1000 else contact_y + 780
+            for x in xs:
+                drawing.box(METAL1, x - 130, contact_y - 50, x + 130, level + 130)
+            drawing.box(METAL1, low - 130, level - 130, high + 130, level + 130)
+            middle = on_grid((low + high) // 2)
+            pad_via1(drawing, middle, level, metal1=False)
+            pin(drawing, METAL2_PIN, net, middle - PAD, level - PAD, middle + PAD, level + PAD)
+            top = max(top, level + PAD)
+        strip_x += strip_active.width() + UNIT_GAP
+    if strip_x - UNIT_GAP > right_end:
+        raise LayoutError(f"{name}: the switch strips run {(strip_x - UNIT_GAP - right_end) / 1000:g} um past the array")
+
+    series_unit = {"kind": "nmos", "w": nm(series["w"]), "l": nm(series["l"]), "ng": 1, "name": series["name"]}
+    series_cell, series_active, series_columns, series_gates = transistor(drawing, series_unit)
+    origin_x = left_x + width - series_active.right
+    origin_y = switch_bottom - series_active.bottom
+    drawing.place(series_cell, origin_x, origin_y)
+    for net, column in zip((series["d"], series["s"]), series_columns):
+        x = origin_x + column.center().x
+        drawing.box(METAL1, x - 105, via_y - 145, x + 105, switch_bottom + 100)
+        drawing.via1(x, via_y)
+        drop(net, x, left_levels.get(net, levels.get(net)))
+    gate_x = origin_x + series_gates[0].center().x
+    drawing.box(GATPOLY, gate_x - 150, switch_bottom - 480, gate_x + 150, switch_bottom)
+    drawing.box(CONT, gate_x - 80, switch_bottom - 410, gate_x + 80, switch_bottom - 250)
+    drawing.box(METAL1, gate_x - 130, switch_bottom - 460, gate_x + 600, switch_bottom - 200)
+    drawing.via1(gate_x + 400, switch_bottom - 330)
+    drawing.box(METAL2, gate_x + 400 - WIRE // 2, left_levels[bias] - PAD, gate_x + 400 + WIRE // 2, switch_bottom - 330 + PAD)
+    drawing.via2(gate_x + 400, left_levels[bias])
+    lines3.setdefault((bias, left_levels[bias]), []).append(gate_x + 400)
+
+    # TRACKS UP TO THE CHANNEL
+    for net, x in tracks.items():
+        level = left_levels.get(net, levels.get(net))
+        drawing.via2(x, level)
+        lines3.setdefault((net, level), []).append(x)
+        points = track_points[net] + [level]
+        drawing.box(METAL2, x - WIRE // 2, min(points) - PAD, x + WIRE // 2, max(points) + PAD)
+
+    for (net, level), xs in lines3.items():
+        x0, x1 = min(xs) - PAD, max(xs) + PAD
+        drawing.box(METAL3, x0, level - WIRE // 2, x1, level + WIRE // 2)
+        if net in ports:
+            pin(drawing, METAL3_PIN, net, x0, level - WIRE // 2, x1, level + WIRE // 2)
+
+    # RING
+    ring_top = top + 600 + TIE
+    ring(drawing, 0, 0, ring_right, ring_top)
+    pin(drawing, METAL1_PIN, "vss", TIE_METAL[0], TIE_METAL[0], ring_right - TIE_METAL[0], TIE_METAL[1])
+
+    drawing.centres = centres
+    return drawing
+
+
+# LVS SCHEMATICS
+# The trim cells' decks still carry their estimated wire loads, which LVS
+# refuses as ideal elements. LVS reads copies without them, because the
+# extracted netlist brings the drawn wiring's own capacitance.
+WIRE_LOAD_CELLS = ["puktrim_trim_dac", "puktrim_trim_ref"]
+
+
+def write_schematic(name):
+    kept = []
+    for line in (ROOT / "cells" / f"{name}.spice").read_text().splitlines():
+        if line[:1].lower() == "c" and "estimated wire load" in line:
+            continue
+        kept.append(line)
+    SCHEMATIC_DIR.mkdir(parents=True, exist_ok=True)
+    (SCHEMATIC_DIR / f"{name}.spice").write_text("\n".join(kept) + "\n")
+
+
 def main():
     GDS_DIR.mkdir(parents=True, exist_ok=True)
+    for name in WIRE_LOAD_CELLS:
+        write_schematic(name)
     options = db.SaveLayoutOptions()
     options.write_context_info = False
-    for name in PLANS:
-        drawing = draw_cell(name)
+    for name in CELLS:
+        drawing = draw_dac(name) if name == "puktrim_trim_dac" else draw_cell(name)
         path = GDS_DIR / f"{name}.gds"
         drawing.layout.write(str(path), options)
         box = drawing.top.dbbox()
-        print(f"{name}: {box.width():.2f} x {box.height():.2f} um, {path.relative_to(ROOT)}")
+        print(f"{name}: {box.width():.2f} x {box.height():.2f} um = {box.width() * box.height():.0f} um^2, "
+              f"{path.relative_to(ROOT)}")
         for first, second in MATCHED[name]:
             dx, dy = centroid_offset(drawing.centres, first, second)
             print(f"  {first}/{second} centroid offset {dx:+.2f}, {dy:+.2f} um")
