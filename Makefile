@@ -39,7 +39,6 @@ GDS_DIR   := $(BUILD_DIR)/gds
 CORE_CELLS := puktrim_ota puktrim_cmfb_amp puktrim_trim_dac puktrim_trim_ref
 CORE_GDS   := $(CORE_CELLS:%=$(GDS_DIR)/%.gds)
 CORE_PNG   := $(CORE_CELLS:%=doc/%_layout.png)
-CORE_LVS   := $(BUILD_DIR)/schematic/puktrim_trim_dac.spice $(BUILD_DIR)/schematic/puktrim_trim_ref.spice
 
 .PHONY: layout rules snapshots
 
@@ -47,7 +46,7 @@ layout: $(CORE_GDS)
 
 # The kit's PCell library writes fixed-name files into the temporary folder and deletes them,
 # so each drawing gets a folder of its own to avoid a clash with another drawing at the same time.
-$(CORE_GDS) $(CORE_LVS) &: layout/puktrim_core.py $(CORE_CELLS:%=cells/%.spice)
+$(CORE_GDS) &: layout/puktrim_core.py $(CORE_CELLS:%=cells/%.spice)
 	scratch=$$(mktemp -d) && \
 	  TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/puktrim_core.py; \
 	  status=$$?; rm -rf $$scratch; exit $$status

@@ -87,8 +87,4 @@ XNB0 foldn trimb0 cb0 vss sg13_lv_nmos w=1u l=0.5u
 XPH foldp halfb ch vss sg13_lv_nmos w=1u l=0.5u
 XNH foldn half ch vss sg13_lv_nmos w=1u l=0.5u
 
-* ESTIMATED WIRE LOADS
-Cw1 foldp vss 20f   ; estimated wire load, the DAC sits beside the OTA
-Cw2 foldn vss 20f   ; estimated wire load
-Cw3 vbdac vss 50f   ; estimated wire load, runs under the unit rows
 .ends puktrim_trim_dac

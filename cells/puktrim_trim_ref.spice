@@ -44,10 +44,4 @@ XMDDC diff vbpc d1  vdd sg13_lv_pmos w=4u l=2u m=2
 XMDO  d2   diff vdd vdd sg13_lv_pmos w=4u l=8u
 XMDOC vbdac vbpc d2 vdd sg13_lv_pmos w=4u l=2u
 
-* ESTIMATED WIRE LOADS
-Cw1 vbdac vss 10f   ; estimated wire load, to the DAC
-Cw2 gn vss 5f       ; estimated wire load
-Cw3 gp vss 5f       ; estimated wire load
-Cw4 diff vss 5f     ; estimated wire load
-Cw5 dio vss 5f      ; estimated wire load
 .ends puktrim_trim_ref

@@ -831,12 +831,8 @@ Wire loads in the trim decks refused by LVS
 -------------------------------------------
 
 ``cells/puktrim_trim_dac.spice`` and ``cells/puktrim_trim_ref.spice`` still
-carry their estimated wire loads (``Cw1`` and up) now that both cells are
-drawn. ``signoff run signoff/puktrim_core.toml --only lvs`` refused them as
-ideal elements, although ``signoff extract`` matched the devices. The layout
-script writes copies of the two decks without the lines marked "estimated
-wire load" to ``build/schematic``, and the core configuration points LVS of
-these two cells at the copies. Both cells then matched. The copies can go
-once the wire loads leave the decks, because the extracted netlists bring the
-drawn wiring's own capacitance.
-
+carried their estimated wire loads (``Cw1`` and up) when both cells were
+first drawn, and ``signoff run signoff/puktrim_core.toml --only lvs`` refused
+them as ideal elements. A drawn block loses its estimated wire loads, because
+the extracted netlist brings the drawn wiring's own capacitance, so the loads
+left both decks.

@@ -5,7 +5,6 @@ import klayout.db as db
 
 ROOT = Path.cwd()
 GDS_DIR = ROOT / "build" / "gds"
-SCHEMATIC_DIR = ROOT / "build" / "schematic"
 
 # LAYERS
 ACTIV = (1, 0)
@@ -979,27 +978,8 @@ def draw_dac(name):
     return drawing
 
 
-# LVS SCHEMATICS
-# The trim cells' decks still carry their estimated wire loads, which LVS
-# refuses as ideal elements. LVS reads copies without them, because the
-# extracted netlist brings the drawn wiring's own capacitance.
-WIRE_LOAD_CELLS = ["puktrim_trim_dac", "puktrim_trim_ref"]
-
-
-def write_schematic(name):
-    kept = []
-    for line in (ROOT / "cells" / f"{name}.spice").read_text().splitlines():
-        if line[:1].lower() == "c" and "estimated wire load" in line:
-            continue
-        kept.append(line)
-    SCHEMATIC_DIR.mkdir(parents=True, exist_ok=True)
-    (SCHEMATIC_DIR / f"{name}.spice").write_text("\n".join(kept) + "\n")
-
-
 def main():
     GDS_DIR.mkdir(parents=True, exist_ok=True)
-    for name in WIRE_LOAD_CELLS:
-        write_schematic(name)
     options = db.SaveLayoutOptions()
     options.write_context_info = False
     for name in CELLS:
