@@ -1,8 +1,6 @@
 puktrim drawn core, open-loop DC gain and CM loop phase margin
 .include ../cells/puktrim_bias.spice
 .include ../cells/puktrim_cmfb_sense.spice
-.include ../cells/puktrim_trim_ref.spice
-.include ../cells/puktrim_trim_dac.spice
 .include ../cells/puktrim_switch.spice
 .include ../cells/puktrim_comparator.spice
 .include core_open.inc

@@ -836,3 +836,87 @@ first drawn, and ``signoff run signoff/puktrim_core.toml --only lvs`` refused
 them as ideal elements. A drawn block loses its estimated wire loads, because
 the extracted netlist brings the drawn wiring's own capacitance, so the loads
 left both decks.
+
+A trim that can be drawn
+------------------------
+
+The previous DAC had 65 unit stacks of six W=1 L=10 devices and a replica
+of 160 stacks on ``vbdac``, about 13,500 um2 of gate and 1,350 gates once
+drawn, and the replica was that large only so that ``vbdac`` settled before
+the first decision. We first looked at a MOS current-division (M-2M) ladder
+fed with 64 Iu, and then built a segmented unit array with a smaller bias
+diode instead. The exploration decks below ran outside the project benches
+(kit mismatch sections, seeds 1 to N, schematic), and their figures are
+nominal unless a sigma is given.
+
+The ladder failed on the thin oxide's gate current:
+
+- A bare ladder of 22 units, each eight W=1.2 L=10 devices in series, with
+  an ideal 0.64 uA root sink and the branch ends at 0.6 V, gave a 31 to 32
+  step of 1.13 to 1.15 LSB at tt for a common gate between 0.6 and 0.85 V,
+  and 1.67 to 1.78 LSB at ff_hot. The ladder's gate current was 5.7 to
+  7.1 nA at tt and 29 to 33 nA at ff_hot, against a unit current of about
+  10 nA. It hardly falls with the gate voltage, because the root sink fixes
+  the current, so the root node follows the gate and the units keep their
+  gate-to-channel voltage.
+- A W=10 L=10 sg13_lv NMOS at 0.3 V of drain passes 1.7, 25 and 211 pA/um2
+  of gate current at 0.3, 0.6 and 0.9 V of gate at ff_hot (0.22, 3.9 and
+  36 pA/um2 at tt). A ladder needs its units in strong inversion for
+  matching, where its gate sits near 0.9 V, and the first split then
+  carries 64 times its error into the 31 to 32 step.
+- At 0.85 V of gate the 31 to 32 step had a sigma of 0.069 LSB over six
+  draws at tt on top of the 1.19 LSB mean, so the gate current dominates.
+
+A binary array of unit devices keeps the gate near 0.2 V, but the 31 to 32
+step then switches all 63 units, and its sigma is sqrt(63) times the unit's.
+Single W=1 units under an ideal bias gave 0.089 and 0.075 LSB at tt for
+L=60 and L=80 (20 draws), and 0.103 and 0.086 LSB at ss_cold, so a
+quarter-LSB 3-sigma band needs more than 110 um2 a unit. With the three
+upper bits decoded into seven thermometer segments of eight units, the step
+switches one segment against the 4, 2 and 1 unit cells, 15 units, and its
+sigma falls by about two. W=1 L=40 segmented units gave 0.062, 0.053 and
+0.045 LSB at ss_cold, tt and ff_hot under an ideal bias.
+
+Sizing of the array:
+
+- The unit current is Iu = s gm1 / 2, about 10 nA for a 0.44 mV step. At
+  W=1.2 L=48 the unit sits in moderate inversion, with ``vbdac`` at 0.10 V
+  (ff_hot) to 0.25 V (ss_cold), where its gate current is about 0.1 nA and
+  the same for every unit, so it scales the DAC and leaves the steps equal.
+- In the ``dac`` bench (whole reference, 30 draws of seed 11), W=1 L=40
+  units with equal switches left the band at 0.745 LSB at ss_cold; W=1.2
+  L=48 units gave 0.796 to 1.186 LSB (seed 5: 0.870 to 1.134).
+- Each steering switch has one W=1 L=0.5 finger a unit. With one W=1
+  switch per cell the segment's switch dropped tens of millivolts more than
+  the binary cells', and the units' drain conductance (about 20 %/V at this
+  length) took 3.5 % off the step. Single wide fingers left 3 % at ss_cold
+  through the narrow-width effect. With fingers the nominal step is 1.000
+  LSB at every corner.
+- 48 diode units carry the reference's 48 Iu, so the gate charges with
+  0.46 uA. With 16 units of L=80 the array's current was still 33 % low
+  20 us after the supply ramp. ``calibrate_offset`` with ``pgood`` at the
+  ramp end gives a scale error before the first decision of 0.074, 0.036 and
+  0.178 % at tt, ss_cold and ff_hot (schematic).
+- Two units in series gave 0.45 LSB for the half cell, and a unit split
+  under two equal devices 0.45 too, because a stack's extra source and drain
+  edges weaken it. The half cell is one unit under a W=1.2 L=35 device, 0.49
+  to 0.51 LSB over the corners.
+
+The reference keeps the full-width replica pair and its 3 uA tail. Its
+current difference gm1 dV is halved into the 48 diode units, so the step is
+2 dV / 48 for equal gm. Changes against the previous reference:
+
+- dV comes from one 0.6 uA branch from a PMOS copy of ``vbp`` through two
+  rppd halves to an NMOS sink, with ``vcm`` at the middle. With a cascoded
+  sink ``vcm`` carried the 100 nA difference of the two copies at tt. An
+  uncascoded sink sits at the drain voltage of the bias's ``vbp`` pull-down,
+  and ``vcm`` carries 16, -3.5 and 31 nA at tt, ss_cold and ff_hot.
+- With a one-to-one difference mirror dV was 8.5 mV, and the replica's own
+  offset gave a step sigma of 4 % over ten draws. Two to one doubles dV to
+  about 17 mV for 2.4 %. The difference costs no supply current, because it
+  is part of the tail's.
+- A quarter-size tail cascode lowered the step by 4 % and a half-size load
+  mirror by 13 % through the replica's drain voltages, so both stay as the
+  OTA's.
+- The reference draws 4.03 to 4.10 uA from ``vdd`` over the corners, against
+  5.55 uA before.
