@@ -64,17 +64,17 @@ CONFIGS  := $(wildcard signoff/*.toml)
 
 .PHONY: sim test
 
-# Signoff refuses a single sample, so sim runs two draws of a seed with a real raw offset.
-SIM_SEED ?= 2
-SIM_DIR  := $(BUILD_DIR)/signoff/sim
+# Signoff refuses a single sample, so sim runs two draws of a seed with a real raw offset. The bench
+# offset is calibrated on the nominal draw.
+SIM_SEED   ?= 2
+SIM_OFFSET ?= 0.008
+SIM_DIR    := $(BUILD_DIR)/signoff/sim
 
 sim: build
-	$(SIGNOFF) sim signoff/puktrim.toml system --corner tt --samples 2 --seed $(SIM_SEED) --out $(SIM_DIR) -j 2
-	@set -e; for run in $(SIM_DIR)/spec/system/tt_sample_*; do \
-	  awk -v run=$${run##*/} '/^offset_before_mv =/ {raw = $$3} /^offset_after_mv =/ {trimmed = $$3} \
-	    END {if (raw == "" || trimmed == "") {print run ": no offsets printed"; exit 1} \
-	         printf "%s: offset %.3f mV raw, %.3f mV trimmed\n", run, raw, trimmed}' $$run/run.log; \
-	done
+	mkdir -p $(BUILD_DIR)/signoff
+	$(SIGNOFF) sim signoff/puktrim.toml system --corner tt --samples 2 --seed $(SIM_SEED) --out $(SIM_DIR) -j 2 > $(SIM_DIR).log 2>&1 || true
+	$(SIGNOFF) sim signoff/puktrim.toml calibrate_offset --corner tt --at vos=$(SIM_OFFSET) --out $(SIM_DIR)-offset >> $(SIM_DIR).log 2>&1 || true
+	$(PYTHON) scripts/sim_summary.py $(SIM_DIR) --offset-folder $(SIM_DIR)-offset --corner tt --seed $(SIM_SEED) --samples 2 --offset $(SIM_OFFSET)
 
 test: build
 	$(PYTHON) -m pytest -q
@@ -87,23 +87,25 @@ test: build
 crossings: $(COSIM_VVP) layout
 	$(PYTHON) scripts/crossings.py -j 2
 
-# A stored code replayed at -20 and 85 C: mismatch draws calibrated at 27 C, and bench offsets of
-# +10 and -10 mV calibrated at 27, -20 and 85 C, about 2.5 CPU-minutes a case.
+# A stored code replayed from -20 to 85 C: mismatch draws and bench offsets of -12, -6, +6 and +12 mV,
+# calibrated at each corner's own temperature.
+RECAL_CORNERS ?= tt ss_cold ff_hot
 RECAL_SAMPLES ?= 5
 RECAL_SEED    ?= 0
 
 recalibration: $(COSIM_VVP) layout
-	$(PYTHON) scripts/recalibration.py document --samples $(RECAL_SAMPLES) --seed $(RECAL_SEED) -j 2
+	$(PYTHON) scripts/recalibration.py document --corners $(RECAL_CORNERS) --samples $(RECAL_SAMPLES) --seed $(RECAL_SEED) -j 2
 
 # MISMATCH SWEEP
 # Outside CI: the system bench over 30 draws at each corner and the recorded draw, about an hour at -j 2.
+MISMATCH_CORNERS ?= tt ss_cold ff_hot
 MISMATCH_SAMPLES ?= 30
 MISMATCH_SEED    ?= 7
 
 .PHONY: mismatch
 
 mismatch: $(COSIM_VVP) layout
-	$(PYTHON) scripts/mismatch.py tt ss_cold ff_hot --samples $(MISMATCH_SAMPLES) --seed $(MISMATCH_SEED) -j 2
+	$(PYTHON) scripts/mismatch.py $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) --seed $(MISMATCH_SEED) -j 2
 
 # MODEL RECORDS
 # Outside CI: the model bench once at each corner, then long charge-amplifier records from the model.

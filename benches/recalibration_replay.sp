@@ -22,6 +22,8 @@ vtrim0 trim0 vss pwl(0 {vdd} 32.3u {vdd} 32.302u {vdd*(stored_code-2*floor(store
 
 * REPLAYS
 * The mismatch draw is made once when the deck is read, so every temperature sees the same devices.
+* The first replay runs at the calibration temperature. scripts/recalibration.py writes one block
+* for each further temperature in place of the marker line.
 .control
 tran 20n 48u 0 100n
 let vod = v(outp)-v(outn)
@@ -34,29 +36,6 @@ let replay_residual_mv = 1000*vod_stored
 let replay_bench_offset_mv = 1000*vos_replay
 let replay_draw_check_uv = 1e6*@n.xcmp.xminp.nsg13_lv_nmos[delvto]
 print replay_bench_offset_mv replay_offset_before_mv replay_residual_mv replay_draw_check_uv
-
-option temp=-20
-tran 20n 48u 0 100n
-let vod = v(outp)-v(outn)
-let vgate = v(inpg)-v(inp)
-meas tran vos_cold avg vgate from=24u to=48u
-meas tran vod_cold avg vod from=40u to=48u
-meas tran vod_cold_pretrim avg vod from=24u to=32u
-let residual_cold_mv = 1000*vod_cold
-let offset_before_cold_mv = 1000*vod_cold_pretrim
-let bench_offset_cold_mv = 1000*vos_cold
-print residual_cold_mv offset_before_cold_mv bench_offset_cold_mv
-
-option temp=85
-tran 20n 48u 0 100n
-let vod = v(outp)-v(outn)
-let vgate = v(inpg)-v(inp)
-meas tran vos_hot avg vgate from=24u to=48u
-meas tran vod_hot avg vod from=40u to=48u
-meas tran vod_hot_pretrim avg vod from=24u to=32u
-let residual_hot_mv = 1000*vod_hot
-let offset_before_hot_mv = 1000*vod_hot_pretrim
-let bench_offset_hot_mv = 1000*vos_hot
-print residual_hot_mv offset_before_hot_mv bench_offset_hot_mv
+* FURTHER TEMPERATURES
 .endc
 .end

@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
 import argparse
-import re
 import statistics
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
-from corners_doc import ERROR, Failure, write_section
+from corners_doc import Failure, write_section
+from runs import read_run
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/puktrim.toml"
@@ -25,11 +25,9 @@ FIGURES = [
     ("power_uw", "uW"),
 ]
 
-# A draw that stopped the transient on the schematics of an earlier commit, rerun as the last of its samples.
-RECORDED = {"corner": "tt", "seed": 2, "sample": 20010, "commit": "5e71edb",
-            "message": "timestep too small at 71.0 us, at a fire with the outputs at the rails"}
-
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+# A draw that stopped the transient, rerun with its seed. Signoff refuses a single sample, so at least two run.
+RECORDED = {"corner": "tt", "seed": 2, "sample": 20001, "commit": "829ef1c",
+            "message": "timestep too small at 90.0 us, at a comparator fire with the outputs at 0.27 and 0.93 V"}
 
 
 # ROWS OF THE SYSTEM BENCH
@@ -77,30 +75,11 @@ def run(name, corner, samples, seed, jobs):
 
 
 def read_sample(folder):
-    run_log = folder / "run.log"
-    if not run_log.exists():
-        return None, "no run.log"
-    text = run_log.read_text(errors="replace")
+    return read_run(folder, [name for name, _ in FIGURES])
 
-    # A deck that stopped still prints its figures from stale measures, so any error voids the run.
-    if error := ERROR.search(text):
-        line = text[error.start():].splitlines()[0].strip()
-        return None, f"ngspice: {line}"
-    post_log = folder / "post.log"
-    if not post_log.exists():
-        return None, "post did not run"
-    text += "\n" + post_log.read_text(errors="replace")
-    figures = {}
-    for line in text.splitlines():
-        if match := VALUE.match(line):
-            try:
-                figures[match[1]] = float(match[2])
-            except ValueError:
-                pass
-    missing = [name for name, _ in FIGURES if name not in figures]
-    if missing:
-        return None, "not printed: " + ", ".join(missing)
-    return figures, None
+
+def recorded_samples():
+    return max(2, RECORDED["sample"] - RECORDED["seed"] * 10000)
 
 
 def netlists(name):
@@ -171,18 +150,17 @@ def section(corners, samples, seed, jobs, results, recorded):
         lines.append("None.")
 
     corner, seed, sample = RECORDED["corner"], RECORDED["seed"], RECORDED["sample"]
-    recheck = " ".join(command("recorded", corner, sample - seed * 10000, seed, jobs))
+    recheck = " ".join(command("recorded", corner, recorded_samples(), seed, jobs))
     figures, error = recorded
     outcome = f"it gave no figures ({error})" if error else "it ran to the end, with offset_after_mv " \
         f"{figures['offset_after_mv']:.4g} mV and charge_error_pct {figures['charge_error_pct']:.4g} %"
     if error:
         failures.append(f"recorded draw {corner} sample {sample}: {error}")
     lines += ["", "Recorded draw", "~~~~~~~~~~~~~", "",
-              f"Sample {sample} at {corner} stopped the transient on the schematics of commit "
-              f"{RECORDED['commit']} ({RECORDED['message']}). It is rerun as the last sample of ``{recheck}``, "
-              f"and {outcome}. The circuit has changed since (the comparator's drain capacitors, the bias and DAC "
-              "cells and the drawn core), so the same seed now draws other mismatch, and the rerun checks the bench "
-              "rather than that exact circuit."]
+              f"Sample {sample} at {corner} stopped the transient on the circuit of commit "
+              f"{RECORDED['commit']} ({RECORDED['message']}). It is rerun as sample {sample} of ``{recheck}``, "
+              f"and {outcome}. Where the cells have changed since, the same seed draws other mismatch, and the "
+              "rerun checks the bench rather than that exact circuit."]
     lines += ["", END]
     return "\n".join(lines), failures
 
@@ -203,8 +181,9 @@ def main():
             results[corner] = read_runs(corner, corner, options.samples, options.seed)
         corner, seed, sample = RECORDED["corner"], RECORDED["seed"], RECORDED["sample"]
         if not options.no_run:
-            run("recorded", corner, sample - seed * 10000, seed, options.jobs)
-        _, *recorded = read_runs("recorded", corner, sample - seed * 10000, seed)[-1]
+            run("recorded", corner, recorded_samples(), seed, options.jobs)
+        recorded = next(result[1:] for result in read_runs("recorded", corner, recorded_samples(), seed)
+                        if result[0] == sample)
         text, failures = section(options.corners, options.samples, options.seed, options.jobs, results, recorded)
         write_section(BEGIN, END, text)
     except (Failure, OSError, KeyError) as error:

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import re
-import statistics
 import subprocess
 import sys
 import tomllib
@@ -14,6 +13,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from corners_doc import CORNERS_DOC, ERROR, Failure
+from runs import mismatch_draws
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -146,40 +146,23 @@ def mismatch_table():
                      re.M)
     for corner, name, *values in row.findall(section):
         summary[corner, name] = [float(value) for value in values]
-    for corner in CORNERS:
-        for name in ("offset_before_mv", "offset_after_mv"):
-            if corner not in commands or (corner, name) not in summary:
-                raise Failure(f"{CORNERS_DOC}: the mismatch table has no {name} or command at {corner}")
+    if not commands:
+        raise Failure(f"{CORNERS_DOC}: the mismatch section names no run")
     return commands, summary
-
-
-def mismatch_draws(corner, folder, samples, seed, summary):
-    draws = []
-    for index in range(1, samples + 1):
-        log = ROOT / folder / "spec" / "system" / f"{corner}_sample_{seed * 10000 + index}" / "run.log"
-        if not log.is_file():
-            raise Failure(f"{log} is missing, run make mismatch to draw this plot")
-        figures = printed(log, ["offset_before_mv", "offset_after_mv"])
-        draws.append((figures["offset_before_mv"], figures["offset_after_mv"]))
-
-    # Each draw comes from the run folder, so it must give back the table's least, mean and greatest.
-    for column, name in enumerate(("offset_before_mv", "offset_after_mv")):
-        values = [draw[column] for draw in draws]
-        found = [min(values), statistics.fmean(values), max(values)]
-        if not np.allclose(found, summary[corner, name], rtol=1e-3, atol=0):
-            raise Failure(f"{folder} does not match the table in {CORNERS_DOC} for {name} at {corner}, "
-                          "run make mismatch")
-    return np.array(draws)
 
 
 def offset_mismatch(options):
     commands, summary = mismatch_table()
     limit = residual_limit()
     figure, axes = plt.subplots(figsize=(6.4, 4.0))
+    stopped = []
     for corner, marker in zip(CORNERS, "os^"):
+        if corner not in commands:
+            continue
         line, folder, samples, seed = commands[corner]
         print(f"{line} (read from the table in doc/corners.rst)", flush=True)
-        draws = mismatch_draws(corner, folder, samples, seed, summary)
+        draws, corner_stopped = mismatch_draws(ROOT / folder, corner, samples, seed, summary)
+        stopped += [f"{corner} {sample}" for sample in corner_stopped]
         axes.plot(draws[:, 0], draws[:, 1], marker, color=COLORS[corner], markersize=4, label=corner,
                   fillstyle="none")
     axes.axhline(limit, color="gray", linestyle="--", linewidth=0.8)
@@ -190,8 +173,15 @@ def offset_mismatch(options):
     axes.set_xlabel("offset before calibration (mV)")
     axes.set_ylabel("offset after calibration (mV)")
     axes.legend(fontsize=7)
-    caption = (f"Input offset magnitude before and after calibration for each of {samples} mismatch draws "
-               f"(seed {seed}) at tt, ss_cold and ff_hot, system bench, {netlist_text()}")
+    corners = [corner for corner in CORNERS if corner in commands]
+    samples = {commands[corner][2] for corner in corners}
+    seeds = {commands[corner][3] for corner in corners}
+    caption = (f"Input offset magnitude before and after calibration for each of "
+               f"{'/'.join(map(str, sorted(samples)))} mismatch draws (seed {'/'.join(map(str, sorted(seeds)))}) at "
+               f"{', '.join(corners)}, system bench, {netlist_text()}")
+    if stopped:
+        caption += (f"; {len(stopped)} draws stopped and have no point ({', '.join(stopped)}), "
+                    "listed with their cause in doc/corners.rst")
     return figure, caption, [line for line, *_ in commands.values()]
 
 

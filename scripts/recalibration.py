@@ -16,18 +16,25 @@ VVP = ROOT / "build/rtl/puktrim_cal_cosim.vvp"
 CONFIG = "signoff/puktrim.toml"
 OUT = ROOT / "build/signoff/recalibration"
 BEGIN, END = ".. recalibration begin", ".. recalibration end"
-COLD, HOT = -20.0, 85.0
 LIMIT_MV = 0.5
+REPLAY_C = (-20.0, 0.0, 27.0, 55.0, 85.0)
+MARKER = "* FURTHER TEMPERATURES"
+
+# Each corner calibrates at its own temperature, so ss_cold stores a code at -20 C and ff_hot at 85 C.
+CORNERS = {"tt": 27.0, "ss_cold": -20.0, "ff_hot": 85.0}
+OFFSETS_V = (-0.012, -0.006, 0.006, 0.012)
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 # DECKS
 
-def run_deck(name, folder, offset, parameters=""):
+def run_deck(name, folder, offset, parameters="", control=""):
     body = inline(BENCHES / f"recalibration_{name}.sp")
     title, _, body = body.partition("\n")
     body = with_offset(body, offset)
+    if control:
+        body = with_replays(body, control)
     # ngspice lowers the case of a path in sim_args, so the Icarus image is linked into the run folder.
     link = folder / "cosim.vvp"
     if not link.exists():
@@ -54,6 +61,39 @@ def with_offset(body, offset):
     return body
 
 
+def with_replays(body, control):
+    if body.count(MARKER + "\n") != 1:
+        raise Failure(f"the replay deck needs one '{MARKER}' line")
+    return body.replace(MARKER + "\n", control)
+
+
+def tag(temperature):
+    """Temperature as a part of a vector name: -20 C is m20c, 55 C is 55c."""
+    if temperature != round(temperature):
+        raise Failure(f"replay temperatures are whole degrees, got {temperature:g}")
+    return f"{'m' if temperature < 0 else ''}{abs(round(temperature))}c"
+
+
+def replay_control(temperatures):
+    lines = []
+    for temperature in temperatures:
+        name = tag(temperature)
+        lines += [
+            f"option temp={temperature:g}",
+            "tran 20n 48u 0 100n",
+            "let vod = v(outp)-v(outn)",
+            "let vgate = v(inpg)-v(inp)",
+            f"meas tran vos_{name} avg vgate from=24u to=48u",
+            f"meas tran vod_pretrim_{name} avg vod from=24u to=32u",
+            f"meas tran vod_stored_{name} avg vod from=40u to=48u",
+            f"let residual_{name}_mv = 1000*vod_stored_{name}",
+            f"let offset_before_{name}_mv = 1000*vod_pretrim_{name}",
+            f"let bench_offset_{name}_mv = 1000*vos_{name}",
+            f"print residual_{name}_mv offset_before_{name}_mv bench_offset_{name}_mv",
+        ]
+    return "\n".join(lines) + "\n"
+
+
 def figures(text):
     found = {}
     for line in text.splitlines():
@@ -72,6 +112,41 @@ def need(found, *names):
     return [found[name] for name in names]
 
 
+# HOLD SPAN
+
+def hold_interval(temperatures, residuals, calibrated_c, limit=LIMIT_MV):
+    """Temperatures on either side of the calibration between which the residual stays within the limit.
+
+    The residual is taken as linear between neighbouring replay temperatures. None if it is outside the
+    limit at the calibration itself; a side that stays within the limit ends at the last replay.
+    """
+    if len(temperatures) != len(residuals) or len(set(temperatures)) != len(temperatures):
+        raise Failure("hold span needs one residual at each of distinct temperatures")
+    if not all(math.isfinite(value) for value in (*temperatures, *residuals)):
+        raise Failure("hold span needs finite temperatures and residuals")
+    points = sorted(zip(temperatures, residuals))
+    position = [index for index, (temperature, _) in enumerate(points) if temperature == calibrated_c]
+    if not position:
+        raise Failure(f"no replay at the calibration temperature {calibrated_c:g} C")
+    start = position[0]
+    if abs(points[start][1]) > limit:
+        return None
+
+    def walk(indices):
+        last_t, last_r = points[start]
+        for index in indices:
+            temperature, residual = points[index]
+            if abs(residual) > limit:
+                edge = math.copysign(limit, residual)
+                return last_t + (edge - last_r) / (residual - last_r) * (temperature - last_t)
+            last_t, last_r = temperature, residual
+        return last_t
+
+    return walk(range(start - 1, -1, -1)), walk(range(start + 1, len(points)))
+
+
+# BENCH
+
 def bench_offset():
     values = [value for name, value in os.environ.items() if name.upper() == "SIGNOFF_VOS"]
     return float(values[0]) if values else 0.0
@@ -79,8 +154,9 @@ def bench_offset():
 
 def bench():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    temperature = float(os.environ["SIGNOFF_TEMP"])
+    calibrated_c = float(os.environ["SIGNOFF_TEMP"])
     offset = bench_offset()
+    started = os.times()
 
     calibrated = run_deck("calibrate", folder, offset)
     applied, before, residual, code, half, draw = need(calibrated, "bench_offset_mv", "offset_before_mv", "residual_mv",
@@ -89,42 +165,44 @@ def bench():
     if not 0 <= code <= 63 or half > 0.1:
         raise Failure(f"calibration left code {code} with half at {half:.3g} V")
 
-    replayed = run_deck("replay", folder, offset, f".param stored_code={code}\n")
-    names = ("replay_bench_offset_mv", "bench_offset_cold_mv", "bench_offset_hot_mv", "replay_offset_before_mv",
-             "replay_residual_mv", "replay_draw_check_uv", "residual_cold_mv", "residual_hot_mv", "offset_before_cold_mv",
-             "offset_before_hot_mv")
-    replay_applied, cold_applied, hot_applied, replay_before, replay_residual, replay_draw, cold, hot, before_cold, \
-        before_hot = need(replayed, *names)
+    others = [temperature for temperature in REPLAY_C if temperature != calibrated_c]
+    replayed = run_deck("replay", folder, offset, f".param stored_code={code}\n", replay_control(others))
+    replay_applied, replay_before, replay_residual, replay_draw = need(
+        replayed, "replay_bench_offset_mv", "replay_offset_before_mv", "replay_residual_mv", "replay_draw_check_uv")
 
     # The offset must be the one source, at its set value, in the calibration and at every replay temperature.
-    for where, value in (("calibration", applied), ("replay", replay_applied), ("cold replay", cold_applied),
-                         ("hot replay", hot_applied)):
-        if abs(value - 1000 * offset) > 1e-3:
-            raise Failure(f"bench offset in the {where} reads {value:.6g} mV, set {1000 * offset:.6g} mV")
-
+    readings = [("calibration", applied), (f"replay at {calibrated_c:g} C", replay_applied)]
+    residuals = {calibrated_c: replay_residual}
     results = {
         "bench_offset_mv": 1000 * offset,
+        "calibrated_c": calibrated_c,
         "stored_code": code,
         "offset_before_mv": before,
         "residual_mv": residual,
-        "replay_residual_mv": replay_residual,
         "repeat_error_uv": 1000 * abs(replay_residual - residual),
         "draw_error_uv": 1000 * abs(replay_before - before),
         "draw_check_error_uv": abs(replay_draw - draw),
-        "correction_mv": replay_before - replay_residual,
     }
+    for temperature in others:
+        name = tag(temperature)
+        at_temperature, end_before, end_applied = need(replayed, f"residual_{name}_mv", f"offset_before_{name}_mv",
+                                                       f"bench_offset_{name}_mv")
+        readings.append((f"replay at {temperature:g} C", end_applied))
+        residuals[temperature] = at_temperature
+        results[f"offset_before_{name}_mv"] = end_before
+    for where, value in readings:
+        if abs(value - 1000 * offset) > 1e-3:
+            raise Failure(f"bench offset in the {where} reads {value:.6g} mV, set {1000 * offset:.6g} mV")
 
-    # A calibration at an end of the range gives that side no drift.
-    drifts = []
-    for side, end, end_residual, end_before in (("cold", COLD, cold, before_cold), ("hot", HOT, hot, before_hot)):
-        results[f"residual_{side}_mv"] = end_residual
-        results[f"offset_before_{side}_mv"] = end_before
-        results[f"correction_{side}_mv"] = end_before - end_residual
-        if end != temperature:
-            drifts.append(1000 * (end_residual - replay_residual) / (end - temperature))
-            results[f"drift_{side}_uv_per_c"] = drifts[-1]
-            results[f"pretrim_drift_{side}_uv_per_c"] = 1000 * (end_before - replay_before) / (end - temperature)
-    results["drift_uv_per_c"] = max(abs(drift) for drift in drifts)
+    for temperature in sorted(residuals):
+        results[f"residual_{tag(temperature)}_mv"] = residuals[temperature]
+    held = hold_interval(list(residuals), list(residuals.values()), calibrated_c)
+    results["held_at_calibration"] = 0 if held is None else 1
+    if held:
+        results["hold_low_c"], results["hold_high_c"] = held
+    finished = os.times()
+    results["case_cpu_s"] = (finished.children_user + finished.children_system - started.children_user
+                             - started.children_system)
 
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
@@ -132,316 +210,157 @@ def bench():
 
 # DOCUMENT
 
-OFFSETS_V = (0.01, -0.01)
-CASE_FIGURES = ("bench_offset_mv", "stored_code", "offset_before_mv", "residual_mv", "repeat_error_uv", "draw_error_uv",
-                "residual_cold_mv", "residual_hot_mv", "drift_cold_uv_per_c", "drift_hot_uv_per_c", "drift_uv_per_c",
-                "pretrim_drift_cold_uv_per_c", "pretrim_drift_hot_uv_per_c", "correction_mv", "correction_cold_mv",
-                "correction_hot_mv")
-END_FIGURES = ("bench_offset_mv", "stored_code", "residual_mv", "residual_cold_mv", "residual_hot_mv", "repeat_error_uv",
-               "draw_error_uv", "drift_uv_per_c")
-SPAN_SHOWN_C = 1000
-RANGE_END_MV = 12
-
-
 class Case:
-    def __init__(self, label, offset_mv, found=None, reason="", calibrated_c=27.0):
-        self.label, self.offset_mv, self.found, self.reason = label, offset_mv, found, reason
-        self.calibrated_c = calibrated_c
+    def __init__(self, label, offset_mv, calibrated_c, found=None, reason=""):
+        self.label, self.offset_mv, self.calibrated_c = label, offset_mv, calibrated_c
+        self.found, self.reason = found, reason
 
     def __getitem__(self, name):
         return self.found[name]
 
-    @property
-    def pretrim_drift(self):
-        return max(abs(self["pretrim_drift_cold_uv_per_c"]), abs(self["pretrim_drift_hot_uv_per_c"]))
-
-    def correction_change_pct(self, side):
-        return 100 * (self[f"correction_{side}_mv"] / self["correction_mv"] - 1)
+    def residual(self, temperature):
+        return self.found[f"residual_{tag(temperature)}_mv"]
 
     @property
-    def span_cold_c(self):
-        return hold_span(self["residual_mv"], self["drift_cold_uv_per_c"], -1)
-
-    @property
-    def span_hot_c(self):
-        return hold_span(self["residual_mv"], self["drift_hot_uv_per_c"], +1)
-
-    @property
-    def other_end(self):
-        return "cold" if self.calibrated_c == HOT else "hot"
-
-    @property
-    def span_other_end_c(self):
-        side = self.other_end
-        return hold_span(self["residual_mv"], self[f"drift_{side}_uv_per_c"], -1 if side == "cold" else +1)
+    def span(self):
+        if not self.found["held_at_calibration"]:
+            return None
+        return self.found["hold_low_c"], self.found["hold_high_c"]
 
     @property
     def whole_range(self):
-        return max(abs(self[name]) for name in ("residual_mv", "residual_cold_mv", "residual_hot_mv")) <= LIMIT_MV
+        return self.span == (min(REPLAY_C), max(REPLAY_C))
 
 
-def hold_span(residual_mv, drift_uv_per_c, direction):
-    """Temperature change, in the given direction, until a residual moving at the drift leaves the limit."""
-    rate = direction * drift_uv_per_c / 1000
-    if abs(residual_mv) >= LIMIT_MV:
-        return 0.0
-    if rate == 0:
-        return math.inf
-    return (LIMIT_MV - math.copysign(1, rate) * residual_mv) / abs(rate)
+def case_figures():
+    return ("bench_offset_mv", "stored_code", "offset_before_mv", "residual_mv", "repeat_error_uv", "draw_error_uv",
+            "held_at_calibration", "case_cpu_s", *(f"residual_{tag(temperature)}_mv" for temperature in REPLAY_C))
 
 
-def read_case(run, label, offset_mv, calibrated_c=27.0):
+def read_case(run, label, offset_mv, calibrated_c):
     log = run / "command.log"
     if not log.exists():
-        return Case(label, offset_mv, reason=f"no command.log in {run}", calibrated_c=calibrated_c)
+        return Case(label, offset_mv, calibrated_c, reason=f"no command.log in {run}")
     text = log.read_text(errors="replace")
     found = figures(text)
-    wanted = CASE_FIGURES if calibrated_c not in (COLD, HOT) else \
-        END_FIGURES + (f"drift_{'cold' if calibrated_c == HOT else 'hot'}_uv_per_c",)
     try:
-        need(found, *wanted)
+        need(found, *case_figures())
+        if found["held_at_calibration"]:
+            need(found, "hold_low_c", "hold_high_c")
     except Failure as error:
         said = [line.partition(":")[2].strip() for line in text.splitlines() if line.startswith("recalibration:")]
-        return Case(label, offset_mv, reason=said[-1] if said else str(error), calibrated_c=calibrated_c)
+        return Case(label, offset_mv, calibrated_c, reason=said[-1] if said else str(error))
     if abs(found["bench_offset_mv"] - offset_mv) > 1e-6:
-        return Case(label, offset_mv, reason=f"bench offset {found['bench_offset_mv']:g} mV, expected {offset_mv:g} mV",
-                    calibrated_c=calibrated_c)
-    return Case(label, offset_mv, found, calibrated_c=calibrated_c)
+        return Case(label, offset_mv, calibrated_c,
+                    reason=f"bench offset {found['bench_offset_mv']:g} mV, expected {offset_mv:g} mV")
+    if found.get("calibrated_c", calibrated_c) != calibrated_c:
+        return Case(label, offset_mv, calibrated_c,
+                    reason=f"calibrated at {found['calibrated_c']:g} C, expected {calibrated_c:g} C")
+    return Case(label, offset_mv, calibrated_c, found)
 
 
-def draw_cases(folder, count):
+def draw_cases(folder, count, calibrated_c=27.0):
     runs = {int(path.name.rpartition("_")[2]): path for path in folder.glob("spec/recalibration/*_sample_*")}
-    return [read_case(runs[sample], f"draw {sample}", 0.0) if sample in runs
-            else Case(f"draw {sample}", 0.0, reason=f"no run folder under {folder}")
+    return [read_case(runs[sample], f"draw {sample}", 0.0, calibrated_c) if sample in runs
+            else Case(f"draw {sample}", 0.0, calibrated_c, reason=f"no run folder under {folder}")
             for sample in range(1, count + 1)]
 
 
-def offset_cases(folder, calibrated_c=27.0):
+def offset_cases(folder, offsets, calibrated_c=27.0):
     cases = []
-    for offset in OFFSETS_V:
-        label = f"{1000 * offset:+.0f} mV" + (f" at {calibrated_c:g} C" if calibrated_c != 27 else "")
+    for offset in offsets:
+        label = f"{1000 * offset:+.0f} mV"
         runs = list(folder.glob(f"spec/recalibration/*_vos_{offset:g}"))
         cases.append(read_case(runs[0], label, 1000 * offset, calibrated_c) if len(runs) == 1
-                     else Case(label, 1000 * offset, reason=f"{len(runs)} run folders for vos={offset:g} under {folder}",
-                               calibrated_c=calibrated_c))
+                     else Case(label, 1000 * offset, calibrated_c,
+                               reason=f"{len(runs)} run folders for vos={offset:g} under {folder}"))
     return cases
 
 
-def span_text(span):
-    return f"over {SPAN_SHOWN_C}" if span > SPAN_SHOWN_C else f"{span:.0f}"
-
-
-def names(cases):
-    return ", ".join(case.label for case in cases) or "none"
+def span_text(case):
+    span = case.span
+    if span is None:
+        return "none"
+    return f"{span[0]:.0f} to {span[1]:.0f}"
 
 
 def table(cases):
-    lines = [
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Case",
-        "     - Code",
-        "     - Pre-trim (mV)",
-        "     - Residual 27 C (mV)",
-        "     - Residual -20 C (mV)",
-        "     - Residual 85 C (mV)",
-        "     - Drift to -20 C (uV/C)",
-        "     - Drift to 85 C (uV/C)",
-        "     - Holds 0.5 mV, cooling (C)",
-        "     - Holds 0.5 mV, warming (C)",
-        "     - Within 0.5 mV, -20 to 85 C",
-    ]
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Case", "     - Code", "     - Pre-trim (mV)"]
+    lines += [f"     - {temperature:g} C (mV)" for temperature in REPLAY_C]
+    lines += ["     - Holds 0.5 mV (C)"]
     for case in cases:
         lines.append(f"   * - {case.label}")
         if not case.found:
-            lines += ["     - failed"] + ["     -"] * 9
+            lines += ["     - failed"] + ["     -"] * (len(REPLAY_C) + 2)
             continue
-        lines.append(f"     - {case['stored_code']:.0f}")
-        lines += [f"     - {case[name]:.3f}" for name in ("offset_before_mv", "residual_mv", "residual_cold_mv",
-                                                           "residual_hot_mv")]
-        lines += [f"     - {case[name]:.2f}" for name in ("drift_cold_uv_per_c", "drift_hot_uv_per_c")]
-        lines += [f"     - {span_text(case.span_cold_c)}", f"     - {span_text(case.span_hot_c)}",
-                  f"     - {'yes' if case.whole_range else 'no'}"]
+        lines += [f"     - {case['stored_code']:.0f}", f"     - {case['offset_before_mv']:.3f}"]
+        lines += [f"     - {case.residual(temperature):.3f}" for temperature in REPLAY_C]
+        lines.append(f"     - {span_text(case)}")
     return lines
 
 
-def split_table(cases):
-    lines = [
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Case",
-        "     - Correction 27 C (mV)",
-        "     - Correction -20 C (mV)",
-        "     - Correction 85 C (mV)",
-        "     - Pre-trim drift to -20 C (uV/C)",
-        "     - Pre-trim drift to 85 C (uV/C)",
-    ]
-    for case in cases:
-        if case.found:
-            lines.append(f"   * - {case.label}")
-            lines += [f"     - {case[name]:.3f}" for name in ("correction_mv", "correction_cold_mv", "correction_hot_mv")]
-            lines += [f"     - {case[name]:.2f}" for name in ("pretrim_drift_cold_uv_per_c", "pretrim_drift_hot_uv_per_c")]
-    return lines
-
-
-def end_table(cases):
-    lines = [
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Offset and calibration",
-        "     - Code",
-        "     - Residual at calibration (mV)",
-        "     - Residual at the other end (mV)",
-        "     - Drift (uV/C)",
-        "     - Holds 0.5 mV for (C)",
-        "     - Within 0.5 mV at the other end",
-    ]
-    for case in cases:
-        lines.append(f"   * - {case.label}")
-        if not case.found:
-            lines += ["     - failed"] + ["     -"] * 5
-            continue
-        other = case[f"residual_{case.other_end}_mv"]
-        lines += [f"     - {case['stored_code']:.0f}", f"     - {case['residual_mv']:.3f}", f"     - {other:.3f}",
-                  f"     - {case[f'drift_{case.other_end}_uv_per_c']:.2f}", f"     - {span_text(case.span_other_end_c)}",
-                  f"     - {'yes' if abs(other) <= LIMIT_MV else 'no'}"]
-    return lines
-
-
-def ends_text(cases):
+def corner_text(corner, cases):
+    calibrated_c = CORNERS[corner]
     done = [case for case in cases if case.found]
     if not done:
-        return ["No calibration at an end of the range gave figures."]
-    meet = [case for case in done if abs(case[f"residual_{case.other_end}_mv"]) <= LIMIT_MV]
-    miss = [case for case in done if case not in meet]
-    worst = max(done, key=lambda case: abs(case[f"residual_{case.other_end}_mv"]))
-    text = (f"Calibrated at one end of the range and used at the other, a code sees a change of {HOT - COLD:g} C. "
-            f"The worst residual at the other end is {worst[f'residual_{worst.other_end}_mv']:.3f} mV ({worst.label}), "
-            f"from {worst['residual_mv']:.3f} mV at the calibration.")
-    return textwrap.wrap(text, 104) + [
-        "",
-        f"- Within 0.5 mV at the other end: {names(meet)}.",
-        f"- Outside 0.5 mV at the other end: {names(miss)}.",
-    ]
-
-
-def summary(cases, kind):
-    done = [case for case in cases if case.found]
-    if not done:
-        return [f"No {kind} gave figures."]
-    worst = max(done, key=lambda case: case["drift_uv_per_c"])
-    residual = max(abs(case["residual_mv"]) for case in done)
-    ends = max(max(abs(case["residual_cold_mv"]), abs(case["residual_hot_mv"])) for case in done)
-    span = min(min(case.span_cold_c, case.span_hot_c) for case in done)
-    return textwrap.wrap(
-        f"For the {kind} the worst drift is {worst['drift_uv_per_c']:.2f} uV/C ({worst.label}), the worst residual is "
-        f"{residual:.3f} mV at 27 C and {ends:.3f} mV at -20 or 85 C, and a stored code holds 0.5 mV for a change of at "
-        f"least {span_text(span)} C either way.", 104)
-
-
-def sources(offsets, draws):
-    offsets = [case for case in offsets if case.found and abs(case["correction_mv"]) > 1]
-    draws = [case for case in draws if case.found]
-    text = ("The residual's drift is the pre-trim offset's drift (at the preset code) less the drift of the correction "
-            "that the stored code applies over the preset code.")
-    if offsets:
-        cold = max((case.correction_change_pct("cold") for case in offsets), key=abs)
-        hot = max((case.correction_change_pct("hot") for case in offsets), key=abs)
-        pretrim = max(case.pretrim_drift for case in offsets)
-        per_mv = max(case["drift_uv_per_c"] / abs(case["correction_mv"]) for case in offsets)
-        text += (f" For the bench offsets the pre-trim offset moves at most {pretrim:.2f} uV/C, and the correction "
-                 f"changes by {cold:+.1f} % from 27 to -20 C and by {hot:+.1f} % from 27 to 85 C, so their drift is the "
-                 f"trim step's own temperature dependence, {per_mv:.2f} uV/C for each mV of correction. At the "
-                 f"{RANGE_END_MV} mV end of the trim range this scaling gives about {RANGE_END_MV * per_mv:.1f} uV/C, "
-                 f"an estimate rather than a run.")
-    lines = textwrap.wrap(text, 104)
-    if draws:
-        largest = max(draws, key=lambda case: case.pretrim_drift)
-        correction = max(abs(case["correction_mv"]) for case in draws)
-        lines += [""] + textwrap.wrap(
-            f"The draws correct at most {correction:.3f} mV over the preset code, so their drift is mostly the "
-            f"pre-trim offset's own, up to {largest.pretrim_drift:.2f} uV/C ({largest.label}), which a stored code "
-            f"cannot follow.", 104)
+        return [f"No case at {corner} gave figures."]
+    whole = [case.label for case in done if case.whole_range]
+    part = [f"{case.label} ({span_text(case)} C)" for case in done if not case.whole_range]
+    lines = textwrap.wrap(
+        f"At {corner} the codes are stored at {calibrated_c:g} C. A stored code holds 0.5 mV over the whole range for "
+        f"{', '.join(whole) or 'no case'}.", 104)
+    if part:
+        lines += textwrap.wrap(f"It holds over a narrower span for {', '.join(part)}.", 104)
     return lines
 
 
-def section(cases, commands, failures, commit):
-    ends = [case for case in cases if case.calibrated_c != 27]
-    cases = [case for case in cases if case.calibrated_c == 27]
-    draws = [case for case in cases if case.offset_mv == 0]
-    offsets = [case for case in cases if case.offset_mv != 0]
-    done = [case for case in cases if case.found]
+def section(corners, cases, commands, failures, commit, seconds):
     lines = [
         BEGIN,
         "",
         "The controller calibrates once, after ``pgood``, so a stored code has to hold while the temperature",
-        "moves afterwards. ``make recalibration`` (``scripts/recalibration.py``) calibrates each draw and",
-        "bench offset at tt, 1.2 V and 27 C with the controller, keeps the code, and then forces it on the trim",
-        "lines and replays it at 27, -20 and 85 C in one ngspice session, so every temperature sees the same",
-        "mismatch draw.",
+        "moves afterwards. ``make recalibration`` (``scripts/recalibration.py``) calibrates each case with the",
+        "controller at the corner's own temperature (tt at 27 C, ss_cold at -20 C, ff_hot at 85 C), keeps the",
+        "code, and then forces it on the trim lines and replays it at " +
+        ", ".join(f"{temperature:g}" for temperature in REPLAY_C) + " C in one ngspice session, with the",
+        "corner's process and supply, so every temperature sees the same mismatch draw.",
         "",
-        "The cases are mismatch draws with no bench offset, and two bench offsets of +10 and -10 mV on the",
-        "nominal circuit. The bench offset is a source in series with the OTA's ``inp`` gate, behind the cal",
-        "switch and the charge amplifier, so the controller trims it as it would an offset of the input pair.",
-        "It is the same source in the calibration and in the replay, and every run reads it back across the",
-        "source at each temperature. Residuals are signed, in mV, read with the charge amplifier in reset,",
-        "and come from the schematic. Pre-trim offsets are read at the preset code before the search. Drift",
-        "is taken from 27 C to each end of the range.",
+        "The cases are mismatch draws with no bench offset, and bench offsets on the nominal circuit. The",
+        "bench offset is a source in series with the OTA's ``inp`` gate, behind the cal switch and the charge",
+        "amplifier, so the controller trims it as it would an offset of the input pair. Every run reads it",
+        "back across the source at each temperature. Residuals are signed, in mV, read with the charge",
+        "amplifier in reset, and come from the schematic. Pre-trim offsets are read at the preset code before",
+        "the search, at the calibration temperature.",
+        "",
+        "The span over which a code holds 0.5 mV is read from the replays: the residual is taken as linear",
+        "between neighbouring replay temperatures, and the span runs from the calibration temperature to the",
+        "first crossing of 0.5 mV on each side, or to the end of the range.",
         "",
         f"Commands, on the circuits of commit {commit}:",
         "",
     ]
     lines += [f"- ``{command}``" for command in commands]
-    lines += [""] + table(cases) + [""]
+    lines.append("")
+    for corner in corners:
+        title = f"{corner}, calibrated at {CORNERS[corner]:g} C"
+        corner_cases = [case for case in cases if case.calibrated_c == CORNERS[corner]]
+        lines += [title, "~" * len(title), ""] + table(corner_cases) + [""] + corner_text(corner, corner_cases) + [""]
+    done = [case for case in cases if case.found]
     if done:
-        worst = max(done, key=lambda case: case["drift_uv_per_c"])
-        side = "-20" if abs(worst["drift_cold_uv_per_c"]) >= abs(worst["drift_hot_uv_per_c"]) else "85"
-        lines += [
-            f"The worst drift is {worst['drift_uv_per_c']:.2f} uV/C ({worst.label}, towards {side} C).",
-            "",
-        ]
-    lines += summary(offsets, "bench offsets") + [""] + summary(draws, "draws") + [""]
-    lines += [
-        "We take the residual as linear in temperature on each side of 27 C. The change over which a code",
-        "holds 0.5 mV is then the margin on the side towards which the residual moves, divided by the drift,",
-        "``(0.5 mV - s * r27) / |drift|`` with s the sign of the residual's movement, for cooling and warming.",
-        "Beyond 47 C of cooling or 58 C of warming it is an extrapolation. Temperatures between 27 C and the",
-        "ends were not run, and on that linear reading a case within 0.5 mV at both ends is within it over",
-        "the whole range.",
-        "",
-        f"- Within 0.5 mV at 27, -20 and 85 C: {names([case for case in done if case.whole_range])}.",
-        f"- Outside 0.5 mV at one of them: {names([case for case in done if not case.whole_range])}.",
-        "",
-    ]
-    lines += sources(offsets, draws) + [""] + split_table(cases) + [""]
-    if ends:
-        lines += [
-            "The bench offsets are also calibrated at -20 and at 85 C (tt, ``--at temp``) and replayed at the",
-            "other end, with the drift taken over the whole range.",
-            "",
-        ]
-        lines += end_table(ends) + [""] + ends_text(ends) + [""]
-    replayed = [case for case in done + ends if case.found]
-    if replayed:
-        repeat = max(case["repeat_error_uv"] for case in replayed)
-        draw = max(case["draw_error_uv"] for case in replayed)
-        lines += [
-            f"The replay at the calibration temperature gives the calibrated residual again within {repeat:.3f} uV",
-            f"and the pre-trim offset within {draw:.3f} uV, so the replays share the calibration's draw and bench",
-            "offset.",
-            "",
-        ]
-    if failures:
-        lines += ["The run did not complete:", ""] + [f"- {failure}" for failure in failures] + [""]
-    lines.append(END)
+        repeat = max(case["repeat_error_uv"] for case in done)
+        draw = max(case["draw_error_uv"] for case in done)
+        lines += textwrap.wrap(
+            f"The replay at the calibration temperature gives the calibrated residual again within {repeat:.3f} uV "
+            f"and the pre-trim offset within {draw:.3f} uV, so the replays share the calibration's draw and bench "
+            f"offset. One case took {min(seconds):.0f} to {max(seconds):.0f} s of CPU.", 104) + [""]
+    lines += ["Failed cases", "~~~~~~~~~~~~", ""]
+    lines += [f"- {failure}" for failure in failures] if failures else ["None."]
+    lines += ["", END]
     return "\n".join(lines)
 
 
-def simulate(arguments, folder, jobs):
-    command = ["signoff", "sim", CONFIG, "recalibration", "--schematic", "--corner", "tt", *arguments,
+def simulate(corner, arguments, folder, jobs):
+    command = ["signoff", "sim", CONFIG, "recalibration", "--schematic", "--corner", corner, *arguments,
                "--out", str(folder.relative_to(ROOT)), "-j", str(jobs)]
     code = subprocess.run(command, cwd=ROOT).returncode
     return " ".join(command), (f"``{' '.join(command)}`` exited with {code}." if code else None)
@@ -456,33 +375,45 @@ def revision():
     return commit.stdout.strip() + (" with uncommitted changes" if changed else "")
 
 
-def document(count, seed, jobs):
+def document(corners, count, seed, offsets, jobs):
     commit = revision()
-    draw_command, draw_failure = simulate(["--samples", str(count), "--seed", str(seed)], OUT / "draws", jobs)
-    at = ",".join(f"{offset:g}" for offset in OFFSETS_V)
-    runs = [(draw_command, draw_failure)]
-    runs.append(simulate(["--at", f"vos={at}"], OUT / "offsets", jobs))
-    for end in (COLD, HOT):
-        runs.append(simulate(["--at", f"vos={at}", "--at", f"temp={end:g}"], OUT / f"offsets-cal{end:g}", jobs))
+    runs, cases = [], []
+    for corner in corners:
+        calibrated_c = CORNERS[corner]
+        if count:
+            runs.append(simulate(corner, ["--samples", str(count), "--seed", str(seed)], OUT / f"{corner}-draws", jobs))
+            cases += draw_cases(OUT / f"{corner}-draws", count, calibrated_c)
+        if offsets:
+            at = ",".join(f"{offset:g}" for offset in offsets)
+            runs.append(simulate(corner, ["--at", f"vos={at}"], OUT / f"{corner}-offsets", jobs))
+            cases += offset_cases(OUT / f"{corner}-offsets", offsets, calibrated_c)
 
-    cases = draw_cases(OUT / "draws", count) + offset_cases(OUT / "offsets")
-    cases += [case for end in (COLD, HOT) for case in offset_cases(OUT / f"offsets-cal{end:g}", end)]
     failures = [failure for _, failure in runs if failure]
-    failures += [f"{case.label}: {case.reason}" for case in cases if not case.found]
-    write_section(BEGIN, END, section(cases, [command for command, _ in runs], failures, commit))
+    failures += [f"{case.label} at {calibrated(case)}: {case.reason}" for case in cases if not case.found]
+    seconds = [case["case_cpu_s"] for case in cases if case.found] or [math.nan]
+    write_section(BEGIN, END, section(corners, cases, [command for command, _ in runs], failures, commit, seconds))
     if failures:
         raise Failure("; ".join(failures))
+
+
+def calibrated(case):
+    return next(corner for corner, temperature in CORNERS.items() if temperature == case.calibrated_c)
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=("bench", "document"))
-    parser.add_argument("--samples", type=int, default=5)
+    parser.add_argument("--corners", nargs="+", choices=list(CORNERS), default=list(CORNERS))
+    parser.add_argument("--samples", type=int, default=5, help="mismatch draws at each corner, 0 for none")
     parser.add_argument("--seed", type=int, default=0)
+    parser.add_argument("--offsets", type=float, nargs="*", default=list(OFFSETS_V), help="bench offsets in volts")
     parser.add_argument("-j", "--jobs", type=int, default=2)
     options = parser.parse_args()
     try:
-        bench() if options.mode == "bench" else document(options.samples, options.seed, options.jobs)
+        if options.mode == "bench":
+            bench()
+        else:
+            document(options.corners, options.samples, options.seed, options.offsets, options.jobs)
     except (Failure, KeyError, OSError) as error:
         print(f"recalibration: {error}", file=sys.stderr)
         return 1
