@@ -27,7 +27,7 @@ FIGURES = [
 
 # A draw that stopped the transient, rerun with its seed. Signoff refuses a single sample, so at least two run.
 RECORDED = {"corner": "tt", "seed": 2, "sample": 20001, "commit": "829ef1c",
-            "message": "timestep too small at 90.0 us, at a comparator fire with the outputs at 0.27 and 0.93 V"}
+            "message": "timestep too small at 90.0 us, at the comparator fire for bit 3 with the outputs at 0.27 and 0.93 V"}
 
 
 # ROWS OF THE SYSTEM BENCH
