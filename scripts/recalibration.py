@@ -306,39 +306,35 @@ def corner_text(corner, cases):
         return [f"No case at {corner} gave figures."]
     whole = [case.label for case in done if case.whole_range]
     part = [f"{case.label} ({span_text(case)} C)" for case in done if not case.whole_range]
-    lines = textwrap.wrap(
-        f"At {corner} the codes are stored at {calibrated_c:g} C. A stored code holds 0.5 mV over the whole range for "
-        f"{', '.join(whole) or 'no case'}.", 104)
+    text = (f"At {corner} the codes are stored at {calibrated_c:g} C. A stored code holds 0.5 mV over the whole range "
+            f"for {', '.join(whole) or 'no case'}.")
     if part:
-        lines += textwrap.wrap(f"It holds over a narrower span for {', '.join(part)}.", 104)
-    return lines
+        text += f" It holds over a narrower span for {', '.join(part)}."
+    return textwrap.wrap(text, 104)
 
 
 def section(corners, cases, commands, failures, commit, seconds):
-    lines = [
-        BEGIN,
-        "",
-        "The controller calibrates once, after ``pgood``, so a stored code has to hold while the temperature",
-        "moves afterwards. ``make recalibration`` (``scripts/recalibration.py``) calibrates each case with the",
-        "controller at the corner's own temperature (tt at 27 C, ss_cold at -20 C, ff_hot at 85 C), keeps the",
-        "code, and then forces it on the trim lines and replays it at " +
-        ", ".join(f"{temperature:g}" for temperature in REPLAY_C) + " C in one ngspice session, with the",
-        "corner's process and supply, so every temperature sees the same mismatch draw.",
-        "",
-        "The cases are mismatch draws with no bench offset, and bench offsets on the nominal circuit. The",
-        "bench offset is a source in series with the OTA's ``inp`` gate, behind the cal switch and the charge",
-        "amplifier, so the controller trims it as it would an offset of the input pair. Every run reads it",
-        "back across the source at each temperature. Residuals are signed, in mV, read with the charge",
-        "amplifier in reset, and come from the schematic. Pre-trim offsets are read at the preset code before",
-        "the search, at the calibration temperature.",
-        "",
-        "The span over which a code holds 0.5 mV is read from the replays: the residual is taken as linear",
-        "between neighbouring replay temperatures, and the span runs from the calibration temperature to the",
-        "first crossing of 0.5 mV on each side, or to the end of the range.",
-        "",
+    replays = ", ".join(f"{temperature:g}" for temperature in REPLAY_C[:-1]) + f" and {REPLAY_C[-1]:g}"
+    paragraphs = [
+        "The controller calibrates once, after ``pgood``, so a stored code has to hold while the temperature moves "
+        "afterwards. ``make recalibration`` (``scripts/recalibration.py``) calibrates each case with the controller "
+        "at the corner's own temperature (tt at 27 C, ss_cold at -20 C, ff_hot at 85 C), keeps the code, and then "
+        f"forces it on the trim lines and replays it at {replays} C in one ngspice session, with the corner's "
+        "process and supply, so every temperature sees the same mismatch draw.",
+        "The cases are mismatch draws with no bench offset, and bench offsets on the nominal circuit. The bench "
+        "offset is a source in series with the OTA's ``inp`` gate, behind the cal switch and the charge amplifier, "
+        "so the controller trims it as it would an offset of the input pair. Every run reads it back across the "
+        "source at each temperature. Residuals are signed, in mV, read with the charge amplifier in reset, and come "
+        "from the schematic. Pre-trim offsets are read at the preset code before the search, at the calibration "
+        "temperature.",
+        "The span over which a code holds 0.5 mV is read from the replays. The residual is taken as linear between "
+        "neighbouring replay temperatures, and the span runs from the calibration temperature to the first crossing "
+        "of 0.5 mV on each side, or to the end of the range.",
         f"Commands, on the circuits of commit {commit}:",
-        "",
     ]
+    lines = [BEGIN, ""]
+    for paragraph in paragraphs:
+        lines += textwrap.wrap(paragraph, 104) + [""]
     lines += [f"- ``{command}``" for command in commands]
     lines.append("")
     for corner in corners:
@@ -359,10 +355,10 @@ def section(corners, cases, commands, failures, commit, seconds):
     return "\n".join(lines)
 
 
-def simulate(corner, arguments, folder, jobs):
+def simulate(corner, arguments, folder, jobs, run=True):
     command = ["signoff", "sim", CONFIG, "recalibration", "--schematic", "--corner", corner, *arguments,
                "--out", str(folder.relative_to(ROOT)), "-j", str(jobs)]
-    code = subprocess.run(command, cwd=ROOT).returncode
+    code = subprocess.run(command, cwd=ROOT).returncode if run else 0
     return " ".join(command), (f"``{' '.join(command)}`` exited with {code}." if code else None)
 
 
@@ -375,17 +371,17 @@ def revision():
     return commit.stdout.strip() + (" with uncommitted changes" if changed else "")
 
 
-def document(corners, count, seed, offsets, jobs):
-    commit = revision()
+def document(corners, count, seed, offsets, jobs, run=True, commit=None):
+    commit = commit or revision()
     runs, cases = [], []
     for corner in corners:
         calibrated_c = CORNERS[corner]
         if count:
-            runs.append(simulate(corner, ["--samples", str(count), "--seed", str(seed)], OUT / f"{corner}-draws", jobs))
+            runs.append(simulate(corner, ["--samples", str(count), "--seed", str(seed)], OUT / f"{corner}-draws", jobs, run))
             cases += draw_cases(OUT / f"{corner}-draws", count, calibrated_c)
         if offsets:
             at = ",".join(f"{offset:g}" for offset in offsets)
-            runs.append(simulate(corner, ["--at", f"vos={at}"], OUT / f"{corner}-offsets", jobs))
+            runs.append(simulate(corner, ["--at", f"vos={at}"], OUT / f"{corner}-offsets", jobs, run))
             cases += offset_cases(OUT / f"{corner}-offsets", offsets, calibrated_c)
 
     failures = [failure for _, failure in runs if failure]
@@ -408,12 +404,15 @@ def main():
     parser.add_argument("--seed", type=int, default=0)
     parser.add_argument("--offsets", type=float, nargs="*", default=list(OFFSETS_V), help="bench offsets in volts")
     parser.add_argument("-j", "--jobs", type=int, default=2)
+    parser.add_argument("--no-run", action="store_true", help="write the section from the existing run folders")
+    parser.add_argument("--commit", help="commit of the circuits in the existing run folders, with --no-run")
     options = parser.parse_args()
     try:
         if options.mode == "bench":
             bench()
         else:
-            document(options.corners, options.samples, options.seed, options.offsets, options.jobs)
+            document(options.corners, options.samples, options.seed, options.offsets, options.jobs, not options.no_run,
+                     options.commit)
     except (Failure, KeyError, OSError) as error:
         print(f"recalibration: {error}", file=sys.stderr)
         return 1
