@@ -146,14 +146,14 @@ Recalibration
 A low pulse on ``pgood`` of any width presets the controller at once, and a
 full calibration follows when it rises again. A stored code holds over
 temperature, because the DAC's unit current follows gm1: the trim step moves
--1.6 % from 27 to -20 C and +2.1 % from 27 to 85 C at tt. In ``make
-recalibration`` (schematic, tt, ``doc/corners.rst``) a code stored at 27 C
-stayed within 0.5 mV at both ends of the range for five mismatch draws and
-for bench offsets of +10 and -10 mV, with a worst drift of 3.6 uV/C. The
-drift is about 0.36 uV/C for each millivolt of correction. A +10 mV offset
-calibrated at 85 C and used at -20 C read 0.558 mV, so a part that may be
-calibrated at one end of the range and used at the other should pulse
-``pgood`` after a change of more than about 88 C.
+-1.6 % from 27 to -20 C and +2.1 % from 27 to 85 C at tt. ``make
+recalibration`` gives, for each bench offset and corner, the span over which
+a code stored at the corner's temperature holds 0.5 mV (``doc/corners.rst``).
+So far it has run at ss_cold alone (schematic, commit 56c726d). There a code
+stored at -20 C held 0.5 mV up to 85 C for two mismatch draws and a -12 mV
+offset, and up to 77 C for +12 mV. A part that may be calibrated at one end
+of the range and used at the other should pulse ``pgood`` after a large
+change of temperature.
 
 Usage rules
 -----------
@@ -222,6 +222,7 @@ The OTA's inputs each carry 0.78 to 0.79 pF of their own (Cp, ``model``
 bench, open-loop core at 10 kHz), so the charge amplifier's feedback factor
 is about 0.36 with Cin = Cf = 1 pF. A 30-draw sweep of the whole circuit
 (``make mismatch``) has not been run on the circuit with the trim reference.
+Its two-draw check at tt stopped on draw 20001 (``doc/corners.rst``).
 
 Model and records
 -----------------
@@ -423,7 +424,8 @@ plot reads the run folders of ``make mismatch``, which must have run in the
 same checkout. Every run has the OTA and the CMFB amplifier extracted and
 the other cells schematic. The loop-gain, swing and calibration plots were
 made on commit 6b44547, with the trim reference. The mismatch plot is
-from the circuit before the reference and was not made again.
+from a two-draw check of ``make mismatch`` at tt on commit 56c726d, whose first
+draw stops, and waits for the full sweep.
 
 .. image:: loop_gain.png
 
@@ -435,9 +437,10 @@ ff_hot (DM and CM).
 
 .. image:: offset_mismatch.png
 
-Input offset before and after calibration for each of 30 mismatch draws
-(seed 7) at the three corners (``make mismatch``, the ``system`` bench). Draws
-that start within half a step of zero keep code 31 and lie on the diagonal.
+Input offset before and after calibration for each mismatch draw of
+``make mismatch`` (the ``system`` bench), at present the one draw that finished
+of two at tt (seed 2). Draws that start within half a step of zero keep code
+31 and lie on the diagonal.
 
 .. image:: output_cm_swing.png
 

@@ -815,3 +815,54 @@ whose netlist no longer fits its pattern as one mirrored line for each unit
 size, between dummies, so the changed devices reach the extracted netlist.
 Both faulted layouts then extract (LVS matched), and the nominal layout is
 unchanged.
+
+Draw stopped by a NaN in the trim reference's resistor
+------------------------------------------------------
+
+Draw 20001 of ``make sim`` (``signoff sim signoff/puktrim.toml system
+--corner tt --samples 2 --seed 2``, circuit of commit 829ef1c, the OTA and
+CMFB amplifier extracted) stopped with "timestep too small" at 90.0 us. That
+is the comparator fire for bit 3, with ``outp`` at 0.274 V and ``outn`` at
+0.927 V after 16 cycles of open-loop integration. The last accepted point
+has ``fire`` at 0.38 V on its 2 ns ramp, and nothing in the comparator has
+moved yet.
+
+We recompiled the kit's ``r3_cmc`` model with a print of its terminal
+voltages on every evaluation (OpenVAF, same source), and the copy stopped at
+the same instant. In the first rejected step (0.58 ns) the Newton iterates of
+``vcm`` and ``gn``, the two ends of ``XRD``, went from 0.60 and 0.58 V to
+1.17 and 1.64 V, then -9.6 and -10.6 V, then hundreds of volts, and reached
+9e11 V at the 31st iteration. The model printed its vmax warning there and
+returned NaN. ngspice starts each retry from the last iterate, so every
+retry began from NaN and the step was cut from 0.58 ns to 1.25e-19 s. No
+node is named, because the convergence test meets NaN before a node.
+
+The stop sits on a knife edge. Each of these copies runs to the end: ``rcm``
+at 10.001 kohm, 1 fF more on ``gn``, the comparator's inputs fed through
+ideal buffers, or the kit's PSP model recompiled from its own source. The
+KLU solver stops at the same instant. With ``XRD`` replaced by an ideal
+39.67 kohm resistor and 10.9 fF at each end, and the kit resistor kept on
+two dummy nodes so that the mismatch draws stay in order, the run follows
+the failing one to within 0.1 mV up to 90 us and finishes. A further 16
+draws of seed 3 all finished.
+
+During a fire with the outputs near the rails, ``vcm`` dips by 4.4 mV and
+``gn`` by 2.4 mV for about 0.1 us (draw 20001 with ``rcm`` at 10.001 kohm).
+``cms`` and ``inp`` move by 7 to 8 mV at the same time, and both face
+``vcm`` through a gate or an open switch. The reference's dV falls from 20.3
+to about 17 mV while the dip lasts. ``gn`` is held
+only by the resistor from ``vcm`` and a cascoded sink, and ``vcm`` by the
+bench's 10 kohm and a cascoded PMOS source, so the Newton update on the two
+ends is barely restrained.
+
+For the reference's redesign:
+
+- Keep the rppd resistor off nodes that only current sources and the
+  bench's ``vcm`` pin hold. One end should sit on a low-impedance node
+  inside the reference (a diode-connected device or a follower's source).
+- Derive dV from a copy of ``vcm`` rather than from the pin that the
+  comparator's kickback reaches.
+
+A single draw cannot prove a fix, because a change of 1e-4 anywhere also
+removes this stop. The redesigned reference must run ``make mismatch`` (30
+draws at each corner) with no stop.

@@ -180,8 +180,9 @@ def offset_mismatch(options):
                f"{'/'.join(map(str, sorted(samples)))} mismatch draws (seed {'/'.join(map(str, sorted(seeds)))}) at "
                f"{', '.join(corners)}, system bench, {netlist_text()}")
     if stopped:
-        caption += (f"; {len(stopped)} draws stopped and have no point ({', '.join(stopped)}), "
-                    "listed with their cause in doc/corners.rst")
+        count = "1 draw" if len(stopped) == 1 else f"{len(stopped)} draws"
+        caption += (f"; {count} stopped and {'has' if len(stopped) == 1 else 'have'} no point "
+                    f"({', '.join(stopped)}), listed with the cause in doc/corners.rst")
     return figure, caption, [line for line, *_ in commands.values()]
 
 

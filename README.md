@@ -119,10 +119,14 @@ usage rules, the electrical characteristics with the source and run of each
 figure, the CMFB sizing, the model, the controller's flow figures and the
 area.
 
-`make sim` builds the controller and runs the whole circuit with its
-calibration at typical, on two mismatch draws of seed 2, and prints each
-draw's raw and trimmed offset side by side (signoff runs no single draw, so
-the second draw comes along):
+`make sim` builds the controller and the drawn core, then runs the whole
+circuit with its calibration at typical twice. The `system` bench runs on two
+mismatch draws of seed 2 (signoff runs no single draw), and the
+`calibrate_offset` bench runs on the nominal draw with a bench offset of
++8 mV in series with the OTA's `inp` gate. It prints each offset before and
+after calibration with the final code, and fails on a run that stopped,
+with the stop's ngspice line. The signoff output goes to
+`build/signoff/sim.log`.
 
     make sim
 
@@ -141,7 +145,7 @@ their results into `doc/`:
 
     make crossings       # every block bench at the supply, temperature and passive crossings
     make mismatch        # the whole circuit over 30 draws at each corner
-    make recalibration   # a stored code replayed at -20 and 85 C
+    make recalibration   # a stored code replayed from -20 to 85 C at each corner
     make records         # long charge-amplifier records from the model, doc/records.rst
     make plots           # the datasheet's plots, after make mismatch
 
@@ -150,14 +154,15 @@ The charge amplifier around the OTA must hold its reset switches open while
 outputs and the comparator would then decide on its own offset.
 
 A stored code holds over temperature, because the DAC's unit current follows
-the input pair's transconductance. In `make recalibration` (schematic, tt,
-five draws and bench offsets of +10 and -10 mV, `doc/corners.rst`) a code
-stored at 27 C stayed within 0.5 mV at -20 and at 85 C in every case, with
-a worst drift of 3.6 uV/C and a worst residual at 27 C of 0.21 mV. The drift
-is about 0.36 uV/C for each millivolt that the code corrects. A code stored
-at one end of the range and used at the other is the hardest case: +10 mV
-calibrated at 85 C read 0.558 mV at -20 C, so there `pgood` should be pulsed
-again after a change of more than about 88 C.
+the input pair's transconductance. `make recalibration` calibrates mismatch
+draws and bench offsets of -12, -6, +6 and +12 mV at each corner's own
+temperature, replays each code at -20, 0, 27, 55 and 85 C, and writes the
+span over which it holds 0.5 mV into `doc/corners.rst`. The present record
+is a check of the script at ss_cold alone (schematic, commit 56c726d, two
+draws and bench offsets of +12 and -12 mV, calibrated at -20 C). Three cases
+held 0.5 mV up to 85 C, and +12 mV held up to 77 C and read 0.546 mV at
+85 C. One case takes about 80 s of CPU. The full run waits for the
+redesigned trim.
 
 ## Tools
 
