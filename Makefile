@@ -71,10 +71,11 @@ SIM_OFFSET ?= 0.008
 SIM_DIR    := $(BUILD_DIR)/signoff/sim
 
 sim: build
-	mkdir -p $(BUILD_DIR)/signoff
-	$(SIGNOFF) sim signoff/puktrim.toml system --corner tt --samples 2 --seed $(SIM_SEED) --out $(SIM_DIR) -j 2 > $(SIM_DIR).log 2>&1 || true
-	$(SIGNOFF) sim signoff/puktrim.toml calibrate_offset --corner tt --at vos=$(SIM_OFFSET) --out $(SIM_DIR)-offset >> $(SIM_DIR).log 2>&1 || true
-	$(PYTHON) scripts/sim_summary.py $(SIM_DIR) --offset-folder $(SIM_DIR)-offset --corner tt --seed $(SIM_SEED) --samples 2 --offset $(SIM_OFFSET)
+	@mkdir -p $(BUILD_DIR)/signoff
+	@echo "signoff runs at tt, output in $(SIM_DIR).log"
+	@$(SIGNOFF) sim signoff/puktrim.toml system --corner tt --samples 2 --seed $(SIM_SEED) --out $(SIM_DIR) -j 2 > $(SIM_DIR).log 2>&1 || true
+	@$(SIGNOFF) sim signoff/puktrim.toml calibrate_offset --corner tt --at vos=$(SIM_OFFSET) --out $(SIM_DIR)-offset >> $(SIM_DIR).log 2>&1 || true
+	@$(PYTHON) scripts/sim_summary.py $(SIM_DIR) --offset-folder $(SIM_DIR)-offset --corner tt --seed $(SIM_SEED) --samples 2 --offset $(SIM_OFFSET)
 
 test: build
 	$(PYTHON) -m pytest -q

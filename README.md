@@ -126,7 +126,12 @@ mismatch draws of seed 2 (signoff runs no single draw), and the
 +8 mV in series with the OTA's `inp` gate. It prints each offset before and
 after calibration with the final code, and fails on a run that stopped,
 with the stop's ngspice line. The signoff output goes to
-`build/signoff/sim.log`.
+`build/signoff/sim.log`. On commit 117e8c8 (schematic cells, drawn core
+extracted) draw 20002 read 0.697 mV before and 0.117 mV after calibration
+(code 33), and the +8 mV bench offset was trimmed to 0.012 mV (code 49, 112
+cycles from `pgood`). Draw 20001 stops at 90 us on a NaN from the trim
+reference's resistor model (`doc/design_notes.rst`), so `make sim` fails
+until the reference is redesigned.
 
     make sim
 
