@@ -19,6 +19,8 @@ VIA1 = (19, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
 METAL3_PIN = (30, 2)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
 NWELL = (31, 0)
 
 # RULES AND PITCHES (nm)
@@ -66,7 +68,7 @@ PLANS = {
     ],
     "puktrim_trim_ref": [
         ("pair", ["XMR1", "XMR2"], "ABBAABBA"),
-        ("simple", ["XMDN", "XMDNC", "XRP", "XRN"], 1),
+        ("simple", ["XMDN", "XRP", "XRN"], 1),
         ("interdigitated", ["XMRTC", "XMRT"], 2),
         ("pair", ["XML1", "XML2"], "ABABBABA"),
         ("simple", ["XMDD", "XMDO", "XMDP", "XMDPC", "XML1C", "XML2C", "XMDDC", "XMDOC"], 1),
@@ -320,6 +322,9 @@ class Drawing:
 
     def via2(self, x, y):
         self.box(VIA2, x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
+
+    def via3(self, x, y):
+        self.box(VIA3, x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
 
 
 def transistor(drawing, unit):
@@ -646,12 +651,12 @@ def wire_stack(drawing, unit, x, base, sd_track, gate_track):
 
 
 # TRIM DAC
-# The unit lines stack long W=1 L=40 devices across their width. Every line
-# holds a left and a right unit whose drains face a bundle of Metal2 tracks in
-# the middle; the sources sit at the outer edges under the vss Metal1. Two
-# blocks of 28 lines lie between substrate tie strips, so no channel is more
-# than 20 um from a tie (LU.b).
-BLOCK_LINES = 28
+# The unit lines stack the long units across their width. Every line holds a
+# left and a right unit whose drains face a bundle of Metal2 tracks in the
+# middle; the sources sit at the outer edges under the vss Metal1. The lines
+# fall into three blocks between substrate tie strips, so no channel is more
+# than 20 um from a tie (LU.b). The blocks mirror about the array's middle.
+DAC_BLOCKS = ((19, False, True), (18, True, True), (19, True, False))   # lines, vbdac band below, above
 LINE_GAP = 210              # Act.b, the gate poly merges across it
 DUMMY_GAP = 540             # unit line to dummy line, Gat.b between their poly
 BAND_GAP = 820              # unit line to dummy line across the vbdac contact band
@@ -663,7 +668,7 @@ BUNDLE_EDGE = 480           # drain column to the nearest track, M1.b between st
 POLY_CONTACT_STEP = 2000
 PAD = 190                   # half a via pad that meets the minimum metal area
 
-# Slots next to the middle tie, from the middle outwards, as (left, right)
+# Slots about the array's middle, from the middle outwards, as (left, right)
 # drain nets of the lower block; the upper block holds the point mirror. The
 # segment c3 and the binary cells share the middle, so the 31 to 32 step
 # compares units that sit together, and b0's mirror is the half cell's unit.
@@ -672,8 +677,8 @@ DAC_MIRROR = {"cb0": "hm", "hm": "cb0"}
 DAC_SPREAD = ["vbdac", "c6", "c5", "c4", "c2", "c1", "c0"]
 DAC_TRACKS = ["vbdac", "hm", "c6", "c5", "c4", "c3", "c2", "c1", "c0", "cb2", "cb1", "cb0"]
 
-# Switch strips, each one PCell with one finger width, listed by cell node
-DAC_STRIPS = [["c6", "c5", "c4", "c3", "c2", "c1", "c0", "cb2"], ["cb1"], ["cb0", "ch"]]
+# Switch rows, each one strip of equal fingers, listed by cell node
+DAC_STRIPS = [["c6", "c5", "c4"], ["c3", "c2", "c1", "c0", "cb2", "cb1", "cb0", "ch"]]
 
 
 def dac_lines(units):
@@ -683,7 +688,7 @@ def dac_lines(units):
     lower = []
     half = {net: count // 2 for net, count in counts.items() if net in DAC_SPREAD}
     sequence = spread(DAC_SPREAD, half)
-    outer = BLOCK_LINES - len(DAC_CENTRE)
+    outer = len(units) // 4 - len(DAC_CENTRE)
     if len(sequence) != 2 * outer:
         raise LayoutError(f"the spread units fill {len(sequence)} slots of the lower block's {2 * outer}")
     for index in range(outer):
@@ -748,19 +753,29 @@ def draw_dac(name):
             raise LayoutError(f"{device['name']}: the DAC draws only NMOS on vss")
 
     # DEVICES
-    units = [device for device in devices.values() if nm(device["l"]) == 40000 and nm(device["w"]) == 1000]
+    # The unit is the most common size, and the switches are the devices that
+    # drain into a port.
+    sizes = {}
+    for device in devices.values():
+        size = (nm(device["w"]), nm(device["l"]), device["m"])
+        sizes[size] = sizes.get(size, 0) + 1
+    unit_w, unit_l, unit_m = max(sizes, key=sizes.get)
+    if unit_m != 1:
+        raise LayoutError(f"{name}: the units are drawn one device each, not m={unit_m}")
+    units = [device for device in devices.values()
+             if (nm(device["w"]), nm(device["l"]), device["m"]) == (unit_w, unit_l, 1)]
     bias = {device["g"] for device in units}
     if len(bias) != 1 or any(device["s"] != "vss" for device in units):
         raise LayoutError(f"{name}: the units do not share one gate and vss")
     bias = bias.pop()
-    switches = [device for device in devices.values() if nm(device["l"]) == 500]
+    switches = [device for device in devices.values() if device["d"] in ports and device["d"] != bias]
     series = [device for device in devices.values() if device not in units and device not in switches]
     if len(series) != 1 or series[0]["g"] != bias:
         raise LayoutError(f"{name}: expected one series device on {bias} besides the units and switches")
     series = series[0]
     lines = dac_lines(units)
 
-    unit = {"kind": "nmos", "w": 1000, "l": 40000, "ng": 1, "name": "unit"}
+    unit = {"kind": "nmos", "w": unit_w, "l": unit_l, "ng": 1, "name": "unit"}
     cell, active, columns, gates = transistor(drawing, unit)
     width = active.width()
     gate = gates[0]
@@ -777,25 +792,24 @@ def draw_dac(name):
     sheets = [(left_x + gate.left, left_x + gate.right), (right_x + gate.left, right_x + gate.right)]
 
     # ROWS, BOTTOM TO TOP
+    if sum(block[0] for block in DAC_BLOCKS) != len(lines):
+        raise LayoutError(f"{name}: the blocks hold {sum(block[0] for block in DAC_BLOCKS)} lines, the plan {len(lines)}")
     y = TIE + TIE_TO_DUMMY
-    dummies, bands, line_y, ties = [(y, -1)], [], [], []
-    y += 1000 + DUMMY_GAP
-    for block in range(2):
-        if block:
-            dummies.append((y, -1))
-            y += 1000 + BAND_GAP
+    dummies, bands, line_y, ties = [], [], [], []
+    for count, band_below, band_above in DAC_BLOCKS:
+        dummies.append((y, -1))
+        y += unit_w + (BAND_GAP if band_below else DUMMY_GAP)
+        if band_below:
             bands.append((y, -1))
-        for _ in range(BLOCK_LINES):
+        for _ in range(count):
             line_y.append(y)
-            y += 1000 + LINE_GAP
+            y += unit_w + LINE_GAP
         y -= LINE_GAP
-        if not block:
+        if band_above:
             bands.append((y, 1))
-            y += BAND_GAP
-        else:
-            y += DUMMY_GAP
+        y += BAND_GAP if band_above else DUMMY_GAP
         dummies.append((y, 1))
-        y += 1000 + TIE_TO_DUMMY
+        y += unit_w + TIE_TO_DUMMY
         ties.append(y)
         y += TIE + TIE_TO_DUMMY
     array_top = ties[-1] + TIE
@@ -805,13 +819,13 @@ def draw_dac(name):
     for (left_net, right_net), base in zip(lines, line_y):
         drawing.place(cell, left_x - active.left, base - active.bottom)
         drawing.place(cell, right_x - active.left, base - active.bottom)
-        for net, x, drain, stub_y, reach in ((left_net, left_x, left_drain, base + 860, 1),
+        for net, x, drain, stub_y, reach in ((left_net, left_x, left_drain, base + unit_w - 140, 1),
                                              (right_net, right_x, right_drain, base + 140, -1)):
             track = tracks[net]
             drawing.box(METAL1, drain - reach * 80, stub_y - 140, track + reach * PAD, stub_y + 140)
             drawing.via1(track, stub_y)
             track_points[net].append(stub_y)
-            centres.setdefault(net, []).append((x + width // 2, base + 500))
+            centres.setdefault(net, []).append((x + width // 2, base + unit_w // 2))
 
     # DUMMY LINES
     # Dummies are shorted whole (gate, drain and source on vss), so LVS drops
@@ -820,9 +834,9 @@ def draw_dac(name):
         drawing.place(cell, left_x - active.left, base - active.bottom)
         drawing.place(cell, right_x - active.left, base - active.bottom)
         if side < 0:
-            poly, contact, metal = (base - 370, base), base - 300, (base - TIE_TO_DUMMY - TIE_METAL[0] - 100, base + 1000)
+            poly, contact, metal = (base - 370, base), base - 300, (base - TIE_TO_DUMMY - TIE_METAL[0] - 100, base + unit_w)
         else:
-            poly, contact, metal = (base + 1000, base + 1370), base + 1140, (base, base + 1000 + TIE_TO_DUMMY + TIE_METAL[0] + 100)
+            poly, contact, metal = (base + unit_w, base + unit_w + 370), base + unit_w + 140, (base, base + unit_w + TIE_TO_DUMMY + TIE_METAL[0] + 100)
         for x0, x1 in sheets:
             drawing.box(GATPOLY, x0, poly[0], x1, poly[1])
             gate_contacts(drawing, x0, x1, contact)
@@ -850,6 +864,9 @@ def draw_dac(name):
     # SWITCHES AND THE SERIES DEVICE
     # Above the array a channel of Metal3 lines carries each cell node from its
     # track to its switch columns, and the folded nodes run above the channel.
+    # The first switch row sits right of the bundle, beside the series device,
+    # and drops to the channel on Metal2. The second spans the array above it
+    # and drops on Metal4, over the first row's wiring.
     by_node = {}
     for device in switches:
         by_node.setdefault(device["s"], {})[device["d"]] = device
@@ -857,35 +874,40 @@ def draw_dac(name):
     if len(folds) != 2 or any(set(pair) != set(folds) for pair in by_node.values()):
         raise LayoutError(f"{name}: every cell node must have one switch to each of {', '.join(folds)}")
     plus, minus = "foldp", "foldn"
-    right_going = [node for strip in DAC_STRIPS for node in strip]
-    if sorted(right_going) != sorted(by_node):
-        raise LayoutError(f"{name}: the switch strips hold {sorted(right_going)}, the netlist {sorted(by_node)}")
+    strip_nodes = [node for strip in DAC_STRIPS for node in strip]
+    if sorted(strip_nodes) != sorted(by_node):
+        raise LayoutError(f"{name}: the switch strips hold {sorted(strip_nodes)}, the netlist {sorted(by_node)}")
     levels = {}
     first_level = array_top + 500
-    for index, net in enumerate(right_going):
+    for index, net in enumerate(strip_nodes):
         levels[net] = first_level + WIRE_PITCH * index
-    levels[minus] = first_level + WIRE_PITCH * len(right_going)
+    levels[minus] = first_level + WIRE_PITCH * len(strip_nodes)
     levels[plus] = levels[minus] + WIRE_PITCH
     # The series device's source and the bias go left from the first tracks
     # and share the levels of nodes that start two tracks further right.
     left_levels = {series["s"]: levels[DAC_TRACKS[3]], bias: levels[DAC_TRACKS[2]]}
     switch_bottom = levels[plus] + 800
-    via_y = switch_bottom - 300
     lines3 = {}
 
-    def drop(net, x, level):
-        """Metal2 from a via1 at via_y down to a Metal3 line at level."""
-        drawing.box(METAL2, x - WIRE // 2, level - PAD, x + WIRE // 2, via_y + PAD)
-        drawing.via2(x, level)
+    def drop(net, x, level, via_y, high=False):
+        """From a via1 at via_y down to a Metal3 line at level, on Metal2 or on Metal4."""
+        if high:
+            for metal in (METAL2, METAL3):
+                drawing.box(metal, x - PAD, via_y - PAD, x + PAD, via_y + PAD)
+            drawing.via2(x, via_y)
+            drawing.via3(x, via_y)
+            drawing.via3(x, level)
+            drawing.box(METAL4, x - WIRE // 2, level - PAD, x + WIRE // 2, via_y + PAD)
+        else:
+            drawing.box(METAL2, x - WIRE // 2, level - PAD, x + WIRE // 2, via_y + PAD)
+            drawing.via2(x, level)
         lines3.setdefault((net, level), []).append(x)
 
-    strip_x = right_x
-    top = switch_bottom
-    for strip in DAC_STRIPS:
-        finger = min(nm(by_node[node][fold]["w"]) for node in strip for fold in folds)
+    def switch_strip(nodes, left, bottom, high):
+        finger = min(nm(by_node[node][fold]["w"]) for node in nodes for fold in folds)
         columns_nets, finger_gates = [plus], []
-        for node in strip:
-            count = nm(by_node[node][plus]["w"]) // finger
+        for node in nodes:
+            count = nm(by_node[node][plus]["w"]) * by_node[node][plus]["m"] // finger
             for _ in range(2 * count):
                 here = columns_nets[-1]
                 if here == node:
@@ -894,47 +916,58 @@ def draw_dac(name):
                 else:
                     drain = here
                     columns_nets.append(node)
-                finger_gates.append(by_node[node][drain]["g"])
+                finger_gates.append((by_node[node][drain]["g"], drain))
         strip_unit = {"kind": "nmos", "w": finger * len(finger_gates), "l": 500, "ng": len(finger_gates),
-                      "name": f"switches {strip[0]}"}
+                      "name": f"switches {nodes[0]}"}
         strip_cell, strip_active, strip_columns, strip_gates = transistor(drawing, strip_unit)
-        origin_x, origin_y = strip_x - strip_active.left, switch_bottom - strip_active.bottom
+        origin_x, origin_y = left - strip_active.left, bottom - strip_active.bottom
         drawing.place(strip_cell, origin_x, origin_y)
-        active_top = switch_bottom + strip_active.height()
+        active_top = bottom + strip_active.height()
 
+        via_y = bottom - 300
         for net, column in zip(columns_nets, strip_columns):
             x = origin_x + column.center().x
-            drawing.box(METAL1, x - 105, via_y - 145, x + 105, switch_bottom + 100)
+            drawing.box(METAL1, x - 105, via_y - 145, x + 105, bottom + 100)
             drawing.via1(x, via_y)
-            drop(net, x, levels[net])
+            drop(net, x, levels[net], via_y, high)
 
-        # gate contacts, joined on Metal1 and pinned on Metal2
+        # gate contacts
+        # The gates toward foldp join on a Metal1 bar, those toward foldn on a
+        # Metal2 bar above it, because their fingers interleave.
         contact_y = active_top + 300
+        metal1_level = contact_y + 630
+        metal2_level = metal1_level + 540
         joins = {}
-        for net, poly in zip(finger_gates, strip_gates):
+        for (net, drain), poly in zip(finger_gates, strip_gates):
             x = origin_x + poly.center().x
             drawing.box(GATPOLY, origin_x + poly.left, active_top, origin_x + poly.right, contact_y + CONTACT + 70)
             drawing.box(CONT, x - CONTACT // 2, contact_y, x + CONTACT // 2, contact_y + CONTACT)
-            joins.setdefault(net, []).append(x)
-        for net, xs in joins.items():
-            low, high = min(xs), max(xs)
-            if len(xs) == 1:
-                drawing.box(METAL1, low - 145, contact_y - 50, low + 145, contact_y + 560)
-                pad_via1(drawing, low, contact_y + 400, metal1=False)
-                pin(drawing, METAL2_PIN, net, low - PAD, contact_y + 400 - PAD, low + PAD, contact_y + 400 + PAD)
-                top = max(top, contact_y + 400 + PAD)
-                continue
-            level = contact_y + 80 if high - low < 1000 else contact_y + 780
-            for x in xs:
-                drawing.box(METAL1, x - 130, contact_y - 50, x + 130, level + 130)
-            drawing.box(METAL1, low - 130, level - 130, high + 130, level + 130)
-            middle = on_grid((low + high) // 2)
-            pad_via1(drawing, middle, level, metal1=False)
-            pin(drawing, METAL2_PIN, net, middle - PAD, level - PAD, middle + PAD, level + PAD)
-            top = max(top, level + PAD)
-        strip_x += strip_active.width() + UNIT_GAP
-    if strip_x - UNIT_GAP > right_end:
-        raise LayoutError(f"{name}: the switch strips run {(strip_x - UNIT_GAP - right_end) / 1000:g} um past the array")
+            if drain == plus:
+                drawing.box(METAL1, x - 130, contact_y - 50, x + 130, metal1_level + 150)
+            else:
+                drawing.box(METAL1, x - 130, contact_y - 70, x + 130, contact_y + 280)
+                drawing.via1(x, contact_y + 105)
+                drawing.box(METAL2, x - WIRE // 2, contact_y + 105 - 145, x + WIRE // 2, metal2_level)
+            joins.setdefault((net, drain), []).append(x)
+        for (net, drain), xs in joins.items():
+            low, high_x = min(xs), max(xs)
+            if drain == plus:
+                drawing.box(METAL1, low - 150, metal1_level - 150, high_x + 150, metal1_level + 150)
+                pad_via1(drawing, xs[0], metal1_level, metal1=False)
+                pin(drawing, METAL2_PIN, net, xs[0] - PAD, metal1_level - PAD, xs[0] + PAD, metal1_level + PAD)
+            else:
+                drawing.box(METAL2, low - PAD, metal2_level - WIRE // 2, high_x + PAD, metal2_level + WIRE // 2)
+                pin(drawing, METAL2_PIN, net, low - PAD, metal2_level - WIRE // 2, high_x + PAD, metal2_level + WIRE // 2)
+        return left + strip_active.width(), metal2_level + WIRE // 2
+
+    first_end, first_top = switch_strip(DAC_STRIPS[0], right_x, switch_bottom, False)
+    if first_end > right_end:
+        raise LayoutError(f"{name}: the first switch row runs {(first_end - right_end) / 1000:g} um past the array")
+    second_bottom = first_top + 900
+    second_end, top = switch_strip(DAC_STRIPS[1], left_x, second_bottom, True)
+    if second_end > right_end:
+        raise LayoutError(f"{name}: the second switch row runs {(second_end - right_end) / 1000:g} um past the array")
+    via_y = switch_bottom - 300
 
     series_unit = {"kind": "nmos", "w": nm(series["w"]), "l": nm(series["l"]), "ng": 1, "name": series["name"]}
     series_cell, series_active, series_columns, series_gates = transistor(drawing, series_unit)
@@ -945,7 +978,7 @@ def draw_dac(name):
         x = origin_x + column.center().x
         drawing.box(METAL1, x - 105, via_y - 145, x + 105, switch_bottom + 100)
         drawing.via1(x, via_y)
-        drop(net, x, left_levels.get(net, levels.get(net)))
+        drop(net, x, left_levels.get(net, levels.get(net)), via_y)
     gate_x = origin_x + series_gates[0].center().x
     drawing.box(GATPOLY, gate_x - 150, switch_bottom - 480, gate_x + 150, switch_bottom)
     drawing.box(CONT, gate_x - 80, switch_bottom - 410, gate_x + 80, switch_bottom - 250)

@@ -19,6 +19,8 @@ COLOURS = {
     (29, 0): 0x404040,     # Via2
     (30, 0): 0x00a0a0,     # Metal3
     (30, 2): 0x00a0a0,     # Metal3 pins and labels
+    (49, 0): 0x404040,     # Via3
+    (50, 0): 0xe07000,     # Metal4
 }
 
 view = lay.LayoutView()
@@ -34,7 +36,7 @@ for layer_index in layout.layer_indexes():
     node = lay.LayerPropertiesNode()
     node.source = f"{info.layer}/{info.datatype}@{index + 1}"
     node.fill_color = node.frame_color = colour
-    node.dither_pattern = 1 if info.layer in (6, 19, 29) else 5
+    node.dither_pattern = 1 if info.layer in (6, 19, 29, 49) else 5
     view.insert_layer(view.end_layers(), node)
 view.max_hier()
 view.zoom_fit()
