@@ -66,13 +66,6 @@ PLANS = {
         ("centroid", ["XMQ3", "XMQ4", "XMQ5"], "CCCBAACBBACCC"),
         ("simple", ["XMQ5C"], 1),
     ],
-    "puktrim_trim_ref": [
-        ("pair", ["XMR1", "XMR2"], "ABBAABBA"),
-        ("simple", ["XMDN", "XRP", "XRN"], 1),
-        ("interdigitated", ["XMRTC", "XMRT"], 2),
-        ("pair", ["XML1", "XML2"], "ABABBABA"),
-        ("simple", ["XMDD", "XMDO", "XMDP", "XMDPC", "XML1C", "XML2C", "XMDDC", "XMDOC"], 1),
-    ],
 }
 
 # Pairs whose centroid offset is printed
@@ -1011,12 +1004,411 @@ def draw_dac(name):
     return drawing
 
 
+# TRIM REFERENCE
+# Every line is a row of groups, each group one PCell whose fingers share their
+# source and drain columns. Metal2 tracks run over the actives, one row per
+# net, and vertical Metal3 straps join the lines. A gate net joins on a Metal1
+# bar over its heads, which rise above the active or drop below it, so two
+# gate nets of one line stay apart. Ties are drawn only where LU.b needs them
+# and at the well edge.
+REF_LINES = [
+    ("nmos", {"A": "XMRT", "B": "XMDN"}, ["AAAAAAB"], "", False),
+    ("nmos", {"A": "XMRTC"}, ["AAAAAA"], "", False),
+    ("nmos", {"A": "XMRTC"}, ["AAAAAA"], "A", False),
+    ("tie",),
+    ("nmos", {"A": "XMR1", "B": "XMR2"}, ["AABBBBAA"], "B", True),
+    ("nmos", {"A": "XMR1", "B": "XMR2"}, ["BBAAAABB"], "B", True),
+    ("rppd", ["XRP", "XRN"]),
+    ("tie",),
+    ("pmos", {"A": "XML1", "B": "XML2"}, ["AABBAABB"], "", True),
+    ("pmos", {"A": "XML1", "B": "XML2"}, ["BBAABBAA"], "AB", True),
+    ("pmos", {"A": "XMDD", "B": "XMDO", "C": "XMDP", "D": "XMDDC", "E": "XML2C", "F": "XML1C",
+              "G": "XMDOC", "H": "XMDPC"}, ["BAA", "C", "EDD", "F", "G", "H"], "CDEFGH", False),
+]
+GROUP_GAP = 400             # active to active between groups and dummies
+HEAD = 530                  # active edge to the far side of a gate head and its bar
+ENDCAP = 180                # gate poly past the active
+LINE_SPACE = 400            # outermost features of facing lines
+TIE_SPACE = 500             # tie active to the nearest line feature
+ROW_FIRST = 350             # first track centre inside the active
+TRACK_END = 250             # track past its last via, long enough for M2.d
+STRAP_SPACE = 700           # strap to strap, centre to centre
+NMOS_MARGIN = 300           # ring active to NMOS active
+WELL_EDGE = 900             # ring active to the n-well
+WELL_MARGIN_REF = 600       # n-well past the PMOS active
+
+
+def finger_columns(fingers, devices, line):
+    """Column nets of a row of fingers that share their diffusions."""
+    for start in ("s", "d"):
+        columns = [devices[fingers[0]][start]]
+        for name in fingers:
+            device = devices[name]
+            if columns[-1] == device["s"]:
+                columns.append(device["d"])
+            elif columns[-1] == device["d"]:
+                columns.append(device["s"])
+            else:
+                break
+        else:
+            return columns
+    raise LayoutError(f"line {line}: fingers {' '.join(fingers)} cannot share their diffusions")
+
+
+def ref_plan(devices):
+    """Finger widths and line contents, checked against the netlist."""
+    fingers = {}
+    for entry in REF_LINES:
+        if entry[0] in ("nmos", "pmos"):
+            _, letters, groups, _, _ = entry
+            for group in groups:
+                for letter in group:
+                    fingers[letters[letter]] = fingers.get(letters[letter], 0) + 1
+        elif entry[0] == "rppd":
+            for name in entry[1]:
+                fingers[name] = 1
+    missing = sorted(set(devices) - set(fingers))
+    unknown = sorted(set(fingers) - set(devices))
+    if missing or unknown:
+        raise LayoutError(f"the reference plan misses {missing} and names {unknown}")
+    width = {}
+    for name, count in fingers.items():
+        device = devices[name]
+        if device["kind"] == "rppd":
+            continue
+        total = nm(device["w"]) * device["m"]
+        width[name] = on_grid(total / count)
+        if width[name] * count != total or width[name] > FINGER_MAX:
+            raise LayoutError(f"{name}: W*m={total / 1000:g} um does not split into {count} equal fingers")
+    return width
+
+
+def draw_ref(name):
+    ports, devices = read_netlist(ROOT / "cells" / f"{name}.spice", name)
+    for device in devices.values():
+        if device["b"] != RAIL[device["kind"]]:
+            raise LayoutError(f"{device['name']}: bulk {device['b']} is not {RAIL[device['kind']]}")
+    widths = ref_plan(devices)
+    drawing = Drawing(name)
+    centres = {}
+
+    # LINE CONTENTS
+    # Each line gets its groups, dummies and the x of every column and gate,
+    # relative to the line's left end.
+    lines = []
+    for number, entry in enumerate(REF_LINES):
+        if entry[0] == "tie":
+            lines.append({"kind": "tie"})
+            continue
+        if entry[0] == "rppd":
+            unit = stack_of([devices[instance] for instance in entry[1]])
+            cell, active, _, _ = resistor_stack(drawing, unit)
+            unit["active"] = active
+            lines.append({"kind": "rppd", "unit": unit, "cell": cell, "active": active, "width": active.width(),
+                          "height": active.height()})
+            continue
+        kind, letters, groups, below, dummies = entry
+        parts = []
+        for group in groups:
+            names = [letters[letter] for letter in group]
+            first = devices[names[0]]
+            for instance in names:
+                if (widths[instance], nm(devices[instance]["l"])) != (widths[names[0]], nm(first["l"])):
+                    raise LayoutError(f"line {number}: {instance} differs from {names[0]} in its finger")
+            columns = finger_columns(names, devices, number)
+            gates = [(devices[instance]["g"], -1 if letter in below else 1, instance)
+                     for letter, instance in zip(group, names)]
+            parts.append({"w": widths[names[0]], "l": nm(first["l"]), "columns": columns, "gates": gates})
+        if dummies:
+            rail = RAIL[kind]
+            dummy = {"w": parts[0]["w"], "l": parts[0]["l"], "columns": [rail, rail], "gates": [(rail, 0, "dummy")]}
+            parts = [dummy] + parts + [dict(dummy)]
+        x = 0
+        for part in parts:
+            unit = {"kind": kind, "w": part["w"] * len(part["gates"]), "l": part["l"], "ng": len(part["gates"]),
+                    "name": f"line {number}"}
+            part["cell"], part["active"], part["column_boxes"], part["gate_boxes"] = transistor(drawing, unit)
+            part["x"] = x
+            x += part["active"].width() + GROUP_GAP
+        lines.append({"kind": kind, "parts": parts, "width": x - GROUP_GAP,
+                      "height": max(part["active"].height() for part in parts),
+                      "below": any(side < 0 for part in parts for _, side, _ in part["gates"]),
+                      "above": any(side >= 0 for part in parts for _, side, _ in part["gates"])})
+
+    # CELL WIDTH
+    nmos_width = max(line["width"] for line in lines if line["kind"] in ("nmos", "rppd"))
+    pmos_width = max(line["width"] for line in lines if line["kind"] == "pmos")
+    inner = max(nmos_width + 2 * NMOS_MARGIN, pmos_width + 2 * (WELL_EDGE + WELL_MARGIN_REF))
+    ring_right = inner + 2 * TIE
+    centre = ring_right // 2
+
+    # VERTICAL PLACEMENT
+    # Straps and tracks are collected first and drawn once the straps have their x.
+    y = TIE + TIE_SPACE
+    ties, ntaps = [TIE // 2 - TIE // 2], []
+    tracks = []            # net, y, x list
+    bars = []              # net, y, x0, x1
+    stack_ports = []       # net, x, y
+    previous = None
+    for number, line in enumerate(lines):
+        kind = line["kind"]
+        if kind == "tie":
+            y += TIE_SPACE
+            ties.append(y)
+            y += TIE + TIE_SPACE
+            previous = None
+            continue
+        if kind == "pmos" and previous in ("nmos", "rppd", None) and not ntaps:
+            if previous is not None:
+                y += TIE_SPACE
+                ties.append(y)
+                y += TIE
+            elif ties[-1] + TIE + TIE_SPACE != y:
+                raise LayoutError(f"{name}: the PMOS lines must follow a tie or an NMOS line")
+            else:
+                y -= TIE_SPACE
+            y += WELL_GAP
+            ntaps.append(y)
+            y += TIE + TIE_SPACE
+        elif previous is not None:
+            y += LINE_SPACE
+
+        left = on_grid(centre - line["width"] // 2)
+        if kind == "rppd":
+            unit = line["unit"]
+            below_nets = [unit["nets"]["low"], unit["bulk"], unit["nets"]["shared"]]
+            above_nets = [unit["nets"]["high"], unit["bulk"]]
+            band_below = len(below_nets) * PITCH + SD_FIRST - PITCH + TRACK // 2
+            base = y + band_below
+            sd_track = {net: base - SD_FIRST - PITCH * order for order, net in enumerate(below_nets)}
+            gate_track = {net: base + line["height"] + GATE_FIRST + PITCH * order for order, net in enumerate(above_nets)}
+            x = left - line["active"].left
+            drawing.place(line["cell"], x, base - line["active"].bottom)
+            wire_stack(drawing, unit, x, base - line["active"].bottom, sd_track, gate_track)
+            for net, port_x in unit["ports"]["below"]:
+                stack_ports.append((net, sd_track[net], x + port_x))
+            for net, port_x in unit["ports"]["above"]:
+                stack_ports.append((net, gate_track[net], x + port_x))
+            y = gate_track[above_nets[-1]] + TRACK // 2
+            previous = kind
+            continue
+
+        base = y + (HEAD if line["below"] else ENDCAP)
+        top = base + line["height"]
+        if kind == "pmos":
+            drawing.box(PSD, left - 180, base - 300, left + line["width"] + 180, top + 300)
+        columns_at = {}
+        for part in line["parts"]:
+            origin_x = left + part["x"] - part["active"].left
+            origin_y = base - part["active"].bottom
+            drawing.place(part["cell"], origin_x, origin_y)
+            for net, column in zip(part["columns"], part["column_boxes"]):
+                columns_at.setdefault(net, []).append(origin_x + column.center().x)
+                if part["active"].height() < line["height"]:
+                    if any(side >= 0 for _, side, _ in part["gates"]):
+                        raise LayoutError(f"{name}: a short group of line {number} must have its gates below")
+                    drawing.box(METAL1, origin_x + column.left, base, origin_x + column.right, top)
+            dummy = part["gates"][0][2] == "dummy"
+            for (net, side, instance), gate in zip(part["gates"], part["gate_boxes"]):
+                gate_left, gate_right = origin_x + gate.left, origin_x + gate.right
+                centres.setdefault(instance, []).append(((gate_left + gate_right) // 2, (base + top) // 2))
+                side = side or 1
+                if side > 0:
+                    poly, bar = (top, top + HEAD), (top + GATE_CONTACT - 70, top + HEAD)
+                else:
+                    poly, bar = (base - HEAD, base), (base - HEAD, base - GATE_CONTACT + 70)
+                drawing.box(GATPOLY, gate_left, poly[0], gate_right, poly[1])
+                gate_contacts(drawing, gate_left, gate_right, bar[0] + 70)
+                if dummy:
+                    # gate, source and drain of a dummy on its own rail
+                    first, last = part["column_boxes"][0], part["column_boxes"][-1]
+                    drawing.box(METAL1, origin_x + first.left, bar[0], origin_x + last.right, bar[1])
+                    for column in (first, last):
+                        drawing.box(METAL1, origin_x + column.left, min(base, bar[0]), origin_x + column.right,
+                                    max(top, bar[1]))
+                else:
+                    bars.append({"net": net, "side": side, "line": number, "y": (bar[0] + bar[1]) // 2,
+                                 "x0": gate_left + 100, "x1": gate_right - 100})
+
+        # track rows over the active
+        rows = []
+        rows_y = list(range(base + ROW_FIRST, top - ROW_FIRST + 1, PITCH))
+        for net in sorted(columns_at, key=lambda net: min(columns_at[net])):
+            xs = columns_at[net]
+            track = {"net": net, "line": number, "xs": xs, "x0": min(xs), "x1": max(xs), "rows": rows_y}
+            tracks.append(track)
+        y = top + (HEAD if line["above"] else ENDCAP)
+        previous = kind
+    if ntaps:
+        y += TIE_SPACE
+        ntaps.append(y)
+        y += TIE + WELL_GAP
+    else:
+        y += TIE_SPACE
+    ring_top = y + TIE
+
+    # MERGED BARS
+    # Heads of one net on one side of a line join on one bar.
+    joined = {}
+    for bar in bars:
+        key = (bar["net"], bar["line"], bar["side"])
+        if key in joined:
+            joined[key]["x0"] = min(joined[key]["x0"], bar["x0"])
+            joined[key]["x1"] = max(joined[key]["x1"], bar["x1"])
+        else:
+            joined[key] = dict(bar)
+    bars = list(joined.values())
+
+    # STRAPS
+    # A net that leaves its line, or is a port, gets a vertical Metal3 strap at
+    # one of its own columns, as near the middle of its columns as a free x allows.
+    lines_of = {}
+    for track in tracks:
+        lines_of.setdefault(track["net"], set()).add(("track", track["line"]))
+    for bar in bars:
+        lines_of.setdefault(bar["net"], set()).add(("bar", bar["line"]))
+    for net, _, _ in stack_ports:
+        lines_of.setdefault(net, set()).add(("stack", -1))
+    lines_of.setdefault("vss", set()).add(("tie", -2))
+    if ntaps:
+        lines_of.setdefault("vdd", set()).add(("tie", -3))
+    strapped = [net for net, places in lines_of.items() if len(places) > 1 or net in ports]
+    candidates = {net: [] for net in strapped}
+    for track in tracks:
+        if track["net"] in candidates:
+            candidates[track["net"]] += track["xs"]
+    for bar in bars:
+        if bar["net"] in candidates:
+            candidates[bar["net"]] += list(range(on_grid(bar["x0"]), bar["x1"], 500))
+    for net, _, x in stack_ports:
+        if net in candidates:
+            candidates[net].append(x)
+    crowding = {}
+    for track in tracks:
+        crowding[track["line"]] = crowding.get(track["line"], 0) + 1 / len(track["rows"])
+    home = {}
+    for track in tracks:
+        if track["net"] in candidates and crowding[track["line"]] > home.get(track["net"], (0, []))[0]:
+            home[track["net"]] = (crowding[track["line"]], track["xs"])
+    straps = {}
+    for net in sorted(strapped, key=lambda net: (-home.get(net, (0, []))[0], len(set(candidates[net])), net)):
+        points = sorted(set(home.get(net, (0, []))[1])) or sorted(set(candidates[net])) or [centre]
+        middle = sum(points) / len(points)
+        nearby = [on_grid(middle) + step * sign for step in range(0, inner, 100) for sign in (1, -1)]
+        nearby = [x for x in nearby if TIE + NMOS_MARGIN < x < TIE + inner - NMOS_MARGIN]
+        for x in sorted(points, key=lambda point: abs(point - middle)) + sorted(set(candidates[net])) + nearby:
+            if all(abs(x - other) >= STRAP_SPACE for other in straps.values()):
+                straps[net] = x
+                break
+        else:
+            raise LayoutError(f"{name}: no free x for the strap of {net}")
+    strap_points = {net: [] for net in straps}
+
+    # TRACKS
+    # Rows are given out per line, a track taking the lowest row free over its span.
+    by_line = {}
+    for track in tracks:
+        if track["net"] in straps:
+            track["x0"] = min(track["x0"], straps[track["net"]])
+            track["x1"] = max(track["x1"], straps[track["net"]])
+        by_line.setdefault(track["line"], []).append(track)
+    for number, line_tracks in by_line.items():
+        taken = {}
+        for track in sorted(line_tracks, key=lambda track: track["x0"]):
+            for row in track["rows"]:
+                if all(track["x0"] - TRACK_END - TRACK > x1 or track["x1"] + TRACK_END + TRACK < x0
+                       for x0, x1 in taken.get(row, [])):
+                    taken.setdefault(row, []).append((track["x0"], track["x1"]))
+                    track["y"] = row
+                    break
+            else:
+                raise LayoutError(f"{name}: line {number} has no free track row for {track['net']}")
+        for track in line_tracks:
+            y = track["y"]
+            drawing.box(METAL2, track["x0"] - TRACK_END, y - TRACK // 2, track["x1"] + TRACK_END, y + TRACK // 2)
+            for x in track["xs"]:
+                drawing.box(METAL1, x - 105, y - 145, x + 105, y + 145)
+                drawing.via1(x, y)
+            if track["net"] in straps:
+                drawing.via2(straps[track["net"]], y)
+                strap_points[track["net"]].append(y)
+
+    # GATE BARS
+    # A bar stays over its own heads, because a dummy's shorted head may sit
+    # beside it, and reaches a strap outside its span on Metal2.
+    for bar in bars:
+        net = bar["net"]
+        for other in bars:
+            if other is not bar and (other["line"], other["side"]) == (bar["line"], bar["side"]) \
+                    and other["x0"] < bar["x1"] + 300 and bar["x0"] < other["x1"] + 300:
+                raise LayoutError(f"{name}: gate bars {net} and {other['net']} of line {bar['line']} overlap")
+        drawing.box(METAL1, bar["x0"], bar["y"] - 150, bar["x1"], bar["y"] + 150)
+        if net not in straps:
+            continue
+        x = straps[net]
+        if bar["x0"] + PAD <= x <= bar["x1"] - PAD:
+            pad_via1(drawing, x, bar["y"], metal1=False)
+        else:
+            end = bar["x0"] + PAD if x < bar["x0"] else bar["x1"] - PAD
+            drawing.via1(end, bar["y"])
+            drawing.box(METAL2, min(end, x) - PAD, bar["y"] - PAD, max(end, x) + PAD, bar["y"] + PAD)
+        drawing.via2(x, bar["y"])
+        strap_points[net].append(bar["y"])
+
+    # RESISTOR PORTS
+    # The stack's band tracks reach out to the straps.
+    stack_tracks = {}
+    for net, y, x in stack_ports:
+        stack_tracks.setdefault((net, y), []).append(x)
+    for (net, y), xs in stack_tracks.items():
+        if net in straps:
+            xs = xs + [straps[net]]
+            drawing.via2(straps[net], y)
+            strap_points[net].append(y)
+        drawing.box(METAL2, min(xs) - PAD, y - TRACK // 2, max(xs) + PAD, y + TRACK // 2)
+
+    # TIES AND WELL
+    for tie_y in ties[1:]:
+        strip_tie(drawing, TIE, ring_right - TIE, tie_y)
+    for tie_y in ties:
+        x = straps["vss"]
+        pad_via1(drawing, x, tie_y + TIE // 2, metal1=False)
+        drawing.via2(x, tie_y + TIE // 2)
+        strap_points["vss"].append(tie_y + TIE // 2)
+    if ntaps:
+        well_left, well_right = TIE + WELL_EDGE, ring_right - TIE - WELL_EDGE
+        drawing.box(NWELL, well_left, ntaps[0] - 300, well_right, ntaps[-1] + TIE + 300)
+        for tie_y in ntaps:
+            tie(drawing, "pmos", well_left + 300, well_right - 300, tie_y)
+            x = straps["vdd"]
+            pad_via1(drawing, x, tie_y + TIE // 2, metal1=False)
+            drawing.via2(x, tie_y + TIE // 2)
+            strap_points["vdd"].append(tie_y + TIE // 2)
+    ring(drawing, 0, 0, ring_right, ring_top)
+
+    # STRAPS AND PINS
+    for net, x in straps.items():
+        points = strap_points[net]
+        if not points:
+            raise LayoutError(f"{name}: the strap of {net} reaches nothing")
+        low, high = min(points) - PAD, max(points) + PAD
+        if high - low < 2 * TRACK + 2 * PAD:
+            high = low + 2 * TRACK + 2 * PAD
+        if net in ports:
+            pin(drawing, METAL3_PIN, net, x - TRACK // 2, low, x + TRACK // 2, high)
+        drawing.box(METAL3, x - TRACK // 2, low, x + TRACK // 2, high)
+
+    drawing.centres = centres
+    return drawing
+
+
 def main():
     GDS_DIR.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()
     options.write_context_info = False
     for name in CELLS:
-        drawing = draw_dac(name) if name == "puktrim_trim_dac" else draw_cell(name)
+        drawers = {"puktrim_trim_dac": draw_dac, "puktrim_trim_ref": draw_ref}
+        drawing = drawers.get(name, draw_cell)(name)
         path = GDS_DIR / f"{name}.gds"
         drawing.layout.write(str(path), options)
         box = drawing.top.dbbox()
