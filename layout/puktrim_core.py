@@ -870,16 +870,6 @@ def draw_dac(name):
     strip_nodes = [node for strip in DAC_STRIPS for node in strip]
     if sorted(strip_nodes) != sorted(by_node):
         raise LayoutError(f"{name}: the switch strips hold {sorted(strip_nodes)}, the netlist {sorted(by_node)}")
-    levels = {}
-    first_level = array_top + 500
-    for index, net in enumerate(strip_nodes):
-        levels[net] = first_level + WIRE_PITCH * index
-    levels[minus] = first_level + WIRE_PITCH * len(strip_nodes)
-    levels[plus] = levels[minus] + WIRE_PITCH
-    # The series device's source and the bias go left from the first tracks
-    # and share the levels of nodes that start two tracks further right.
-    left_levels = {series["s"]: levels[DAC_TRACKS[3]], bias: levels[DAC_TRACKS[2]]}
-    switch_bottom = levels[plus] + 800
     lines3 = {}
 
     def drop(net, x, level, via_y, high=False):
@@ -896,7 +886,7 @@ def draw_dac(name):
             drawing.via2(x, level)
         lines3.setdefault((net, level), []).append(x)
 
-    def switch_strip(nodes, left, bottom, high):
+    def strip_plan(nodes, left):
         finger = min(nm(by_node[node][fold]["w"]) for node in nodes for fold in folds)
         columns_nets, finger_gates = [plus], []
         for node in nodes:
@@ -912,14 +902,18 @@ def draw_dac(name):
                 finger_gates.append((by_node[node][drain]["g"], drain))
         strip_unit = {"kind": "nmos", "w": finger * len(finger_gates), "l": 500, "ng": len(finger_gates),
                       "name": f"switches {nodes[0]}"}
-        strip_cell, strip_active, strip_columns, strip_gates = transistor(drawing, strip_unit)
-        origin_x, origin_y = left - strip_active.left, bottom - strip_active.bottom
-        drawing.place(strip_cell, origin_x, origin_y)
-        active_top = bottom + strip_active.height()
+        cell, active, columns, gates = transistor(drawing, strip_unit)
+        origin_x = left - active.left
+        return {"cell": cell, "active": active, "gates": gates, "origin_x": origin_x, "finger_gates": finger_gates,
+                "columns": [(net, origin_x + column.center().x) for net, column in zip(columns_nets, columns)]}
+
+    def switch_strip(plan, bottom, high):
+        origin_x, active = plan["origin_x"], plan["active"]
+        drawing.place(plan["cell"], origin_x, bottom - active.bottom)
+        active_top = bottom + active.height()
 
         via_y = bottom - 300
-        for net, column in zip(columns_nets, strip_columns):
-            x = origin_x + column.center().x
+        for net, x in plan["columns"]:
             drawing.box(METAL1, x - 105, via_y - 145, x + 105, bottom + 100)
             drawing.via1(x, via_y)
             drop(net, x, levels[net], via_y, high)
@@ -931,7 +925,7 @@ def draw_dac(name):
         metal1_level = contact_y + 630
         metal2_level = metal1_level + 540
         joins = {}
-        for (net, drain), poly in zip(finger_gates, strip_gates):
+        for (net, drain), poly in zip(plan["finger_gates"], plan["gates"]):
             x = origin_x + poly.center().x
             drawing.box(GATPOLY, origin_x + poly.left, active_top, origin_x + poly.right, contact_y + CONTACT + 70)
             drawing.box(CONT, x - CONTACT // 2, contact_y, x + CONTACT // 2, contact_y + CONTACT)
@@ -951,39 +945,59 @@ def draw_dac(name):
             else:
                 drawing.box(METAL2, low - PAD, metal2_level - WIRE // 2, high_x + PAD, metal2_level + WIRE // 2)
                 pin(drawing, METAL2_PIN, net, low - PAD, metal2_level - WIRE // 2, high_x + PAD, metal2_level + WIRE // 2)
-        return left + strip_active.width(), metal2_level + WIRE // 2
+        return metal2_level + WIRE // 2
 
-    first_end, first_top = switch_strip(DAC_STRIPS[0], right_x, switch_bottom, False)
-    if first_end > right_end:
-        raise LayoutError(f"{name}: the first switch row runs {(first_end - right_end) / 1000:g} um past the array")
-    second_bottom = first_top + 900
-    second_end, top = switch_strip(DAC_STRIPS[1], left_x, second_bottom, True)
-    if second_end > right_end:
-        raise LayoutError(f"{name}: the second switch row runs {(second_end - right_end) / 1000:g} um past the array")
-    via_y = switch_bottom - 300
-
+    plans = [strip_plan(DAC_STRIPS[0], right_x), strip_plan(DAC_STRIPS[1], left_x)]
+    for plan in plans:
+        end = plan["origin_x"] + plan["active"].right
+        if end > right_end:
+            raise LayoutError(f"{name}: a switch row runs {(end - right_end) / 1000:g} um past the array")
     series_unit = {"kind": "nmos", "w": nm(series["w"]), "l": nm(series["l"]), "ng": 1, "name": series["name"]}
     series_cell, series_active, series_columns, series_gates = transistor(drawing, series_unit)
-    origin_x = left_x + width - series_active.right
-    origin_y = switch_bottom - series_active.bottom
-    drawing.place(series_cell, origin_x, origin_y)
+    series_x = left_x + width - series_active.right
+    gate_x = series_x + series_gates[0].center().x
+
+    # CHANNEL LEVELS
+    # Every net's Metal3 line takes the lowest level that is free over its span.
+    spans = {net: [x] for net, x in tracks.items()}
+    for plan in plans:
+        for net, x in plan["columns"]:
+            spans.setdefault(net, []).append(x)
     for net, column in zip((series["d"], series["s"]), series_columns):
-        x = origin_x + column.center().x
+        spans.setdefault(net, []).append(series_x + column.center().x)
+    spans[bias].append(gate_x + 400)
+    taken, levels = [], {}
+    for net in sorted(spans, key=lambda net: min(spans[net])):
+        low, high = min(spans[net]), max(spans[net])
+        index = 0
+        while any(other == index and low - 2 * PAD - 250 < end and start < high + 2 * PAD + 250
+                  for other, start, end in taken):
+            index += 1
+        taken.append((index, low, high))
+        levels[net] = array_top + 500 + WIRE_PITCH * index
+    switch_bottom = max(levels.values()) + 800
+
+    first_top = switch_strip(plans[0], switch_bottom, False)
+    top = switch_strip(plans[1], first_top + 900, True)
+
+    via_y = switch_bottom - 300
+    drawing.place(series_cell, series_x, switch_bottom - series_active.bottom)
+    for net, column in zip((series["d"], series["s"]), series_columns):
+        x = series_x + column.center().x
         drawing.box(METAL1, x - 105, via_y - 145, x + 105, switch_bottom + 100)
         drawing.via1(x, via_y)
-        drop(net, x, left_levels.get(net, levels.get(net)), via_y)
-    gate_x = origin_x + series_gates[0].center().x
+        drop(net, x, levels[net], via_y)
     drawing.box(GATPOLY, gate_x - 150, switch_bottom - 480, gate_x + 150, switch_bottom)
     drawing.box(CONT, gate_x - 80, switch_bottom - 410, gate_x + 80, switch_bottom - 250)
     drawing.box(METAL1, gate_x - 130, switch_bottom - 460, gate_x + 600, switch_bottom - 200)
     drawing.via1(gate_x + 400, switch_bottom - 330)
-    drawing.box(METAL2, gate_x + 400 - WIRE // 2, left_levels[bias] - PAD, gate_x + 400 + WIRE // 2, switch_bottom - 330 + PAD)
-    drawing.via2(gate_x + 400, left_levels[bias])
-    lines3.setdefault((bias, left_levels[bias]), []).append(gate_x + 400)
+    drawing.box(METAL2, gate_x + 400 - WIRE // 2, levels[bias] - PAD, gate_x + 400 + WIRE // 2, switch_bottom - 330 + PAD)
+    drawing.via2(gate_x + 400, levels[bias])
+    lines3.setdefault((bias, levels[bias]), []).append(gate_x + 400)
 
     # TRACKS UP TO THE CHANNEL
     for net, x in tracks.items():
-        level = left_levels.get(net, levels.get(net))
+        level = levels[net]
         drawing.via2(x, level)
         lines3.setdefault((net, level), []).append(x)
         points = track_points[net] + [level]
