@@ -836,3 +836,97 @@ first drawn, and ``signoff run signoff/puktrim_core.toml --only lvs`` refused
 them as ideal elements. A drawn block loses its estimated wire loads, because
 the extracted netlist brings the drawn wiring's own capacitance, so the loads
 left both decks.
+
+Trim cells redrawn for the final sizes
+--------------------------------------
+
+The trim DAC now has W=1.2 L=48 units and W=1 L=0.5 switch fingers (m = 8,
+4, 2, 1), and the reference lost the delta-V cascode, so both cells were
+drawn again. The figures below are from the drawn GDS of commit f20abfa
+(``make layout``) and its extraction (``signoff extract``).
+
+==================  ================  ============  ==================================
+Cell                Drawn             Gate area     Centroid offsets (x, y)
+==================  ================  ============  ==================================
+puktrim_trim_dac    105.52 x 109.63   6,560 um^2    c3 to cb2+cb1+cb0 -3.87, -0.10 um
+                    = 11,568 um^2                   c3 to vbdac and c6 to c0 0, 0 um
+puktrim_trim_ref    61.62 x 87.58     2,340 um^2    XMR1 to XMR2 and XML1 to XML2
+                    = 5,397 um^2                    0, 0 um
+==================  ================  ============  ==================================
+
+Together the two cells take 16,965 um^2 against a target of 10,000 um^2, so
+the target is missed. The DAC's units alone have 6,450 um^2 of gate, which
+leaves no room for the reference within the target.
+
+The DAC keeps its unit lines, two units to a line with their drains toward
+the middle bundle. At a line pitch of 1.41 um, 28 lines between two tie
+strips would put the middle lines about 22 um from a tie (LU.b allows 20 um),
+so the 56 lines fall into three blocks of 19, 18 and 19. The worst tie
+distance is now 15.6 um (``make rules``). The segment c3 and the binary cells
+sit in the middle of the centre block, and the upper half is the point
+mirror of the lower. The x offset of c3 against the binary cells comes from
+cb0, whose mirror slot holds the half cell's unit.
+
+The 128 switch fingers do not fit one row over the 97 um of array, so they
+form two rows. The first row (c6, c5, c4) sits right of the bundle, beside
+the half cell's upper device, and drops to the Metal3 channel on Metal2. The
+second row holds the other cells and drops on Metal4 over the first. Channel
+lines share a level wherever their spans leave room. Most of them cross the
+bundle, so this saves only three of 14 levels.
+
+The DAC's area is split roughly as follows:
+
+- the unit lines with their Act.b gaps and diffusion ends take 7,600 um^2
+- the block ends (dummy lines, vbdac bands and tie strips) take 1,900 um^2
+- the switch rows, the channel and the ring's top side take 1,400 um^2
+- the middle bundle takes 540 um^2, and the ring's sides take 250 um^2
+
+The reference has a drawer of its own. Every line is a row of groups, and
+each group is one PCell whose fingers share their diffusions. The Metal2
+tracks run over the actives, Metal3 straps join the lines over the devices,
+and tie strips are placed only where LU.b needs them and at the well edge.
+The two 94 um pair lines of the first drawing became two lines of eight
+W=9 fingers (``AABBBBAA`` and ``BBAAAABB``) between dummies, and the load
+mirror has the same form (``AABBAABB`` and ``BBAABBAA``). The tail, the
+difference mirror and the cascodes share lines with the other small devices.
+
+The width is set by the rppd stack (58 um, the resistors' 55 um bodies) and
+by the tail sinks with XMDN (59 um). The pair and load lines are 45.5 um
+long, and about 10 um of each line is its dummies. The n-well costs about
+4 um of height at its lower edge (p-tie, well gap and n-tie) and 3 um at its
+upper edge. Overall the cell is 43 % gate.
+
+Switch strips past the DAC array
+--------------------------------
+
+The first build with the new netlist stopped with "the switch strips run
+65.66 um past the array". The switches are now W=1 fingers with m up to 8,
+128 fingers in all, and the strip drawer read W without m. It now counts
+W times m, and the strips form the two rows described above.
+
+Switch gate pads below the Metal1 area
+--------------------------------------
+
+The gates toward foldn interleave with those toward foldp, so they now rise
+to Metal2 through a Metal1 pad on each contact. In the first run those pads
+were 0.21 x 0.29 um, below the 0.09 um^2 of M1.d (64 places), and a via1 on
+the 0.26 um Metal1 bars had too small an end enclosure (V1.c1, 11 places in
+``signoff run signoff/puktrim_core.toml --only drc``). The pads are now
+0.26 x 0.35 um and the bars 0.30 um wide, and the cell is DRC clean.
+
+Reference gate bar across a dummy
+---------------------------------
+
+The first compact reference failed LVS with gp merged into vss. The gp bar
+of a pair line ran along the line to a strap beyond its last head and
+crossed a dummy's shorted head, which sits at the same height. A bar now
+stays over its own heads, and it reaches a strap outside its span on Metal2.
+
+Reference ties and short tracks
+-------------------------------
+
+The kit's DRC then reported pSD.j (six places), because a tie strip followed
+a line 0.25 um from its gates, and M2.d (six places), because a track with a
+single via was 0.38 x 0.30 um. A tie now keeps 0.5 um from the nearest line
+feature, and every track runs 0.25 um past its last via, so it is at least
+0.15 um^2.
