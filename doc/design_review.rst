@@ -348,3 +348,103 @@ the CMFB amplifier extracted, unless a row names another run.
 What this review did not do: no layout of the DAC, its reference or the sense
 capacitors exists yet, so the reference runs from its schematic; the
 recalibration replay ran at tt only, on the schematic.
+
+Review of the trim reference and the plan for a drawn trim
+----------------------------------------------------------
+
+The landed trim reference, blind model and glitch-proof controller were run
+whole on a clean clone, ``system`` and ``calibrate_offset`` were run on
+other draws and bench offsets, the controller took 400 single flipped flops
+in Icarus, and the plan's change to the trim was read and then run on a bare
+ladder. The covering figures come from ``.ci/run`` on a clean clone of
+CI_COMMIT, with the OTA, the CMFB amplifier, the trim DAC and its reference
+extracted, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 26 8 22 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 26
+     - The trim was too large to draw or to simulate extracted
+     - 65 DAC stacks and a 160-stack replica of six W=1 L=10 devices:
+       about 13,500 um2 of gate, 1,350 gates and 200 pF on ``vbdac``.
+       Expanded into separate devices, ``system`` at tt ran 5.7 times as
+       long
+     - serious
+     - A segmented array of 113 single W=1.2 L=48 units (48 of them the
+       bias diode) and a reference without a replica stack. The M-2M ladder
+       was dropped, because its gate current moved the 31 to 32 step to
+       1.7 LSB at ff_hot (design notes)
+     - AREA_AND_RATIO
+   * - 27
+     - The ladder's first sizing could not reach its own DNL
+     - Bare ladder at tt: 1.155 LSB nominal and sigma 0.094 LSB over 20
+       draws
+     - serious
+     - No ladder. Three thermometer bits, so the 31 to 32 step switches 15
+       units, switches of one W=1 finger a unit, and 58 um2 units
+     - DNL_RESULT
+   * - 28
+     - A narrower replica broke the power or the step window
+     - A quarter-width replica: 4.5 % step sigma, a third of parts under
+       12 mV of range at ff_hot
+     - serious
+     - The full-width replica stays. A two-to-one difference mirror doubles
+       dV against the replica's offset (step sigma 4 % to 2.4 % over ten
+       draws), and the reference draws 4.0 to 4.1 uA
+     - TRIM_RESULT
+   * - 29
+     - A stored code did not hold over the whole range for large offsets
+     - ff_hot, -11.7 mV calibrated at 85 C read -0.735 mV at -20 C
+     - minor, beyond the specification
+     - The datasheet states the span that holds for each offset, read from
+       replays at five temperatures. The recalibration request is left for
+       a later change
+     - RECAL_RESULT
+   * - 30
+     - The plan's step equation inverted the replica's current ratio
+     - Sized from the old text, the step is off by k squared
+     - minor
+     - The step is s = 2 r dV / K for a replica of the input pair, with
+       the mirror ratio r = 1/2 and K = 48 diode units
+     - ``trim``, STEP_RESULT
+   * - 31
+     - The ladder's gate could not sit at ``vdd``
+     - Bare ladder: 2.5 nA (tt) and 35 nA (ff_hot) of gate current into
+       every branch with the gate at ``vdd``
+     - serious
+     - No ladder. The units' gate sits at 0.10 to 0.25 V, where their gate
+       current is about 1 % of Iu and equal in every unit, and 48 diode
+       units charge it with 0.46 uA
+     - SCALE_RESULT
+   * - 32
+     - The resistor fault cost twelve of CI's 28 minutes
+     - ``delta_v_resistor_narrow`` reran the model bench at every corner
+       (729 s)
+     - minor
+     - Step and range on the short ``trim`` bench, and the fault aimed at
+       it
+     - FAULT_RESULT
+   * - 33
+     - A flipped trim bit after ``done`` was kept
+     - Icarus, 400 single flips: a ``trim`` flip kept in 18 of 18 cases
+       after ``done``
+     - minor
+     - Not fixed here. A parity bit over the code, checked on every edge,
+       with an error output and a recalibration request, comes in a later
+       change of the controller
+     - none yet
+   * - 34
+     - The model predicted only near zero offset
+     - ``model`` with bench offsets of +4.1 and -7.7 mV: codes 0 against
+       14 and 63 against 41, agreement 1.3 to 10.3 mV; the integration
+       readings at code 31 saturated
+     - serious
+     - MODEL_FIX
+     - MODEL_RESULT

@@ -19,6 +19,8 @@ VIA1 = (19, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
 METAL3_PIN = (30, 2)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
 NWELL = (31, 0)
 
 # RULES AND PITCHES (nm)
@@ -63,13 +65,6 @@ PLANS = {
         ("pair", ["XME1", "XME2"], "ABBAABBA"),
         ("centroid", ["XMQ3", "XMQ4", "XMQ5"], "CCCBAACBBACCC"),
         ("simple", ["XMQ5C"], 1),
-    ],
-    "puktrim_trim_ref": [
-        ("pair", ["XMR1", "XMR2"], "ABBAABBA"),
-        ("simple", ["XMDN", "XMDNC", "XRP", "XRN"], 1),
-        ("interdigitated", ["XMRTC", "XMRT"], 2),
-        ("pair", ["XML1", "XML2"], "ABABBABA"),
-        ("simple", ["XMDD", "XMDO", "XMDP", "XMDPC", "XML1C", "XML2C", "XMDDC", "XMDOC"], 1),
     ],
 }
 
@@ -320,6 +315,9 @@ class Drawing:
 
     def via2(self, x, y):
         self.box(VIA2, x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
+
+    def via3(self, x, y):
+        self.box(VIA3, x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
 
 
 def transistor(drawing, unit):
@@ -646,12 +644,12 @@ def wire_stack(drawing, unit, x, base, sd_track, gate_track):
 
 
 # TRIM DAC
-# The unit lines stack long W=1 L=40 devices across their width. Every line
-# holds a left and a right unit whose drains face a bundle of Metal2 tracks in
-# the middle; the sources sit at the outer edges under the vss Metal1. Two
-# blocks of 28 lines lie between substrate tie strips, so no channel is more
-# than 20 um from a tie (LU.b).
-BLOCK_LINES = 28
+# The unit lines stack the long units across their width. Every line holds a
+# left and a right unit whose drains face a bundle of Metal2 tracks in the
+# middle; the sources sit at the outer edges under the vss Metal1. The lines
+# fall into three blocks between substrate tie strips, so no channel is more
+# than 20 um from a tie (LU.b). The blocks mirror about the array's middle.
+DAC_BLOCKS = ((19, False, True), (18, True, True), (19, True, False))   # lines, vbdac band below, above
 LINE_GAP = 210              # Act.b, the gate poly merges across it
 DUMMY_GAP = 540             # unit line to dummy line, Gat.b between their poly
 BAND_GAP = 820              # unit line to dummy line across the vbdac contact band
@@ -663,7 +661,7 @@ BUNDLE_EDGE = 480           # drain column to the nearest track, M1.b between st
 POLY_CONTACT_STEP = 2000
 PAD = 190                   # half a via pad that meets the minimum metal area
 
-# Slots next to the middle tie, from the middle outwards, as (left, right)
+# Slots about the array's middle, from the middle outwards, as (left, right)
 # drain nets of the lower block; the upper block holds the point mirror. The
 # segment c3 and the binary cells share the middle, so the 31 to 32 step
 # compares units that sit together, and b0's mirror is the half cell's unit.
@@ -672,8 +670,8 @@ DAC_MIRROR = {"cb0": "hm", "hm": "cb0"}
 DAC_SPREAD = ["vbdac", "c6", "c5", "c4", "c2", "c1", "c0"]
 DAC_TRACKS = ["vbdac", "hm", "c6", "c5", "c4", "c3", "c2", "c1", "c0", "cb2", "cb1", "cb0"]
 
-# Switch strips, each one PCell with one finger width, listed by cell node
-DAC_STRIPS = [["c6", "c5", "c4", "c3", "c2", "c1", "c0", "cb2"], ["cb1"], ["cb0", "ch"]]
+# Switch rows, each one strip of equal fingers, listed by cell node
+DAC_STRIPS = [["c6", "c5", "c4"], ["c3", "c2", "c1", "c0", "cb2", "cb1", "cb0", "ch"]]
 
 
 def dac_lines(units):
@@ -683,7 +681,7 @@ def dac_lines(units):
     lower = []
     half = {net: count // 2 for net, count in counts.items() if net in DAC_SPREAD}
     sequence = spread(DAC_SPREAD, half)
-    outer = BLOCK_LINES - len(DAC_CENTRE)
+    outer = len(units) // 4 - len(DAC_CENTRE)
     if len(sequence) != 2 * outer:
         raise LayoutError(f"the spread units fill {len(sequence)} slots of the lower block's {2 * outer}")
     for index in range(outer):
@@ -748,19 +746,29 @@ def draw_dac(name):
             raise LayoutError(f"{device['name']}: the DAC draws only NMOS on vss")
 
     # DEVICES
-    units = [device for device in devices.values() if nm(device["l"]) == 40000 and nm(device["w"]) == 1000]
+    # The unit is the most common size, and the switches are the devices that
+    # drain into a port.
+    sizes = {}
+    for device in devices.values():
+        size = (nm(device["w"]), nm(device["l"]), device["m"])
+        sizes[size] = sizes.get(size, 0) + 1
+    unit_w, unit_l, unit_m = max(sizes, key=sizes.get)
+    if unit_m != 1:
+        raise LayoutError(f"{name}: the units are drawn one device each, not m={unit_m}")
+    units = [device for device in devices.values()
+             if (nm(device["w"]), nm(device["l"]), device["m"]) == (unit_w, unit_l, 1)]
     bias = {device["g"] for device in units}
     if len(bias) != 1 or any(device["s"] != "vss" for device in units):
         raise LayoutError(f"{name}: the units do not share one gate and vss")
     bias = bias.pop()
-    switches = [device for device in devices.values() if nm(device["l"]) == 500]
+    switches = [device for device in devices.values() if device["d"] in ports and device["d"] != bias]
     series = [device for device in devices.values() if device not in units and device not in switches]
     if len(series) != 1 or series[0]["g"] != bias:
         raise LayoutError(f"{name}: expected one series device on {bias} besides the units and switches")
     series = series[0]
     lines = dac_lines(units)
 
-    unit = {"kind": "nmos", "w": 1000, "l": 40000, "ng": 1, "name": "unit"}
+    unit = {"kind": "nmos", "w": unit_w, "l": unit_l, "ng": 1, "name": "unit"}
     cell, active, columns, gates = transistor(drawing, unit)
     width = active.width()
     gate = gates[0]
@@ -777,25 +785,24 @@ def draw_dac(name):
     sheets = [(left_x + gate.left, left_x + gate.right), (right_x + gate.left, right_x + gate.right)]
 
     # ROWS, BOTTOM TO TOP
+    if sum(block[0] for block in DAC_BLOCKS) != len(lines):
+        raise LayoutError(f"{name}: the blocks hold {sum(block[0] for block in DAC_BLOCKS)} lines, the plan {len(lines)}")
     y = TIE + TIE_TO_DUMMY
-    dummies, bands, line_y, ties = [(y, -1)], [], [], []
-    y += 1000 + DUMMY_GAP
-    for block in range(2):
-        if block:
-            dummies.append((y, -1))
-            y += 1000 + BAND_GAP
+    dummies, bands, line_y, ties = [], [], [], []
+    for count, band_below, band_above in DAC_BLOCKS:
+        dummies.append((y, -1))
+        y += unit_w + (BAND_GAP if band_below else DUMMY_GAP)
+        if band_below:
             bands.append((y, -1))
-        for _ in range(BLOCK_LINES):
+        for _ in range(count):
             line_y.append(y)
-            y += 1000 + LINE_GAP
+            y += unit_w + LINE_GAP
         y -= LINE_GAP
-        if not block:
+        if band_above:
             bands.append((y, 1))
-            y += BAND_GAP
-        else:
-            y += DUMMY_GAP
+        y += BAND_GAP if band_above else DUMMY_GAP
         dummies.append((y, 1))
-        y += 1000 + TIE_TO_DUMMY
+        y += unit_w + TIE_TO_DUMMY
         ties.append(y)
         y += TIE + TIE_TO_DUMMY
     array_top = ties[-1] + TIE
@@ -805,13 +812,13 @@ def draw_dac(name):
     for (left_net, right_net), base in zip(lines, line_y):
         drawing.place(cell, left_x - active.left, base - active.bottom)
         drawing.place(cell, right_x - active.left, base - active.bottom)
-        for net, x, drain, stub_y, reach in ((left_net, left_x, left_drain, base + 860, 1),
+        for net, x, drain, stub_y, reach in ((left_net, left_x, left_drain, base + unit_w - 140, 1),
                                              (right_net, right_x, right_drain, base + 140, -1)):
             track = tracks[net]
             drawing.box(METAL1, drain - reach * 80, stub_y - 140, track + reach * PAD, stub_y + 140)
             drawing.via1(track, stub_y)
             track_points[net].append(stub_y)
-            centres.setdefault(net, []).append((x + width // 2, base + 500))
+            centres.setdefault(net, []).append((x + width // 2, base + unit_w // 2))
 
     # DUMMY LINES
     # Dummies are shorted whole (gate, drain and source on vss), so LVS drops
@@ -820,9 +827,9 @@ def draw_dac(name):
         drawing.place(cell, left_x - active.left, base - active.bottom)
         drawing.place(cell, right_x - active.left, base - active.bottom)
         if side < 0:
-            poly, contact, metal = (base - 370, base), base - 300, (base - TIE_TO_DUMMY - TIE_METAL[0] - 100, base + 1000)
+            poly, contact, metal = (base - 370, base), base - 300, (base - TIE_TO_DUMMY - TIE_METAL[0] - 100, base + unit_w)
         else:
-            poly, contact, metal = (base + 1000, base + 1370), base + 1140, (base, base + 1000 + TIE_TO_DUMMY + TIE_METAL[0] + 100)
+            poly, contact, metal = (base + unit_w, base + unit_w + 370), base + unit_w + 140, (base, base + unit_w + TIE_TO_DUMMY + TIE_METAL[0] + 100)
         for x0, x1 in sheets:
             drawing.box(GATPOLY, x0, poly[0], x1, poly[1])
             gate_contacts(drawing, x0, x1, contact)
@@ -850,6 +857,9 @@ def draw_dac(name):
     # SWITCHES AND THE SERIES DEVICE
     # Above the array a channel of Metal3 lines carries each cell node from its
     # track to its switch columns, and the folded nodes run above the channel.
+    # The first switch row sits right of the bundle, beside the series device,
+    # and drops to the channel on Metal2. The second spans the array above it
+    # and drops on Metal4, over the first row's wiring.
     by_node = {}
     for device in switches:
         by_node.setdefault(device["s"], {})[device["d"]] = device
@@ -857,35 +867,30 @@ def draw_dac(name):
     if len(folds) != 2 or any(set(pair) != set(folds) for pair in by_node.values()):
         raise LayoutError(f"{name}: every cell node must have one switch to each of {', '.join(folds)}")
     plus, minus = "foldp", "foldn"
-    right_going = [node for strip in DAC_STRIPS for node in strip]
-    if sorted(right_going) != sorted(by_node):
-        raise LayoutError(f"{name}: the switch strips hold {sorted(right_going)}, the netlist {sorted(by_node)}")
-    levels = {}
-    first_level = array_top + 500
-    for index, net in enumerate(right_going):
-        levels[net] = first_level + WIRE_PITCH * index
-    levels[minus] = first_level + WIRE_PITCH * len(right_going)
-    levels[plus] = levels[minus] + WIRE_PITCH
-    # The series device's source and the bias go left from the first tracks
-    # and share the levels of nodes that start two tracks further right.
-    left_levels = {series["s"]: levels[DAC_TRACKS[3]], bias: levels[DAC_TRACKS[2]]}
-    switch_bottom = levels[plus] + 800
-    via_y = switch_bottom - 300
+    strip_nodes = [node for strip in DAC_STRIPS for node in strip]
+    if sorted(strip_nodes) != sorted(by_node):
+        raise LayoutError(f"{name}: the switch strips hold {sorted(strip_nodes)}, the netlist {sorted(by_node)}")
     lines3 = {}
 
-    def drop(net, x, level):
-        """Metal2 from a via1 at via_y down to a Metal3 line at level."""
-        drawing.box(METAL2, x - WIRE // 2, level - PAD, x + WIRE // 2, via_y + PAD)
-        drawing.via2(x, level)
+    def drop(net, x, level, via_y, high=False):
+        """From a via1 at via_y down to a Metal3 line at level, on Metal2 or on Metal4."""
+        if high:
+            for metal in (METAL2, METAL3):
+                drawing.box(metal, x - PAD, via_y - PAD, x + PAD, via_y + PAD)
+            drawing.via2(x, via_y)
+            drawing.via3(x, via_y)
+            drawing.via3(x, level)
+            drawing.box(METAL4, x - WIRE // 2, level - PAD, x + WIRE // 2, via_y + PAD)
+        else:
+            drawing.box(METAL2, x - WIRE // 2, level - PAD, x + WIRE // 2, via_y + PAD)
+            drawing.via2(x, level)
         lines3.setdefault((net, level), []).append(x)
 
-    strip_x = right_x
-    top = switch_bottom
-    for strip in DAC_STRIPS:
-        finger = min(nm(by_node[node][fold]["w"]) for node in strip for fold in folds)
+    def strip_plan(nodes, left):
+        finger = min(nm(by_node[node][fold]["w"]) for node in nodes for fold in folds)
         columns_nets, finger_gates = [plus], []
-        for node in strip:
-            count = nm(by_node[node][plus]["w"]) // finger
+        for node in nodes:
+            count = nm(by_node[node][plus]["w"]) * by_node[node][plus]["m"] // finger
             for _ in range(2 * count):
                 here = columns_nets[-1]
                 if here == node:
@@ -894,70 +899,105 @@ def draw_dac(name):
                 else:
                     drain = here
                     columns_nets.append(node)
-                finger_gates.append(by_node[node][drain]["g"])
+                finger_gates.append((by_node[node][drain]["g"], drain))
         strip_unit = {"kind": "nmos", "w": finger * len(finger_gates), "l": 500, "ng": len(finger_gates),
-                      "name": f"switches {strip[0]}"}
-        strip_cell, strip_active, strip_columns, strip_gates = transistor(drawing, strip_unit)
-        origin_x, origin_y = strip_x - strip_active.left, switch_bottom - strip_active.bottom
-        drawing.place(strip_cell, origin_x, origin_y)
-        active_top = switch_bottom + strip_active.height()
+                      "name": f"switches {nodes[0]}"}
+        cell, active, columns, gates = transistor(drawing, strip_unit)
+        origin_x = left - active.left
+        return {"cell": cell, "active": active, "gates": gates, "origin_x": origin_x, "finger_gates": finger_gates,
+                "columns": [(net, origin_x + column.center().x) for net, column in zip(columns_nets, columns)]}
 
-        for net, column in zip(columns_nets, strip_columns):
-            x = origin_x + column.center().x
-            drawing.box(METAL1, x - 105, via_y - 145, x + 105, switch_bottom + 100)
+    def switch_strip(plan, bottom, high):
+        origin_x, active = plan["origin_x"], plan["active"]
+        drawing.place(plan["cell"], origin_x, bottom - active.bottom)
+        active_top = bottom + active.height()
+
+        via_y = bottom - 300
+        for net, x in plan["columns"]:
+            drawing.box(METAL1, x - 105, via_y - 145, x + 105, bottom + 100)
             drawing.via1(x, via_y)
-            drop(net, x, levels[net])
+            drop(net, x, levels[net], via_y, high)
 
-        # gate contacts, joined on Metal1 and pinned on Metal2
+        # gate contacts
+        # The gates toward foldp join on a Metal1 bar, those toward foldn on a
+        # Metal2 bar above it, because their fingers interleave.
         contact_y = active_top + 300
+        metal1_level = contact_y + 630
+        metal2_level = metal1_level + 540
         joins = {}
-        for net, poly in zip(finger_gates, strip_gates):
+        for (net, drain), poly in zip(plan["finger_gates"], plan["gates"]):
             x = origin_x + poly.center().x
             drawing.box(GATPOLY, origin_x + poly.left, active_top, origin_x + poly.right, contact_y + CONTACT + 70)
             drawing.box(CONT, x - CONTACT // 2, contact_y, x + CONTACT // 2, contact_y + CONTACT)
-            joins.setdefault(net, []).append(x)
-        for net, xs in joins.items():
-            low, high = min(xs), max(xs)
-            if len(xs) == 1:
-                drawing.box(METAL1, low - 145, contact_y - 50, low + 145, contact_y + 560)
-                pad_via1(drawing, low, contact_y + 400, metal1=False)
-                pin(drawing, METAL2_PIN, net, low - PAD, contact_y + 400 - PAD, low + PAD, contact_y + 400 + PAD)
-                top = max(top, contact_y + 400 + PAD)
-                continue
-            level = contact_y + 80 if high - low < 1000 else contact_y + 780
-            for x in xs:
-                drawing.box(METAL1, x - 130, contact_y - 50, x + 130, level + 130)
-            drawing.box(METAL1, low - 130, level - 130, high + 130, level + 130)
-            middle = on_grid((low + high) // 2)
-            pad_via1(drawing, middle, level, metal1=False)
-            pin(drawing, METAL2_PIN, net, middle - PAD, level - PAD, middle + PAD, level + PAD)
-            top = max(top, level + PAD)
-        strip_x += strip_active.width() + UNIT_GAP
-    if strip_x - UNIT_GAP > right_end:
-        raise LayoutError(f"{name}: the switch strips run {(strip_x - UNIT_GAP - right_end) / 1000:g} um past the array")
+            if drain == plus:
+                drawing.box(METAL1, x - 130, contact_y - 50, x + 130, metal1_level + 150)
+            else:
+                drawing.box(METAL1, x - 130, contact_y - 70, x + 130, contact_y + 280)
+                drawing.via1(x, contact_y + 105)
+                drawing.box(METAL2, x - WIRE // 2, contact_y + 105 - 145, x + WIRE // 2, metal2_level)
+            joins.setdefault((net, drain), []).append(x)
+        for (net, drain), xs in joins.items():
+            low, high_x = min(xs), max(xs)
+            if drain == plus:
+                drawing.box(METAL1, low - 150, metal1_level - 150, high_x + 150, metal1_level + 150)
+                pad_via1(drawing, xs[0], metal1_level, metal1=False)
+                pin(drawing, METAL2_PIN, net, xs[0] - PAD, metal1_level - PAD, xs[0] + PAD, metal1_level + PAD)
+            else:
+                drawing.box(METAL2, low - PAD, metal2_level - WIRE // 2, high_x + PAD, metal2_level + WIRE // 2)
+                pin(drawing, METAL2_PIN, net, low - PAD, metal2_level - WIRE // 2, high_x + PAD, metal2_level + WIRE // 2)
+        return metal2_level + WIRE // 2
 
+    plans = [strip_plan(DAC_STRIPS[0], right_x), strip_plan(DAC_STRIPS[1], left_x)]
+    for plan in plans:
+        end = plan["origin_x"] + plan["active"].right
+        if end > right_end:
+            raise LayoutError(f"{name}: a switch row runs {(end - right_end) / 1000:g} um past the array")
     series_unit = {"kind": "nmos", "w": nm(series["w"]), "l": nm(series["l"]), "ng": 1, "name": series["name"]}
     series_cell, series_active, series_columns, series_gates = transistor(drawing, series_unit)
-    origin_x = left_x + width - series_active.right
-    origin_y = switch_bottom - series_active.bottom
-    drawing.place(series_cell, origin_x, origin_y)
+    series_x = left_x + width - series_active.right
+    gate_x = series_x + series_gates[0].center().x
+
+    # CHANNEL LEVELS
+    # Every net's Metal3 line takes the lowest level that is free over its span.
+    spans = {net: [x] for net, x in tracks.items()}
+    for plan in plans:
+        for net, x in plan["columns"]:
+            spans.setdefault(net, []).append(x)
     for net, column in zip((series["d"], series["s"]), series_columns):
-        x = origin_x + column.center().x
+        spans.setdefault(net, []).append(series_x + column.center().x)
+    spans[bias].append(gate_x + 400)
+    taken, levels = [], {}
+    for net in sorted(spans, key=lambda net: min(spans[net])):
+        low, high = min(spans[net]), max(spans[net])
+        index = 0
+        while any(other == index and low - 2 * PAD - 250 < end and start < high + 2 * PAD + 250
+                  for other, start, end in taken):
+            index += 1
+        taken.append((index, low, high))
+        levels[net] = array_top + 500 + WIRE_PITCH * index
+    switch_bottom = max(levels.values()) + 800
+
+    first_top = switch_strip(plans[0], switch_bottom, False)
+    top = switch_strip(plans[1], first_top + 900, True)
+
+    via_y = switch_bottom - 300
+    drawing.place(series_cell, series_x, switch_bottom - series_active.bottom)
+    for net, column in zip((series["d"], series["s"]), series_columns):
+        x = series_x + column.center().x
         drawing.box(METAL1, x - 105, via_y - 145, x + 105, switch_bottom + 100)
         drawing.via1(x, via_y)
-        drop(net, x, left_levels.get(net, levels.get(net)))
-    gate_x = origin_x + series_gates[0].center().x
+        drop(net, x, levels[net], via_y)
     drawing.box(GATPOLY, gate_x - 150, switch_bottom - 480, gate_x + 150, switch_bottom)
     drawing.box(CONT, gate_x - 80, switch_bottom - 410, gate_x + 80, switch_bottom - 250)
     drawing.box(METAL1, gate_x - 130, switch_bottom - 460, gate_x + 600, switch_bottom - 200)
     drawing.via1(gate_x + 400, switch_bottom - 330)
-    drawing.box(METAL2, gate_x + 400 - WIRE // 2, left_levels[bias] - PAD, gate_x + 400 + WIRE // 2, switch_bottom - 330 + PAD)
-    drawing.via2(gate_x + 400, left_levels[bias])
-    lines3.setdefault((bias, left_levels[bias]), []).append(gate_x + 400)
+    drawing.box(METAL2, gate_x + 400 - WIRE // 2, levels[bias] - PAD, gate_x + 400 + WIRE // 2, switch_bottom - 330 + PAD)
+    drawing.via2(gate_x + 400, levels[bias])
+    lines3.setdefault((bias, levels[bias]), []).append(gate_x + 400)
 
     # TRACKS UP TO THE CHANNEL
     for net, x in tracks.items():
-        level = left_levels.get(net, levels.get(net))
+        level = levels[net]
         drawing.via2(x, level)
         lines3.setdefault((net, level), []).append(x)
         points = track_points[net] + [level]
@@ -978,12 +1018,411 @@ def draw_dac(name):
     return drawing
 
 
+# TRIM REFERENCE
+# Every line is a row of groups, each group one PCell whose fingers share their
+# source and drain columns. Metal2 tracks run over the actives, one row per
+# net, and vertical Metal3 straps join the lines. A gate net joins on a Metal1
+# bar over its heads, which rise above the active or drop below it, so two
+# gate nets of one line stay apart. Ties are drawn only where LU.b needs them
+# and at the well edge.
+REF_LINES = [
+    ("nmos", {"A": "XMRT", "B": "XMDN"}, ["AAAAAAB"], "", False),
+    ("nmos", {"A": "XMRTC"}, ["AAAAAA"], "", False),
+    ("nmos", {"A": "XMRTC"}, ["AAAAAA"], "A", False),
+    ("tie",),
+    ("nmos", {"A": "XMR1", "B": "XMR2"}, ["AABBBBAA"], "B", True),
+    ("nmos", {"A": "XMR1", "B": "XMR2"}, ["BBAAAABB"], "B", True),
+    ("rppd", ["XRP", "XRN"]),
+    ("tie",),
+    ("pmos", {"A": "XML1", "B": "XML2"}, ["AABBAABB"], "", True),
+    ("pmos", {"A": "XML1", "B": "XML2"}, ["BBAABBAA"], "AB", True),
+    ("pmos", {"A": "XMDD", "B": "XMDO", "C": "XMDP", "D": "XMDDC", "E": "XML2C", "F": "XML1C",
+              "G": "XMDOC", "H": "XMDPC"}, ["BAA", "C", "EDD", "F", "G", "H"], "CDEFGH", False),
+]
+GROUP_GAP = 400             # active to active between groups and dummies
+HEAD = 530                  # active edge to the far side of a gate head and its bar
+ENDCAP = 180                # gate poly past the active
+LINE_SPACE = 400            # outermost features of facing lines
+TIE_SPACE = 500             # tie active to the nearest line feature
+ROW_FIRST = 350             # first track centre inside the active
+TRACK_END = 250             # track past its last via, long enough for M2.d
+STRAP_SPACE = 700           # strap to strap, centre to centre
+NMOS_MARGIN = 300           # ring active to NMOS active
+WELL_EDGE = 900             # ring active to the n-well
+WELL_MARGIN_REF = 600       # n-well past the PMOS active
+
+
+def finger_columns(fingers, devices, line):
+    """Column nets of a row of fingers that share their diffusions."""
+    for start in ("s", "d"):
+        columns = [devices[fingers[0]][start]]
+        for name in fingers:
+            device = devices[name]
+            if columns[-1] == device["s"]:
+                columns.append(device["d"])
+            elif columns[-1] == device["d"]:
+                columns.append(device["s"])
+            else:
+                break
+        else:
+            return columns
+    raise LayoutError(f"line {line}: fingers {' '.join(fingers)} cannot share their diffusions")
+
+
+def ref_plan(devices):
+    """Finger widths and line contents, checked against the netlist."""
+    fingers = {}
+    for entry in REF_LINES:
+        if entry[0] in ("nmos", "pmos"):
+            _, letters, groups, _, _ = entry
+            for group in groups:
+                for letter in group:
+                    fingers[letters[letter]] = fingers.get(letters[letter], 0) + 1
+        elif entry[0] == "rppd":
+            for name in entry[1]:
+                fingers[name] = 1
+    missing = sorted(set(devices) - set(fingers))
+    unknown = sorted(set(fingers) - set(devices))
+    if missing or unknown:
+        raise LayoutError(f"the reference plan misses {missing} and names {unknown}")
+    width = {}
+    for name, count in fingers.items():
+        device = devices[name]
+        if device["kind"] == "rppd":
+            continue
+        total = nm(device["w"]) * device["m"]
+        width[name] = on_grid(total / count)
+        if width[name] * count != total or width[name] > FINGER_MAX:
+            raise LayoutError(f"{name}: W*m={total / 1000:g} um does not split into {count} equal fingers")
+    return width
+
+
+def draw_ref(name):
+    ports, devices = read_netlist(ROOT / "cells" / f"{name}.spice", name)
+    for device in devices.values():
+        if device["b"] != RAIL[device["kind"]]:
+            raise LayoutError(f"{device['name']}: bulk {device['b']} is not {RAIL[device['kind']]}")
+    widths = ref_plan(devices)
+    drawing = Drawing(name)
+    centres = {}
+
+    # LINE CONTENTS
+    # Each line gets its groups, dummies and the x of every column and gate,
+    # relative to the line's left end.
+    lines = []
+    for number, entry in enumerate(REF_LINES):
+        if entry[0] == "tie":
+            lines.append({"kind": "tie"})
+            continue
+        if entry[0] == "rppd":
+            unit = stack_of([devices[instance] for instance in entry[1]])
+            cell, active, _, _ = resistor_stack(drawing, unit)
+            unit["active"] = active
+            lines.append({"kind": "rppd", "unit": unit, "cell": cell, "active": active, "width": active.width(),
+                          "height": active.height()})
+            continue
+        kind, letters, groups, below, dummies = entry
+        parts = []
+        for group in groups:
+            names = [letters[letter] for letter in group]
+            first = devices[names[0]]
+            for instance in names:
+                if (widths[instance], nm(devices[instance]["l"])) != (widths[names[0]], nm(first["l"])):
+                    raise LayoutError(f"line {number}: {instance} differs from {names[0]} in its finger")
+            columns = finger_columns(names, devices, number)
+            gates = [(devices[instance]["g"], -1 if letter in below else 1, instance)
+                     for letter, instance in zip(group, names)]
+            parts.append({"w": widths[names[0]], "l": nm(first["l"]), "columns": columns, "gates": gates})
+        if dummies:
+            rail = RAIL[kind]
+            dummy = {"w": parts[0]["w"], "l": parts[0]["l"], "columns": [rail, rail], "gates": [(rail, 0, "dummy")]}
+            parts = [dummy] + parts + [dict(dummy)]
+        x = 0
+        for part in parts:
+            unit = {"kind": kind, "w": part["w"] * len(part["gates"]), "l": part["l"], "ng": len(part["gates"]),
+                    "name": f"line {number}"}
+            part["cell"], part["active"], part["column_boxes"], part["gate_boxes"] = transistor(drawing, unit)
+            part["x"] = x
+            x += part["active"].width() + GROUP_GAP
+        lines.append({"kind": kind, "parts": parts, "width": x - GROUP_GAP,
+                      "height": max(part["active"].height() for part in parts),
+                      "below": any(side < 0 for part in parts for _, side, _ in part["gates"]),
+                      "above": any(side >= 0 for part in parts for _, side, _ in part["gates"])})
+
+    # CELL WIDTH
+    nmos_width = max(line["width"] for line in lines if line["kind"] in ("nmos", "rppd"))
+    pmos_width = max(line["width"] for line in lines if line["kind"] == "pmos")
+    inner = max(nmos_width + 2 * NMOS_MARGIN, pmos_width + 2 * (WELL_EDGE + WELL_MARGIN_REF))
+    ring_right = inner + 2 * TIE
+    centre = ring_right // 2
+
+    # VERTICAL PLACEMENT
+    # Straps and tracks are collected first and drawn once the straps have their x.
+    y = TIE + TIE_SPACE
+    ties, ntaps = [TIE // 2 - TIE // 2], []
+    tracks = []            # net, y, x list
+    bars = []              # net, y, x0, x1
+    stack_ports = []       # net, x, y
+    previous = None
+    for number, line in enumerate(lines):
+        kind = line["kind"]
+        if kind == "tie":
+            y += TIE_SPACE
+            ties.append(y)
+            y += TIE + TIE_SPACE
+            previous = None
+            continue
+        if kind == "pmos" and previous in ("nmos", "rppd", None) and not ntaps:
+            if previous is not None:
+                y += TIE_SPACE
+                ties.append(y)
+                y += TIE
+            elif ties[-1] + TIE + TIE_SPACE != y:
+                raise LayoutError(f"{name}: the PMOS lines must follow a tie or an NMOS line")
+            else:
+                y -= TIE_SPACE
+            y += WELL_GAP
+            ntaps.append(y)
+            y += TIE + TIE_SPACE
+        elif previous is not None:
+            y += LINE_SPACE
+
+        left = on_grid(centre - line["width"] // 2)
+        if kind == "rppd":
+            unit = line["unit"]
+            below_nets = [unit["nets"]["low"], unit["bulk"], unit["nets"]["shared"]]
+            above_nets = [unit["nets"]["high"], unit["bulk"]]
+            band_below = len(below_nets) * PITCH + SD_FIRST - PITCH + TRACK // 2
+            base = y + band_below
+            sd_track = {net: base - SD_FIRST - PITCH * order for order, net in enumerate(below_nets)}
+            gate_track = {net: base + line["height"] + GATE_FIRST + PITCH * order for order, net in enumerate(above_nets)}
+            x = left - line["active"].left
+            drawing.place(line["cell"], x, base - line["active"].bottom)
+            wire_stack(drawing, unit, x, base - line["active"].bottom, sd_track, gate_track)
+            for net, port_x in unit["ports"]["below"]:
+                stack_ports.append((net, sd_track[net], x + port_x))
+            for net, port_x in unit["ports"]["above"]:
+                stack_ports.append((net, gate_track[net], x + port_x))
+            y = gate_track[above_nets[-1]] + TRACK // 2
+            previous = kind
+            continue
+
+        base = y + (HEAD if line["below"] else ENDCAP)
+        top = base + line["height"]
+        if kind == "pmos":
+            drawing.box(PSD, left - 180, base - 300, left + line["width"] + 180, top + 300)
+        columns_at = {}
+        for part in line["parts"]:
+            origin_x = left + part["x"] - part["active"].left
+            origin_y = base - part["active"].bottom
+            drawing.place(part["cell"], origin_x, origin_y)
+            for net, column in zip(part["columns"], part["column_boxes"]):
+                columns_at.setdefault(net, []).append(origin_x + column.center().x)
+                if part["active"].height() < line["height"]:
+                    if any(side >= 0 for _, side, _ in part["gates"]):
+                        raise LayoutError(f"{name}: a short group of line {number} must have its gates below")
+                    drawing.box(METAL1, origin_x + column.left, base, origin_x + column.right, top)
+            dummy = part["gates"][0][2] == "dummy"
+            for (net, side, instance), gate in zip(part["gates"], part["gate_boxes"]):
+                gate_left, gate_right = origin_x + gate.left, origin_x + gate.right
+                centres.setdefault(instance, []).append(((gate_left + gate_right) // 2, (base + top) // 2))
+                side = side or 1
+                if side > 0:
+                    poly, bar = (top, top + HEAD), (top + GATE_CONTACT - 70, top + HEAD)
+                else:
+                    poly, bar = (base - HEAD, base), (base - HEAD, base - GATE_CONTACT + 70)
+                drawing.box(GATPOLY, gate_left, poly[0], gate_right, poly[1])
+                gate_contacts(drawing, gate_left, gate_right, bar[0] + 70)
+                if dummy:
+                    # gate, source and drain of a dummy on its own rail
+                    first, last = part["column_boxes"][0], part["column_boxes"][-1]
+                    drawing.box(METAL1, origin_x + first.left, bar[0], origin_x + last.right, bar[1])
+                    for column in (first, last):
+                        drawing.box(METAL1, origin_x + column.left, min(base, bar[0]), origin_x + column.right,
+                                    max(top, bar[1]))
+                else:
+                    bars.append({"net": net, "side": side, "line": number, "y": (bar[0] + bar[1]) // 2,
+                                 "x0": gate_left + 100, "x1": gate_right - 100})
+
+        # track rows over the active
+        rows = []
+        rows_y = list(range(base + ROW_FIRST, top - ROW_FIRST + 1, PITCH))
+        for net in sorted(columns_at, key=lambda net: min(columns_at[net])):
+            xs = columns_at[net]
+            track = {"net": net, "line": number, "xs": xs, "x0": min(xs), "x1": max(xs), "rows": rows_y}
+            tracks.append(track)
+        y = top + (HEAD if line["above"] else ENDCAP)
+        previous = kind
+    if ntaps:
+        y += TIE_SPACE
+        ntaps.append(y)
+        y += TIE + WELL_GAP
+    else:
+        y += TIE_SPACE
+    ring_top = y + TIE
+
+    # MERGED BARS
+    # Heads of one net on one side of a line join on one bar.
+    joined = {}
+    for bar in bars:
+        key = (bar["net"], bar["line"], bar["side"])
+        if key in joined:
+            joined[key]["x0"] = min(joined[key]["x0"], bar["x0"])
+            joined[key]["x1"] = max(joined[key]["x1"], bar["x1"])
+        else:
+            joined[key] = dict(bar)
+    bars = list(joined.values())
+
+    # STRAPS
+    # A net that leaves its line, or is a port, gets a vertical Metal3 strap at
+    # one of its own columns, as near the middle of its columns as a free x allows.
+    lines_of = {}
+    for track in tracks:
+        lines_of.setdefault(track["net"], set()).add(("track", track["line"]))
+    for bar in bars:
+        lines_of.setdefault(bar["net"], set()).add(("bar", bar["line"]))
+    for net, _, _ in stack_ports:
+        lines_of.setdefault(net, set()).add(("stack", -1))
+    lines_of.setdefault("vss", set()).add(("tie", -2))
+    if ntaps:
+        lines_of.setdefault("vdd", set()).add(("tie", -3))
+    strapped = [net for net, places in lines_of.items() if len(places) > 1 or net in ports]
+    candidates = {net: [] for net in strapped}
+    for track in tracks:
+        if track["net"] in candidates:
+            candidates[track["net"]] += track["xs"]
+    for bar in bars:
+        if bar["net"] in candidates:
+            candidates[bar["net"]] += list(range(on_grid(bar["x0"]), bar["x1"], 500))
+    for net, _, x in stack_ports:
+        if net in candidates:
+            candidates[net].append(x)
+    crowding = {}
+    for track in tracks:
+        crowding[track["line"]] = crowding.get(track["line"], 0) + 1 / len(track["rows"])
+    home = {}
+    for track in tracks:
+        if track["net"] in candidates and crowding[track["line"]] > home.get(track["net"], (0, []))[0]:
+            home[track["net"]] = (crowding[track["line"]], track["xs"])
+    straps = {}
+    for net in sorted(strapped, key=lambda net: (-home.get(net, (0, []))[0], len(set(candidates[net])), net)):
+        points = sorted(set(home.get(net, (0, []))[1])) or sorted(set(candidates[net])) or [centre]
+        middle = sum(points) / len(points)
+        nearby = [on_grid(middle) + step * sign for step in range(0, inner, 100) for sign in (1, -1)]
+        nearby = [x for x in nearby if TIE + NMOS_MARGIN < x < TIE + inner - NMOS_MARGIN]
+        for x in sorted(points, key=lambda point: abs(point - middle)) + sorted(set(candidates[net])) + nearby:
+            if all(abs(x - other) >= STRAP_SPACE for other in straps.values()):
+                straps[net] = x
+                break
+        else:
+            raise LayoutError(f"{name}: no free x for the strap of {net}")
+    strap_points = {net: [] for net in straps}
+
+    # TRACKS
+    # Rows are given out per line, a track taking the lowest row free over its span.
+    by_line = {}
+    for track in tracks:
+        if track["net"] in straps:
+            track["x0"] = min(track["x0"], straps[track["net"]])
+            track["x1"] = max(track["x1"], straps[track["net"]])
+        by_line.setdefault(track["line"], []).append(track)
+    for number, line_tracks in by_line.items():
+        taken = {}
+        for track in sorted(line_tracks, key=lambda track: track["x0"]):
+            for row in track["rows"]:
+                if all(track["x0"] - TRACK_END - TRACK > x1 or track["x1"] + TRACK_END + TRACK < x0
+                       for x0, x1 in taken.get(row, [])):
+                    taken.setdefault(row, []).append((track["x0"], track["x1"]))
+                    track["y"] = row
+                    break
+            else:
+                raise LayoutError(f"{name}: line {number} has no free track row for {track['net']}")
+        for track in line_tracks:
+            y = track["y"]
+            drawing.box(METAL2, track["x0"] - TRACK_END, y - TRACK // 2, track["x1"] + TRACK_END, y + TRACK // 2)
+            for x in track["xs"]:
+                drawing.box(METAL1, x - 105, y - 145, x + 105, y + 145)
+                drawing.via1(x, y)
+            if track["net"] in straps:
+                drawing.via2(straps[track["net"]], y)
+                strap_points[track["net"]].append(y)
+
+    # GATE BARS
+    # A bar stays over its own heads, because a dummy's shorted head may sit
+    # beside it, and reaches a strap outside its span on Metal2.
+    for bar in bars:
+        net = bar["net"]
+        for other in bars:
+            if other is not bar and (other["line"], other["side"]) == (bar["line"], bar["side"]) \
+                    and other["x0"] < bar["x1"] + 300 and bar["x0"] < other["x1"] + 300:
+                raise LayoutError(f"{name}: gate bars {net} and {other['net']} of line {bar['line']} overlap")
+        drawing.box(METAL1, bar["x0"], bar["y"] - 150, bar["x1"], bar["y"] + 150)
+        if net not in straps:
+            continue
+        x = straps[net]
+        if bar["x0"] + PAD <= x <= bar["x1"] - PAD:
+            pad_via1(drawing, x, bar["y"], metal1=False)
+        else:
+            end = bar["x0"] + PAD if x < bar["x0"] else bar["x1"] - PAD
+            drawing.via1(end, bar["y"])
+            drawing.box(METAL2, min(end, x) - PAD, bar["y"] - PAD, max(end, x) + PAD, bar["y"] + PAD)
+        drawing.via2(x, bar["y"])
+        strap_points[net].append(bar["y"])
+
+    # RESISTOR PORTS
+    # The stack's band tracks reach out to the straps.
+    stack_tracks = {}
+    for net, y, x in stack_ports:
+        stack_tracks.setdefault((net, y), []).append(x)
+    for (net, y), xs in stack_tracks.items():
+        if net in straps:
+            xs = xs + [straps[net]]
+            drawing.via2(straps[net], y)
+            strap_points[net].append(y)
+        drawing.box(METAL2, min(xs) - PAD, y - TRACK // 2, max(xs) + PAD, y + TRACK // 2)
+
+    # TIES AND WELL
+    for tie_y in ties[1:]:
+        strip_tie(drawing, TIE, ring_right - TIE, tie_y)
+    for tie_y in ties:
+        x = straps["vss"]
+        pad_via1(drawing, x, tie_y + TIE // 2, metal1=False)
+        drawing.via2(x, tie_y + TIE // 2)
+        strap_points["vss"].append(tie_y + TIE // 2)
+    if ntaps:
+        well_left, well_right = TIE + WELL_EDGE, ring_right - TIE - WELL_EDGE
+        drawing.box(NWELL, well_left, ntaps[0] - 300, well_right, ntaps[-1] + TIE + 300)
+        for tie_y in ntaps:
+            tie(drawing, "pmos", well_left + 300, well_right - 300, tie_y)
+            x = straps["vdd"]
+            pad_via1(drawing, x, tie_y + TIE // 2, metal1=False)
+            drawing.via2(x, tie_y + TIE // 2)
+            strap_points["vdd"].append(tie_y + TIE // 2)
+    ring(drawing, 0, 0, ring_right, ring_top)
+
+    # STRAPS AND PINS
+    for net, x in straps.items():
+        points = strap_points[net]
+        if not points:
+            raise LayoutError(f"{name}: the strap of {net} reaches nothing")
+        low, high = min(points) - PAD, max(points) + PAD
+        if high - low < 2 * TRACK + 2 * PAD:
+            high = low + 2 * TRACK + 2 * PAD
+        if net in ports:
+            pin(drawing, METAL3_PIN, net, x - TRACK // 2, low, x + TRACK // 2, high)
+        drawing.box(METAL3, x - TRACK // 2, low, x + TRACK // 2, high)
+
+    drawing.centres = centres
+    return drawing
+
+
 def main():
     GDS_DIR.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()
     options.write_context_info = False
     for name in CELLS:
-        drawing = draw_dac(name) if name == "puktrim_trim_dac" else draw_cell(name)
+        drawers = {"puktrim_trim_dac": draw_dac, "puktrim_trim_ref": draw_ref}
+        drawing = drawers.get(name, draw_cell)(name)
         path = GDS_DIR / f"{name}.gds"
         drawing.layout.write(str(path), options)
         box = drawing.top.dbbox()
