@@ -134,10 +134,11 @@ def read_netlist(path, cell):
             if model in circuits:
                 walk(model, instance + "/", dict(zip(circuits[model][0], nodes[:-1])))
             elif model == "rppd":
+                # A width left out takes the kit model's default, as it does in simulation
                 first, second, bulk = nodes[:3]
                 devices[instance] = {
                     "name": instance, "kind": "rppd", "model": model, "a": first, "b": bulk, "c": second,
-                    "w": number(params["w"]), "l": number(params["l"]), "m": int(number(params.get("m", "1"))),
+                    "w": number(params.get("w", "0.5u")), "l": number(params["l"]), "m": int(number(params.get("m", "1"))),
                 }
             elif "mos" in model:
                 drain, gate, source, bulk = nodes[:4]
@@ -544,7 +545,7 @@ def wire_unit(drawing, unit, x, base, sd_track, gate_track):
 # and their heads sit Gat.b apart. The first resistor's outer end leaves
 # downwards and the second's upwards, on Metal1 outside the dummies' heads,
 # and their shared end leaves downwards at the right.
-STRIP_PITCH = 1180
+HEAD_GAP = 180              # Gat.b between the heads of neighbouring strips
 STACK_REACH = 900           # head to the outer Metal1 riser
 
 
@@ -575,6 +576,7 @@ def above_nets(unit):
 
 
 def resistor_stack(drawing, unit):
+    pitch = unit["w"] + HEAD_GAP
     params = {"w": f"{unit['w'] / 1000:g}u", "l": f"{unit['l'] / 1000:g}u", "b": "0", "ps": "0.18u"}
     strip = drawing.pcell("rppd", params)
     layout = drawing.layout
@@ -587,7 +589,7 @@ def resistor_stack(drawing, unit):
 
     # strips, rotated so that the body runs along x
     shift = outline.top
-    rotated = [db.Trans(1, False, shift, index * STRIP_PITCH) for index in range(4)]
+    rotated = [db.Trans(1, False, shift, index * pitch) for index in range(4)]
     for trans in rotated:
         cell.insert(db.CellInstArray(strip.cell_index(), trans))
     right_head = rotated[0] * heads[0]
@@ -603,18 +605,18 @@ def resistor_stack(drawing, unit):
     # dummies to the bulk, at both ends, down from the first strip and up from the last
     for head in (left_head, right_head):
         box(head.left, bottom, head.right, head.top)
-        box(head.left, head.bottom + 3 * STRIP_PITCH, head.right, top)
+        box(head.left, head.bottom + 3 * pitch, head.right, top)
 
     # the resistors' ends
     middle = (left_head.bottom + left_head.top) // 2
     riser = STUB // 2
-    low_y = middle + STRIP_PITCH
-    high_y = middle + 2 * STRIP_PITCH
+    low_y = middle + pitch
+    high_y = middle + 2 * pitch
     box(length[0], low_y - 280, left_head.right, low_y + 280)
     box(length[0], bottom, length[0] + 2 * riser, low_y + 280)
     box(length[0], high_y - 280, left_head.right, high_y + 280)
     box(length[0], high_y - 280, length[0] + 2 * riser, top)
-    box(right_head.left, right_head.bottom + STRIP_PITCH, right_head.right, right_head.top + 2 * STRIP_PITCH)
+    box(right_head.left, right_head.bottom + pitch, right_head.right, right_head.top + 2 * pitch)
     box(right_head.left, low_y - 280, length[1], low_y + 280)
     box(length[1] - 2 * riser, bottom, length[1], low_y + 280)
 
