@@ -32,6 +32,9 @@ iprobe_n 0 linp dc 0 ac 0
 vprobe_cm cmcb cmca dc 0 ac 0
 iprobe_cm 0 cmcb dc 0 ac 0
 
+* Two copies of the circuit with the drawn trim need more operating-point
+* iterations at ss_cold than the default 100.
+.options itl1=1000 itl2=1000
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}
 .nodeset v(loutp)={vdd/2} v(loutn)={vdd/2} v(linp)={vdd/2} v(linn)={vdd/2}
 

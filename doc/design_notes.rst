@@ -1065,3 +1065,36 @@ a line 0.25 um from its gates, and M2.d (six places), because a track with a
 single via was 0.38 x 0.30 um. A tie now keeps 0.5 um from the nearest line
 feature, and every track runs 0.25 um past its last via, so it is at least
 0.15 um^2.
+
+Wide single fingers in the trim schematics
+------------------------------------------
+
+The reference was first sized on its schematic, where the replica pair (W=72)
+and the load mirror (W=64) are single fingers. The drawn cell has fingers of
+9 and 8 um, and the kit's model gives very different currents for the two:
+a diode-connected PMOS at 1.5 uA has a VSG of 0.497 V as one W=64 L=4 finger
+and 0.347 V as eight W=8 fingers (tt, a deck outside the project benches),
+and an NMOS W=72 L=4 diode at 1.5 uA has a VGS of 0.093 V against 0.140 V.
+With the reference extracted the step fell from 0.44 to 0.37 mV and the range
+to 11.5 mV at tt. The resistor halves went from 55 to 70 um, tuned on the
+extracted reference, which gives a step of 0.425 to 0.465 mV over ten draws
+at every corner. Every bench runs the drawn cells, so only the schematic runs
+(``--schematic``, LVS) see the single fingers.
+
+Core bench operating point at ss_cold
+-------------------------------------
+
+With both trim cells extracted, ``core`` (two copies of the circuit in one
+deck) failed its operating point at ss_cold: gmin and source stepping both
+gave up, with rppd's vmax warning on the reference's resistors. The single
+copy in ``ac`` converged. ``core`` now allows 1000 operating-point
+iterations, and gives 73.1 dB and a CM margin of 61.2 deg there, with the
+output common mode 0.29 mV from ``vcm``.
+
+Metal2 area at the resistor ports
+---------------------------------
+
+The longer resistors moved one of the reference's resistor port tracks so
+that it served a single via, and the track was then only 0.38 by 0.30 um,
+against 0.144 um2 (M2.d in the kit's DRC). Port tracks now reach 250 nm past
+their last via, as the line tracks do.

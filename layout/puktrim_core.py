@@ -1381,7 +1381,7 @@ def draw_ref(name):
             xs = xs + [straps[net]]
             drawing.via2(straps[net], y)
             strap_points[net].append(y)
-        drawing.box(METAL2, min(xs) - PAD, y - TRACK // 2, max(xs) + PAD, y + TRACK // 2)
+        drawing.box(METAL2, min(xs) - TRACK_END, y - TRACK // 2, max(xs) + TRACK_END, y + TRACK // 2)
 
     # TIES AND WELL
     for tie_y in ties[1:]:
