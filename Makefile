@@ -99,6 +99,13 @@ RECAL_SEED    ?= 0
 recalibration: $(COSIM_VVP) layout
 	$(PYTHON) scripts/recalibration.py document --corners $(RECAL_CORNERS) --samples $(RECAL_SAMPLES) --seed $(RECAL_SEED) -j 2
 
+# RUN TIME OF THE DRAWN TRIM
+# Outside CI: system at tt with the trim cells extracted and from their schematics, started together.
+.PHONY: runtime
+
+runtime: $(COSIM_VVP) layout
+	$(PYTHON) scripts/runtime.py
+
 # MISMATCH SWEEP
 # Outside CI: the system bench over 30 draws at each corner and the recorded draw, about an hour at -j 2.
 MISMATCH_CORNERS ?= tt ss_cold ff_hot

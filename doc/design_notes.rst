@@ -921,6 +921,42 @@ current difference gm1 dV is halved into the 48 diode units, so the step is
 - The reference draws 4.03 to 4.10 uA from ``vdd`` over the corners, against
   5.55 uA before.
 
+The sizing in equations, with s the step, gm1 the input pair's
+transconductance, sigma_u the relative sigma of one unit's current, r the
+difference mirror's ratio and K the number of diode units:
+
+- Iu = s gm1 / 2, and the replica gives Iu = r gm1 dV (1 - c) / K, so
+  s = 2 r dV (1 - c) / K, with c the replica's tanh compression (about 2 %
+  at 17 mV). With r = 1/2 and K = 48, s = dV / 48.
+- The 31 to 32 step switches 8 units on and 7 off, so its sigma is
+  sqrt(15) sigma_u in LSB, against sqrt(63) sigma_u for a binary array. A
+  quarter-LSB 3-sigma band needs sigma_u below about 2 %.
+- The bias diode charges ``vbdac`` with K Iu, 0.46 uA, against about 30 pF
+  of unit gate, and its small-signal time constant is C nUT / (K Iu), about
+  2 us.
+- The range on the weaker side is about 31.5 s, so s above 0.38 mV covers
+  12 mV.
+
+Against the budgets set for the drawn trim (figures from the runs named
+above; CI figures in the README):
+
+==================================  ==========================  ==============================
+Budget                              Segmented array (built)     M-2M ladder (bare, not built)
+==================================  ==========================  ==============================
+DAC and reference, drawn            18,165 um2, missed          not drawn
+``system``, extracted / schematic   1.44 (CPU time)             not run
+Reference supply current            4.0 to 4.1 uA               same reference
+Supply power at tt                  18.7 uW                     not run
+Step at tt                          0.44 mV (trim bench)        set by the reference
+31 to 32 step, 3 sigma over 30      0.80 to 1.19 LSB, ss_cold   1.7 LSB nominal at ff_hot
+==================================  ==========================  ==============================
+
+The area is the one budget missed. The units alone are 6,450 um2 of gate,
+because the 3-sigma DNL band needs 58 um2 a unit, and 48 of the 113 units
+are the bias diode that settles ``vbdac`` before the first decision. A
+buffered compact replica would save most of the diode's 2,800 um2, at the
+cost of an amplifier whose offset moves the scale, and was not built.
+
 Draw stopped by a NaN in the trim reference's resistor
 ------------------------------------------------------
 
