@@ -7,11 +7,12 @@ bias (``system`` bench, extracted, below). It is built
 on IHP SG13G2 with sg13_lv devices and runs from 1.08 to 1.32 V over -20 to
 85 C. At power-up it trims its own input offset to within 0.5 mV.
 
-The input pair is NMOS in weak inversion. A 6-bit binary-weighted current DAC
-steers current between the folded nodes, with a half-LSB cell that centres
-the residual. Its unit current comes from a replica of the input pair
-unbalanced by a fixed voltage, so the input-referred step follows the input
-pair's transconductance and holds over temperature. A successive-approximation controller uses the OTA as an
+The input pair is NMOS in weak inversion. A 6-bit current DAC steers current
+between the folded nodes, with a half-LSB cell that centres the residual. Its
+three upper bits drive seven thermometer segments and its three lower bits
+binary cells, all of one unit device. The unit current comes from a replica
+of the input pair unbalanced by a fixed voltage, so the input-referred step
+follows the input pair's transconductance and holds over temperature. A successive-approximation controller uses the OTA as an
 open-loop integrator in front of a StrongARM comparator, so the comparator's
 offset is divided by the integration gain. The output common mode is sensed
 by switched capacitors (cap_cmim) and held by a current-mirror-loaded error
@@ -22,9 +23,10 @@ Sources of figures
 
 Every figure below names where it comes from:
 
-- **extracted**: the OTA and the CMFB amplifier from their drawn layout
-  (capacitance only), the other cells from their schematics. This is how
-  every bench of ``signoff/puktrim.toml`` runs.
+- **extracted**: the OTA, the CMFB amplifier, the trim DAC and the trim
+  reference from their drawn layouts (capacitance only), the other cells
+  from their schematics. This is how every bench of ``signoff/puktrim.toml``
+  runs.
 - **schematic**: every cell from its schematic (``--schematic``).
 - **model**: ``puktrim/model.py``, from block figures that the ``model``
   bench reads on the extracted netlist at the same corner.
@@ -41,14 +43,16 @@ Block diagram
 
 ::
 
-    ibias --> puktrim_bias --vbn, vbnc, vbpc---------+
+    ibias --> puktrim_bias --vbp, vbnc, vbpc---------+
                    |                                 |
                    v                                 |
     vcm -----> puktrim_trim_ref --vbdac-------------------------------------+
                (replica pair, dV)                    |                    |
     inp, inn --+-- puktrim_switch (cal to vcm)       v                    v
                |                              puktrim_ota <-- foldp, foldn -- puktrim_trim_dac
-               +----------------------------> (folded cascode)               ^ trim[5:0], half
+               +----------------------------> (folded cascode)               ^ seg[6:0], trim[2:0], half
+                                                     |                       |
+                                                     |         puktrim_trim_code <-- trim[5:3]
                                                      | outp, outn
                  +-----------------------------------+--------------------+
                  v                                   v                    v
@@ -154,6 +158,37 @@ stored at -20 C held 0.5 mV up to 85 C for two mismatch draws and a -12 mV
 offset, and up to 77 C for +12 mV. A part that may be calibrated at one end
 of the range and used at the other should pulse ``pgood`` after a large
 change of temperature.
+
+Trim DAC and reference
+~~~~~~~~~~~~~~~~~~~~~~
+
+The DAC is offset binary: each code step moves one unit current Iu from
+``foldn`` to ``foldp``, so the input-referred step is s = 2 Iu / gm1 and code
+31 with ``half`` low sits half a step below the middle. Every current comes
+from one unit device, a W=1.2 L=48 NMOS at about 10 nA with its gate on
+``vbdac``:
+
+==========================  ========  ======================================================
+Cell                        Units     Control
+==========================  ========  ======================================================
+Segments c6 to c0           7 x 8     segment k on while ``trim[5:3]`` exceeds k (kit gates)
+Binary cells                4, 2, 1   ``trim[2]``, ``trim[1]``, ``trim[0]``
+Half cell                   1         a unit under a W=1.2 L=35 device, ``half``
+Bias diode on ``vbdac``     48        none, fed by the reference
+==========================  ========  ======================================================
+
+A set line steers its cell to ``foldp`` through an NMOS switch of one W=1
+L=0.5 finger a unit. The thermometer segments make the 31 to 32 transition
+switch 15 units instead of 63, which sets the DAC's worst step error.
+
+The reference ``puktrim_trim_ref`` holds a replica of the input pair (W=72
+L=4, 3 uA tail) with its gates at ``vcm`` plus and minus dV/2, where dV is a
+copy of ``ibias`` through two rppd halves with ``vcm`` at their middle. Half
+of the replica's current difference gm1 dV feeds the 48 diode units, so
+Iu = gm1 dV / 96 and s = dV / 48 apart from the replica's tanh compression.
+n UT drops out of the step, which is why a stored code holds over
+temperature, and the rppd sheet spread is the main term of its spread over
+process. The reference draws about 4 uA from ``vdd``.
 
 Usage rules
 -----------
