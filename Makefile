@@ -95,9 +95,10 @@ crossings: $(COSIM_VVP) layout
 RECAL_CORNERS ?= tt ss_cold ff_hot
 RECAL_SAMPLES ?= 5
 RECAL_SEED    ?= 0
+RECAL_JOBS    ?= 2
 
 recalibration: $(COSIM_VVP) layout
-	$(PYTHON) scripts/recalibration.py document --corners $(RECAL_CORNERS) --samples $(RECAL_SAMPLES) --seed $(RECAL_SEED) -j 2
+	$(PYTHON) scripts/recalibration.py document --corners $(RECAL_CORNERS) --samples $(RECAL_SAMPLES) --seed $(RECAL_SEED) -j $(RECAL_JOBS)
 
 # RUN TIME OF THE DRAWN TRIM
 # Outside CI: system at tt with the trim cells extracted and from their schematics, started together.
@@ -111,11 +112,12 @@ runtime: $(COSIM_VVP) layout
 MISMATCH_CORNERS ?= tt ss_cold ff_hot
 MISMATCH_SAMPLES ?= 30
 MISMATCH_SEED    ?= 7
+MISMATCH_JOBS    ?= 2
 
 .PHONY: mismatch
 
 mismatch: $(COSIM_VVP) layout
-	$(PYTHON) scripts/mismatch.py $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) --seed $(MISMATCH_SEED) -j 2
+	$(PYTHON) scripts/mismatch.py $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) --seed $(MISMATCH_SEED) -j $(MISMATCH_JOBS)
 
 # MODEL RECORDS
 # Outside CI: the model bench once at each corner, then long charge-amplifier records from the model.
