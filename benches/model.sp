@@ -32,9 +32,9 @@ vbypass bypass 0 0
 * 0 to 12 us     preset, as the controller holds it before pgood
 * 12 to 112 us   unity feedback at the codes 0, 63, 31, 30, 29, 27, 23, 15, 32 and 31 with half,
 *                10 us each
-* 112 to 157 us  code 31, amplify from 114 us: two output levels for the gain, then a slow ramp
-*                through the comparator
-* 157.7 us       code 31, two integrations of 16 cycles, half low and then high, each read by a fire
+* 112 to 197.7   the code that the model chose from those offsets, amplify from 114 us: two output
+*                levels for the gain, then a slow ramp through the comparator
+* 157.7 us       two integrations of 16 cycles, half low and then high, each read by a fire
 * 197.7 us       the controller takes over, pgood at 199.3 us, residual in unity feedback after done
 * 328.5 us       amplify, and a charge step of 0.2 V through Cin at 330 us
 * The controller's own sequence starts 40 us (five phase periods) later than in the system bench,
@@ -46,18 +46,27 @@ vbrstout brstout 0 pwl(0 {vdd} 12u {vdd} 12.002u 0 157.7u 0 157.702u {vdd} 161u 
 + 178u 0 178.002u {vdd} 179u {vdd} 179.002u 0)
 vbdone bdone 0 pwl(0 0 12u 0 12.002u {vdd} 114u {vdd} 114.002u 0)
 vbhalf bhalf 0 pwl(0 0 102u 0 102.002u {vdd} 112u {vdd} 112.002u 0 178u 0 178.002u {vdd})
-vbt5 btrim5 0 pwl(0 0 22u 0 22.002u {vdd} 32u {vdd} 32.002u 0 92u 0 92.002u {vdd} 102u {vdd}
+vbt5 bslot5 0 pwl(0 0 22u 0 22.002u {vdd} 32u {vdd} 32.002u 0 92u 0 92.002u {vdd} 102u {vdd}
 + 102.002u 0)
-vbt4 btrim4 0 pwl(0 {vdd} 12u {vdd} 12.002u 0 22u 0 22.002u {vdd} 82u {vdd} 82.002u 0
-+ 102u 0 102.002u {vdd})
-vbt3 btrim3 0 pwl(0 {vdd} 12u {vdd} 12.002u 0 22u 0 22.002u {vdd} 72u {vdd} 72.002u 0
-+ 82u 0 82.002u {vdd} 92u {vdd} 92.002u 0 102u 0 102.002u {vdd})
-vbt2 btrim2 0 pwl(0 {vdd} 12u {vdd} 12.002u 0 22u 0 22.002u {vdd} 62u {vdd} 62.002u 0
-+ 72u 0 72.002u {vdd} 92u {vdd} 92.002u 0 102u 0 102.002u {vdd})
-vbt1 btrim1 0 pwl(0 {vdd} 12u {vdd} 12.002u 0 22u 0 22.002u {vdd} 52u {vdd} 52.002u 0
-+ 62u 0 62.002u {vdd} 92u {vdd} 92.002u 0 102u 0 102.002u {vdd})
-vbt0 btrim0 0 pwl(0 {vdd} 12u {vdd} 12.002u 0 22u 0 22.002u {vdd} 42u {vdd} 42.002u 0
-+ 52u 0 52.002u {vdd} 92u {vdd} 92.002u 0 102u 0 102.002u {vdd})
+vbt4 bslot4 0 pwl(0 {vdd} 12u {vdd} 12.002u 0 22u 0 22.002u {vdd} 82u {vdd} 82.002u 0
++ 102u 0 102.002u {vdd} 112u {vdd} 112.002u 0)
+vbt3 bslot3 0 pwl(0 {vdd} 12u {vdd} 12.002u 0 22u 0 22.002u {vdd} 72u {vdd} 72.002u 0
++ 82u 0 82.002u {vdd} 92u {vdd} 92.002u 0 102u 0 102.002u {vdd} 112u {vdd} 112.002u 0)
+vbt2 bslot2 0 pwl(0 {vdd} 12u {vdd} 12.002u 0 22u 0 22.002u {vdd} 62u {vdd} 62.002u 0
++ 72u 0 72.002u {vdd} 92u {vdd} 92.002u 0 102u 0 102.002u {vdd} 112u {vdd} 112.002u 0)
+vbt1 bslot1 0 pwl(0 {vdd} 12u {vdd} 12.002u 0 22u 0 22.002u {vdd} 52u {vdd} 52.002u 0
++ 62u 0 62.002u {vdd} 92u {vdd} 92.002u 0 102u 0 102.002u {vdd} 112u {vdd} 112.002u 0)
+vbt0 bslot0 0 pwl(0 {vdd} 12u {vdd} 12.002u 0 22u 0 22.002u {vdd} 42u {vdd} 42.002u 0
++ 52u 0 52.002u {vdd} 92u {vdd} 92.002u 0 102u 0 102.002u {vdd} 112u {vdd} 112.002u 0)
+
+* Chosen code, added to the held codes, which are all low after 112 us. The control section
+* sets these sources when it pauses the transient at 112 us.
+vchoose5 btrim5 bslot5 dc 0
+vchoose4 btrim4 bslot4 dc 0
+vchoose3 btrim3 bslot3 dc 0
+vchoose2 btrim2 bslot2 dc 0
+vchoose1 btrim1 bslot1 dc 0
+vchoose0 btrim0 bslot0 dc 0
 
 * Comparator fires: 20 on the ramp, then one after each integration. The two sources never
 * pulse together, so their sum is their OR.
@@ -100,7 +109,28 @@ XCLN outn 0 cap_cmim w=36.4u l=36.4u
 set wr_singlescale
 set wr_vecnames
 
+* CODE CHOICE
+* The transient pauses just after the last held-code slot, the model's own selection writes the
+* code nearest balance from the offsets read so far, and alter puts it on the vchoose sources
+* before the same transient resumes. d_cosim survives stop and resume, while a reset or a second
+* transient would lose it.
+stop when time > 111.96u
 tran 20n 346u 0 100n
+set transient = $curplot
+let vod = v(outp)-v(outn)
+wrdata model_slots.dat vod v(vsrc)
+shell python3 -m puktrim.model_bench --choose model_slots.dat model_choice.raw
+load model_choice.raw
+alter vchoose5 dc = $&bit5
+alter vchoose4 dc = $&bit4
+alter vchoose3 dc = $&bit3
+alter vchoose2 dc = $&bit2
+alter vchoose1 dc = $&bit1
+alter vchoose0 dc = $&bit0
+setplot $transient
+delete all
+resume
+
 let vod = v(outp)-v(outn)
 let vid = v(inp)-v(inn)
 wrdata model.dat vod vid v(vsrc) v(cmp) v(fire) v(rstout) v(half) v(done)

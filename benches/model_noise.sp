@@ -46,7 +46,9 @@ optran 1 1 1 0 10u 0
 set wr_singlescale
 set wr_vecnames
 noise v(outp,outn) vin dec 10 1 100meg
-setplot noise1
+* The spectrum is the plot before the integrated noise. Its number moves with every raw file
+* that the session has loaded, so it is not named.
+setplot previous
 wrdata model_noise.dat onoise_spectrum inoise_spectrum
 echo "model_noise.dat holds a .noise estimate with the phases held; ngspice has no periodic noise analysis"
 

@@ -31,6 +31,7 @@ class Readings:
     comparator_sense: int         # +1 when cmp is high above the threshold
     integration_gain: float       # output after 16 cycles per volt of offset
     integration_offset: float     # output after 16 cycles at zero offset
+    integration_code: int         # code of the integrations, the gain windows and the ramp
     input_capacitance: float      # F on each input, differential drive
     feedback_capacitance: float   # F from each output to the input that Cf ties it to, net of the other
     transconductance: float       # A/V, outp current less outn current over the input difference
@@ -75,6 +76,34 @@ def search(readings):
 def residual(readings):
     code = search(readings)
     return code, offset(readings, code, 0)
+
+
+def check_trim(readings):
+    """Fail unless every code step falls one way and the half cell moves half a code the other way."""
+    steps = [readings.offset_high - readings.offset_low, *readings.bit_steps]
+    values = [readings.offset_low, readings.offset_zero, readings.offset_full, readings.half_step, *steps]
+    if len(readings.bit_steps) != BITS - 1:
+        raise ValueError(f"{len(readings.bit_steps)} bit steps, expected {BITS - 1}")
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError("a held-code offset is not a finite number")
+    direction = np.sign(steps[0])
+    if direction == 0 or not all(np.sign(step) == direction for step in steps):
+        raise ValueError("the code steps do not all move the offset the same way: "
+                         + ", ".join(f"{1e3 * step:.4g}" for step in steps) + " mV")
+    if np.sign(readings.half_step) != -direction:
+        raise ValueError(f"the half cell moves the offset by {1e3 * readings.half_step:.4g} mV, "
+                         "not against the code steps")
+    if np.sign(readings.offset_full - readings.offset_zero) != direction:
+        raise ValueError("codes 0 and 63 lie the wrong way round against the code steps")
+
+
+def balance_code(readings):
+    """The code whose two integrations, half cell off and on, lie most evenly about balance.
+
+    Only the held-code offsets are used, so the choice is made before the controller runs.
+    """
+    check_trim(readings)
+    return min(range(2**BITS), key=lambda code: abs(offset(readings, code, 0) + offset(readings, code, 1)))
 
 
 def trim_step(readings):

@@ -1,9 +1,9 @@
 import argparse
-import json
 import os
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -27,6 +27,7 @@ FIRST_SLOT = 12 * US
 SLOT = 10 * US
 SLOT_SETTLE = 2 * US
 SLOT_GUARD = 0.05 * US
+CHOSEN_CODE = (112 * US, 197.7 * US)   # the bench holds the code that the model chose
 GAIN_WINDOWS = ((117 * US, 125 * US), (127 * US, 135 * US))
 RAMP_FIRST_FIRE = 137.5 * US
 RAMP_FIRES = 20
@@ -46,6 +47,9 @@ CHARGE_STEP_WINDOW = (338 * US, 346 * US)
 ADMITTANCE_FREQUENCY = 10e3
 GAIN_FREQUENCY = 100e3
 EXTRA_LOAD = 1e-12
+
+# An integration beyond the specified swing of 0.8 V differential is no longer linear in the offset.
+LINEAR_OUTPUT = 0.4
 
 
 class Failure(Exception):
@@ -98,10 +102,16 @@ def run_deck(folder, offset):
     deck = folder / "model.sp"
     write_deck(DECK, deck, offset)
 
+    # The deck calls this module halfway through its transient to choose the code.
+    environment = dict(os.environ)
+    environment["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), environment.get("PYTHONPATH")]))
+    for stale in (folder / "model_slots.dat", folder / "model_choice.raw"):
+        stale.unlink(missing_ok=True)
+
     log = folder / "model.log"
     with open(log, "w") as stream:
         code = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL).returncode
+                              stdin=subprocess.DEVNULL, env=environment).returncode
     text = log.read_text(errors="replace")
     if code:
         raise Failure(f"ngspice exited with {code}; see {log}")
@@ -151,13 +161,70 @@ def integration_outputs(time, vod, fire, supply):
     edges = fire_edges(time, fire, supply, window)
     if len(edges) != len(INTEGRATION_FIRES):
         raise Failure(f"{len(edges)} fires after the integrations, expected {len(INTEGRATION_FIRES)}")
-    return [value_before(time, vod, edge) for edge in edges]
+    outputs = [value_before(time, vod, edge) for edge in edges]
+    if max(abs(output) for output in outputs) > LINEAR_OUTPUT:
+        raise Failure("the integrations ended at " + " and ".join(f"{output:.3g}" for output in outputs)
+                      + f" V, beyond the linear {LINEAR_OUTPUT:g} V")
+    return outputs
 
 
 def trim_code(wave, instant):
     supply = float(np.interp(instant, wave["time"], wave["v(vsrc)"]))
     bits = [float(np.interp(instant, wave["time"], wave[f"v(trim{bit})"])) > supply / 2 for bit in range(model.BITS)]
     return sum(1 << bit for bit, high in enumerate(bits) if high)
+
+
+def held_code(wave, window, settle=0.5 * US):
+    """The one code on the trim lines throughout a window, after settle."""
+    time = wave["time"]
+    inside = time[(time >= window[0] + settle) & (time <= window[1] - settle)]
+    if len(inside) == 0:
+        raise Failure(f"no sample of the trim lines between {window[0]:g} and {window[1]:g} s")
+    codes = {trim_code(wave, instant) for instant in inside}
+    if len(codes) != 1:
+        raise Failure(f"the trim lines held codes {sorted(codes)} between {window[0]:g} and {window[1]:g} s, "
+                      "expected one")
+    return codes.pop()
+
+
+# CHOICE OF THE CODE
+
+def trim_fields(offsets):
+    """The trim figures of the model from the held-code offsets of unity feedback."""
+    low = offsets[(model.MID_SCALE, 0)]
+    return {
+        "offset_low": low,
+        "offset_high": offsets[(model.MID_SCALE + 1, 0)],
+        "bit_steps": [low - offsets[(model.MID_SCALE - (1 << bit), 0)] for bit in range(model.BITS - 1)],
+        "half_step": offsets[(model.MID_SCALE, 1)] - low,
+        "offset_zero": offsets[(0, 0)],
+        "offset_full": offsets[(2**model.BITS - 1, 0)],
+    }
+
+
+def chosen_code(time, vod):
+    return model.balance_code(SimpleNamespace(**trim_fields(slot_offsets(time, vod))))
+
+
+def write_choice(path, code, supply):
+    """The code and the voltage of each bench line, as an ngspice ASCII raw file with one point."""
+    names = ["code", *(f"bit{bit}" for bit in reversed(range(model.BITS)))]
+    values = [code, *(supply if code >> bit & 1 else 0.0 for bit in reversed(range(model.BITS)))]
+    lines = ["Title: model code choice", "Date: -", "Plotname: choice", "Flags: real",
+             f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\t{name}\tnotype" for index, name in enumerate(names)]
+    lines += ["Values:", f" 0\t{values[0]:.9g}"] + [f"\t{value:.9g}" for value in values[1:]]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def choose(slots, choice):
+    wave = read_waveform(slots)
+    time = wave["time"]
+    if time[-1] < CHOSEN_CODE[0] - SLOT_GUARD:
+        raise Failure(f"{slots}: the record ends at {time[-1]:g} s, before the last held-code slot")
+    code = chosen_code(time, wave["vod"])
+    write_choice(choice, code, float(np.max(wave["v(vsrc)"])))
+    print(f"model code choice: {code}")
 
 
 def charge_error_pct(time, vod, step, hold_window, step_window):
@@ -258,28 +325,27 @@ def readings_from_run(folder):
     time, vod, vid = wave["time"], wave["vod"], wave["vid"]
     supply = float(np.max(wave["v(vsrc)"]))
 
-    offsets = slot_offsets(time, vod)
-    low = offsets[(model.MID_SCALE, 0)]
+    trim = trim_fields(slot_offsets(time, vod))
+    choice = model.balance_code(SimpleNamespace(**trim))
+    held = held_code(wave, CHOSEN_CODE)
+    if held != choice:
+        raise Failure(f"the bench held code {held} for the integrations, but the held-code offsets choose {choice}")
     threshold, sense = comparator_threshold(time, vod, wave["v(cmp)"], wave["v(fire)"], supply)
     integrated_low, integrated_high = integration_outputs(time, vod, wave["v(fire)"], supply)
     frequency, density = noise_spectrum(folder / "model_noise.dat")
 
-    # Both integrations ran at code 31 before pgood, half low and then high.
-    half_step = offsets[(model.MID_SCALE, 1)] - low
-    integration_gain = (integrated_high - integrated_low) / half_step
+    # Both integrations ran at the chosen code before pgood, half low and then high.
+    integration_gain = (integrated_high - integrated_low) / trim["half_step"]
+    at_choice = model.offset(SimpleNamespace(**trim), choice, 0)
 
     readings = model.Readings(
-        offset_low=low,
-        offset_high=offsets[(model.MID_SCALE + 1, 0)],
-        bit_steps=[low - offsets[(model.MID_SCALE - (1 << bit), 0)] for bit in range(model.BITS - 1)],
-        half_step=half_step,
-        offset_zero=offsets[(0, 0)],
-        offset_full=offsets[(2**model.BITS - 1, 0)],
+        **trim,
         gain_db=measure.gain_db(time, vod, vid, *GAIN_WINDOWS),
         comparator_threshold=threshold,
         comparator_sense=sense,
         integration_gain=integration_gain,
-        integration_offset=integrated_low - integration_gain * low,
+        integration_offset=integrated_low - integration_gain * at_choice,
+        integration_code=choice,
         noise_frequency=frequency.tolist(),
         noise_density=density.tolist(),
         **open_loop_readings(folder),
@@ -329,6 +395,7 @@ def bench():
         ("comparator_threshold_mv", 1e3 * readings.comparator_threshold),
         ("integration_gain", readings.integration_gain),
         ("integration_offset_mv", 1e3 * readings.integration_offset),
+        ("integration_code", readings.integration_code),
         ("input_capacitance_pf", 1e12 * readings.input_capacitance),
         ("feedback_capacitance_ff", 1e15 * readings.feedback_capacitance),
         ("feedback_factor", beta),
@@ -352,9 +419,14 @@ def bench():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m puktrim.model_bench")
-    parser.parse_args(argv)
+    parser.add_argument("--choose", nargs=2, metavar=("SLOTS", "CHOICE"),
+                        help="choose the code for the integrations from the held-code slots, inside the transient")
+    arguments = parser.parse_args(argv)
     try:
-        bench()
+        if arguments.choose:
+            choose(*arguments.choose)
+        else:
+            bench()
     except (Failure, ValueError, KeyError, OSError) as error:
         print(f"model bench: {' '.join(str(error).split())}", file=sys.stderr)
         return 1

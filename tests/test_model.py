@@ -1,10 +1,17 @@
 import json
 import math
+import os
+import shutil
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from puktrim import model, model_bench
+from puktrim.waveform import read_waveform
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def ideal(offset_raw=3e-3, step=0.45e-3, gain=150.0, threshold=0.0, sense=1, injection=0.0, input_capacitance=0.8e-12):
@@ -23,6 +30,7 @@ def ideal(offset_raw=3e-3, step=0.45e-3, gain=150.0, threshold=0.0, sense=1, inj
         comparator_sense=sense,
         integration_gain=gain,
         integration_offset=injection,
+        integration_code=31,
         input_capacitance=input_capacitance,
         feedback_capacitance=0.0,
         transconductance=40e-6,
@@ -374,3 +382,163 @@ def test_offset_top_without_the_ota_or_with_another_gate_fails():
         model_bench.offset_top(TOP_CELL.replace("Xota", "Xamp"))
     with pytest.raises(model_bench.Failure):
         model_bench.offset_top(TOP_CELL.replace("Xota vdd vss inp inn", "Xota vdd vss inn inp"))
+
+
+# CODE FOR THE INTEGRATIONS
+
+def slot_levels(readings):
+    return {slot: model.offset(readings, *slot) for slot in model_bench.CODE_SLOTS}
+
+
+@pytest.mark.parametrize("offset_raw, code", [(0.0, 32), (-7.7e-3, 15), (4.1e-3, 41), (10e-3, 54),
+                                              (-20e-3, 0), (20e-3, 63)])
+def test_balance_code_known_answers(offset_raw, code):
+    # Balance of the two integration points, half off and on, lies at offset / step + 31.75.
+    assert model.balance_code(ideal(offset_raw)) == code
+
+
+@pytest.mark.parametrize("offset_raw, code", [(-7.7e-3, 49), (4.1e-3, 23)])
+def test_balance_code_with_the_dac_reversed(offset_raw, code):
+    assert model.balance_code(ideal(offset_raw, step=-0.45e-3)) == code
+
+
+@pytest.mark.parametrize("fraction, code", [(0.4, 20), (0.6, 21), (-0.6, 19), (-0.4, 20)])
+def test_balance_code_takes_the_nearer_side(fraction, code):
+    step = 0.45e-3
+    assert model.balance_code(ideal((20 + fraction - 31.75) * step, step)) == code
+
+
+def test_balance_code_integrations_stay_linear():
+    # With the integration gain of 150, both integrations stay within 0.1 V at the chosen code.
+    for offset_raw in np.linspace(-13e-3, 13e-3, 27):
+        readings = ideal(offset_raw)
+        code = model.balance_code(readings)
+        for half in (0, 1):
+            assert abs(150 * model.offset(readings, code, half)) < 0.1
+
+
+@pytest.mark.parametrize("garble", ["nan", "bit_sign", "half_sign", "msb_sign", "ends", "missing_bit"])
+def test_balance_code_fails_on_garbled_offsets(garble):
+    readings = ideal(-7.7e-3)
+    if garble == "nan":
+        readings.bit_steps[2] = float("nan")
+    elif garble == "bit_sign":
+        readings.bit_steps[3] = -readings.bit_steps[3]
+    elif garble == "half_sign":
+        readings.half_step = -readings.half_step
+    elif garble == "msb_sign":
+        readings.offset_high, readings.offset_low = readings.offset_low, readings.offset_high
+    elif garble == "ends":
+        readings.offset_zero, readings.offset_full = readings.offset_full, readings.offset_zero
+    else:
+        readings.bit_steps = readings.bit_steps[:-1]
+    with pytest.raises(ValueError):
+        model.balance_code(readings)
+
+
+def slot_run(readings, end=112.5e-6):
+    time = np.arange(0, end, 20e-9)
+    vod = np.zeros_like(time)
+    for index, slot in enumerate(model_bench.CODE_SLOTS):
+        start = model_bench.FIRST_SLOT + index * model_bench.SLOT
+        vod[(time >= start) & (time < start + model_bench.SLOT)] = slot_levels(readings)[slot]
+    return time, vod
+
+
+def test_chosen_code_from_the_slots_of_the_transient():
+    assert model_bench.chosen_code(*slot_run(ideal(-7.7e-3))) == 15
+    assert model_bench.chosen_code(*slot_run(ideal(4.1e-3))) == 41
+
+
+def test_trim_fields_rebuild_the_readings():
+    readings = ideal(2.3e-3)
+    fields = model_bench.trim_fields(slot_levels(readings))
+    for name, value in fields.items():
+        assert value == pytest.approx(getattr(readings, name), abs=1e-12)
+
+
+def write_slots(path, time, vod, supply=1.2):
+    rows = np.column_stack([time, vod, np.full_like(time, supply)])
+    np.savetxt(path, rows, header="time vod v(vsrc)", comments=" ")
+
+
+def test_choose_writes_the_bench_lines(tmp_path):
+    write_slots(tmp_path / "slots.dat", *slot_run(ideal(4.1e-3)), supply=1.08)
+    model_bench.choose(tmp_path / "slots.dat", tmp_path / "choice.raw")
+    text = (tmp_path / "choice.raw").read_text()
+    values = [float(word) for word in text.split("Values:")[1].split()[1:]]
+    # code 41 is 101001
+    assert values == [41, 1.08, 0, 1.08, 0, 0, 1.08]
+    assert "No. Variables: 7" in text and "\tbit5\t" in text and "\tbit0\t" in text
+
+
+def test_choose_fails_on_a_short_or_missing_record(tmp_path):
+    write_slots(tmp_path / "slots.dat", *slot_run(ideal(4.1e-3), end=100e-6))
+    with pytest.raises(model_bench.Failure):
+        model_bench.choose(tmp_path / "slots.dat", tmp_path / "choice.raw")
+    with pytest.raises(ValueError):
+        model_bench.choose(tmp_path / "none.dat", tmp_path / "choice.raw")
+    assert not (tmp_path / "choice.raw").exists()
+
+
+def test_choose_fails_on_garbled_slots(tmp_path):
+    time, vod = slot_run(ideal(4.1e-3))
+    vod[(time > 93e-6) & (time < 101e-6)] = 30e-3  # code 32 far above code 31
+    write_slots(tmp_path / "slots.dat", time, vod)
+    with pytest.raises(ValueError):
+        model_bench.choose(tmp_path / "slots.dat", tmp_path / "choice.raw")
+
+
+def lines_run(code_before, code_after, change=112.1e-6):
+    time = np.arange(100e-6, 200e-6, 0.1e-6)
+    wave = {"time": time, "v(vsrc)": np.full_like(time, 1.2)}
+    for bit in range(model.BITS):
+        wave[f"v(trim{bit})"] = np.where(time < change, 1.2 * (code_before >> bit & 1), 1.2 * (code_after >> bit & 1))
+    return wave
+
+
+def test_held_code_reads_one_code():
+    assert model_bench.held_code(lines_run(31, 14), model_bench.CHOSEN_CODE) == 14
+    assert model_bench.held_code(lines_run(31, 41), model_bench.CHOSEN_CODE) == 41
+
+
+def test_held_code_that_changes_inside_the_window_fails():
+    with pytest.raises(model_bench.Failure):
+        model_bench.held_code(lines_run(14, 15, change=150e-6), model_bench.CHOSEN_CODE)
+
+
+def test_integration_beyond_the_linear_range_fails():
+    first, second = model_bench.INTEGRATION_FIRES
+    time = np.arange(first - 20e-6, second + 2e-6, 10e-9)
+    vod = np.where(time < first + 3e-6, -0.857, -0.2)
+    fire = np.zeros_like(time)
+    for edge in (first, second):
+        fire[(time >= edge) & (time < edge + 1e-6)] = 1.2
+    with pytest.raises(model_bench.Failure):
+        model_bench.integration_outputs(time, vod, fire, 1.2)
+
+
+def test_code_choice_inside_an_ngspice_transient(tmp_path):
+    """The control section of benches/model.sp pauses, chooses, alters and resumes one transient."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    deck = (ROOT / "benches/model.sp").read_text()
+    start = deck.index("* CODE CHOICE")
+    section = deck[start:deck.index("\nresume\n", start) + len("\nresume\n")]
+    circuit = (ROOT / "tests/cases/model_choice.sp").read_text()
+    (tmp_path / "choice.sp").write_text(
+        circuit + ".control\nset wr_singlescale\nset wr_vecnames\n" + section
+        + "wrdata lines.dat v(vsrc) " + " ".join(f"v(trim{bit})" for bit in range(model.BITS)) + "\n.endc\n.end\n")
+    text = (tmp_path / "choice.sp").read_text().replace("v(trim", "v(btrim")
+    (tmp_path / "choice.sp").write_text(text)
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    run = subprocess.run([ngspice, "-b", "choice.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120,
+                         env=environment)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "model code choice: 15" in run.stdout
+    lines = read_waveform(tmp_path / "lines.dat")
+    wave = {"time": lines["time"], "v(vsrc)": lines["v(vsrc)"]}
+    wave.update({f"v(trim{bit})": lines[f"v(btrim{bit})"] for bit in range(model.BITS)})
+    assert model_bench.trim_code(wave, 100e-6) == 0
+    assert model_bench.held_code(wave, model_bench.CHOSEN_CODE) == 15
+    assert lines["time"][-1] == pytest.approx(346e-6)
