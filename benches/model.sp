@@ -32,8 +32,9 @@ vbypass bypass 0 0
 * 0 to 12 us     preset, as the controller holds it before pgood
 * 12 to 112 us   unity feedback at the codes 0, 63, 31, 30, 29, 27, 23, 15, 32 and 31 with half,
 *                10 us each
-* 112 to 197.7   the code that the model chose from those offsets, amplify from 114 us: two output
-*                levels for the gain, then a slow ramp through the comparator
+* 112 to 197.7   the code that the model chose from those offsets, read in unity feedback from
+*                113 us, amplify from 114 us: two output levels for the gain, then a slow ramp
+*                through the comparator
 * 157.7 us       two integrations of 16 cycles, half low and then high, each read by a fire
 * 197.7 us       the controller takes over, pgood at 199.3 us, residual in unity feedback after done
 * 328.5 us       amplify, and a charge step of 0.2 V through Cin at 330 us

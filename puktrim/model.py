@@ -18,7 +18,8 @@ class Readings:
     """Block figures of one corner and one mismatch draw, in volts unless named otherwise.
 
     Offsets are input-referred, read as the differential output in unity feedback. The
-    comparator and integration figures are at the comparator's inputs (outp - outn).
+    comparator and integration figures are at the comparator's inputs (outp - outn). The gain,
+    the comparator and the integrations are read at chosen_code, where the integrator is linear.
     """
     offset_low: float             # code 31, half low, the pre-trim offset
     offset_high: float            # code 32, half low
@@ -29,9 +30,10 @@ class Readings:
     gain_db: float                # open-loop DC gain
     comparator_threshold: float   # where cmp changes
     comparator_sense: int         # +1 when cmp is high above the threshold
-    integration_gain: float       # output after 16 cycles per volt of offset
+    chosen_code: int              # nearest balance by the held-code offsets
+    offset_chosen: float          # chosen_code, half low
+    integration_gain: float       # output after 16 cycles per volt of offset, at chosen_code
     integration_offset: float     # output after 16 cycles at zero offset
-    integration_code: int         # code of the integrations, the gain windows and the ramp
     input_capacitance: float      # F on each input, differential drive
     feedback_capacitance: float   # F from each output to the input that Cf ties it to, net of the other
     transconductance: float       # A/V, outp current less outn current over the input difference
@@ -44,15 +46,22 @@ class Readings:
 # TRIM
 # The input pair compresses the DAC's current by a few percent at the ends of the range, so the
 # low bits are read as steps about mid-scale and the code is built up from 31 or 32, whichever
-# lies on its side of the MSB.
+# lies on its side of the MSB. Built that way, a code 8 mV from mid-scale still lies about 20 uV
+# off, because the pair balances it away from the point where the steps were read. The offset at
+# the chosen code is read directly, and the built offsets are moved to meet it there.
 
-def offset(readings, code, half):
+def built_offset(readings, code, half):
     low_bits = code % 2**(BITS - 1)
     if code >> (BITS - 1):
         base = readings.offset_high + sum(step for bit, step in enumerate(readings.bit_steps) if low_bits >> bit & 1)
     else:
         base = readings.offset_low - sum(step for bit, step in enumerate(readings.bit_steps) if not low_bits >> bit & 1)
     return base + half * readings.half_step
+
+
+def offset(readings, code, half):
+    shift = readings.offset_chosen - built_offset(readings, readings.chosen_code, 0)
+    return built_offset(readings, code, half) + shift
 
 
 def integrated(readings, code, half):
@@ -103,7 +112,7 @@ def balance_code(readings):
     Only the held-code offsets are used, so the choice is made before the controller runs.
     """
     check_trim(readings)
-    return min(range(2**BITS), key=lambda code: abs(offset(readings, code, 0) + offset(readings, code, 1)))
+    return min(range(2**BITS), key=lambda code: abs(built_offset(readings, code, 0) + built_offset(readings, code, 1)))
 
 
 def trim_step(readings):

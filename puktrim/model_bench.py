@@ -28,6 +28,7 @@ SLOT = 10 * US
 SLOT_SETTLE = 2 * US
 SLOT_GUARD = 0.05 * US
 CHOSEN_CODE = (112 * US, 197.7 * US)   # the bench holds the code that the model chose
+CHOSEN_WINDOW = (113 * US, 113.95 * US)   # unity feedback at that code, before the reset opens
 GAIN_WINDOWS = ((117 * US, 125 * US), (127 * US, 135 * US))
 RAMP_FIRST_FIRE = 137.5 * US
 RAMP_FIRES = 20
@@ -335,17 +336,18 @@ def readings_from_run(folder):
     frequency, density = noise_spectrum(folder / "model_noise.dat")
 
     # Both integrations ran at the chosen code before pgood, half low and then high.
+    at_choice = measure.window_mean(time, vod, CHOSEN_WINDOW)
     integration_gain = (integrated_high - integrated_low) / trim["half_step"]
-    at_choice = model.offset(SimpleNamespace(**trim), choice, 0)
 
     readings = model.Readings(
         **trim,
         gain_db=measure.gain_db(time, vod, vid, *GAIN_WINDOWS),
         comparator_threshold=threshold,
         comparator_sense=sense,
+        chosen_code=choice,
+        offset_chosen=at_choice,
         integration_gain=integration_gain,
         integration_offset=integrated_low - integration_gain * at_choice,
-        integration_code=choice,
         noise_frequency=frequency.tolist(),
         noise_density=density.tolist(),
         **open_loop_readings(folder),
@@ -395,7 +397,8 @@ def bench():
         ("comparator_threshold_mv", 1e3 * readings.comparator_threshold),
         ("integration_gain", readings.integration_gain),
         ("integration_offset_mv", 1e3 * readings.integration_offset),
-        ("integration_code", readings.integration_code),
+        ("chosen_code", readings.chosen_code),
+        ("offset_chosen_mv", 1e3 * readings.offset_chosen),
         ("input_capacitance_pf", 1e12 * readings.input_capacitance),
         ("feedback_capacitance_ff", 1e15 * readings.feedback_capacitance),
         ("feedback_factor", beta),

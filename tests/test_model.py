@@ -30,7 +30,8 @@ def ideal(offset_raw=3e-3, step=0.45e-3, gain=150.0, threshold=0.0, sense=1, inj
         comparator_sense=sense,
         integration_gain=gain,
         integration_offset=injection,
-        integration_code=31,
+        chosen_code=31,
+        offset_chosen=offset_raw + 0.5 * step,
         input_capacitance=input_capacitance,
         feedback_capacitance=0.0,
         transconductance=40e-6,
@@ -80,6 +81,18 @@ def test_trim_range_takes_the_weaker_side(weak_end):
     readings = ideal(0.0, step=0.4e-3)
     setattr(readings, weak_end, getattr(readings, weak_end) * 0.8)
     assert model.trim_range(readings) == pytest.approx(0.8 * 31.5 * 0.4e-3)
+
+
+def test_offsets_meet_the_reading_at_the_chosen_code():
+    readings = ideal(-7.7e-3)
+    built = model.built_offset(readings, 15, 0)
+    readings.chosen_code = 15
+    readings.offset_chosen = built + 20e-6
+    assert model.offset(readings, 15, 0) == pytest.approx(built + 20e-6, abs=1e-12)
+    assert model.offset(readings, 14, 1) == pytest.approx(model.built_offset(readings, 14, 1) + 20e-6, abs=1e-12)
+    code, left = model.residual(readings)
+    assert code == 14
+    assert left == pytest.approx(model.built_offset(readings, 14, 0) + 20e-6, abs=1e-12)
 
 
 def test_codes_either_side_of_the_msb_build_on_their_own_base():
