@@ -33,8 +33,8 @@ vbypass bypass 0 0
 * 12 to 112 us   unity feedback at the codes 0, 63, 31, 30, 29, 27, 23, 15, 32 and 31 with half,
 *                10 us each
 * 112 to 197.7   the code that the model chose from those offsets, read in unity feedback from
-*                113 us, amplify from 114 us: two output levels for the gain, then a slow ramp
-*                through the comparator
+*                113 us, amplify from 114 us: the output at 0 and then at +0.2 V for the gain and
+*                the drift, then a slow ramp through the comparator
 * 157.7 us       two integrations of 16 cycles, half low and then high, each read by a fire
 * 197.7 us       the controller takes over, pgood at 199.3 us, residual in unity feedback after done
 * 328.5 us       amplify, and a charge step of 0.2 V through Cin at 330 us
@@ -87,14 +87,15 @@ Xdut vdd 0 ibias vcm inp inn outp outn phi1 phi2 cal rstout fire half
 + trim5 trim4 trim3 trim2 trim1 trim0 cmp puktrim_offset
 
 * CHARGE AMPLIFIER
-* Two output levels of +-0.2 V for the gain, then a ramp of the output from -20 to +20 mV, and
-* after the calibration a step of +0.1 V on sp and -0.1 V on sn, as in the system bench.
-vsp spsrc 0 pwl(0 {vdd/2} 115u {vdd/2} 115.002u {vdd/2+0.1} 125u {vdd/2+0.1}
-+ 125.002u {vdd/2-0.1} 135u {vdd/2-0.1} 135.002u {vdd/2-0.01} 137u {vdd/2-0.01} 157u {vdd/2+0.01}
+* A step of the output from 0 to +0.2 V at 115 us, held for 20 us, for the gain and the drift of
+* the input nodes, then a ramp of the output from -20 to +20 mV, and after the calibration a step
+* of +0.1 V on sp and -0.1 V on sn, as in the system bench.
+vsp spsrc 0 pwl(0 {vdd/2} 115u {vdd/2} 115.002u {vdd/2+0.1} 135u {vdd/2+0.1}
++ 135.002u {vdd/2-0.01} 137u {vdd/2-0.01} 157u {vdd/2+0.01}
 + 157.5u {vdd/2} 330u {vdd/2} 330.002u {vdd/2+0.1})
 rsp spsrc sp 1k
-vsn snsrc 0 pwl(0 {vdd/2} 115u {vdd/2} 115.002u {vdd/2-0.1} 125u {vdd/2-0.1}
-+ 125.002u {vdd/2+0.1} 135u {vdd/2+0.1} 135.002u {vdd/2+0.01} 137u {vdd/2+0.01} 157u {vdd/2-0.01}
+vsn snsrc 0 pwl(0 {vdd/2} 115u {vdd/2} 115.002u {vdd/2-0.1} 135u {vdd/2-0.1}
++ 135.002u {vdd/2+0.01} 137u {vdd/2+0.01} 157u {vdd/2-0.01}
 + 157.5u {vdd/2} 330u {vdd/2} 330.002u {vdd/2-0.1})
 rsn snsrc sn 1k
 Xamp vdd 0 sp sn inp inn outp outn rst charge_amp

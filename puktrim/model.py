@@ -34,6 +34,7 @@ class Readings:
     offset_chosen: float          # chosen_code, half low
     integration_gain: float       # output after 16 cycles per volt of offset, at chosen_code
     integration_offset: float     # output after 16 cycles at zero offset
+    output_drift: float           # V/s in amplify at chosen_code, the input nodes' leakage through Cf
     input_capacitance: float      # F on each input, differential drive
     feedback_capacitance: float   # F from each output to the input that Cf ties it to, net of the other
     transconductance: float       # A/V, outp current less outn current over the input difference
@@ -235,15 +236,19 @@ def settled_outputs(readings, inputs, rate=CYCLE_RATE):
     return target - amplify_left
 
 
-def charge_step_error(readings, step, window):
-    """Charge error in percent of a step at Cin, with amplify held, averaged over a window after the step."""
+def charge_step_error(readings, step, window, hold=(0.0, 0.0)):
+    """Charge error in percent of a step at Cin, with amplify held, averaged over a window after the step.
+
+    The output is read against its mean over hold, before the step, and drifts between the two.
+    """
     beta = feedback_factor(readings)
     load = amplify_load(readings)
     final = closed_loop_gain(readings) * step
     times = np.linspace(*window, 81)
     left = unsettled(final + feedthrough(readings) * step, times,
                      time_constant(readings, load, beta), slew_rate(readings, load))
-    return float(100 * ((final - np.mean(left)) / (CIN / CF * step) - 1))
+    drift = readings.output_drift * (np.mean(window) - np.mean(hold))
+    return float(100 * ((final - np.mean(left) + drift) / (CIN / CF * step) - 1))
 
 
 # NOISE IN THE RECORDS

@@ -29,7 +29,13 @@ SLOT_SETTLE = 2 * US
 SLOT_GUARD = 0.05 * US
 CHOSEN_CODE = (112 * US, 197.7 * US)   # the bench holds the code that the model chose
 CHOSEN_WINDOW = (113 * US, 113.95 * US)   # unity feedback at that code, before the reset opens
-GAIN_WINDOWS = ((117 * US, 125 * US), (127 * US, 135 * US))
+# The gain is read from 0 to +0.2 V at the output, the span of the charge step, and the first
+# window sits as soon after the reset opens as the charge step's own hold window does. Away from
+# mid-scale the DAC's code makes the gain unequal on the two sides of zero (about 1 dB at ff_hot
+# with -7.7 mV), so a reading over +-0.2 V missed the step's gain. The drift is read at +0.2 V over
+# two whole phase periods, so the ripple of the sense phases cancels.
+GAIN_WINDOWS = ((114.5 * US, 114.95 * US), (117 * US, 125 * US))
+DRIFT_WINDOWS = ((118.95 * US, 126.95 * US), (126.95 * US, 134.95 * US))
 RAMP_FIRST_FIRE = 137.5 * US
 RAMP_FIRES = 20
 INTEGRATION_FIRES = (177 * US, 195 * US)
@@ -228,6 +234,16 @@ def choose(slots, choice):
     print(f"model code choice: {code}")
 
 
+def output_drift(time, vod, windows=DRIFT_WINDOWS):
+    """Slope of the output in V/s between two windows of equal length, from their means."""
+    (first, second) = windows
+    if not np.isclose(first[1] - first[0], second[1] - second[0]):
+        raise Failure("the drift windows differ in length, so the phase ripple would not cancel")
+    later = measure.window_mean(time, vod, second)
+    earlier = measure.window_mean(time, vod, first)
+    return (later - earlier) / (second[0] - first[0])
+
+
 def charge_error_pct(time, vod, step, hold_window, step_window):
     """Signed error of a charge step against Cin/Cf = 1, as the system bench reads it."""
     if step == 0:
@@ -346,6 +362,7 @@ def readings_from_run(folder):
         comparator_sense=sense,
         chosen_code=choice,
         offset_chosen=at_choice,
+        output_drift=output_drift(time, vod),
         integration_gain=integration_gain,
         integration_offset=integrated_low - integration_gain * at_choice,
         noise_frequency=frequency.tolist(),
@@ -372,7 +389,8 @@ def bench():
 
     code, residual = model.residual(readings)
     window = tuple(edge - CHARGE_STEP_TIME for edge in CHARGE_STEP_WINDOW)
-    charge_error = model.charge_step_error(readings, CHARGE_STEP, window)
+    hold = tuple(edge - CHARGE_STEP_TIME for edge in CHARGE_HOLD_WINDOW)
+    charge_error = model.charge_step_error(readings, CHARGE_STEP, window, hold)
     beta = model.feedback_factor(readings)
     load = model.amplify_load(readings)
     tau = model.time_constant(readings, load, beta)
@@ -399,6 +417,7 @@ def bench():
         ("integration_offset_mv", 1e3 * readings.integration_offset),
         ("chosen_code", readings.chosen_code),
         ("offset_chosen_mv", 1e3 * readings.offset_chosen),
+        ("output_drift_uv_per_us", readings.output_drift),
         ("input_capacitance_pf", 1e12 * readings.input_capacitance),
         ("feedback_capacitance_ff", 1e15 * readings.feedback_capacitance),
         ("feedback_factor", beta),

@@ -32,6 +32,7 @@ def ideal(offset_raw=3e-3, step=0.45e-3, gain=150.0, threshold=0.0, sense=1, inj
         integration_offset=injection,
         chosen_code=31,
         offset_chosen=offset_raw + 0.5 * step,
+        output_drift=0.0,
         input_capacitance=input_capacitance,
         feedback_capacitance=0.0,
         transconductance=40e-6,
@@ -241,6 +242,16 @@ def test_charge_step_error_is_one_over_beta_a0_when_settled():
     assert model.charge_step_error(readings, 0.2, (8e-6, 16e-6)) == pytest.approx(expected, rel=1e-6)
 
 
+@pytest.mark.parametrize("step", [0.2, -0.2])
+def test_charge_step_error_counts_the_drift_between_hold_and_window(step):
+    # 2 V/s over the 12.55 us between the window centres is 25.1 uV, 0.01255 % of 0.2 V.
+    readings = ideal()
+    still = model.charge_step_error(readings, step, (8e-6, 16e-6), (-1e-6, -0.1e-6))
+    readings.output_drift = 2.0
+    drifting = model.charge_step_error(readings, step, (8e-6, 16e-6), (-1e-6, -0.1e-6))
+    assert drifting - still == pytest.approx(0.01255 * np.sign(step), rel=1e-6)
+
+
 def test_charge_step_error_grows_when_the_window_comes_early():
     readings = ideal()
     settled = model.charge_step_error(readings, 0.2, (8e-6, 16e-6))
@@ -289,6 +300,25 @@ def test_charge_error_of_a_short_step(hold):
 def test_charge_error_of_a_long_step_is_positive():
     time, vod = charge_step_run(0.0, 0.2 * 1.002)
     assert model_bench.charge_error_pct(time, vod, 0.2, (329e-6, 329.9e-6), (338e-6, 346e-6)) == pytest.approx(0.2)
+
+
+def drift_run(slope):
+    time = np.arange(110e-6, 140e-6, 10e-9)
+    ripple = 30e-6 * np.sign(np.sin(2 * np.pi * time / 8e-6)) + 10e-6 * np.sin(2 * np.pi * time / 1e-6)
+    return time, 0.2 + slope * (time - 110e-6) + ripple
+
+
+@pytest.mark.parametrize("slope", [2.17, -1.52])
+def test_output_drift_cancels_the_phase_ripple(slope):
+    assert model_bench.output_drift(*drift_run(slope)) == pytest.approx(slope, abs=0.02)
+
+
+def test_output_drift_with_unequal_windows_or_outside_the_record_fails():
+    time, vod = drift_run(1.0)
+    with pytest.raises(model_bench.Failure):
+        model_bench.output_drift(time, vod, ((119e-6, 127e-6), (127e-6, 131e-6)))
+    with pytest.raises(ValueError):
+        model_bench.output_drift(time, vod, ((139e-6, 147e-6), (147e-6, 155e-6)))
 
 
 def test_charge_error_without_a_step_fails():
