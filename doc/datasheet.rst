@@ -239,11 +239,19 @@ over the controller's outputs in the digital domain and reads, before
   and at 31 with the half cell on, which gives the pre-trim offset (code 31),
   the five low bit steps about mid-scale, the half cell, the MSB transition
   and the range,
-- the open-loop DC gain, from two output levels of the charge amplifier,
-- the comparator's threshold, from a slow ramp of the outputs with a fire
-  every microsecond,
-- the integration gain and the integration's own offset, from two
-  integrations of 16 cycles at code 31 with the half cell off and on.
+- then, at the code nearest balance by those offsets, the offset in unity
+  feedback, the open-loop DC gain from an output step of 0 to +0.2 V (the
+  span of the charge step), the drift of the outputs at +0.2 V, the
+  comparator's threshold from a slow ramp of the outputs with a fire every
+  microsecond, and the integration gain and the integration's own offset
+  from two integrations of 16 cycles with the half cell off and on.
+
+The transient pauses after the last fixed code, the model's own selection
+(``python3 -m puktrim.model_bench --choose``) picks the code from the offsets
+read so far, and the bench writes it into its code sources with ``alter``
+before the same transient resumes. Away from balance the open-loop
+integration reaches the rails, so readings at a fixed code hold only for
+small offsets.
 
 Then ``pgood`` rises, the controller calibrates, and the bench reads the
 transistors' code, their residual and a 0.2 V charge step through
@@ -291,7 +299,9 @@ after ``pgood``.
 
 For the charge step and the records, the feedback factor counts the OTA's
 own input, beta = (Cf + Cfb) / (Cf + Cfb + Cin + Cp), about 0.36 at every
-corner, and the charge error is -Cfb / Cf - 1 / (beta A0). Each cycle resets
+corner, and the charge error is -Cfb / Cf - 1 / (beta A0), plus the drift
+of the outputs between the bench's two readings, which comes from leakage
+of the input nodes and grows with the offset that the trim cancels. Each cycle resets
 with the output on the input and then amplifies. The residual offset and the
 flicker reach the output once, the white noise of the amplify phase through
 1/beta and the white noise sampled at the reset's release through

@@ -108,12 +108,14 @@ def check_trim(readings):
 
 
 def balance_code(readings):
-    """The code whose two integrations, half cell off and on, lie most evenly about balance.
+    """The code whose offset with the half cell off lies nearest zero.
 
-    Only the held-code offsets are used, so the choice is made before the controller runs.
+    That is where a search with an ideal comparator ends, since the half cell leaves the final
+    offset within half a step. Only the held-code offsets are used, so the choice is made before
+    the controller runs.
     """
     check_trim(readings)
-    return min(range(2**BITS), key=lambda code: abs(built_offset(readings, code, 0) + built_offset(readings, code, 1)))
+    return min(range(2**BITS), key=lambda code: abs(built_offset(readings, code, 0)))
 
 
 def trim_step(readings):
