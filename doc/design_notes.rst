@@ -815,3 +815,154 @@ whose netlist no longer fits its pattern as one mirrored line for each unit
 size, between dummies, so the changed devices reach the extracted netlist.
 Both faulted layouts then extract (LVS matched), and the nominal layout is
 unchanged.
+
+Model readings away from mid-scale
+----------------------------------
+
+The review's held-out run of the ``model`` bench, with bench offsets of
++4.1 and -7.7 mV and two samples at each corner, failed ``model_agreement``
+at every corner (1.3 to 10.3 mV against 0.15 mV). The model chose code 0
+where the transistors chose 14 to 16, and 43 to 63 where they chose 40 to
+42. The bench read the integration gain and offset at code 31, where a few
+millivolts of offset drive the open-loop integration into the rails: at tt
+with -7.7 mV it read a gain of 14.6 instead of 151 and an integration offset
+of -857 mV. The ``model_agreement`` row in CI runs without a bench offset,
+where mismatch alone keeps the code within a few steps of mid-scale, so it
+did not see this.
+
+The gain, the comparator ramp and both integrations are now read at a code
+that the model chooses from its own held-code offsets, inside the one
+transient, because d_cosim does not survive a second one:
+
+- The transient stops just after the last held-code slot
+  (``stop when time > 111.96u``).
+- The control section writes the record so far and runs
+  ``python3 -m puktrim.model_bench --choose``, which builds the offset of
+  every code from the held-code offsets as the model does, picks the code
+  whose offset with the half cell off lies nearest zero, and writes that
+  code's bench lines to an ngspice raw file. A search with an ideal
+  comparator ends at that code.
+- The control section loads the file, sets the sources ``vchoose5`` to
+  ``vchoose0`` with ``alter``, and resumes. These sources are in series with
+  the held-code sources, which are low from 112 us.
+
+d_cosim carried on through ``stop``, ``alter`` and ``resume`` (ngspice-45),
+and the controller calibrated as before. After the run the bench checks that
+the trim lines held one code from 112.5 to 197.2 us and that it is the code
+its selection gives from the whole record, and it fails if an integration
+ends beyond 0.4 V.
+
+Offsets built from the steps about mid-scale lie off at a code far from it,
+because the pair then balances the DAC at several millivolts of input, where
+the tanh compression differs from mid-scale. At tt with -7.7 mV (seed 7,
+sample 1, code 16) the built residual was 22 uV off the transistors'. The
+bench now reads the offset at the chosen code in unity feedback (113 to
+113.95 us, before the reset opens), and the model moves its built offsets to
+meet that reading.
+
+Loading a raw file advances ngspice's plot counter, so the noise spectrum of
+the open-loop core became ``noise2`` and ``setplot noise1`` in
+``benches/model_noise.sp`` failed. That deck now selects the plot before the
+integrated noise (``setplot previous``).
+
+Charge error away from mid-scale
+--------------------------------
+
+With the integrations fixed, the model's charge error still missed the
+transistors' away from mid-scale: by 0.024 % at ff_hot with -7.7 mV, 0.0075 %
+at ff_hot with +4.1 mV and 0.0070 % at tt with -7.7 mV (nominal, held-out
+bench offsets), against 0.005 %. There were two causes.
+
+- The gain was read between output levels of +0.2 and -0.2 V, while the
+  charge step runs from 0 to +0.2 V. Away from mid-scale the gain differs on
+  the two sides of zero: at ff_hot with -7.7 mV it was 69.50 dB over
+  +-0.2 V and 70.39 dB over the step. The bench now holds the output at
+  +0.2 V from 115 to 135 us, and the model reads the gain from 0 to +0.2 V
+  (70.56 dB in the same case).
+- The output drifts in amplify, with a sign that follows the offset that
+  the trim cancels, while ``vid`` stays put. After the charge step of the
+  same nominal runs it drifted by +2.17 uV/us at ff_hot with -7.7 mV,
+  -1.52 uV/us with +4.1 mV, about 0.3 uV/us at tt and none at ss_cold.
+  We take it to be leakage of the input nodes through the pair, which the
+  trim leaves unbalanced. Over the 12.55 us between the bench's hold and
+  step windows that is 0.014 % of the step at ff_hot. The model reads the
+  drift at +0.2 V over two whole phase periods (118.95 to 134.95 us), so the
+  ripple of the sense phases cancels, and adds it over the same span.
+
+Nominal runs of ``signoff sim signoff/puktrim.toml model --samples 0
+--at vos=0,0.004,0.01`` at each corner (commit cb99e1a, OTA and CMFB
+amplifier extracted) then gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, bench offset
+     - Codes, model and transistors
+     - Residual difference (mV)
+     - Charge error, model and transistors (%)
+     - Drift (uV/us)
+   * - tt, 0
+     - 31, 31
+     - 0.00002
+     - -0.0861, -0.0852
+     - -0.05
+   * - tt, +4 mV
+     - 40, 40
+     - 0.00002
+     - -0.0889, -0.0880
+     - -0.39
+   * - tt, +10 mV
+     - 53, 53
+     - 0.0094
+     - -0.0943, -0.0928
+     - -1.06
+   * - ss_cold, 0
+     - 31, 31
+     - 0.0044
+     - -0.0837, -0.0864
+     - -0.01
+   * - ss_cold, +4 mV
+     - 40, 40
+     - 0.0082
+     - -0.0850, -0.0876
+     - -0.14
+   * - ss_cold, +10 mV
+     - 53, 53
+     - 0.0245
+     - -0.0879, -0.0910
+     - -0.39
+   * - ff_hot, 0
+     - 31, 31
+     - 0.00001
+     - -0.1014, -0.1006
+     - -0.45
+   * - ff_hot, +4 mV
+     - 40, 40
+     - 0.0011
+     - -0.1113, -0.1103
+     - -1.91
+   * - ff_hot, +10 mV
+     - 54, 54
+     - 0.0003
+     - -0.1258, -0.1255
+     - -4.05
+
+In that commit the code was chosen where the two integrations, half cell off
+and on, lay most evenly about zero, which is one code above the final code
+in a quarter of draws. Where it was (tt and ss_cold at +10 mV, ss_cold at 0
+and +4 mV), the residual is the reading at the chosen code less one built
+step, and differs by up to 24 uV. The selection now takes the code that an
+ideal search ends at, so the reading at the chosen code is in most draws the
+residual itself.
+
+Open-loop core without an operating point
+-----------------------------------------
+
+In the held-out run (seed 7), sample 2 at ss_cold stopped for both bench
+offsets. The open-loop core of ``benches/model_noise.sp`` found no operating
+point, with dynamic and true gmin stepping and source stepping all failing,
+and the same deck alone in that run folder fails the same way. Its circuit
+does not see the bench offset or the chosen code. Raising ``gminsteps`` and
+``srcsteps`` to 100 and ``itl1`` to 3000 did not help. rppd in the trim
+reference prints its vmax warning during those iterations. The cause is not
+found yet, and the trim reference is being redrawn, so this stays open.
