@@ -33,7 +33,7 @@ vbypass bypass 0 0
 * 12 to 112 us   unity feedback at the codes 0, 63, 31, 30, 29, 27, 23, 15, 32 and 31 with half,
 *                10 us each
 * 112 to 197.7   the code that the model chose from those offsets, read in unity feedback from
-*                113 us, amplify from 114 us: the output at 0 and then at +0.2 V for the gain and
+*                113.5 us, amplify from 114 us: the output at 0 and then at +0.2 V for the gain and
 *                the drift, then a slow ramp through the comparator
 * 157.7 us       two integrations of 16 cycles, half low and then high, each read by a fire
 * 197.7 us       the controller takes over, pgood at 199.3 us, residual in unity feedback after done

@@ -856,9 +856,10 @@ Offsets built from the steps about mid-scale lie off at a code far from it,
 because the pair then balances the DAC at several millivolts of input, where
 the tanh compression differs from mid-scale. At tt with -7.7 mV (seed 7,
 sample 1, code 16) the built residual was 22 uV off the transistors'. The
-bench now reads the offset at the chosen code in unity feedback (113 to
+bench now reads the offset at the chosen code in unity feedback (113.5 to
 113.95 us, before the reset opens), and the model moves its built offsets to
-meet that reading.
+meet that reading. A window from 113 us read 8 uV off at ss_cold, where the
+output still rings 1.3 us after the code changes.
 
 Loading a raw file advances ngspice's plot counter, so the noise spectrum of
 the open-loop core became ``noise2`` and ``setplot noise1`` in

@@ -28,7 +28,9 @@ SLOT = 10 * US
 SLOT_SETTLE = 2 * US
 SLOT_GUARD = 0.05 * US
 CHOSEN_CODE = (112 * US, 197.7 * US)   # the bench holds the code that the model chose
-CHOSEN_WINDOW = (113 * US, 113.95 * US)   # unity feedback at that code, before the reset opens
+# Unity feedback at that code, before the reset opens. At ss_cold the output still rings 1.3 us
+# after the code changes (30 uV at 113.25 us), so the window starts 1.5 us after it.
+CHOSEN_WINDOW = (113.5 * US, 113.95 * US)
 # The gain is read from 0 to +0.2 V at the output, the span of the charge step, and the first
 # window sits as soon after the reset opens as the charge step's own hold window does. Away from
 # mid-scale the DAC's code makes the gain unequal on the two sides of zero (about 1 dB at ff_hot
