@@ -18,7 +18,8 @@ class Readings:
     """Block figures of one corner and one mismatch draw, in volts unless named otherwise.
 
     Offsets are input-referred, read as the differential output in unity feedback. The
-    comparator and integration figures are at the comparator's inputs (outp - outn).
+    comparator and integration figures are at the comparator's inputs (outp - outn). The gain,
+    the comparator and the integrations are read at chosen_code, where the integrator is linear.
     """
     offset_low: float             # code 31, half low, the pre-trim offset
     offset_high: float            # code 32, half low
@@ -29,8 +30,11 @@ class Readings:
     gain_db: float                # open-loop DC gain
     comparator_threshold: float   # where cmp changes
     comparator_sense: int         # +1 when cmp is high above the threshold
-    integration_gain: float       # output after 16 cycles per volt of offset
+    chosen_code: int              # nearest balance by the held-code offsets
+    offset_chosen: float          # chosen_code, half low
+    integration_gain: float       # output after 16 cycles per volt of offset, at chosen_code
     integration_offset: float     # output after 16 cycles at zero offset
+    output_drift: float           # V/s in amplify at chosen_code, the input nodes' leakage through Cf
     input_capacitance: float      # F on each input, differential drive
     feedback_capacitance: float   # F from each output to the input that Cf ties it to, net of the other
     transconductance: float       # A/V, outp current less outn current over the input difference
@@ -43,15 +47,22 @@ class Readings:
 # TRIM
 # The input pair compresses the DAC's current by a few percent at the ends of the range, so the
 # low bits are read as steps about mid-scale and the code is built up from 31 or 32, whichever
-# lies on its side of the MSB.
+# lies on its side of the MSB. Built that way, a code 8 mV from mid-scale still lies about 20 uV
+# off, because the pair balances it away from the point where the steps were read. The offset at
+# the chosen code is read directly, and the built offsets are moved to meet it there.
 
-def offset(readings, code, half):
+def built_offset(readings, code, half):
     low_bits = code % 2**(BITS - 1)
     if code >> (BITS - 1):
         base = readings.offset_high + sum(step for bit, step in enumerate(readings.bit_steps) if low_bits >> bit & 1)
     else:
         base = readings.offset_low - sum(step for bit, step in enumerate(readings.bit_steps) if not low_bits >> bit & 1)
     return base + half * readings.half_step
+
+
+def offset(readings, code, half):
+    shift = readings.offset_chosen - built_offset(readings, readings.chosen_code, 0)
+    return built_offset(readings, code, half) + shift
 
 
 def integrated(readings, code, half):
@@ -75,6 +86,36 @@ def search(readings):
 def residual(readings):
     code = search(readings)
     return code, offset(readings, code, 0)
+
+
+def check_trim(readings):
+    """Fail unless every code step falls one way and the half cell moves half a code the other way."""
+    steps = [readings.offset_high - readings.offset_low, *readings.bit_steps]
+    values = [readings.offset_low, readings.offset_zero, readings.offset_full, readings.half_step, *steps]
+    if len(readings.bit_steps) != BITS - 1:
+        raise ValueError(f"{len(readings.bit_steps)} bit steps, expected {BITS - 1}")
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError("a held-code offset is not a finite number")
+    direction = np.sign(steps[0])
+    if direction == 0 or not all(np.sign(step) == direction for step in steps):
+        raise ValueError("the code steps do not all move the offset the same way: "
+                         + ", ".join(f"{1e3 * step:.4g}" for step in steps) + " mV")
+    if np.sign(readings.half_step) != -direction:
+        raise ValueError(f"the half cell moves the offset by {1e3 * readings.half_step:.4g} mV, "
+                         "not against the code steps")
+    if np.sign(readings.offset_full - readings.offset_zero) != direction:
+        raise ValueError("codes 0 and 63 lie the wrong way round against the code steps")
+
+
+def balance_code(readings):
+    """The code whose offset with the half cell off lies nearest zero.
+
+    That is where a search with an ideal comparator ends, since the half cell leaves the final
+    offset within half a step. Only the held-code offsets are used, so the choice is made before
+    the controller runs.
+    """
+    check_trim(readings)
+    return min(range(2**BITS), key=lambda code: abs(built_offset(readings, code, 0)))
 
 
 def trim_step(readings):
@@ -197,15 +238,19 @@ def settled_outputs(readings, inputs, rate=CYCLE_RATE):
     return target - amplify_left
 
 
-def charge_step_error(readings, step, window):
-    """Charge error in percent of a step at Cin, with amplify held, averaged over a window after the step."""
+def charge_step_error(readings, step, window, hold=(0.0, 0.0)):
+    """Charge error in percent of a step at Cin, with amplify held, averaged over a window after the step.
+
+    The output is read against its mean over hold, before the step, and drifts between the two.
+    """
     beta = feedback_factor(readings)
     load = amplify_load(readings)
     final = closed_loop_gain(readings) * step
     times = np.linspace(*window, 81)
     left = unsettled(final + feedthrough(readings) * step, times,
                      time_constant(readings, load, beta), slew_rate(readings, load))
-    return float(100 * ((final - np.mean(left)) / (CIN / CF * step) - 1))
+    drift = readings.output_drift * (np.mean(window) - np.mean(hold))
+    return float(100 * ((final - np.mean(left) + drift) / (CIN / CF * step) - 1))
 
 
 # NOISE IN THE RECORDS
