@@ -123,7 +123,7 @@ mismatch: $(COSIM_VVP) layout
 # Outside CI: the model bench once at each corner, then long charge-amplifier records from the model.
 .PHONY: records
 
-records: $(COSIM_VVP) layout
+records: $(COSIM_VVP) layout matplotlib
 	$(PYTHON) scripts/records.py --seed 1 -j 1
 
 # CONTROLLER FLOW
@@ -136,5 +136,11 @@ flow:
 # The offset plot reads the mismatch run folders, so make mismatch must have run in this checkout.
 .PHONY: plots
 
-plots: $(COSIM_VVP) layout
+plots: $(COSIM_VVP) layout matplotlib
 	$(PYTHON) scripts/plots.py --seed $(SIM_SEED)
+
+# The plots need matplotlib, which CI does not use.
+.PHONY: matplotlib
+
+matplotlib:
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
