@@ -446,19 +446,27 @@ finds no unknown output with ``pgood`` low.
 Area
 ----
 
-The drawn core is reported only. The other analog cells, the DAC and its
-reference among them, are not drawn yet.
+Area is reported only. The comparator, the switches, the bias and the sense
+capacitors are not drawn yet.
 
 =====================  ==========  ====================================
 Cell                   Area        Source
 =====================  ==========  ====================================
 ``puktrim_ota``        8602 um2    drawn layout, DRC clean, LVS matched
 ``puktrim_cmfb_amp``   5041 um2    drawn layout, DRC clean, LVS matched
+``puktrim_trim_dac``   11568 um2   drawn layout, DRC clean, LVS matched
+``puktrim_trim_ref``   6597 um2    drawn layout, DRC clean, LVS matched
 ``puktrim_cal``        3358 um2    flow, standard cells without fill
 =====================  ==========  ====================================
 
+The trim DAC and its reference take 18,165 um2 together, against the
+10,000 um2 set for them, and that miss is in ``signoff/pending``. The DAC's
+units alone are 6,450 um2 of gate (``doc/design_notes.rst``).
+
 .. image:: puktrim_ota_layout.png
 .. image:: puktrim_cmfb_amp_layout.png
+.. image:: puktrim_trim_dac_layout.png
+.. image:: puktrim_trim_ref_layout.png
 
 Plots
 -----

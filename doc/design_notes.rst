@@ -1025,9 +1025,12 @@ puktrim_trim_ref    61.62 x 87.58     2,340 um^2    XMR1 to XMR2 and XML1 to XML
                     = 5,397 um^2                    0, 0 um
 ==================  ================  ============  ==================================
 
-Together the two cells take 16,965 um^2 against a target of 10,000 um^2, so
+Together the two cells took 16,965 um^2 against a target of 10,000 um^2, so
 the target is missed. The DAC's units alone have 6,450 um^2 of gate, which
-leaves no room for the reference within the target.
+leaves no room for the reference within the target. The resistor halves
+later grew from 55 to 70 um for the step of the extracted reference (see
+"Wide single fingers in the trim schematics"), which widened the reference
+to 75.32 x 87.58 um = 6,597 um^2 and the pair to 18,165 um^2.
 
 The DAC keeps its unit lines, two units to a line with their drains toward
 the middle bundle. At a line pitch of 1.41 um, 28 lines between two tie

@@ -3,25 +3,27 @@
 puktrim is a microwatt, fully differential folded-cascode OTA for the
 switched-capacitor charge amplifier of an always-on MEMS readout, on IHP
 SG13G2 with sg13_lv devices (1.08 to 1.32 V, -20 to 85 C). It trims its own
-input offset at power-up: a 6-bit binary-weighted current DAC steers current
-between the folded nodes, with a unit current that follows the input pair's
-transconductance, and a successive-approximation controller uses the
-OTA as an open-loop integrator in front of a StrongARM comparator, so the
-comparator's offset is divided by the integration gain. The output common
-mode is held by a switched-capacitor sense and a current-mirror-loaded error
-amplifier. Bias current, the common-mode reference `vcm`, the 1 MHz clock and
-the two non-overlapping phases come from outside.
+input offset at power-up: a 6-bit current DAC steers current between the
+folded nodes, its three upper bits as seven thermometer segments and its
+three lower bits as binary cells, all of one unit device, with a unit current
+that follows the input pair's transconductance. A successive-approximation
+controller uses the OTA as an open-loop integrator in front of a StrongARM
+comparator, so the comparator's offset is divided by the integration gain.
+The output common mode is held by a switched-capacitor sense and a
+current-mirror-loaded error amplifier. Bias current, the common-mode
+reference `vcm`, the 1 MHz clock and the two non-overlapping phases come from
+outside.
 
 ```
- ibias --> puktrim_bias --vbn, vbnc, vbpc---------+
+ ibias --> puktrim_bias --vbp, vbnc, vbpc---------+
                 |                                 |
                 v                                 |
- vcm -----> puktrim_trim_ref --vbdac--------------|---------------------+
+ vcm -----> [puktrim_trim_ref] --vbdac------------|---------------------+
             (replica pair, dV)                    |                     |
  inp, inn --+-- puktrim_switch (cal to vcm)       v                     v
-            |                              puktrim_ota <-- foldp, foldn -- puktrim_trim_dac <-- trim[5:0], half
-            +----------------------------> (folded cascode)
-                                                  | outp, outn
+            |                            [puktrim_ota] <-- foldp, foldn -- [puktrim_trim_dac] <-- seg[6:0], trim[2:0], half
+            +----------------------------> (folded cascode)                                          ^
+                                                  | outp, outn              puktrim_trim_code <-- trim[5:3]
               +-----------------------------------+-------------------+
               v                                   v                   v
    puktrim_switch (rstout to vcm)    puktrim_cmfb_sense --cms-->  puktrim_comparator --> cmp
@@ -126,12 +128,11 @@ mismatch draws of seed 2 (signoff runs no single draw), and the
 +8 mV in series with the OTA's `inp` gate. It prints each offset before and
 after calibration with the final code, and fails on a run that stopped,
 with the stop's ngspice line. The signoff output goes to
-`build/signoff/sim.log`. On commit 117e8c8 (schematic cells, drawn core
-extracted) draw 20002 read 0.697 mV before and 0.117 mV after calibration
-(code 33), and the +8 mV bench offset was trimmed to 0.012 mV (code 49, 112
-cycles from `pgood`). Draw 20001 stops at 90 us on a NaN from the trim
-reference's resistor model (`doc/design_notes.rst`), so `make sim` fails
-until the reference is redesigned.
+`build/signoff/sim.log`. On commit 93c159b (the OTA, the CMFB amplifier and
+both trim cells extracted) draw 20001 read 0.141 mV before and after
+calibration (code 31), draw 20002 read 0.232 mV before and 0.217 mV after
+(code 30), and the +8 mV bench offset was trimmed to 0.174 mV (code 49, 112
+cycles from `pgood`). The run took 7 minutes on a loaded 8-core machine.
 
     make sim
 
