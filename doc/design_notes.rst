@@ -956,6 +956,83 @@ step, and differs by up to 24 uV. The selection now takes the code that an
 ideal search ends at, so the reading at the chosen code is in most draws the
 residual itself.
 
+Model agreement across the trim range
+-------------------------------------
+
+The rows ``model_agreement_trim_range`` and ``model_charge_error_trim_range``
+run the ``model`` bench with bench offsets of +8.5 and -8.5 mV, which put
+the code near 12 and 51 at every corner. With ``signoff sim
+signoff/puktrim.toml model --corner tt,ss_cold,ff_hot --samples 2 --at
+vos=0.0085,-0.0085`` (deck of commit 612a040, figures from the bench's
+Python of commit 27a0154 on the same records, OTA and CMFB amplifier
+extracted) the model found the transistors' code in all 17 runs that
+finished:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes at +8.5 mV (nominal, 1, 2)
+     - Codes at -8.5 mV (nominal, 1, 2)
+     - Worst residual difference (mV)
+     - Charge error difference, nominal (%)
+   * - tt
+     - 50, 51, 52
+     - 12, 12, 13
+     - 0.0005
+     - 0.0013, 0.0003
+   * - ss_cold
+     - 50, 51, 52
+     - 12, stopped, 13
+     - 0.0027
+     - 0.0034, 0.0032
+   * - ff_hot
+     - 51, 52, 53
+     - 12, 11, 12
+     - 0.0005
+     - 0.0005, 0.0009
+
+Sample 1 at ss_cold with -8.5 mV stopped with "timestep too small" at
+292.003 us, as ``fire`` rose during the controller's search, with ``vod`` at
+-0.136 V. That is the failure of the section "Comparator fire with the
+outputs at the rails", met here away from the rails.
+
+To find where the model and the transistors part, we ran the nominal
+circuit at tt near the boundary between codes 40 and 41
+(``signoff sim signoff/puktrim.toml model --corner tt --samples 0
+--at vos=...``, same deck and Python):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench offset (mV)
+     - Model's code
+     - Model's residual (mV)
+     - Transistors' code
+     - Transistors' residual (mV)
+   * - 4.1419
+     - 40
+     - 0.2188
+     - 40
+     - 0.2188
+   * - 4.1427
+     - 41
+     - -0.2300
+     - 40
+     - 0.2196
+   * - 4.1450
+     - 41
+     - -0.2277
+     - 41
+     - -0.2294
+
+The model's readings in these runs place its boundary at 4.1423 mV, and the
+transistors' lies between 4.1427 and 4.1450 mV, so the model sits 0.4 to
+2.7 uV low. That is within the 5 uV to which the comparator ramp places the
+threshold at the input (2 mV steps at the comparator over an integration
+gain of 192). A draw inside that band costs one step, 0.45 mV, against the
+0.15 mV of the rows.
+
 Open-loop core without an operating point
 -----------------------------------------
 
