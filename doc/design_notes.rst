@@ -994,8 +994,11 @@ finished:
 
 Sample 1 at ss_cold with -8.5 mV stopped with "timestep too small" at
 292.003 us, as ``fire`` rose during the controller's search, with ``vod`` at
--0.136 V. That is the failure of the section "Comparator fire with the
-outputs at the rails", met here away from the rails.
+-0.136 V. The deck of commit 829ef1c, which read the model at code 31,
+stops at the same instant for that draw, so the pause for the code choice
+does not cause it. It is the failure of the section "Comparator fire with
+the outputs at the rails", met here away from the rails, and it stays open
+in ``signoff/pending`` against ``model_agreement_trim_range``.
 
 To find where the model and the transistors part, we ran the nominal
 circuit at tt near the boundary between codes 40 and 41
