@@ -108,14 +108,13 @@ def check_trim(readings):
 
 
 def balance_code(readings):
-    """The code whose offset with the half cell off lies nearest zero.
+    """The code whose offset with the half cell on, as the search tries it, lies nearest zero.
 
-    That is where a search with an ideal comparator ends, since the half cell leaves the final
-    offset within half a step. Only the held-code offsets are used, so the choice is made before
-    the controller runs.
+    The search's closest decision is then read by an integration rather than extrapolated to.
+    Only the held-code offsets are used, so the choice is made before the controller runs.
     """
     check_trim(readings)
-    return min(range(2**BITS), key=lambda code: abs(built_offset(readings, code, 0)))
+    return min(range(2**BITS), key=lambda code: abs(built_offset(readings, code, 1)))
 
 
 def trim_step(readings):

@@ -433,21 +433,24 @@ def slot_levels(readings):
     return {slot: model.offset(readings, *slot) for slot in model_bench.CODE_SLOTS}
 
 
-@pytest.mark.parametrize("offset_raw, code", [(0.1e-3, 32), (-7.7e-3, 14), (4.1e-3, 41), (10e-3, 54),
+@pytest.mark.parametrize("offset_raw, code", [(0.1e-3, 32), (-7.7e-3, 15), (4.1e-3, 41), (10e-3, 54),
                                               (-20e-3, 0), (20e-3, 63)])
 def test_balance_code_known_answers(offset_raw, code):
-    # The offset with the half cell off crosses zero at offset / step + 31.5.
+    # The offset with the half cell on crosses zero at offset / step + 32.
     assert model.balance_code(ideal(offset_raw)) == code
 
 
-def test_balance_code_is_where_an_ideal_search_ends():
+def test_balance_code_holds_the_closest_decision_of_an_ideal_search():
     # 13 uV off a 0.1 mV grid, so no offset sits exactly between two codes
+    step = 0.45e-3
     for offset_raw in np.arange(-13.9e-3, 13.9e-3, 0.1e-3) + 0.013e-3:
-        readings = ideal(offset_raw)
-        assert model.balance_code(readings) == model.search(readings) == expected_code(offset_raw, 0.45e-3)
+        readings = ideal(offset_raw, step)
+        code = model.balance_code(readings)
+        assert abs(model.offset(readings, code, 1)) <= step / 2
+        assert code - model.search(readings) in (0, 1)
 
 
-@pytest.mark.parametrize("offset_raw, code", [(-7.7e-3, 49), (4.1e-3, 22)])
+@pytest.mark.parametrize("offset_raw, code", [(-7.7e-3, 49), (4.1e-3, 23)])
 def test_balance_code_with_the_dac_reversed(offset_raw, code):
     assert model.balance_code(ideal(offset_raw, step=-0.45e-3)) == code
 
@@ -455,7 +458,7 @@ def test_balance_code_with_the_dac_reversed(offset_raw, code):
 @pytest.mark.parametrize("fraction, code", [(0.4, 20), (0.6, 21), (-0.6, 19), (-0.4, 20)])
 def test_balance_code_takes_the_nearer_side(fraction, code):
     step = 0.45e-3
-    assert model.balance_code(ideal((20 + fraction - 31.5) * step, step)) == code
+    assert model.balance_code(ideal((20 + fraction - 32) * step, step)) == code
 
 
 def test_balance_code_integrations_stay_linear():
@@ -496,7 +499,7 @@ def slot_run(readings, end=112.5e-6):
 
 
 def test_chosen_code_from_the_slots_of_the_transient():
-    assert model_bench.chosen_code(*slot_run(ideal(-7.7e-3))) == 14
+    assert model_bench.chosen_code(*slot_run(ideal(-7.7e-3))) == 15
     assert model_bench.chosen_code(*slot_run(ideal(4.1e-3))) == 41
 
 
@@ -585,10 +588,10 @@ def test_code_choice_inside_an_ngspice_transient(tmp_path):
     run = subprocess.run([ngspice, "-b", "choice.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120,
                          env=environment)
     assert run.returncode == 0, run.stdout + run.stderr
-    assert "model code choice: 14" in run.stdout
+    assert "model code choice: 15" in run.stdout
     lines = read_waveform(tmp_path / "lines.dat")
     wave = {"time": lines["time"], "v(vsrc)": lines["v(vsrc)"]}
     wave.update({f"v(trim{bit})": lines[f"v(btrim{bit})"] for bit in range(model.BITS)})
     assert model_bench.trim_code(wave, 100e-6) == 0
-    assert model_bench.held_code(wave, model_bench.CHOSEN_CODE) == 14
+    assert model_bench.held_code(wave, model_bench.CHOSEN_CODE) == 15
     assert lines["time"][-1] == pytest.approx(346e-6)

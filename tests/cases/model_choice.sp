@@ -1,4 +1,4 @@
-model code choice from held-code offsets, balance near code 14
+model code choice from held-code offsets, balance near code 15
 * The output difference steps through the held-code slots of benches/model.sp with an
 * ideal DAC: 0.45 mV a code, falling with the code, mid-scale at 31.5, -7.7 mV of raw
 * offset, and half a code from the half cell in the last slot.
