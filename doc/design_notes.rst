@@ -839,9 +839,10 @@ transient, because d_cosim does not survive a second one:
 - The control section writes the record so far and runs
   ``python3 -m puktrim.model_bench --choose``, which builds the offset of
   every code from the held-code offsets as the model does, picks the code
-  whose offset with the half cell off lies nearest zero, and writes that
-  code's bench lines to an ngspice raw file. A search with an ideal
-  comparator ends at that code.
+  whose offset with the half cell on lies nearest zero, and writes that
+  code's bench lines to an ngspice raw file. The search's closest decision
+  is then a trial that the bench has integrated, rather than one that the
+  model extrapolates to.
 - The control section loads the file, sets the sources ``vchoose5`` to
   ``vchoose0`` with ``alter``, and resumes. These sources are in series with
   the held-code sources, which are low from 112 us.
@@ -952,12 +953,70 @@ In that commit the code was chosen where the two integrations, half cell off
 and on, lay most evenly about zero, which is one code above the final code
 in a quarter of draws. Where it was (tt and ss_cold at +10 mV, ss_cold at 0
 and +4 mV), the residual is the reading at the chosen code less one built
-step, and differs by up to 24 uV. The selection now takes the code that an
-ideal search ends at, so the reading at the chosen code is in most draws the
-residual itself.
+step, and differs by up to 24 uV.
+
+Commit 612a040 then chose the code whose offset with the half cell off lies
+nearest zero, where a search with an ideal comparator ends. On the held-out
+draw at tt with +4.1 mV (seed 7, sample 1) that code was 42. The search's
+last decision, code 43 with the half cell on, lay 7 uV below balance, and
+the model, extrapolating from the integrations at code 42, chose 42 where
+the transistors chose 43 (0.446 mV, ``signoff sim signoff/puktrim.toml
+model --corner tt,ff_hot --samples 2 --seed 7 --at vos=0.0041,-0.0077``).
+The bench now takes the code whose offset with the half cell on lies
+nearest zero, so that the closest decision is itself integrated. For that
+draw this is code 43, as the first rule also chose.
 
 Model agreement across the trim range
 -------------------------------------
+
+The review's held-out offsets, +4.1 and -7.7 mV with two samples of seed 7,
+now give the transistors' code in every run that finished (``signoff sim
+signoff/puktrim.toml model --samples 2 --seed 7 --at vos=0.0041,-0.0077``,
+OTA and CMFB amplifier extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, bench offset
+     - Codes, model and transistors (nominal, 1, 2)
+     - Worst residual difference (mV)
+     - Charge error difference, nominal (%)
+     - Run
+   * - tt, +4.1 mV
+     - 40, 40; 43, 43; 39, 39
+     - 0.0016
+     - 0.0013
+     - commit c919b10
+   * - tt, -7.7 mV
+     - 14, 14; 16, 16; 12, 12
+     - 0.0002
+     - 0.0002
+     - commit 612a040
+   * - ss_cold, +4.1 mV
+     - 40, 40; 42, 42; stopped
+     - 0.0107
+     - not comparable
+     - commit 64a5e67
+   * - ss_cold, -7.7 mV
+     - 14, 14; 16, 16; stopped
+     - 0.0085
+     - not comparable
+     - commit 64a5e67
+   * - ff_hot, +4.1 mV
+     - 41, 41; 43, 43; 39, 39
+     - 0.0002
+     - 0.0001
+     - commit 612a040
+   * - ff_hot, -7.7 mV
+     - 14, 14; 16, 16; 11, 11
+     - 0.0004
+     - 0.0015
+     - commit 612a040
+
+The ss_cold rows come from the first version of the bench, which read the
+gain over +-0.2 V and the offset at the chosen code from 113 us. Sample 2
+at ss_cold stopped in the open-loop core (below).
+
 
 The rows ``model_agreement_trim_range`` and ``model_charge_error_trim_range``
 run the ``model`` bench with bench offsets of +8.5 and -8.5 mV, which put
