@@ -1013,9 +1013,12 @@ OTA and CMFB amplifier extracted):
      - 0.0015
      - commit 612a040
 
-The ss_cold rows come from the first version of the bench, which read the
-gain over +-0.2 V and the offset at the chosen code from 113 us. Sample 2
-at ss_cold stopped in the open-loop core (below).
+The run column names the commit of the deck. The figures of the 612a040
+runs are from the bench's Python of commit 27a0154, and those of the
+64a5e67 runs from that of commit 2c39000, on the same records. The ss_cold
+rows therefore come from the first version of the bench, which read the
+gain over +-0.2 V and the offset at the chosen code from 113 us. Sample 2 at
+ss_cold stopped in the open-loop core (below).
 
 
 The rows ``model_agreement_trim_range`` and ``model_charge_error_trim_range``
