@@ -1065,7 +1065,7 @@ in ``signoff/pending`` against ``model_agreement_trim_range``.
 To find where the model and the transistors part, we ran the nominal
 circuit at tt near the boundary between codes 40 and 41
 (``signoff sim signoff/puktrim.toml model --corner tt --samples 0
---at vos=...``, same deck and Python):
+--at vos=0.0041419,0.0041427,0.004145``, commit c919b10):
 
 .. list-table::
    :header-rows: 1
@@ -1076,27 +1076,32 @@ circuit at tt near the boundary between codes 40 and 41
      - Transistors' code
      - Transistors' residual (mV)
    * - 4.1419
-     - 40
-     - 0.2188
+     - 41
+     - -0.2325
      - 40
      - 0.2188
    * - 4.1427
      - 41
-     - -0.2300
+     - -0.2317
      - 40
      - 0.2196
    * - 4.1450
      - 41
-     - -0.2277
+     - -0.2294
      - 41
      - -0.2294
 
-The model's readings in these runs place its boundary at 4.1423 mV, and the
-transistors' lies between 4.1427 and 4.1450 mV, so the model sits 0.4 to
-2.7 uV low. That is within the 5 uV to which the comparator ramp places the
-threshold at the input (2 mV steps at the comparator over an integration
-gain of 192). A draw inside that band costs one step, 0.45 mV, against the
-0.15 mV of the rows.
+The transistors' boundary lies between 4.1427 and 4.1450 mV, and the
+model's readings in these runs place its own at 4.1394 mV, 3.3 to 5.6 uV
+low. The same offsets with the code chosen by commit 612a040 (half cell off
+nearest zero) gave the transistors' code at 4.1419 mV and the boundary at
+4.1423 mV. Either way the model places a boundary only to about 5 uV at the
+input, because the comparator's threshold is read from a ramp in 2 mV steps
+at the comparator, over an integration gain of 192. A draw inside that band
+costs one step, 0.45 mV, against the 0.15 mV of the rows, so each run of the
+model bench has a chance of roughly 2 % to miss. The comparator's own
+decisions after the bench's two integrations, which bracket the threshold
+at the chosen code, could narrow it, and are not used yet.
 
 Open-loop core without an operating point
 -----------------------------------------
