@@ -1093,13 +1093,13 @@ circuit at tt near the boundary between codes 40 and 41
 
 The transistors' boundary lies between 4.1427 and 4.1450 mV, and the
 model's readings in these runs place its own at 4.1394 mV, 3.3 to 5.6 uV
-low. The same offsets with the code chosen by commit 612a040 (half cell off
-nearest zero) gave the transistors' code at 4.1419 mV and the boundary at
-4.1423 mV. Either way the model places a boundary only to about 5 uV at the
+low. With the code chosen as in commit 612a040 (half cell off nearest zero)
+the model found the transistors' code at 4.1419 mV, missed it at 4.1427 mV
+and placed its boundary at 4.1423 mV. Either way the model places a boundary only to about 5 uV at the
 input, because the comparator's threshold is read from a ramp in 2 mV steps
 at the comparator, over an integration gain of 192. A draw inside that band
-costs one step, 0.45 mV, against the 0.15 mV of the rows, so each run of the
-model bench has a chance of roughly 2 % to miss. The comparator's own
+costs one step, 0.45 mV, against the 0.15 mV of the rows, so about one draw
+in fifty misses. The rows use fixed seeds, so a run repeats its result. The comparator's own
 decisions after the bench's two integrations, which bracket the threshold
 at the chosen code, could narrow it, and are not used yet.
 
