@@ -1062,6 +1062,11 @@ does not cause it. It is the failure of the section "Comparator fire with
 the outputs at the rails", met here away from the rails, and it stays open
 in ``signoff/pending`` against ``model_agreement_trim_range``.
 
+With the final code choice (commit c919b10) the nominal runs at +8.5 and
+-8.5 mV (``--samples 0``) gave the transistors' code at every corner, with
+residual differences up to 0.010 mV (ss_cold, -8.5 mV, where the chosen code
+lies one above the final code) and charge error differences up to 0.0033 %.
+
 To find where the model and the transistors part, we ran the nominal
 circuit at tt near the boundary between codes 40 and 41
 (``signoff sim signoff/puktrim.toml model --corner tt --samples 0
