@@ -1161,9 +1161,10 @@ transient, because d_cosim does not survive a second one:
 - The control section writes the record so far and runs
   ``python3 -m puktrim.model_bench --choose``, which builds the offset of
   every code from the held-code offsets as the model does, picks the code
-  whose offset with the half cell off lies nearest zero, and writes that
-  code's bench lines to an ngspice raw file. A search with an ideal
-  comparator ends at that code.
+  whose offset with the half cell on lies nearest zero, and writes that
+  code's bench lines to an ngspice raw file. The search's closest decision
+  is then a trial that the bench has integrated, rather than one that the
+  model extrapolates to.
 - The control section loads the file, sets the sources ``vchoose5`` to
   ``vchoose0`` with ``alter``, and resumes. These sources are in series with
   the held-code sources, which are low from 112 us.
@@ -1274,9 +1275,160 @@ In that commit the code was chosen where the two integrations, half cell off
 and on, lay most evenly about zero, which is one code above the final code
 in a quarter of draws. Where it was (tt and ss_cold at +10 mV, ss_cold at 0
 and +4 mV), the residual is the reading at the chosen code less one built
-step, and differs by up to 24 uV. The selection now takes the code that an
-ideal search ends at, so the reading at the chosen code is in most draws the
-residual itself.
+step, and differs by up to 24 uV.
+
+Commit 612a040 then chose the code whose offset with the half cell off lies
+nearest zero, where a search with an ideal comparator ends. On the held-out
+draw at tt with +4.1 mV (seed 7, sample 1) that code was 42. The search's
+last decision, code 43 with the half cell on, lay 7 uV below balance, and
+the model, extrapolating from the integrations at code 42, chose 42 where
+the transistors chose 43 (0.446 mV, ``signoff sim signoff/puktrim.toml
+model --corner tt,ff_hot --samples 2 --seed 7 --at vos=0.0041,-0.0077``).
+The bench now takes the code whose offset with the half cell on lies
+nearest zero, so that the closest decision is itself integrated. For that
+draw this is code 43, as the first rule also chose.
+
+Model agreement across the trim range
+-------------------------------------
+
+The review's held-out offsets, +4.1 and -7.7 mV with two samples of seed 7,
+now give the transistors' code in every run that finished (``signoff sim
+signoff/puktrim.toml model --samples 2 --seed 7 --at vos=0.0041,-0.0077``,
+OTA and CMFB amplifier extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, bench offset
+     - Codes, model and transistors (nominal, 1, 2)
+     - Worst residual difference (mV)
+     - Charge error difference, nominal (%)
+     - Run
+   * - tt, +4.1 mV
+     - 40, 40; 43, 43; 39, 39
+     - 0.0016
+     - 0.0013
+     - commit c919b10
+   * - tt, -7.7 mV
+     - 14, 14; 16, 16; 12, 12
+     - 0.0002
+     - 0.0002
+     - commit 612a040
+   * - ss_cold, +4.1 mV
+     - 40, 40; 42, 42; stopped
+     - 0.0107
+     - not comparable
+     - commit 64a5e67
+   * - ss_cold, -7.7 mV
+     - 14, 14; 16, 16; stopped
+     - 0.0085
+     - not comparable
+     - commit 64a5e67
+   * - ff_hot, +4.1 mV
+     - 41, 41; 43, 43; 39, 39
+     - 0.0002
+     - 0.0001
+     - commit 612a040
+   * - ff_hot, -7.7 mV
+     - 14, 14; 16, 16; 11, 11
+     - 0.0004
+     - 0.0015
+     - commit 612a040
+
+The run column names the commit of the deck. The figures of the 612a040
+runs are from the bench's Python of commit 27a0154, and those of the
+64a5e67 runs from that of commit 2c39000, on the same records. The ss_cold
+rows therefore come from the first version of the bench, which read the
+gain over +-0.2 V and the offset at the chosen code from 113 us. Sample 2 at
+ss_cold stopped in the open-loop core (below).
+
+
+The rows ``model_agreement_trim_range`` and ``model_charge_error_trim_range``
+run the ``model`` bench with bench offsets of +8.5 and -8.5 mV, which put
+the code near 12 and 51 at every corner. With ``signoff sim
+signoff/puktrim.toml model --corner tt,ss_cold,ff_hot --samples 2 --at
+vos=0.0085,-0.0085`` (deck of commit 612a040, figures from the bench's
+Python of commit 27a0154 on the same records, OTA and CMFB amplifier
+extracted) the model found the transistors' code in all 17 runs that
+finished:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes at +8.5 mV (nominal, 1, 2)
+     - Codes at -8.5 mV (nominal, 1, 2)
+     - Worst residual difference (mV)
+     - Charge error difference, nominal (%)
+   * - tt
+     - 50, 51, 52
+     - 12, 12, 13
+     - 0.0005
+     - 0.0013, 0.0003
+   * - ss_cold
+     - 50, 51, 52
+     - 12, stopped, 13
+     - 0.0027
+     - 0.0034, 0.0032
+   * - ff_hot
+     - 51, 52, 53
+     - 12, 11, 12
+     - 0.0005
+     - 0.0005, 0.0009
+
+Sample 1 at ss_cold with -8.5 mV stopped with "timestep too small" at
+292.003 us, as ``fire`` rose during the controller's search, with ``vod`` at
+-0.136 V. The deck of commit 829ef1c, which read the model at code 31,
+stops at the same instant for that draw, so the pause for the code choice
+does not cause it. It is the failure of the section "Comparator fire with
+the outputs at the rails", met here away from the rails, and it stays open
+in ``signoff/pending`` against ``model_agreement_trim_range``.
+
+With the final code choice (commit c919b10) the nominal runs at +8.5 and
+-8.5 mV (``--samples 0``) gave the transistors' code at every corner, with
+residual differences up to 0.010 mV (ss_cold, -8.5 mV, where the chosen code
+lies one above the final code) and charge error differences up to 0.0033 %.
+
+To find where the model and the transistors part, we ran the nominal
+circuit at tt near the boundary between codes 40 and 41
+(``signoff sim signoff/puktrim.toml model --corner tt --samples 0
+--at vos=0.0041419,0.0041427,0.004145``, commit c919b10):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench offset (mV)
+     - Model's code
+     - Model's residual (mV)
+     - Transistors' code
+     - Transistors' residual (mV)
+   * - 4.1419
+     - 41
+     - -0.2325
+     - 40
+     - 0.2188
+   * - 4.1427
+     - 41
+     - -0.2317
+     - 40
+     - 0.2196
+   * - 4.1450
+     - 41
+     - -0.2294
+     - 41
+     - -0.2294
+
+The transistors' boundary lies between 4.1427 and 4.1450 mV, and the
+model's readings in these runs place its own at 4.1394 mV, 3.3 to 5.6 uV
+low. With the code chosen as in commit 612a040 (half cell off nearest zero)
+the model found the transistors' code at 4.1419 mV, missed it at 4.1427 mV
+and placed its boundary at 4.1423 mV. Either way the model places a boundary only to about 5 uV at the
+input, because the comparator's threshold is read from a ramp in 2 mV steps
+at the comparator, over an integration gain of 192. A draw inside that band
+costs one step, 0.45 mV, against the 0.15 mV of the rows, so about one draw
+in fifty misses. The rows use fixed seeds, so a run repeats its result. The comparator's own
+decisions after the bench's two integrations, which bracket the threshold
+at the chosen code, could narrow it, and are not used yet.
 
 Open-loop core without an operating point
 -----------------------------------------
