@@ -74,7 +74,7 @@ Pin                  Direction  Description
 ===================  =========  ==========================================================
 ``vdd``, ``vss``     supply     1.08 to 1.32 V
 ``ibias``            input      1 uA drawn from ``vdd`` into the bias diode
-``vcm``              input      common-mode reference, vdd/2, through 10 kohm or less; carries the trim reference's mismatch current, within 30 nA (nominal and six draws at tt, schematic, an operating-point deck not kept)
+``vcm``              input      common-mode reference, vdd/2, through 10 kohm or less; carries the trim reference's mismatch current, 17, -2 and 32 nA at tt, ss_cold and ff_hot (nominal, reference extracted, an operating-point deck outside the project benches)
 ``inp``, ``inn``     input      OTA inputs, the charge amplifier's virtual ground
 ``outp``, ``outn``   output     OTA outputs, 2 pF each, 0.8 Vpp differential
 ``phi1``, ``phi2``   input      non-overlapping phases of the output common-mode sense
@@ -188,7 +188,8 @@ of the replica's current difference gm1 dV feeds the 48 diode units, so
 Iu = gm1 dV / 96 and s = dV / 48 apart from the replica's tanh compression.
 n UT drops out of the step, which is why a stored code holds over
 temperature, and the rppd sheet spread is the main term of its spread over
-process. The reference draws about 4 uA from ``vdd``.
+process. The reference draws 3.98 to 4.04 uA from ``vdd`` over the corners
+(nominal, extracted, the same operating-point deck as the ``vcm`` current).
 
 Usage rules
 -----------
@@ -211,53 +212,60 @@ Electrical characteristics
 
 Every figure is the worst over the corners tt, ss_cold and ff_hot, and over
 the mismatch draws where the row has them, from ``.ci/run`` on a clean clone
-of commit e269860. A limit is the specification's, and a row marked "own"
-is a row of ours.
+of commit f4414de. In that run the trim rows ran at tt alone, and their
+ss_cold and ff_hot figures come from ``signoff sim signoff/puktrim.toml
+trim`` at those corners on commit 7dc3e62. The last four rows are from
+``signoff run signoff/puktrim_core.toml`` on commit 93c159b, where only the
+drawn cells are extracted. A limit is the specification's, and a row marked
+"own" is a row of ours.
 
 ========================================================  =====================  =================  ====================  ==========================
 Parameter                                                 Limit                  Worst              Where                 Source, bench
 ========================================================  =====================  =================  ====================  ==========================
-Input offset after calibration, 5 draws a corner          at most 0.5 mV         0.218 mV           ss_cold, draw 2       extracted, ``system``
-Input offset before calibration, 5 draws a corner         at most 12 mV          0.805 mV           ff_hot, draw 3        extracted, ``system``
-Offset after calibration, pgood at ramp end (own)         at most 0.5 mV         0.182 mV           ss_cold, +6 mV        extracted, ``calibrate_offset``
-DAC scale at the first decision, pgood at ramp end (own)  at most 0.5 %          0.025 %            ff_hot, -12 mV        extracted, ``calibrate_offset``
-Model against transistors, residual offset                at most 0.15 mV        0.0003 mV          ss_cold, draw 1       model, ``model``
-Model against transistors, charge error (own)             at most 0.005 %        0.0048 %           ff_hot                model, ``model``
-Trim range, input-referred (own)                          at least +-12 mV       +-13.4 mV          ff_hot                extracted, ``model``
-Trim step, input-referred (own)                           0.35 to 0.50 mV        0.432 to 0.452 mV  ff_hot to ss_cold     extracted, ``model``
-Half-LSB cell (own)                                       0.47 to 0.53 LSB       0.514 LSB          ss_cold               schematic, ``dac``
+Input offset after calibration, 5 draws a corner          at most 0.5 mV         0.202 mV           ss_cold, draw 1       extracted, ``system``
+Input offset before calibration, 5 draws a corner         at most 12 mV          1.10 mV            ff_hot, draw 1        extracted, ``system``
+Offset after calibration, pgood at ramp end (own)         at most 0.5 mV         0.192 mV           ss_cold, -12 mV       extracted, ``calibrate_offset``
+DAC scale at the first decision, pgood at ramp end (own)  at most 0.5 %          0.105 %            ff_hot, +12 mV        extracted, ``calibrate_offset``
+Model against transistors, residual offset                at most 0.15 mV        0.0012 mV          ss_cold, draw 1       model, ``model``
+Model against transistors, charge error (own)             at most 0.005 %        0.0037 %           ss_cold               model, ``model``
+Model, residual at +8.5 and -8.5 mV (own)                 at most 0.15 mV        0.0051 mV          ff_hot, +8.5 mV       model, ``model``
+Model, charge error at +8.5 and -8.5 mV (own)             at most 0.005 %        0.0082 %, missed   tt, -8.5 mV           model, ``model``
+Trim range over 10 draws, input-referred (own)            at least +-12 mV       +-13.5 mV          tt, draw 7            extracted, ``trim``
+Trim step over 10 draws, input-referred (own)             0.35 to 0.50 mV        0.430 to 0.467 mV  tt to ss_cold         extracted, ``trim``
+DAC 31 to 32 step, mean +-3 sigma of 30 draws (own)       0.75 to 1.25 LSB       0.859 to 1.135     ss_cold               extracted, ``dac``
+Half-LSB cell (own)                                       0.47 to 0.53 LSB       0.492 to 0.508     ss_cold to ff_hot     extracted, ``dac``
 Open-loop DC gain                                         at least 65 dB         70.4 dB            ff_hot                extracted, ``gain``
 Open-loop DC gain at -20/85 C and 1.08/1.32 V (own)       at least 65 dB         68.3 dB            ff_hot, 85 C, 1.08 V  extracted, ``gain``
-Unity-gain frequency, 2 pF on each output                 at least 1.5 MHz       2.15 MHz           ff_hot                extracted, ``ac``
-Lower of the DM and CM loop phase margins                 at least 50 deg        62.6 deg           ss_cold               extracted, ``stability``
-Output common-mode error over 0.8 Vpp                     at most 20 mV          5.6 mV             ff_hot                extracted, ``swing``
+Unity-gain frequency, 2 pF on each output                 at least 1.5 MHz       1.99 MHz           ff_hot                extracted, ``ac``
+Lower of the DM and CM loop phase margins                 at least 50 deg        61.2 deg           ss_cold               extracted, ``stability``
+Output common-mode error over 0.8 Vpp                     at most 20 mV          7.4 mV             ff_hot                extracted, ``swing``
 Calibration time from the ``bypass`` release              at most 120 cycles     113 cycles         every corner          extracted, ``system``
 Calibration time from ``pgood`` (own)                     at most 120 cycles     112 cycles         every corner          extracted, ``calibrate_offset``
-Supply power after calibration, ``ibias`` included        at most 24 uW          20.9 uW            tt                    extracted, ``system``
-Charge amplifier error against Cin/Cf, typical            at most 0.5 %          0.085 %            tt                    extracted, ``system``
+Supply power after calibration, ``ibias`` included        at most 24 uW          18.9 uW            tt                    extracted, ``system``
+Charge amplifier error against Cin/Cf, typical            at most 0.5 %          0.086 %            tt                    extracted, ``system``
 Charge amplifier error against Cin/Cf                     at most 0.5 %          0.101 %            ff_hot                extracted, ``system``
-Charge amplifier error, steps to +-0.4 V (own)            at most 0.5 %          0.204 %            ff_hot, 85 C, 1.08 V  extracted, ``step``
-Start-up, end of supply ramp to output CM within 20 mV    at most 20 us          0 us               every corner          extracted, ``startup``
+Charge amplifier error, steps to +-0.4 V (own)            at most 0.5 %          0.197 %            ff_hot, 85 C, 1.08 V  extracted, ``step``
+Start-up, end of supply ramp to output CM within 20 mV    at most 20 us          3.5 us             ss_cold               extracted, ``startup``
 Comparator offset, mean +-3 sigma of 30 draws (own)       within +-9 mV          5.8 mV             ff_hot                schematic, ``comparator``
-Input noise at 10 kHz (stretch)                           at most 60 nV/rtHz     69.1, missed       ff_hot (60.8 at tt)   .noise estimate, ``noise``
-DC CMRR, 5 draws (stretch)                                at least 80 dB         90.9 dB            tt, draw 4            extracted, ``cmrr``
+Input noise at 10 kHz (stretch)                           at most 60 nV/rtHz     69.3, missed       ff_hot (60.8 at tt)   .noise estimate, ``noise``
+DC CMRR, 5 draws (stretch)                                at least 80 dB         92.8 dB            tt, draw 2            extracted, ``cmrr``
 Open-loop DC gain, drawn OTA alone                        at least 65 dB         72.4 dB            ff_hot                extracted, ``core``
-CM loop phase margin, drawn CMFB amplifier                at least 50 deg        62.7 deg           ss_cold               extracted, ``core``
+CM loop phase margin, drawn CMFB amplifier                at least 50 deg        61.2 deg           ss_cold               extracted, ``core``
+Trim range, drawn DAC                                     at least 12 mV         14.0 mV            ff_hot                extracted, ``trim`` (core)
+Trim range, drawn reference                               at least 12 mV         14.0 mV            ff_hot                extracted, ``trim`` (core)
 ========================================================  =====================  =================  ====================  ==========================
 
 The offset rows are on the whole circuit with the controller in d_cosim. The
-comparator and the DAC alone have no extracted cell in their benches, so
-their rows are schematic. The last two rows are from ``signoff run
-signoff/puktrim_core.toml``, where only the drawn cell is extracted. With the
-preset held until the end of the supply ramp, the output common mode is
-already within 20 mV of ``vcm`` when the ramp ends, so the start-up figure is
-0 us.
+comparator has no extracted cell in its bench, so its row is schematic. The
+model's charge error at -8.5 mV misses at tt (0.0082 %) and ss_cold
+(0.0071 %) and stands in ``signoff/pending``. The trim rows with draws take
+the reference's own replica offset, which sets most of the step's spread
+(sigma about 2.2 %).
 
 The OTA's inputs each carry 0.78 to 0.79 pF of their own (Cp, ``model``
 bench, open-loop core at 10 kHz), so the charge amplifier's feedback factor
-is about 0.36 with Cin = Cf = 1 pF. A 30-draw sweep of the whole circuit
-(``make mismatch``) has not been run on the circuit with the trim reference.
-Its two-draw check at tt stopped on draw 20001 (``doc/corners.rst``).
+is about 0.36 with Cin = Cf = 1 pF. ``make mismatch`` (30 draws at each
+corner) and ``make recalibration`` record their runs in ``doc/corners.rst``.
 
 Model and records
 -----------------

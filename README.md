@@ -40,69 +40,89 @@ simulated from their schematics.
 ## Results
 
 The figures below come from one `signoff run signoff/puktrim.toml` in
-`.ci/run` on a clean clone of commit e269860 (report in
+`.ci/run` on a clean clone of commit f4414de with an empty HOME (report in
 `build/signoff/puktrim/report.json`), at the corners tt (1.2 V, 27 C),
-ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C), with 5 mismatch
-seeds where the row asks for them (2 for the model). The datasheet,
-`doc/datasheet.rst`, gives every figure with its source and run. The OTA and the CMFB amplifier
-are simulated from their extracted layouts (capacitance only), and every
-other cell, the trim reference among them, from its schematic, so every
-figure here mixes the two. The model's figures compare the model with those
-transistors, and the controller's rows come from Icarus and the stock
-OpenROAD flow. Noise is a `.noise` estimate.
+ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C), with the mismatch
+draws that each row asks for. In that run the trim rows ran at tt alone, so
+their ss_cold and ff_hot figures come from `signoff sim signoff/puktrim.toml
+trim` at those corners on commit 7dc3e62, which holds the rows at every
+corner. The datasheet, `doc/datasheet.rst`, gives every figure with its
+source and run. The OTA, the CMFB amplifier, the trim DAC and the trim
+reference are simulated from their extracted layouts (capacitance only), and
+every other cell from its schematic, so every figure here mixes the two. The
+model's figures compare the model with those transistors, and the
+controller's rows come from Icarus and the stock OpenROAD flow. Noise is a
+`.noise` estimate.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| Input offset after calibration | at most 0.5 mV | 0.218 mV | ss_cold, sample 2 | `system` |
-| Input offset before calibration (stretch) | at most 12 mV | 0.805 mV | ff_hot, sample 3 | `system` |
+| Input offset after calibration | at most 0.5 mV | 0.202 mV | ss_cold, sample 1 | `system` |
+| Input offset before calibration (stretch) | at most 12 mV | 1.10 mV | ff_hot, sample 1 | `system` |
 | Open-loop DC gain | at least 65 dB | 70.4 dB | ff_hot | `gain` |
 | Open-loop DC gain, -20/85 C and 1.08/1.32 V (own row) | at least 65 dB | 68.3 dB | ff_hot, 85 C, 1.08 V | `gain` |
-| Unity-gain frequency, 2 pF each output | at least 1.5 MHz | 2.15 MHz | ff_hot | `ac` |
-| Lower of DM and CM phase margins | at least 50 deg | 62.6 deg | ss_cold | `stability` |
-| Output CM error over 0.8 Vpp | at most 20 mV | 5.6 mV | ff_hot | `swing` |
+| Unity-gain frequency, 2 pF each output | at least 1.5 MHz | 1.99 MHz | ff_hot | `ac` |
+| Lower of DM and CM phase margins | at least 50 deg | 61.2 deg | ss_cold | `stability` |
+| Output CM error over 0.8 Vpp | at most 20 mV | 7.4 mV | ff_hot | `swing` |
 | Calibration time from the `bypass` release | at most 120 cycles | 113 cycles | every corner | `system` |
 | Calibration time from `pgood`, pgood at ramp end (own row) | at most 120 cycles | 112 cycles | every corner | `calibrate_offset` |
-| Supply power after calibration | at most 24 uW | 20.9 uW | tt | `system` |
-| Charge amplifier error, typical | at most 0.5 % | 0.085 % | tt | `system` |
+| Supply power after calibration | at most 24 uW | 18.9 uW | tt | `system` |
+| Charge amplifier error, typical | at most 0.5 % | 0.086 % | tt | `system` |
 | Charge amplifier error, every corner | at most 0.5 % | 0.101 % | ff_hot | `system` |
-| Charge amplifier error, 0.8 V step at 85 C, 1.08 V (own row) | at most 0.5 % | 0.204 % | ff_hot | `step` |
-| Start-up settling | at most 20 us | 0 us (within the band at the ramp end) | every corner | `startup` |
-| Offset after calibration, pgood at ramp end, +12/-12/+6 mV (own row) | at most 0.5 mV | 0.182 mV | ss_cold, +6 mV | `calibrate_offset` |
-| DAC scale error at the first decision (own row) | at most 0.5 % | 0.025 % | ff_hot, -12 mV | `calibrate_offset` |
-| Half-LSB cell (own row) | 0.47 to 0.53 LSB | 0.514 LSB | ss_cold | `dac` |
-| DAC step at the 31 to 32 transition (own row, stretch) | 0.8 to 1.2 LSB | 0.869 LSB | tt, sample 5 | `dac` |
+| Charge amplifier error, 0.8 V step at 85 C, 1.08 V (own row) | at most 0.5 % | 0.197 % | ff_hot | `step` |
+| Start-up settling | at most 20 us | 3.5 us | ss_cold | `startup` |
+| Offset after calibration, pgood at ramp end, +12/-12/+6 mV (own row) | at most 0.5 mV | 0.192 mV | ss_cold, -12 mV | `calibrate_offset` |
+| DAC scale error at the first decision (own row) | at most 0.5 % | 0.105 % | ff_hot, +12 mV | `calibrate_offset` |
+| Half-LSB cell (own row) | 0.47 to 0.53 LSB | 0.492 to 0.508 LSB | ss_cold to ff_hot | `dac` |
+| DAC step at the 31 to 32 transition, mean +- 3 sigma of 30 draws (own row) | 0.75 to 1.25 LSB | 0.859 to 1.135 LSB | ss_cold | `dac` |
+| Trim range over 10 draws, input-referred (own row) | at least 12 mV | 13.5 mV | tt, sample 7 | `trim` |
+| Trim step over 10 draws, input-referred (own row) | 0.35 to 0.50 mV | 0.430 to 0.467 mV | tt to ss_cold | `trim` |
 | Comparator offset, mean +- 3 sigma of 30 draws (own row) | within +-9 mV | 5.8 mV | ff_hot | `comparator` |
-| Input noise at 10 kHz (stretch, .noise estimate) | at most 60 nV/rtHz | 69.1 nV/rtHz, missed (60.8 at tt) | ff_hot | `noise` |
-| DC CMRR under mismatch (stretch) | at least 80 dB | 90.9 dB | tt, sample 4 | `cmrr` |
-| Model against transistors, residual offset | at most 0.15 mV | 0.0003 mV | ss_cold, draw 1 | `model` |
-| Model against transistors, charge error (own row) | at most 0.005 % | 0.0048 % | ff_hot | `model` |
-| Trim range, input-referred (own row) | at least 12 mV | 13.4 mV | ff_hot | `model` |
-| Trim step, input-referred (own row) | 0.35 to 0.50 mV | 0.432 to 0.452 mV | ss_cold (highest) | `model` |
+| Input noise at 10 kHz (stretch, .noise estimate) | at most 60 nV/rtHz | 69.3 nV/rtHz, missed (60.8 at tt) | ff_hot | `noise` |
+| DC CMRR under mismatch (stretch) | at least 80 dB | 92.8 dB | tt, sample 2 | `cmrr` |
+| Model against transistors, residual offset | at most 0.15 mV | 0.0012 mV | ss_cold, sample 1 | `model` |
+| Model against transistors, charge error (own row) | at most 0.005 % | 0.0037 % | ss_cold | `model` |
+| Model against transistors, residual, +8.5 and -8.5 mV (own row) | at most 0.15 mV | 0.0051 mV | ff_hot, +8.5 mV | `model` |
+| Model against transistors, charge error, +8.5 and -8.5 mV (own row) | at most 0.005 % | 0.0082 %, missed | tt, -8.5 mV | `model` |
 | Controller testbench failures | 0 | 0 (320 cases) | | `rtl` |
 | Controller outputs unknown in reset | 0 | 0 | | `rtl` |
 | Controller routing violations, stock flow | 0 | 0 | | `flow` |
 | Controller setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 698.6 ns and 0.087 ns | | `flow` |
 
+The model's charge error at -8.5 mV misses at tt and ss_cold and stands in
+`signoff/pending`. The model's rows above come from the model before its
+last change of the code it reads at (merged in d3c9051), which was run
+afterwards at each corner with `signoff sim` (see the datasheet).
+
 The drawn core has its own configuration, `signoff/puktrim_core.toml`, which
 runs the kit's DRC, LVS against the schematics, extraction, and the `core`
-bench on the extracted cells (one `signoff run` in `.ci/run`).
+and `trim` benches on the extracted cells. The clean-clone run above stopped
+after the first configuration, so these figures come from `signoff run
+signoff/puktrim_core.toml` on commit 93c159b.
 
 | Cell | Area | DRC | LVS | Row on the extracted cell | Limit | Worst |
 |---|---|---|---|---|---|---|
 | `puktrim_ota` | 8602 um2 | clean | matched | open-loop DC gain | at least 65 dB | 72.4 dB (ff_hot) |
-| `puktrim_cmfb_amp` | 5041 um2 | clean | matched | CM loop phase margin | at least 50 deg | 62.7 deg (ss_cold) |
+| `puktrim_cmfb_amp` | 5041 um2 | clean | matched | CM loop phase margin | at least 50 deg | 61.2 deg (ss_cold) |
+| `puktrim_trim_dac` | 11568 um2 | clean | matched | trim range | at least 12 mV | 14.0 mV (ff_hot) |
+| `puktrim_trim_ref` | 6597 um2 | clean | matched | trim range | at least 12 mV | 14.0 mV (ff_hot) |
 
-Both input pairs are drawn ABBA with end dummies. The CMFB mirror Q3/Q4
-shares one row with Q5's units in a common-centroid pattern with a dummy at
-each end, and the OTA's sinks XM9 and XM10, one unit each, sit side by side
-between dummies in the tail's row.
+Both input pairs and the trim's replica pair are drawn with end dummies in
+ABBA patterns. The CMFB mirror Q3/Q4 shares one row with Q5's units in a
+common-centroid pattern with a dummy at each end, and the OTA's sinks XM9
+and XM10, one unit each, sit side by side between dummies in the tail's
+row. The trim DAC's units lie in rows of two, with segment c3 and the binary
+cells about the array's middle and the bias diode's units spread through
+it. The trim cells take 18,165 um2 against the 10,000 um2 set for them, and
+that miss is in `signoff/pending`. With the trim extracted, `system` takes
+1.44 times the CPU time of its schematic trim (`make runtime`,
+`doc/corners.rst`).
 
 The latch-up and wide-metal rules are measured on the drawn GDS by
 `layout/rules.py` (`make rules`, run by `make test`): the farthest N+ active
-lies 7.27 um from a substrate tie against 20, and no space beside a wide line
-breaks M1.e, M1.f, Mn.e, Mn.f or TM2.bR. signoff cannot judge these figures
-as a bench of its own, so they stand in `signoff/pending` with a `tool:`
-reason.
+lies 15.63 um from a substrate tie against 20 (in the trim DAC), and no space
+beside a wide line breaks M1.e, M1.f, Mn.e, Mn.f or TM2.bR. signoff cannot
+judge these figures as a bench of its own, so they stand in
+`signoff/pending` with a `tool:` reason.
 
 ![puktrim_ota](doc/puktrim_ota_layout.png)
 ![puktrim_cmfb_amp](doc/puktrim_cmfb_amp_layout.png)
@@ -141,9 +161,10 @@ the drawn core, then `signoff run` on every configuration in `signoff/`:
 
     make test
 
-`make layout` draws the core into `build/gds/` from the kit's PCells, with
-the sizes read from `cells/puktrim_ota.spice` and `cells/puktrim_cmfb_amp.spice`,
-and `make snapshots` renews the two pictures in `doc/`. `make lint` reads the
+`make layout` draws the OTA, the CMFB amplifier, the trim DAC and the trim
+reference into `build/gds/` from the kit's PCells, with the sizes read from
+their netlists in `cells/`, and `make snapshots` renews their four pictures
+in `doc/`. `make lint` reads the
 controller with Icarus, Verilator and Yosys, `make rtl-bench` runs its own
 testbench and reset test, and `make flow` takes it through the kit's stock
 OpenROAD flow into `build/flow/`. The sweeps that are too long for CI write
@@ -153,6 +174,7 @@ their results into `doc/`:
     make mismatch        # the whole circuit over 30 draws at each corner
     make recalibration   # a stored code replayed from -20 to 85 C at each corner
     make records         # long charge-amplifier records from the model, doc/records.rst
+    make runtime         # system with the trim extracted against its schematic
     make plots           # the datasheet's plots, after make mismatch
 
 The charge amplifier around the OTA must hold its reset switches open while
@@ -182,12 +204,13 @@ against the specification. Only a last line of SIGNOFF PASS from
 `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`, which is the state of this release.
 
-A `system` run takes about 2.5 CPU-minutes and a `model` run about 6
-(`make mismatch` has not run on the present circuit). The whole of `.ci/run`
-took 64.3 minutes of wall time (240 CPU-minutes) on 8 cores, from a clean
-clone of commit e269860 with an empty HOME, against the 30 minutes that CI
-aims at (a model-records run shared the machine for its first 20 minutes). The model bench (nine runs), `system` and the comparator's 90 runs
-take most of it.
+With every drawn cell extracted, a `system` run takes about 2.5 CPU-minutes
+and a `model` run about 4 to 6. The rehearsal of `.ci/run` on a clean clone
+of commit f4414de with an empty HOME took 57 minutes of wall time to the
+end of its first configuration, on 8 cores that it shared with `make
+mismatch`, `make recalibration` and model runs for most of that time,
+against the 30 minutes that CI aims at. The model bench (15 runs), `system`,
+`calibrate_offset` and the comparator's 90 runs take most of it.
 
 ## Layout of the repository
 
