@@ -937,19 +937,19 @@ difference mirror's ratio and K the number of diode units:
 - The range on the weaker side is about 31.5 s, so s above 0.38 mV covers
   12 mV.
 
-Against the budgets set for the drawn trim (figures from the runs named
-above; CI figures in the README):
+Against the budgets set for the drawn trim (the clean-clone rehearsal of
+commit f4414de unless named, extracted):
 
-==================================  ==========================  ==============================
-Budget                              Segmented array (built)     M-2M ladder (bare, not built)
-==================================  ==========================  ==============================
-DAC and reference, drawn            18,165 um2, missed          not drawn
-``system``, extracted / schematic   1.44 (CPU time)             not run
-Reference supply current            4.0 to 4.1 uA               same reference
-Supply power at tt                  18.7 uW                     not run
-Step at tt                          0.44 mV (trim bench)        set by the reference
-31 to 32 step, 3 sigma over 30      0.80 to 1.19 LSB, ss_cold   1.7 LSB nominal at ff_hot
-==================================  ==========================  ==============================
+==================================  ==============================  ==============================
+Budget                              Segmented array (built)         M-2M ladder (bare, not built)
+==================================  ==============================  ==============================
+DAC and reference, drawn            18,165 um2, missed              not drawn
+``system``, extracted / schematic   1.44 in CPU time                 not run
+Reference supply current            3.98 to 4.04 uA (deck above)    same reference
+Supply power at tt                  18.9 uW                         not run
+Step at tt, ten draws               0.430 to 0.460 mV               set by the reference
+31 to 32 step, 3 sigma over 30      0.859 to 1.135 LSB (ss_cold)    1.7 LSB nominal at ff_hot
+==================================  ==============================  ==============================
 
 The area is the one budget missed. The units alone are 6,450 um2 of gate,
 because the 3-sigma DNL band needs 58 um2 a unit, and 48 of the 113 units
@@ -1381,8 +1381,11 @@ Sample 1 at ss_cold with -8.5 mV stopped with "timestep too small" at
 -0.136 V. The deck of commit 829ef1c, which read the model at code 31,
 stops at the same instant for that draw, so the pause for the code choice
 does not cause it. It is the failure of the section "Comparator fire with
-the outputs at the rails", met here away from the rails, and it stays open
-in ``signoff/pending`` against ``model_agreement_trim_range``.
+the outputs at the rails", met here away from the rails. ``model_agreement_trim_range``
+is judged on the nominal circuit (its six runs are the charge row's), so this
+draw is not part of CI. It is recorded here as an open stop of the schematic
+trim; the drawn trim's ``make mismatch`` record in ``doc/corners.rst`` lists
+any stop of its own.
 
 With the final code choice (commit c919b10) the nominal runs at +8.5 and
 -8.5 mV (``--samples 0``) gave the transistors' code at every corner, with

@@ -357,7 +357,7 @@ whole on a clean clone, ``system`` and ``calibrate_offset`` were run on
 other draws and bench offsets, the controller took 400 single flipped flops
 in Icarus, and the plan's change to the trim was read and then run on a bare
 ladder. The covering figures come from ``.ci/run`` on a clean clone of
-CI_COMMIT, with the OTA, the CMFB amplifier, the trim DAC and its reference
+f4414de (the trim rows at ss_cold and ff_hot from ``signoff sim`` on 7dc3e62, the drawn core's rows from ``signoff run signoff/puktrim_core.toml`` on 93c159b), with the OTA, the CMFB amplifier, the trim DAC and its reference
 extracted, unless a row names another run.
 
 .. list-table::
@@ -381,7 +381,7 @@ extracted, unless a row names another run.
        bias diode) and a reference without a replica stack. The M-2M ladder
        was dropped, because its gate current moved the 31 to 32 step to
        1.7 LSB at ff_hot (design notes)
-     - AREA_AND_RATIO
+     - Drawn and extracted, DRC clean and LVS matched: 11,568 um2 (DAC) and 6,597 um2 (reference), 18,165 um2 against 10,000, a miss listed in ``signoff/pending``. ``system`` at tt takes 1.44 times the CPU time of the schematic trim (``make runtime``). ``trim_range_dac`` and ``trim_range_reference``: 14.0 mV at worst (ff_hot)
    * - 27
      - The ladder's first sizing could not reach its own DNL
      - Bare ladder at tt: 1.155 LSB nominal and sigma 0.094 LSB over 20
@@ -389,7 +389,7 @@ extracted, unless a row names another run.
      - serious
      - No ladder. Three thermometer bits, so the 31 to 32 step switches 15
        units, switches of one W=1 finger a unit, and 58 um2 units
-     - DNL_RESULT
+     - ``dac_step_31_32`` (own row, 0.75 to 1.25 LSB as mean +- 3 sigma of 30 draws, every corner, DAC extracted): 0.859 to 1.135 LSB at worst (ss_cold)
    * - 28
      - A narrower replica broke the power or the step window
      - A quarter-width replica: 4.5 % step sigma, a third of parts under
@@ -398,7 +398,7 @@ extracted, unless a row names another run.
      - The full-width replica stays. A two-to-one difference mirror doubles
        dV against the replica's offset (step sigma 4 % to 2.4 % over ten
        draws), and the reference draws 4.0 to 4.1 uA
-     - TRIM_RESULT
+     - ``trim_range`` and ``trim_step`` over ten draws at every corner: range 13.5 mV at worst (tt), step 0.430 to 0.467 mV
    * - 29
      - A stored code did not hold over the whole range for large offsets
      - ff_hot, -11.7 mV calibrated at 85 C read -0.735 mV at -20 C
@@ -406,14 +406,14 @@ extracted, unless a row names another run.
      - The datasheet states the span that holds for each offset, read from
        replays at five temperatures. The recalibration request is left for
        a later change
-     - RECAL_RESULT
+     - ``make recalibration`` at the three corners (``doc/corners.rst``)
    * - 30
      - The plan's step equation inverted the replica's current ratio
      - Sized from the old text, the step is off by k squared
      - minor
      - The step is s = 2 r dV / K for a replica of the input pair, with
        the mirror ratio r = 1/2 and K = 48 diode units
-     - ``trim``, STEP_RESULT
+     - ``trim``, step 0.430 to 0.467 mV over ten draws at every corner
    * - 31
      - The ladder's gate could not sit at ``vdd``
      - Bare ladder: 2.5 nA (tt) and 35 nA (ff_hot) of gate current into
@@ -422,7 +422,7 @@ extracted, unless a row names another run.
      - No ladder. The units' gate sits at 0.10 to 0.25 V, where their gate
        current is about 1 % of Iu and equal in every unit, and 48 diode
        units charge it with 0.46 uA
-     - SCALE_RESULT
+     - ``dac_scale_first_decision``: 0.105 % at worst (ff_hot, +12 mV); ``dac_step_31_32`` at ff_hot: 0.892 to 1.101 LSB
    * - 32
      - The resistor fault cost twelve of CI's 28 minutes
      - ``delta_v_resistor_narrow`` reran the model bench at every corner
@@ -430,7 +430,7 @@ extracted, unless a row names another run.
      - minor
      - Step and range on the short ``trim`` bench, and the fault aimed at
        it
-     - FAULT_RESULT
+     - ``delta_v_resistor_wide`` (resistors at twice their width) halves the step on the ``trim`` bench (0.234 mV at ss_cold, a run outside CI) and is caught. The whole fault phase took 390 s in the clean-clone rehearsal
    * - 33
      - A flipped trim bit after ``done`` was kept
      - Icarus, 400 single flips: a ``trim`` flip kept in 18 of 18 cases
@@ -446,5 +446,5 @@ extracted, unless a row names another run.
        14 and 63 against 41, agreement 1.3 to 10.3 mV; the integration
        readings at code 31 saturated
      - serious
-     - MODEL_FIX
-     - MODEL_RESULT
+     - The model picks a code from its own held-code offsets before ``pgood`` (the one whose offset with the half cell on lies nearest zero), steers the DAC there inside the same transient (ngspice stops, the bench's Python chooses, and the run resumes), and reads the offset, the gain over the charge step's span, the output drift, the comparator ramp and both integrations at that code
+     - ``model_agreement_trim_range`` at +8.5 and -8.5 mV, every corner: 0.0051 mV at worst. ``model_charge_error_trim_range``: 0.0082 % at tt and 0.0071 % at ss_cold at -8.5 mV against 0.005 %, missed and in ``signoff/pending``
