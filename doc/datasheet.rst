@@ -317,29 +317,42 @@ offset can be set (``--at vos=``), and with 0.1226 mV at tt the model chose
 code 32 where the transistors chose 31, because the model's first decision
 lay 2 uV from its threshold (``doc/design_notes.rst``).
 
-In the CI run of commit e269860 (extracted for the transistors) the model
-found the controller's code in every draw, from readings taken before
-``pgood``:
+In the clean-clone rehearsal of ``.ci/run`` on commit f4414de (the
+transistors with every drawn cell extracted) the model found the
+controller's code in every run, from readings taken before ``pgood``:
 
-=================  ==========  ====================  ====================  ==============  ===========
-Corner, draw       Pre-trim    Code, model and       Residual, model and   Difference      Integration
-                               transistors           transistors                           gain
-=================  ==========  ====================  ====================  ==============  ===========
-tt                 0.098 mV    31, 31                0.0983, 0.0983 mV     0.00004 mV      192
-tt, 1              0.153 mV    32, 32                -0.2149, -0.2149 mV   0.00003 mV      192
-tt, 2              0.637 mV    33, 33                -0.1817, -0.1817 mV   0.00003 mV      196
-ss_cold            0.096 mV    31, 31                0.0961, 0.0961 mV     0.00001 mV      233
-ss_cold, 1         0.118 mV    31, 31                0.1177, 0.1173 mV     0.0003 mV       231
-ss_cold, 2         0.609 mV    33, 33                -0.2181, -0.2179 mV   0.0002 mV       234
-ff_hot             0.098 mV    31, 31                0.0976, 0.0976 mV     0.00003 mV      151
-ff_hot, 1          0.195 mV    32, 32                -0.1714, -0.1715 mV   0.00005 mV      151
-ff_hot, 2          0.659 mV    33, 33                -0.1367, -0.1367 mV   0.00002 mV      154
-=================  ==========  ====================  ====================  ==============  ===========
+=================  ==========  ==========  ======================  ==========  ==========  ===========
+Corner, case       Pre-trim    Codes       Residuals, model and    Residual    Charge      Integration
+                               (model,     transistors             difference  error       gain
+                               circuit)                                        difference
+=================  ==========  ==========  ======================  ==========  ==========  ===========
+tt                 0.110 mV    31, 31      0.1098, 0.1098 mV       0.0000 mV   0.0004 %    193
+tt, draw 1         1.065 mV    34, 34      -0.2001, -0.2002 mV     0.0000 mV   (0.0123 %)  192
+tt, draw 2         0.982 mV    33, 33      0.1414, 0.1413 mV       0.0000 mV   (0.0349 %)  194
+tt, +8.5 mV        8.608 mV    51, 51      -0.2159, -0.2159 mV     0.0000 mV   0.0005 %    192
+tt, -8.5 mV        -8.388 mV   12, 12      -0.0055, -0.0055 mV     0.0000 mV   0.0082 %    193
+ss_cold            0.113 mV    31, 31      0.1128, 0.1127 mV       0.0000 mV   0.0037 %    233
+ss_cold, draw 1    1.038 mV    33, 33      0.2008, 0.2020 mV       0.0012 mV   (0.0087 %)  233
+ss_cold, draw 2    0.968 mV    33, 33      0.1221, 0.1216 mV       0.0005 mV   (0.0376 %)  235
+ss_cold, +8.5 mV   8.611 mV    50, 50      0.1281, 0.1243 mV       0.0039 mV   0.0032 %    234
+ss_cold, -8.5 mV   -8.385 mV   12, 12      0.1051, 0.1070 mV       0.0019 mV   0.0071 %    233
+ff_hot             0.108 mV    31, 31      0.1084, 0.1084 mV       0.0000 mV   0.0017 %    151
+ff_hot, draw 1     1.097 mV    34, 34      -0.1784, -0.1784 mV     0.0000 mV   (0.0109 %)  151
+ff_hot, draw 2     0.988 mV    33, 33      0.1418, 0.1418 mV       0.0000 mV   (0.0355 %)  152
+ff_hot, +8.5 mV    8.606 mV    50, 50      0.2095, 0.2145 mV       0.0051 mV   0.0007 %    151
+ff_hot, -8.5 mV    -8.389 mV   12, 12      0.0063, 0.0059 mV       0.0004 mV   0.0033 %    151
+=================  ==========  ==========  ======================  ==========  ==========  ===========
 
-Where the codes agree, both residuals are unity-feedback readings at the same
-code, so the difference is microvolts. What the row tests is that the model
-reaches the controller's code, which it now does without any reading taken
-after ``pgood``.
+The charge error is judged on the nominal circuit, because a draw changes
+Cin/Cf and no block reading gives that ratio, so the draws' figures are in
+parentheses. The -8.5 mV runs at tt and ss_cold miss the 0.005 % row and
+stand in ``signoff/pending``. The rehearsal ran the model as of commit
+f4414de. The later choice of the reading code with the half cell on (merged
+in d3c9051) was rerun with ``signoff sim`` at tt and ff_hot. Every code came
+out the same, the -8.5 mV run at tt gave the same 0.0082 %, and the nominal
+charge error differences were 0.0007 % at tt and 0.0005 % at ff_hot. Its
+ss_cold runs timed out on a machine shared with the mismatch sweep and were
+not repeated.
 
 For the charge step and the records, the feedback factor counts the OTA's
 own input, beta = (Cf + Cfb) / (Cf + Cfb + Cin + Cp), about 0.36 at every
