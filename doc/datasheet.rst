@@ -149,15 +149,24 @@ Recalibration
 
 A low pulse on ``pgood`` of any width presets the controller at once, and a
 full calibration follows when it rises again. A stored code holds over
-temperature, because the DAC's unit current follows gm1: the trim step moves
--1.6 % from 27 to -20 C and +2.1 % from 27 to 85 C at tt. ``make
-recalibration`` gives, for each bench offset and corner, the span over which
-a code stored at the corner's temperature holds 0.5 mV (``doc/corners.rst``).
-So far it has run at ss_cold alone (schematic, commit 56c726d). There a code
-stored at -20 C held 0.5 mV up to 85 C for two mismatch draws and a -12 mV
-offset, and up to 77 C for +12 mV. A part that may be calibrated at one end
-of the range and used at the other should pulse ``pgood`` after a large
-change of temperature.
+temperature, because the DAC's unit current follows gm1. ``make
+recalibration`` (schematic, commit 879fae3, ``doc/corners.rst``) gives the
+span over which a code stored at the corner's own temperature holds 0.5 mV:
+
+==============================  ===============  ===============  ===============  ===============
+Stored at                       -12 mV           -6 mV            +6 mV            +12 mV
+==============================  ===============  ===============  ===============  ===============
+27 C, tt                        -20 to 85 C      stopped          -20 to 85 C      -20 to 71 C
+-20 C, ss_cold                  -20 to 77 C      -20 to 63 C      -20 to 85 C      stopped
+85 C, ff_hot                    -7 to 85 C       -16 to 85 C      -20 to 85 C      58 to 85 C
+==============================  ===============  ===============  ===============  ===============
+
+Five mismatch draws at each corner held over the whole range, apart from
+draw 4 at ss_cold, whose replay stopped. The runs are schematic, where the
+trim's single wide fingers give a larger step than the drawn trim, so the
+spans are a guide to the drawn part. A part that may be calibrated at one
+end of the range and used at the other should pulse ``pgood`` after a change
+of more than about 30 C when its offset exceeds 6 mV.
 
 Trim DAC and reference
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -183,15 +183,22 @@ The charge amplifier around the OTA must hold its reset switches open while
 outputs and the comparator would then decide on its own offset.
 
 A stored code holds over temperature, because the DAC's unit current follows
-the input pair's transconductance. `make recalibration` calibrates mismatch
-draws and bench offsets of -12, -6, +6 and +12 mV at each corner's own
-temperature, replays each code at -20, 0, 27, 55 and 85 C, and writes the
-span over which it holds 0.5 mV into `doc/corners.rst`. The present record
-is a check of the script at ss_cold alone (schematic, commit 56c726d, two
-draws and bench offsets of +12 and -12 mV, calibrated at -20 C). Three cases
-held 0.5 mV up to 85 C, and +12 mV held up to 77 C and read 0.546 mV at
-85 C. One case takes about 80 s of CPU. The full run waits for the
-redesigned trim.
+the input pair's transconductance. `make recalibration` calibrates five
+mismatch draws and bench offsets of -12, -6, +6 and +12 mV at each corner's
+own temperature, replays each code at -20, 0, 27, 55 and 85 C, and writes
+the span over which it holds 0.5 mV into `doc/corners.rst`. It runs every
+cell from its schematic, where the trim's single wide fingers give a larger
+step than the drawn trim (see the design notes). On commit 879fae3 the draws
+held 0.5 mV over the whole range at every corner. Calibrated at 27 C (tt),
++-6 and -12 mV held over the whole range and +12 mV up to 71 C. Calibrated
+at -20 C (ss_cold), +6 mV held over the whole range, -12 mV up to 77 C and
+-6 mV up to 63 C. Calibrated at 85 C (ff_hot), +6 mV held over the whole
+range, -6 mV down to -16 C, -12 mV down to -7 C and +12 mV only down to
+58 C. Three of the 27 cases stopped with "timestep too small" (tt at -6 mV
+and ss_cold at +12 mV during the supply ramp, ss_cold draw 4 in its replay)
+and are listed as failures there. A part that may be calibrated at one end
+of the range and used at the other should pulse `pgood` after a change of
+more than about 30 C when its offset exceeds 6 mV.
 
 ## Tools
 
