@@ -166,7 +166,7 @@ draw 4 at ss_cold, whose replay stopped. The runs are schematic, where the
 trim's single wide fingers give a larger step than the drawn trim, so the
 spans are a guide to the drawn part. A part that may be calibrated at one
 end of the range and used at the other should pulse ``pgood`` after a change
-of more than about 30 C when its offset exceeds 6 mV.
+of more than about 25 C when its offset exceeds 6 mV.
 
 Trim DAC and reference
 ~~~~~~~~~~~~~~~~~~~~~~

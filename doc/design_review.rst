@@ -406,7 +406,7 @@ extracted, unless a row names another run.
      - The datasheet states the span that holds for each offset, read from
        replays at five temperatures. The recalibration request is left for
        a later change
-     - ``make recalibration`` at the three corners (``doc/corners.rst``)
+     - ``make recalibration`` at the three corners (schematic, ``doc/corners.rst``): draws hold over the whole range; +12 mV stored at 85 C holds only down to 58 C, -12 mV down to -7 C; three of 27 cases stopped and are listed
    * - 30
      - The plan's step equation inverted the replica's current ratio
      - Sized from the old text, the step is off by k squared
