@@ -1444,3 +1444,23 @@ does not see the bench offset or the chosen code. Raising ``gminsteps`` and
 ``srcsteps`` to 100 and ``itl1`` to 3000 did not help. rppd in the trim
 reference prints its vmax warning during those iterations. The cause is not
 found yet, and the trim reference is being redrawn, so this stays open.
+
+Recalibration stops during the supply ramp
+-------------------------------------------
+
+``make recalibration`` on commit 879fae3 (schematic) stopped on three of its
+27 cases with "timestep too small": tt at -6 mV and ss_cold at +12 mV in the
+calibration deck, and ss_cold draw 4 in its replay. The tt case stops at
+3.39 us, while the supply ramps through 0.4 V, with the comparator's SR latch
+(``cmp``, ``cmpb``) and the outputs moving fastest (a rerun of the deck to
+3.39 us in a scratch folder). The deck drives ``phi1`` and ``phi2`` at the
+full supply from the start, so the sense switches see 1.2 V on their gates
+while ``vdd`` is still at 0.4 V. That is a bench artefact, and the cause of
+the stop was not pinned down. The cases stay listed as failures in
+``doc/corners.rst``.
+
+The recalibration benches run every cell from its schematic
+(``--schematic``), where the trim's single wide fingers give a step near
+0.5 mV against 0.44 mV drawn (see "Wide single fingers in the trim
+schematics"), so their spans overstate the drawn part's drift by about a
+tenth.
