@@ -1462,5 +1462,5 @@ the stop was not pinned down. The cases stay listed as failures in
 The recalibration benches run every cell from its schematic
 (``--schematic``), where the trim's single wide fingers give a step near
 0.5 mV against 0.44 mV drawn (see "Wide single fingers in the trim
-schematics"), so their spans overstate the drawn part's drift by about a
-tenth.
+schematics"). The step's drift with temperature was not compared between
+the two, so the spans are a guide to the drawn part, not its figures.
