@@ -16,11 +16,11 @@ XU8 top vbdac vss vss sg13_lv_nmos w=1.2u l=48u
 + segb6 segb5 segb4 segb3 segb2 segb1 segb0 trim2 trim1 trim0 trimb2 trimb1 trimb0 half halfb
 
 * The unit is one W=1.2 L=48 device at about 10 nA, in moderate inversion at
-* vbdac near 0.2 V, where the thin oxide's gate current is a few pA. The three
-* upper bits drive seven thermometer segments of eight units, so the 31 to 32
-* step switches 15 units instead of 63. At 58 um^2 a unit its sigma is about
-* 0.06 LSB at ss_cold (30 draws), against 0.10 for a binary array of 60 um^2
-* units and 0.078 for 40 um^2 segmented units.
+* vbdac of 0.1 to 0.25 V, where the thin oxide's gate current stays well under
+* 0.1 nA and is equal in every unit. The three upper bits drive seven
+* thermometer segments of eight units, so the 31 to 32 step switches 15 units
+* instead of 63. At 58 um^2 a unit its sigma is 0.046 LSB at ss_cold over 30
+* draws of the drawn DAC, against 0.10 for a binary array of 60 um^2 units.
 
 * BIAS DIODE
 * 48 units take the reference's 48 Iu, so vbdac is a low-impedance node

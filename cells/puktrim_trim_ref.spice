@@ -15,7 +15,7 @@
 * sets the PMOS copy. With a cascoded sink vcm carried 100 nA at tt.
 XMDP  dp   vbp  vdd vdd sg13_lv_pmos w=1u l=2u      ; unit of the bias's PMOS master, about 0.6 uA
 XMDPC gp   vbpc dp  vdd sg13_lv_pmos w=4u l=2u
-XRP   gp   vcm  vss rppd w=1u l=70u                 ; dV/2, far above the replica's 0.33 mV sigma, well below its tanh knee
+XRP   gp   vcm  vss rppd w=1u l=70u                 ; dV near 21 mV, far above the replica's 0.33 mV sigma, below its tanh knee
 XRN   vcm  gn   vss rppd w=1u l=70u
 XMDN  gn   ibias vss vss sg13_lv_nmos w=4u l=8u     ; NMOS unit of the OTA
 
