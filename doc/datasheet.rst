@@ -504,26 +504,26 @@ Plots
 ``make plots`` (``scripts/plots.py``, which needs matplotlib) makes the four
 plots below from its own signoff runs, and prints each command. The mismatch
 plot reads the run folders of ``make mismatch``, which must have run in the
-same checkout. Every run has the OTA and the CMFB amplifier extracted and
-the other cells schematic. The loop-gain, swing and calibration plots were
-made on commit 6b44547, with the trim reference. The mismatch plot is
-from a two-draw check of ``make mismatch`` at tt on commit 56c726d, whose first
-draw stops, and waits for the full sweep.
+same checkout. The loop-gain, swing and mismatch plots were made on commit
+aa5f3e7 (the cells of the clean-clone rehearsal), with the OTA, the CMFB
+amplifier and both trim cells extracted. The calibration plot is older,
+from commit 6b44547, with only the OTA and the CMFB amplifier extracted, and
+was not redrawn.
 
 .. image:: loop_gain.png
 
 DM and CM loop gain and phase at tt, ss_cold and ff_hot, with the phase
 margin marked at each unity-gain frequency
-(``signoff sim signoff/puktrim.toml stability --corner C``). The margins are
-74.1 and 65.4 degrees at tt, 72.4 and 62.6 at ss_cold, and 75.6 and 67.4 at
-ff_hot (DM and CM).
+(``signoff sim signoff/puktrim.toml stability --corner C``). The lower of
+the two margins is 64.2, 61.2 and 64.5 degrees at tt, ss_cold and ff_hot in
+the clean-clone rehearsal.
 
 .. image:: offset_mismatch.png
 
 Input offset before and after calibration for each mismatch draw of
-``make mismatch`` (the ``system`` bench), at present the one draw that finished
-of two at tt (seed 2). Draws that start within half a step of zero keep code
-31 and lie on the diagonal.
+``make mismatch`` (the ``system`` bench, 30 draws of seed 7 at each corner,
+none stopped). The largest residual is 0.234 mV (ss_cold). Draws that start
+within half a step of zero keep code 31 and lie on the diagonal.
 
 .. image:: output_cm_swing.png
 
