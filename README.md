@@ -178,6 +178,10 @@ their results into `doc/`:
     make runtime         # system with the trim extracted against its schematic
     make plots           # the datasheet's plots, after make mismatch
 
+`make mismatch` ran on the drawn trim (commit 879fae3, `doc/corners.rst`):
+all 90 draws simulated to the end, with a worst residual of 0.234 mV
+(ss_cold) and a worst raw offset of 1.08 mV (ff_hot).
+
 The charge amplifier around the OTA must hold its reset switches open while
 `done` is low, because a reset inside an integration window clamps the
 outputs and the comparator would then decide on its own offset.
