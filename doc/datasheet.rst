@@ -359,9 +359,11 @@ stand in ``signoff/pending``. The rehearsal ran the model as of commit
 f4414de. The later choice of the reading code with the half cell on (merged
 in d3c9051) was rerun with ``signoff sim`` at tt and ff_hot. Every code came
 out the same, the -8.5 mV run at tt gave the same 0.0082 %, and the nominal
-charge error differences were 0.0007 % at tt and 0.0005 % at ff_hot. Its
-ss_cold runs timed out on a machine shared with the mismatch sweep and were
-not repeated.
+charge error differences were 0.0007 % at tt and 0.0005 % at ff_hot. At
+ss_cold (``--at vos=0,0.0085,-0.0085`` with two draws each) every code
+agreed, the residual differences stayed within 0.011 mV, and the nominal
+charge error differences were 0.0037 % at 0 mV, 0.0031 % at +8.5 mV and
+0.0066 % at -8.5 mV.
 
 For the charge step and the records, the feedback factor counts the OTA's
 own input, beta = (Cf + Cfb) / (Cf + Cfb + Cin + Cp), about 0.36 at every
