@@ -952,7 +952,7 @@ Step at tt, ten draws               0.430 to 0.460 mV               set by the r
 ==================================  ==============================  ==============================
 
 The area is the one budget missed. The units alone are 6,450 um2 of gate,
-because the 3-sigma DNL band needs 58 um2 a unit, and 48 of the 113 units
+because the 3-sigma DNL band needs 58 um2 a unit, and 48 of the 112 units
 are the bias diode that settles ``vbdac`` before the first decision. A
 buffered compact replica would save most of the diode's 2,800 um2, at the
 cost of an amplifier whose offset moves the scale, and was not built.

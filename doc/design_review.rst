@@ -377,7 +377,7 @@ extracted, unless a row names another run.
        Expanded into separate devices, ``system`` at tt ran 5.7 times as
        long
      - serious
-     - A segmented array of 113 single W=1.2 L=48 units (48 of them the
+     - A segmented array of 112 single W=1.2 L=48 units (48 of them the
        bias diode) and a reference without a replica stack. The M-2M ladder
        was dropped, because its gate current moved the 31 to 32 step to
        1.7 LSB at ff_hot (design notes)
