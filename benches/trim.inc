@@ -32,7 +32,11 @@ lfp outp inn 1g
 lfn outn inp 1g
 XCLP outp 0 cap_cmim w=36.4u l=36.4u
 XCLN outn 0 cap_cmim w=36.4u l=36.4u
+* The fold nodes sit about 0.15 V under vdd at every corner. Without that hint
+* Newton missed the operating point at code 63 of one ss_cold draw with the
+* delta-V resistors twice as wide, although a supply ramp settles there.
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2} v(cms)={vdd/2}
++ v(foldp)={vdd-0.15} v(foldn)={vdd-0.15}
 
 * CODE
 * Segment k is on while the code's three upper bits exceed k.

@@ -3,7 +3,7 @@
 * The unit current follows gm1, so the input-referred trim step hardly moves
 * with temperature or process. A replica of the input pair, at its size,
 * length and tail current, sees a fixed dV across its gates. Its current
-* difference, gm1 dV, is halved into the DAC's 48-unit bias diode, so
+* difference, gm1 dV, is divided by six into the DAC's 16-unit bias diode, so
 * Iu = gm1 dV / 96 and the step 2 Iu / gm1 is dV / 48. dV is a copy of ibias
 * through rppd.
 
@@ -15,8 +15,10 @@
 * sets the PMOS copy. With a cascoded sink vcm carried 100 nA at tt.
 XMDP  dp   vbp  vdd vdd sg13_lv_pmos w=1u l=2u      ; unit of the bias's PMOS master, about 0.6 uA
 XMDPC gp   vbpc dp  vdd sg13_lv_pmos w=4u l=2u
-XRP   gp   vcm  vss rppd w=1u l=70u                 ; dV near 21 mV, far above the replica's 0.33 mV sigma, below its tanh knee
-XRN   vcm  gn   vss rppd w=1u l=70u
+XRP1  gp   rp   vss rppd w=1u l=31.2u               ; dV near 19 mV, far above the replica's 0.33 mV sigma, below its tanh knee
+XRP2  rp   vcm  vss rppd w=1u l=31.2u
+XRN1  vcm  rn   vss rppd w=1u l=31.2u
+XRN2  rn   gn   vss rppd w=1u l=31.2u
 XMDN  gn   ibias vss vss sg13_lv_nmos w=4u l=8u     ; NMOS unit of the OTA
 
 * REPLICA PAIR
@@ -25,7 +27,7 @@ XMR2  dio  gn   rtail vss sg13_lv_nmos w=72u l=4u
 
 * REPLICA TAIL
 XMRT  rtailc ibias vss vss sg13_lv_nmos w=4u l=8u m=6 ; 3 uA, as the OTA tail
-XMRTC rtail vbnc rtailc vss sg13_lv_nmos w=16u l=8u m=6
+XMRTC rtail vbnc rtailc vss sg13_lv_nmos w=4u l=2u m=6 ; the OTA cascode's W/L on a quarter of its area
 
 * LOAD MIRROR
 * The low side's current is copied onto the high side, which draws the
@@ -36,11 +38,12 @@ XML2  l2   dio  vdd vdd sg13_lv_pmos w=64u l=4u
 XML2C diff vbpc l2  vdd sg13_lv_pmos w=4u l=2u
 
 * DIFFERENCE MIRROR
-* Two to one into the DAC's bias diode, so dV is twice as large against the
-* replica's own offset (step sigma 4 % over ten draws at one to one). The
-* difference costs no supply current, because it is part of the tail's.
-XMDD  d1   diff vdd vdd sg13_lv_pmos w=4u l=8u m=2  ; 32 um^2 a unit for 1 % matching
-XMDDC diff vbpc d1  vdd sg13_lv_pmos w=4u l=2u m=2
+* Six to one into the DAC's bias diode, so dV stays large against the
+* replica's own offset (step sigma 4 % over ten draws at one to one) while the
+* diode needs only 16 units. The difference costs no supply current, because
+* it is part of the tail's.
+XMDD  d1   diff vdd vdd sg13_lv_pmos w=4u l=8u m=6  ; 32 um^2 a unit for 1 % matching
+XMDDC diff vbpc d1  vdd sg13_lv_pmos w=4u l=2u m=6
 XMDO  d2   diff vdd vdd sg13_lv_pmos w=4u l=8u
 XMDOC vbdac vbpc d2 vdd sg13_lv_pmos w=4u l=2u
 
