@@ -9,8 +9,8 @@ Xref vdd vss ibias vcm vbp vbpc vbnc vbdac puktrim_trim_ref
 Xota vdd vss inp inn outp outn ibias vbnc vbpc cmcb foldp foldn puktrim_ota
 Xcmfb vdd vss cms vcm ibias vbnc vbpc cmca puktrim_cmfb_amp
 Xsense vdd vss outp outn cms vcm vss vdd vdd vss puktrim_cmfb_sense
-Xdac vss vbdac foldp foldn vss vss vss vss vdd vdd vdd vdd vdd vdd vdd vss vss vss
-+ vdd vdd vdd vss vss vss vss vdd puktrim_trim_dac
+Xdac vss vbdac foldp foldn vss vss vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vss vss vss vss vss vss vss vdd vdd vss vss vss vdd puktrim_trim_dac
 Xsw vdd vss vcm inp inn outp outn cms vss vdd vss vdd puktrim_switch
 Xcmp vdd vss outp outn vss cmp puktrim_comparator
 Cwcmc cmca vss 10f

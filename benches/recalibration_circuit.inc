@@ -42,8 +42,8 @@ Xref vddip 0 ibias vcm vbp vbpc vbnc vbdac puktrim_trim_ref
 Xota vddip 0 inpg inn outp outn ibias vbnc vbpc cmc foldp foldn puktrim_ota
 Xcmfb vddip 0 cms vcm ibias vbnc vbpc cmc puktrim_cmfb_amp
 Xsense vddip 0 outp outn cms vcm phi1 phi1b phi2 phi2b puktrim_cmfb_sense
-Xdac 0 vbdac foldp foldn seg6 seg5 seg4 seg3 seg2 seg1 seg0
-+ segb6 segb5 segb4 segb3 segb2 segb1 segb0 trimd2 trimd1 trimd0 trimb2 trimb1 trimb0 halfd halfb puktrim_trim_dac
+Xdac 0 vbdac foldp foldn seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0
++ segb14 segb13 segb12 segb11 segb10 segb9 segb8 segb7 segb6 segb5 segb4 segb3 segb2 segb1 segb0 trimd1 trimd0 trimb1 trimb0 halfd halfb puktrim_trim_dac
 Xsw vddip 0 vcm inp inn outp outn cms cald calb rstd rstb puktrim_switch
 Xcmp vddip 0 outp outn fired cmp puktrim_comparator
 Cwcmc cmc 0 10f
@@ -62,19 +62,15 @@ Xbfire fired fire vddip 0 sg13g2_buf_1
 Xbhalf halfd half vddip 0 sg13g2_buf_1
 Xihalf halfb halfd vddip 0 sg13g2_inv_1
 Xbt5 trimd5 trim5 vddip 0 sg13g2_buf_1
-Xit5 trimb5 trimd5 vddip 0 sg13g2_inv_1
 Xbt4 trimd4 trim4 vddip 0 sg13g2_buf_1
-Xit4 trimb4 trimd4 vddip 0 sg13g2_inv_1
 Xbt3 trimd3 trim3 vddip 0 sg13g2_buf_1
-Xit3 trimb3 trimd3 vddip 0 sg13g2_inv_1
 Xbt2 trimd2 trim2 vddip 0 sg13g2_buf_1
-Xit2 trimb2 trimd2 vddip 0 sg13g2_inv_1
 Xbt1 trimd1 trim1 vddip 0 sg13g2_buf_1
 Xit1 trimb1 trimd1 vddip 0 sg13g2_inv_1
 Xbt0 trimd0 trim0 vddip 0 sg13g2_buf_1
 Xit0 trimb0 trimd0 vddip 0 sg13g2_inv_1
-Xcode vddip 0 trimd5 trimd4 trimd3 trimb5 trimb4 trimb3 seg6 seg5 seg4 seg3 seg2 seg1 seg0
-+ segb6 segb5 segb4 segb3 segb2 segb1 segb0 puktrim_trim_code
+Xcode vddip 0 trimd5 trimd4 trimd3 trimd2 seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0
++ segb14 segb13 segb12 segb11 segb10 segb9 segb8 segb7 segb6 segb5 segb4 segb3 segb2 segb1 segb0 puktrim_trim_code
 
 * CHARGE AMPLIFIER
 vsp spsrc 0 pwl(0 0 10u {vdd/2})

@@ -16,8 +16,8 @@ Xota vdd 0 inp inn outp outn ibias vbnc vbpc cmc foldp foldn puktrim_ota
 Xcmfb vdd 0 cms vcm ibias vbnc vbpc cmc puktrim_cmfb_amp
 Xsense vdd 0 outp outn cms vcm phi1 phi1b phi2 phi2b puktrim_cmfb_sense
 * Mid-scale, trim = 011111 with half low
-Xdac 0 vbdac foldp foldn 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd 0 0 0
-+ vdd vdd vdd 0 0 0 0 vdd puktrim_trim_dac
+Xdac 0 vbdac foldp foldn 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 vdd vdd 0 0 0 vdd puktrim_trim_dac
 
 * cms has no DC path with the phases held
 rcp outp cms 1g noisy=0
