@@ -73,7 +73,7 @@ MATCHED = {
     "puktrim_ota": [("XM1", "XM2"), ("XM9", "XM10")],
     "puktrim_cmfb_amp": [("XME1", "XME2"), ("XMQ3", "XMQ4")],
     "puktrim_trim_dac": [("c3", "cb2+cb1+cb0"), ("c3", "vbdac"), ("c6", "c0")],
-    "puktrim_trim_ref": [("XMR1", "XMR2"), ("XML1", "XML2")],
+    "puktrim_trim_ref": [("XMR1", "XMR2"), ("XML1", "XML2"), ("XMDD", "XMDO")],
 }
 
 
@@ -1025,22 +1025,22 @@ def draw_dac(name):
 # source and drain columns. Metal2 tracks run over the actives, one row per
 # net, and vertical Metal3 straps join the lines. A gate net joins on a Metal1
 # bar over its heads, which rise above the active or drop below it, so two
-# gate nets of one line stay apart. Ties are drawn only where LU.b needs them
-# and at the well edge.
+# gate nets of one line stay apart. The NMOS lines lie within LU.b of the ring,
+# so ties are drawn only at the well edges.
+#
+# The delta-V resistors lie in one group of strips to the right of the first
+# PMOS line, in a notch of the n-well. Their series joins alternate between
+# the right and the left heads, so every end that leaves the group is a left
+# head, and each reaches a strap of its own just left of the group.
 REF_LINES = [
-    ("nmos", {"A": "XMRT", "B": "XMDN"}, ["AAAAAAB"], "", False),
-    ("nmos", {"A": "XMRTC"}, ["AAAAAA"], "", False),
-    ("nmos", {"A": "XMRTC"}, ["AAAAAA"], "A", False),
-    ("tie",),
-    ("nmos", {"A": "XMR1", "B": "XMR2"}, ["AABBBBAA"], "B", True),
-    ("nmos", {"A": "XMR1", "B": "XMR2"}, ["BBAAAABB"], "B", True),
-    ("rppd", ["XRP", "XRN"]),
-    ("tie",),
-    ("pmos", {"A": "XML1", "B": "XML2"}, ["AABBAABB"], "", True),
-    ("pmos", {"A": "XML1", "B": "XML2"}, ["BBAABBAA"], "AB", True),
-    ("pmos", {"A": "XMDD", "B": "XMDO", "C": "XMDP", "D": "XMDDC", "E": "XML2C", "F": "XML1C",
-              "G": "XMDOC", "H": "XMDPC"}, ["BAA", "C", "EDD", "F", "G", "H"], "CDEFGH", False),
+    ("nmos", {"A": "XMRTC", "B": "XMRT", "C": "XMDN"}, ["AAAAAA", "BBBBBBC"], "", False),
+    ("nmos", {"A": "XMR1", "B": "XMR2"}, ["AABBBBAAAABBBBAA"], "B", True),
+    ("pmos", {"A": "XML2C", "B": "XMDDC", "C": "XML1C", "D": "XMDOC", "E": "XMDPC", "F": "XMDP"},
+     ["ABBBBBB", "C", "D", "E", "F"], "ABCDEF", False),
+    ("pmos", {"A": "XMDD", "B": "XMDO"}, ["AAA", "B", "AAA"], "", True),
+    ("pmos", {"A": "XML1", "B": "XML2"}, ["AABBBBAAAABBBBAA"], "", True),
 ]
+REF_RESISTORS = ["XRP1", "XRP2", "XRN1", "XRN2"]   # series order, lowest strip first
 GROUP_GAP = 400             # active to active between groups and dummies
 HEAD = 530                  # active edge to the far side of a gate head and its bar
 ENDCAP = 180                # gate poly past the active
@@ -1052,6 +1052,9 @@ STRAP_SPACE = 700           # strap to strap, centre to centre
 NMOS_MARGIN = 300           # ring active to NMOS active
 WELL_EDGE = 900             # ring active to the n-well
 WELL_MARGIN_REF = 600       # n-well past the PMOS active
+RES_EDGE = 500              # resistor outline to the ring active
+RES_WELL = 500              # resistor outline to the n-well
+PORT_REACH = 300            # left head to the nearest port strap
 
 
 def finger_columns(fingers, devices, line):
@@ -1073,16 +1076,11 @@ def finger_columns(fingers, devices, line):
 
 def ref_plan(devices):
     """Finger widths and line contents, checked against the netlist."""
-    fingers = {}
-    for entry in REF_LINES:
-        if entry[0] in ("nmos", "pmos"):
-            _, letters, groups, _, _ = entry
-            for group in groups:
-                for letter in group:
-                    fingers[letters[letter]] = fingers.get(letters[letter], 0) + 1
-        elif entry[0] == "rppd":
-            for name in entry[1]:
-                fingers[name] = 1
+    fingers = {name: 1 for name in REF_RESISTORS}
+    for _, letters, groups, _, _ in REF_LINES:
+        for group in groups:
+            for letter in group:
+                fingers[letters[letter]] = fingers.get(letters[letter], 0) + 1
     missing = sorted(set(devices) - set(fingers))
     unknown = sorted(set(fingers) - set(devices))
     if missing or unknown:
@@ -1099,6 +1097,58 @@ def ref_plan(devices):
     return width
 
 
+def resistor_group(drawing, resistors):
+    """Strips in series order between two dummy strips, drawn in a cell of their own."""
+    first = resistors[0]
+    if len(resistors) % 2 or any((device["w"], device["l"]) != (first["w"], first["l"]) for device in resistors):
+        raise LayoutError("the resistor group takes an even number of equal resistors")
+    joins = []
+    for one, other in zip(resistors, resistors[1:]):
+        common = ({one["a"], one["c"]} & {other["a"], other["c"]}) - {one["b"]}
+        if len(common) != 1:
+            raise LayoutError(f"{one['name']} and {other['name']} do not share one end")
+        joins.append(common.pop())
+    start = ({first["a"], first["c"]} - {joins[0]}).pop()
+    end = ({resistors[-1]["a"], resistors[-1]["c"]} - {joins[-1]}).pop()
+    inputs, outputs = [start] + joins, joins + [end]
+
+    w, l = nm(first["w"]), nm(first["l"])
+    pitch = w + HEAD_GAP
+    strip = drawing.pcell("rppd", {"w": f"{w / 1000:g}u", "l": f"{l / 1000:g}u", "b": "0", "ps": "0.18u"})
+    heads = db.Region(strip.begin_shapes_rec(drawing.layer(METAL1))).merged()
+    heads = sorted((polygon.bbox() for polygon in heads.each()), key=lambda box: box.bottom)
+    if len(heads) != 2:
+        raise LayoutError(f"the rppd PCell drew {len(heads)} Metal1 heads")
+    outline = strip.bbox()
+    cell = drawing.layout.create_cell("resistors")
+    count = len(resistors) + 2
+    for index in range(count):
+        cell.insert(db.CellInstArray(strip.cell_index(), db.Trans(1, False, outline.top, index * pitch)))
+    turned = db.Trans(1, False, outline.top, 0)
+    left_head, right_head = turned * heads[1], turned * heads[0]
+    metal = cell.shapes(drawing.layer(METAL1))
+
+    def middle(index):
+        return index * pitch + w // 2
+
+    # dummies shorted head to head along their body
+    for index in (0, count - 1):
+        metal.insert(db.Box(left_head.left, middle(index) - 150, right_head.right, middle(index) + 150))
+
+    # series joins
+    for order in range(len(resistors) - 1):
+        head = right_head if order % 2 == 0 else left_head
+        metal.insert(db.Box(head.left, (order + 1) * pitch + head.bottom, head.right, (order + 2) * pitch + head.top))
+
+    ports = {}
+    for order in range(len(resistors)):
+        net = inputs[order] if order % 2 == 0 else outputs[order]
+        ports.setdefault(net, []).append(middle(order + 1))
+    return {"cell": cell, "box": cell.bbox(), "left": left_head.left, "right": right_head.right,
+            "ports": [(net, sum(ys) // len(ys)) for net, ys in ports.items()],
+            "dummies": [middle(0), middle(count - 1)]}
+
+
 def draw_ref(name):
     ports, devices = read_netlist(ROOT / "cells" / f"{name}.spice", name)
     for device in devices.values():
@@ -1112,18 +1162,7 @@ def draw_ref(name):
     # Each line gets its groups, dummies and the x of every column and gate,
     # relative to the line's left end.
     lines = []
-    for number, entry in enumerate(REF_LINES):
-        if entry[0] == "tie":
-            lines.append({"kind": "tie"})
-            continue
-        if entry[0] == "rppd":
-            unit = stack_of([devices[instance] for instance in entry[1]])
-            cell, active, _, _ = resistor_stack(drawing, unit)
-            unit["active"] = active
-            lines.append({"kind": "rppd", "unit": unit, "cell": cell, "active": active, "width": active.width(),
-                          "height": active.height()})
-            continue
-        kind, letters, groups, below, dummies = entry
+    for number, (kind, letters, groups, below, dummies) in enumerate(REF_LINES):
         parts = []
         for group in groups:
             names = [letters[letter] for letter in group]
@@ -1150,69 +1189,62 @@ def draw_ref(name):
                       "height": max(part["active"].height() for part in parts),
                       "below": any(side < 0 for part in parts for _, side, _ in part["gates"]),
                       "above": any(side >= 0 for part in parts for _, side, _ in part["gates"])})
+    kinds = [line["kind"] for line in lines]
+    if kinds != sorted(kinds) or kinds[0] != "nmos" or kinds[-1] != "pmos" or kinds.count("pmos") < 2:
+        raise LayoutError(f"{name}: the lines must run from NMOS to at least two PMOS lines")
+    beside = kinds.index("pmos")
+    group = resistor_group(drawing, [devices[instance] for instance in REF_RESISTORS])
+    group_width = group["box"].right - group["left"]
 
     # CELL WIDTH
-    nmos_width = max(line["width"] for line in lines if line["kind"] in ("nmos", "rppd"))
-    pmos_width = max(line["width"] for line in lines if line["kind"] == "pmos")
-    inner = max(nmos_width + 2 * NMOS_MARGIN, pmos_width + 2 * (WELL_EDGE + WELL_MARGIN_REF))
+    nmos_width = max(line["width"] for line in lines if line["kind"] == "nmos")
+    pmos_width = max(line["width"] for number, line in enumerate(lines) if line["kind"] == "pmos" and number != beside)
+    row_width = (WELL_EDGE + 2 * WELL_MARGIN_REF + lines[beside]["width"] + STRAP_SPACE * len(group["ports"])
+                 + PORT_REACH + group_width + RES_EDGE)
+    inner = max(nmos_width + 2 * NMOS_MARGIN, pmos_width + 2 * (WELL_EDGE + WELL_MARGIN_REF), row_width)
     ring_right = inner + 2 * TIE
     centre = ring_right // 2
+    well_left, well_right = TIE + WELL_EDGE, ring_right - TIE - WELL_EDGE
+    group_x = TIE + inner - RES_EDGE - group["box"].right
+    port_right = group_x + group["left"] - PORT_REACH
+    notch = port_right - STRAP_SPACE * len(group["ports"])
 
     # VERTICAL PLACEMENT
     # Straps and tracks are collected first and drawn once the straps have their x.
     y = TIE + TIE_SPACE
-    ties, ntaps = [TIE // 2 - TIE // 2], []
+    ties, ntaps = [(0, 0, ring_right)], []      # active bottom, left and right
     tracks = []            # net, y, x list
     bars = []              # net, y, x0, x1
-    stack_ports = []       # net, x, y
-    previous = None
     for number, line in enumerate(lines):
         kind = line["kind"]
-        if kind == "tie":
+        if number == beside:
+            # ties at the well edge, left of the resistors
+            group_y = y + LINE_SPACE - group["box"].bottom
+            group_top = group_y + group["box"].top
             y += TIE_SPACE
-            ties.append(y)
+            ties.append((y, 0, notch))
+            y += TIE + WELL_GAP
+            ntaps.append((y, well_left + 300, notch - 300))
             y += TIE + TIE_SPACE
-            previous = None
-            continue
-        if kind == "pmos" and previous in ("nmos", "rppd", None) and not ntaps:
-            if previous is not None:
-                y += TIE_SPACE
-                ties.append(y)
-                y += TIE
-            elif ties[-1] + TIE + TIE_SPACE != y:
-                raise LayoutError(f"{name}: the PMOS lines must follow a tie or an NMOS line")
-            else:
-                y -= TIE_SPACE
-            y += WELL_GAP
-            ntaps.append(y)
-            y += TIE + TIE_SPACE
-        elif previous is not None:
-            y += LINE_SPACE
-
-        left = on_grid(centre - line["width"] // 2)
-        if kind == "rppd":
-            unit = line["unit"]
-            below_nets = [unit["nets"]["low"], unit["bulk"], unit["nets"]["shared"]]
-            above_nets = [unit["nets"]["high"], unit["bulk"]]
-            band_below = len(below_nets) * PITCH + SD_FIRST - PITCH + TRACK // 2
-            base = y + band_below
-            sd_track = {net: base - SD_FIRST - PITCH * order for order, net in enumerate(below_nets)}
-            gate_track = {net: base + line["height"] + GATE_FIRST + PITCH * order for order, net in enumerate(above_nets)}
-            x = left - line["active"].left
-            drawing.place(line["cell"], x, base - line["active"].bottom)
-            wire_stack(drawing, unit, x, base - line["active"].bottom, sd_track, gate_track)
-            for net, port_x in unit["ports"]["below"]:
-                stack_ports.append((net, sd_track[net], x + port_x))
-            for net, port_x in unit["ports"]["above"]:
-                stack_ports.append((net, gate_track[net], x + port_x))
-            y = gate_track[above_nets[-1]] + TRACK // 2
-            previous = kind
-            continue
+            left = well_left + WELL_MARGIN_REF
+        else:
+            if number:
+                y += LINE_SPACE
+            left = on_grid(centre - line["width"] // 2)
 
         base = y + (HEAD if line["below"] else ENDCAP)
+        if number > beside:
+            base = max(base, group_top + RES_WELL + WELL_MARGIN_REF)
+        line["base"] = base
         top = base + line["height"]
         if kind == "pmos":
-            drawing.box(PSD, left - 180, base - 300, left + line["width"] + 180, top + 300)
+            psd = db.Box(left - 180, base - 300, left + line["width"] + 180, top + 300)
+            drawing.box(PSD, psd.left, psd.bottom, psd.right, psd.top)
+            # pSD of facing PMOS lines closer than pSD.b is bridged
+            below_psd = lines[number - 1].get("psd") if number else None
+            if below_psd and psd.bottom - below_psd.top < 310:
+                drawing.box(PSD, max(psd.left, below_psd.left), below_psd.top, min(psd.right, below_psd.right), psd.bottom)
+            line["psd"] = psd
         columns_at = {}
         for part in line["parts"]:
             origin_x = left + part["x"] - part["active"].left
@@ -1247,21 +1279,16 @@ def draw_ref(name):
                                  "x0": gate_left + 100, "x1": gate_right - 100})
 
         # track rows over the active
-        rows = []
         rows_y = list(range(base + ROW_FIRST, top - ROW_FIRST + 1, PITCH))
         for net in sorted(columns_at, key=lambda net: min(columns_at[net])):
             xs = columns_at[net]
-            track = {"net": net, "line": number, "xs": xs, "x0": min(xs), "x1": max(xs), "rows": rows_y}
-            tracks.append(track)
+            tracks.append({"net": net, "line": number, "xs": xs, "x0": min(xs), "x1": max(xs), "rows": rows_y})
         y = top + (HEAD if line["above"] else ENDCAP)
-        previous = kind
-    if ntaps:
-        y += TIE_SPACE
-        ntaps.append(y)
-        y += TIE + WELL_GAP
-    else:
-        y += TIE_SPACE
+    y += TIE_SPACE
+    ntaps.append((y, well_left + 300, well_right - 300))
+    y += TIE + WELL_GAP
     ring_top = y + TIE
+    drawing.place(group["cell"], group_x, group_y)
 
     # MERGED BARS
     # Heads of one net on one side of a line join on one bar.
@@ -1278,17 +1305,27 @@ def draw_ref(name):
     # STRAPS
     # A net that leaves its line, or is a port, gets a vertical Metal3 strap at
     # one of its own columns, as near the middle of its columns as a free x allows.
+    # The resistor ends take the straps beside the group, the one that the line
+    # beside reaches leftmost. The straps of that line's nets and of vdd stay over
+    # the ties left of the notch, so that its tracks never cross a resistor port.
     lines_of = {}
     for track in tracks:
         lines_of.setdefault(track["net"], set()).add(("track", track["line"]))
     for bar in bars:
         lines_of.setdefault(bar["net"], set()).add(("bar", bar["line"]))
-    for net, _, _ in stack_ports:
-        lines_of.setdefault(net, set()).add(("stack", -1))
+    for net, _ in group["ports"]:
+        lines_of.setdefault(net, set()).add(("resistors", -1))
     lines_of.setdefault("vss", set()).add(("tie", -2))
-    if ntaps:
-        lines_of.setdefault("vdd", set()).add(("tie", -3))
+    lines_of.setdefault("vdd", set()).add(("tie", -3))
     strapped = [net for net, places in lines_of.items() if len(places) > 1 or net in ports]
+    beside_nets = {track["net"] for track in tracks if track["line"] == beside}
+    beside_nets |= {bar["net"] for bar in bars if bar["line"] == beside}
+    straps = {}
+    resistor_ports = sorted(group["ports"], key=lambda port: (port[0] not in beside_nets, port[1]))
+    for order, (net, _) in enumerate(resistor_ports):
+        straps[net] = port_right - STRAP_SPACE * (len(resistor_ports) - 1 - order)
+    limit = {net: notch - 300 - PAD for net in beside_nets | {"vdd"}}
+
     candidates = {net: [] for net in strapped}
     for track in tracks:
         if track["net"] in candidates:
@@ -1296,9 +1333,6 @@ def draw_ref(name):
     for bar in bars:
         if bar["net"] in candidates:
             candidates[bar["net"]] += list(range(on_grid(bar["x0"]), bar["x1"], 500))
-    for net, _, x in stack_ports:
-        if net in candidates:
-            candidates[net].append(x)
     crowding = {}
     for track in tracks:
         crowding[track["line"]] = crowding.get(track["line"], 0) + 1 / len(track["rows"])
@@ -1306,14 +1340,15 @@ def draw_ref(name):
     for track in tracks:
         if track["net"] in candidates and crowding[track["line"]] > home.get(track["net"], (0, []))[0]:
             home[track["net"]] = (crowding[track["line"]], track["xs"])
-    straps = {}
     for net in sorted(strapped, key=lambda net: (-home.get(net, (0, []))[0], len(set(candidates[net])), net)):
+        if net in straps:
+            continue
         points = sorted(set(home.get(net, (0, []))[1])) or sorted(set(candidates[net])) or [centre]
         middle = sum(points) / len(points)
         nearby = [on_grid(middle) + step * sign for step in range(0, inner, 100) for sign in (1, -1)]
         nearby = [x for x in nearby if TIE + NMOS_MARGIN < x < TIE + inner - NMOS_MARGIN]
         for x in sorted(points, key=lambda point: abs(point - middle)) + sorted(set(candidates[net])) + nearby:
-            if all(abs(x - other) >= STRAP_SPACE for other in straps.values()):
+            if x <= limit.get(net, x) and all(abs(x - other) >= STRAP_SPACE for other in straps.values()):
                 straps[net] = x
                 break
         else:
@@ -1332,7 +1367,7 @@ def draw_ref(name):
         taken = {}
         for track in sorted(line_tracks, key=lambda track: track["x0"]):
             for row in track["rows"]:
-                if all(track["x0"] - TRACK_END - TRACK > x1 or track["x1"] + TRACK_END + TRACK < x0
+                if all(track["x0"] - TRACK - 2 * TRACK_END > x1 or track["x1"] + TRACK + 2 * TRACK_END < x0
                        for x0, x1 in taken.get(row, [])):
                     taken.setdefault(row, []).append((track["x0"], track["x1"]))
                     track["y"] = row
@@ -1371,35 +1406,40 @@ def draw_ref(name):
         drawing.via2(x, bar["y"])
         strap_points[net].append(bar["y"])
 
-    # RESISTOR PORTS
-    # The stack's band tracks reach out to the straps.
-    stack_tracks = {}
-    for net, y, x in stack_ports:
-        stack_tracks.setdefault((net, y), []).append(x)
-    for (net, y), xs in stack_tracks.items():
-        if net in straps:
-            xs = xs + [straps[net]]
-            drawing.via2(straps[net], y)
-            strap_points[net].append(y)
-        drawing.box(METAL2, min(xs) - TRACK_END, y - TRACK // 2, max(xs) + TRACK_END, y + TRACK // 2)
+    # RESISTOR ENDS
+    # The ports leave the left heads on Metal1, and the dummies join the ring's right side.
+    for net, port_y in group["ports"]:
+        x, y = straps[net], group_y + port_y
+        drawing.box(METAL1, x - PAD, y - 150, group_x + group["left"] + 150, y + 150)
+        pad_via1(drawing, x, y, metal1=False)
+        drawing.via2(x, y)
+        strap_points[net].append(y)
+    for dummy_y in group["dummies"]:
+        y = group_y + dummy_y
+        drawing.box(METAL1, group_x + group["right"] - 150, y - 150, ring_right - TIE + TIE_METAL[1], y + 150)
 
     # TIES AND WELL
-    for tie_y in ties[1:]:
-        strip_tie(drawing, TIE, ring_right - TIE, tie_y)
-    for tie_y in ties:
+    # The tie strip at the well edge stops at the notch, and its Metal1 joins the ring's left side.
+    for tie_y, _, tie_right in ties[1:]:
+        tie(drawing, "nmos", TIE + TRACK, tie_right, tie_y, metal=(TIE_METAL[0], tie_right))
+        drawing.box(PSD, TIE, tie_y - 30, tie_right + 30, tie_y + TIE + 30)
+    for tie_y, tie_left, tie_right in ties:
         x = straps["vss"]
-        pad_via1(drawing, x, tie_y + TIE // 2, metal1=False)
-        drawing.via2(x, tie_y + TIE // 2)
-        strap_points["vss"].append(tie_y + TIE // 2)
-    if ntaps:
-        well_left, well_right = TIE + WELL_EDGE, ring_right - TIE - WELL_EDGE
-        drawing.box(NWELL, well_left, ntaps[0] - 300, well_right, ntaps[-1] + TIE + 300)
-        for tie_y in ntaps:
-            tie(drawing, "pmos", well_left + 300, well_right - 300, tie_y)
-            x = straps["vdd"]
+        if tie_left + PAD <= x <= tie_right - PAD:
             pad_via1(drawing, x, tie_y + TIE // 2, metal1=False)
             drawing.via2(x, tie_y + TIE // 2)
-            strap_points["vdd"].append(tie_y + TIE // 2)
+            strap_points["vss"].append(tie_y + TIE // 2)
+    split = lines[beside + 1]["base"] - WELL_MARGIN_REF
+    drawing.box(NWELL, well_left, ntaps[0][0] - 300, notch, split)
+    drawing.box(NWELL, well_left, split, well_right, ntaps[-1][0] + TIE + 300)
+    for tie_y, tie_left, tie_right in ntaps:
+        tie(drawing, "pmos", tie_left, tie_right, tie_y)
+        x = straps["vdd"]
+        if not tie_left + PAD <= x <= tie_right - PAD:
+            raise LayoutError(f"{name}: the vdd strap misses the well tie at {tie_y / 1000:g} um")
+        pad_via1(drawing, x, tie_y + TIE // 2, metal1=False)
+        drawing.via2(x, tie_y + TIE // 2)
+        strap_points["vdd"].append(tie_y + TIE // 2)
     ring(drawing, 0, 0, ring_right, ring_top)
 
     # STRAPS AND PINS
