@@ -72,7 +72,7 @@ PLANS = {
 MATCHED = {
     "puktrim_ota": [("XM1", "XM2"), ("XM9", "XM10")],
     "puktrim_cmfb_amp": [("XME1", "XME2"), ("XMQ3", "XMQ4")],
-    "puktrim_trim_dac": [("c3", "cb2+cb1+cb0"), ("c3", "vbdac"), ("c6", "c0")],
+    "puktrim_trim_dac": [("c7", "cb1+cb0"), ("c7", "vbdac"), ("c14", "c0")],
     "puktrim_trim_ref": [("XMR1", "XMR2"), ("XML1", "XML2")],
 }
 
@@ -646,48 +646,63 @@ def wire_stack(drawing, unit, x, base, sd_track, gate_track):
 
 
 # TRIM DAC
-# The unit lines stack the long units across their width. Every line holds a
-# left and a right unit whose drains face a bundle of Metal2 tracks in the
-# middle; the sources sit at the outer edges under the vss Metal1. The lines
-# fall into three blocks between substrate tie strips, so no channel is more
-# than 20 um from a tie (LU.b). The blocks mirror about the array's middle.
-DAC_BLOCKS = ((19, False, True), (18, True, True), (19, True, False))   # lines, vbdac band below, above
+# The long units lie in two columns, stacked across their width, with their
+# drains facing each other in the middle and their sources under the vss
+# Metal1 at the outer edges. A column's gate poly merges into one vbdac sheet,
+# contacted in a band at each end of the stack, and a dummy line closes each
+# end. A column's drain tracks run on Metal2 over its own units' inner ends,
+# and Metal3 levels over the array join each net's tracks to the Metal4 drops
+# from the switch rows above. The ring alone keeps every channel within 20 um
+# of a tie (LU.b), as long as the cell stays under about 40 um tall.
 LINE_GAP = 210              # Act.b, the gate poly merges across it
-DUMMY_GAP = 540             # unit line to dummy line, Gat.b between their poly
+MIDDLE_GAP = 210            # drain active to drain active across the middle
 BAND_GAP = 820              # unit line to dummy line across the vbdac contact band
 TIE_TO_DUMMY = 460          # tie active to dummy active, over the dummy's poly contacts
 EDGE_GAP = 300              # ring active to unit active
-WIRE = 220                  # Metal2 tracks and Metal3 lines
+WIRE = 220                  # Metal2 tracks, Metal3 levels and Metal4 drops
 WIRE_PITCH = 440
-BUNDLE_EDGE = 480           # drain column to the nearest track, M1.b between stubs and columns
+BUNDLE_EDGE = 480           # drain column to the nearest track
 POLY_CONTACT_STEP = 2000
 PAD = 190                   # half a via pad that meets the minimum metal area
+VIA_ROW_GAP = 450           # dummy line's Metal1 to the first via row
+ROW_GAP = 900               # gate bars of a switch row to the via row of the next
 
 # Slots about the array's middle, from the middle outwards, as (left, right)
-# drain nets of the lower block; the upper block holds the point mirror. The
-# segment c3 and the binary cells share the middle, so the 31 to 32 step
-# compares units that sit together, and b0's mirror is the half cell's unit.
-DAC_CENTRE = [("cb0", "c3"), ("c3", "cb2"), ("cb2", "c3"), ("c3", "cb1")]
+# drain nets of the lower half; the upper half holds the point mirror. Segment
+# c7 and the binary cells share the middle, so the 31 to 32 step compares
+# units that sit together, and b0's mirror is the half cell's unit.
+DAC_CENTRE = [("cb0", "c7"), ("c7", "cb1")]
 DAC_MIRROR = {"cb0": "hm", "hm": "cb0"}
-DAC_SPREAD = ["vbdac", "c6", "c5", "c4", "c2", "c1", "c0"]
-DAC_TRACKS = ["vbdac", "hm", "c6", "c5", "c4", "c3", "c2", "c1", "c0", "cb2", "cb1", "cb0"]
+DAC_SPREAD = ["vbdac", "c0", "c1", "c2", "c3", "c4", "c5", "c6", "c8", "c9", "c10", "c11", "c12", "c13", "c14"]
+DAC_TRACKS = ["cb0", "hm", "cb1", "c7", "c6", "c8", "c5", "c9", "c4", "c10", "c3", "c11", "c2", "c12", "c1", "c13",
+              "c0", "c14", "vbdac"]      # from the drain outwards
 
-# Switch rows, each one strip of equal fingers, listed by cell node
-DAC_STRIPS = [["c6", "c5", "c4"], ["c3", "c2", "c1", "c0", "cb2", "cb1", "cb0", "ch"]]
+# Switch rows, each one strip of equal fingers, listed by cell node. The
+# series device sits at the right end of the first row.
+DAC_STRIPS = [["c14", "c13", "c12", "c11", "c10", "cb1", "cb0", "ch"],
+              ["c0", "c1", "c2", "c3", "c4", "c5", "c6", "c7", "c8", "c9"]]
 
 
 def dac_lines(units):
     counts = {}
     for device in units:
         counts[device["d"]] = counts.get(device["d"], 0) + 1
-    lower = []
-    half = {net: count // 2 for net, count in counts.items() if net in DAC_SPREAD}
-    sequence = spread(DAC_SPREAD, half)
+
+    # The diode's units spread evenly over the outer slots. The segments pass
+    # forwards and then backwards, so each segment's two units in the lower
+    # half sit about its middle.
+    bias, segments = DAC_SPREAD[0], DAC_SPREAD[1:]
+    keyed = [((index + 0.5) / (counts[bias] // 2), bias) for index in range(counts[bias] // 2)]
+    for order, net in enumerate(segments):
+        if counts.get(net) != 4:
+            raise LayoutError(f"segment {net} has {counts.get(net, 0)} units, the plan spreads 4")
+        place = (order + 0.5) / (2 * len(segments))
+        keyed += [(place, net), (1 - place, net)]
+    sequence = [net for _, net in sorted(keyed)]
     outer = len(units) // 4 - len(DAC_CENTRE)
     if len(sequence) != 2 * outer:
-        raise LayoutError(f"the spread units fill {len(sequence)} slots of the lower block's {2 * outer}")
-    for index in range(outer):
-        lower.append((sequence[2 * index], sequence[2 * index + 1]))
+        raise LayoutError(f"the spread units fill {len(sequence)} slots of the lower half's {2 * outer}")
+    lower = [(sequence[2 * index], sequence[2 * index + 1]) for index in range(outer)]
     lower += DAC_CENTRE[::-1]
     upper = [(DAC_MIRROR.get(right, right), DAC_MIRROR.get(left, left)) for left, right in lower[::-1]]
     lines = lower + upper
@@ -775,63 +790,56 @@ def draw_dac(name):
     width = active.width()
     gate = gates[0]
 
-    # COLUMNS, LEFT TO RIGHT
+    # COLUMNS AND TRACKS
+    # Index 0 is the left column, whose drains are its right-hand contacts.
     left_x = TIE + EDGE_GAP
-    left_drain = left_x + columns[1].center().x
-    tracks = {net: left_drain + BUNDLE_EDGE + WIRE_PITCH * index for index, net in enumerate(DAC_TRACKS)}
-    right_drain = tracks[DAC_TRACKS[-1]] + BUNDLE_EDGE
-    right_x = right_drain - columns[0].center().x
+    right_x = left_x + width + MIDDLE_GAP
     right_end = right_x + width
     ring_right = right_end + EDGE_GAP + TIE
-    track_points = {net: [] for net in DAC_TRACKS}
-    sheets = [(left_x + gate.left, left_x + gate.right), (right_x + gate.left, right_x + gate.right)]
+    origins = (left_x, right_x)
+    drains = (left_x + columns[1].center().x, right_x + columns[0].center().x)
+    tracks = ({}, {})
+    for side, sign in ((0, -1), (1, 1)):
+        nets = {line[side] for line in lines}
+        unknown = sorted(nets - set(DAC_TRACKS))
+        if unknown:
+            raise LayoutError(f"{name}: no track for {', '.join(unknown)}")
+        nets = [net for net in DAC_TRACKS if net in nets]
+        for index, net in enumerate(nets):
+            tracks[side][net] = drains[side] + sign * (BUNDLE_EDGE + WIRE_PITCH * index)
+    track_points = {}
+    sheets = [(x + gate.left, x + gate.right) for x in origins]
 
     # ROWS, BOTTOM TO TOP
-    if sum(block[0] for block in DAC_BLOCKS) != len(lines):
-        raise LayoutError(f"{name}: the blocks hold {sum(block[0] for block in DAC_BLOCKS)} lines, the plan {len(lines)}")
-    y = TIE + TIE_TO_DUMMY
-    dummies, bands, line_y, ties = [], [], [], []
-    for count, band_below, band_above in DAC_BLOCKS:
-        dummies.append((y, -1))
-        y += unit_w + (BAND_GAP if band_below else DUMMY_GAP)
-        if band_below:
-            bands.append((y, -1))
-        for _ in range(count):
-            line_y.append(y)
-            y += unit_w + LINE_GAP
-        y -= LINE_GAP
-        if band_above:
-            bands.append((y, 1))
-        y += BAND_GAP if band_above else DUMMY_GAP
-        dummies.append((y, 1))
-        y += unit_w + TIE_TO_DUMMY
-        ties.append(y)
-        y += TIE + TIE_TO_DUMMY
-    array_top = ties[-1] + TIE
+    bottom_dummy = TIE + TIE_TO_DUMMY
+    line_y = [bottom_dummy + unit_w + BAND_GAP + (unit_w + LINE_GAP) * index for index in range(len(lines))]
+    top_dummy = line_y[-1] + unit_w + BAND_GAP
+    bands = [(line_y[0], -1), (line_y[-1] + unit_w, 1)]
+    array_top = top_dummy + unit_w + 370
 
     # UNIT LINES
     centres = {}
-    for (left_net, right_net), base in zip(lines, line_y):
-        drawing.place(cell, left_x - active.left, base - active.bottom)
-        drawing.place(cell, right_x - active.left, base - active.bottom)
-        for net, x, drain, stub_y, reach in ((left_net, left_x, left_drain, base + unit_w - 140, 1),
-                                             (right_net, right_x, right_drain, base + 140, -1)):
-            track = tracks[net]
-            drawing.box(METAL1, drain - reach * 80, stub_y - 140, track + reach * PAD, stub_y + 140)
+    for line, base in zip(lines, line_y):
+        stub_y = base + unit_w // 2
+        for side, sign in ((0, -1), (1, 1)):
+            net = line[side]
+            drawing.place(cell, origins[side] - active.left, base - active.bottom)
+            track = tracks[side][net]
+            drawing.box(METAL1, drains[side] - sign * 80, stub_y - 140, track + sign * PAD, stub_y + 140)
             drawing.via1(track, stub_y)
-            track_points[net].append(stub_y)
-            centres.setdefault(net, []).append((x + width // 2, base + unit_w // 2))
+            track_points.setdefault((side, net), []).append(stub_y)
+            centres.setdefault(net, []).append((origins[side] + width // 2, base + unit_w // 2))
 
     # DUMMY LINES
     # Dummies are shorted whole (gate, drain and source on vss), so LVS drops
     # them; their poly stays apart from the vbdac sheet by Gat.b.
-    for base, side in dummies:
-        drawing.place(cell, left_x - active.left, base - active.bottom)
-        drawing.place(cell, right_x - active.left, base - active.bottom)
+    for base, side in ((bottom_dummy, -1), (top_dummy, 1)):
+        for x in origins:
+            drawing.place(cell, x - active.left, base - active.bottom)
         if side < 0:
             poly, contact, metal = (base - 370, base), base - 300, (base - TIE_TO_DUMMY - TIE_METAL[0] - 100, base + unit_w)
         else:
-            poly, contact, metal = (base + unit_w, base + unit_w + 370), base + unit_w + 140, (base, base + unit_w + TIE_TO_DUMMY + TIE_METAL[0] + 100)
+            poly, contact, metal = (base + unit_w, base + unit_w + 370), base + unit_w + 140, (base, array_top)
         for x0, x1 in sheets:
             drawing.box(GATPOLY, x0, poly[0], x1, poly[1])
             gate_contacts(drawing, x0, x1, contact)
@@ -847,21 +855,19 @@ def draw_dac(name):
             drawing.box(GATPOLY, x0, poly[0], x1, poly[1])
             gate_contacts(drawing, x0, x1, metal + 25)
         drawing.box(METAL1, sheets[0][0] + 100, metal, sheets[1][1] - 100, metal + 210)
-        drawing.via1(tracks[bias], metal + 105)
-        track_points[bias].append(metal + 105)
+        for side_tracks in tracks:
+            drawing.via1(side_tracks[bias], metal + 105)
+        for index in range(2):
+            track_points[(index, bias)].append(metal + 105)
 
-    # TIES AND VSS
-    for tie_y in ties:
-        strip_tie(drawing, TIE, ring_right - TIE, tie_y)
+    # VSS AT THE OUTER EDGES
     drawing.box(METAL1, TIE_METAL[0], TIE_METAL[0], left_x + columns[0].right, array_top)
     drawing.box(METAL1, right_x + columns[1].left, TIE_METAL[0], ring_right - TIE_METAL[0], array_top)
 
     # SWITCHES AND THE SERIES DEVICE
-    # Above the array a channel of Metal3 lines carries each cell node from its
-    # track to its switch columns, and the folded nodes run above the channel.
-    # The first switch row sits right of the bundle, beside the series device,
-    # and drops to the channel on Metal2. The second spans the array above it
-    # and drops on Metal4, over the first row's wiring.
+    # Every column of the switch rows and of the series device drops on Metal4
+    # to its net's Metal3 level over the array. The second row's columns sit
+    # half a pitch off the first row's, so its drops pass between them.
     by_node = {}
     for device in switches:
         by_node.setdefault(device["s"], {})[device["d"]] = device
@@ -874,19 +880,17 @@ def draw_dac(name):
         raise LayoutError(f"{name}: the switch strips hold {sorted(strip_nodes)}, the netlist {sorted(by_node)}")
     lines3 = {}
 
-    def drop(net, x, level, via_y, high=False):
-        """From a via1 at via_y down to a Metal3 line at level, on Metal2 or on Metal4."""
-        if high:
-            for metal in (METAL2, METAL3):
-                drawing.box(metal, x - PAD, via_y - PAD, x + PAD, via_y + PAD)
-            drawing.via2(x, via_y)
-            drawing.via3(x, via_y)
-            drawing.via3(x, level)
-            drawing.box(METAL4, x - WIRE // 2, level - PAD, x + WIRE // 2, via_y + PAD)
-        else:
-            drawing.box(METAL2, x - WIRE // 2, level - PAD, x + WIRE // 2, via_y + PAD)
-            drawing.via2(x, level)
-        lines3.setdefault((net, level), []).append(x)
+    def drop(net, x, via_y):
+        """From a via1 at via_y down to the net's Metal3 level, on Metal4."""
+        level = levels[net]
+        for metal in (METAL2, METAL3):
+            drawing.box(metal, x - PAD, via_y - PAD, x + PAD, via_y + PAD)
+        drawing.via1(x, via_y)
+        drawing.via2(x, via_y)
+        drawing.via3(x, via_y)
+        drawing.via3(x, level)
+        drawing.box(METAL4, x - WIRE // 2, level - PAD, x + WIRE // 2, via_y + PAD)
+        lines3.setdefault(net, []).append(x)
 
     def strip_plan(nodes, left):
         finger = min(nm(by_node[node][fold]["w"]) for node in nodes for fold in folds)
@@ -909,7 +913,7 @@ def draw_dac(name):
         return {"cell": cell, "active": active, "gates": gates, "origin_x": origin_x, "finger_gates": finger_gates,
                 "columns": [(net, origin_x + column.center().x) for net, column in zip(columns_nets, columns)]}
 
-    def switch_strip(plan, bottom, high):
+    def switch_strip(plan, bottom):
         origin_x, active = plan["origin_x"], plan["active"]
         drawing.place(plan["cell"], origin_x, bottom - active.bottom)
         active_top = bottom + active.height()
@@ -917,8 +921,7 @@ def draw_dac(name):
         via_y = bottom - 300
         for net, x in plan["columns"]:
             drawing.box(METAL1, x - 105, via_y - 145, x + 105, bottom + 100)
-            drawing.via1(x, via_y)
-            drop(net, x, levels[net], via_y, high)
+            drop(net, x, via_y)
 
         # gate contacts
         # The gates toward foldp join on a Metal1 bar, those toward foldn on a
@@ -939,73 +942,75 @@ def draw_dac(name):
                 drawing.box(METAL2, x - WIRE // 2, contact_y + 105 - 145, x + WIRE // 2, metal2_level)
             joins.setdefault((net, drain), []).append(x)
         for (net, drain), xs in joins.items():
-            low, high_x = min(xs), max(xs)
+            low, high = min(xs), max(xs)
             if drain == plus:
-                drawing.box(METAL1, low - 150, metal1_level - 150, high_x + 150, metal1_level + 150)
+                drawing.box(METAL1, low - 150, metal1_level - 150, high + 150, metal1_level + 150)
                 pad_via1(drawing, xs[0], metal1_level, metal1=False)
                 pin(drawing, METAL2_PIN, net, xs[0] - PAD, metal1_level - PAD, xs[0] + PAD, metal1_level + PAD)
             else:
-                drawing.box(METAL2, low - PAD, metal2_level - WIRE // 2, high_x + PAD, metal2_level + WIRE // 2)
-                pin(drawing, METAL2_PIN, net, low - PAD, metal2_level - WIRE // 2, high_x + PAD, metal2_level + WIRE // 2)
+                drawing.box(METAL2, low - PAD, metal2_level - WIRE // 2, high + PAD, metal2_level + WIRE // 2)
+                pin(drawing, METAL2_PIN, net, low - PAD, metal2_level - WIRE // 2, high + PAD, metal2_level + WIRE // 2)
         return metal2_level + WIRE // 2
 
-    plans = [strip_plan(DAC_STRIPS[0], right_x), strip_plan(DAC_STRIPS[1], left_x)]
-    for plan in plans:
-        end = plan["origin_x"] + plan["active"].right
-        if end > right_end:
-            raise LayoutError(f"{name}: a switch row runs {(end - right_end) / 1000:g} um past the array")
+    plans = [strip_plan(DAC_STRIPS[0], left_x), strip_plan(DAC_STRIPS[1], left_x + WIRE_PITCH)]
     series_unit = {"kind": "nmos", "w": nm(series["w"]), "l": nm(series["l"]), "ng": 1, "name": series["name"]}
     series_cell, series_active, series_columns, series_gates = transistor(drawing, series_unit)
-    series_x = left_x + width - series_active.right
-    gate_x = series_x + series_gates[0].center().x
+    series_x = right_end - series_active.right
+    first_end = plans[0]["origin_x"] + plans[0]["active"].right
+    if first_end + UNIT_GAP > series_x + series_active.left:
+        raise LayoutError(f"{name}: the first switch row runs into the series device")
+    if plans[1]["origin_x"] + plans[1]["active"].right > right_end:
+        raise LayoutError(f"{name}: the second switch row runs past the array")
 
-    # CHANNEL LEVELS
-    # Every net's Metal3 line takes the lowest level that is free over its span.
-    spans = {net: [x] for net, x in tracks.items()}
-    for plan in plans:
-        for net, x in plan["columns"]:
-            spans.setdefault(net, []).append(x)
-    for net, column in zip((series["d"], series["s"]), series_columns):
-        spans.setdefault(net, []).append(series_x + column.center().x)
-    spans[bias].append(gate_x + 400)
-    taken, levels = [], {}
-    for net in sorted(spans, key=lambda net: min(spans[net])):
-        low, high = min(spans[net]), max(spans[net])
-        index = 0
-        while any(other == index and low - 2 * PAD - 250 < end and start < high + 2 * PAD + 250
-                  for other, start, end in taken):
-            index += 1
-        taken.append((index, low, high))
-        levels[net] = array_top + 500 + WIRE_PITCH * index
-    switch_bottom = max(levels.values()) + 800
+    # The series device's drops keep to the first row's column pitch.
+    pitch = plans[0]["columns"][1][1] - plans[0]["columns"][0][1]
+    grid = plans[0]["columns"][0][1]
 
-    first_top = switch_strip(plans[0], switch_bottom, False)
-    top = switch_strip(plans[1], first_top + 900, True)
+    def snap(x):
+        return grid + round((x - grid) / pitch) * pitch
 
-    via_y = switch_bottom - 300
-    drawing.place(series_cell, series_x, switch_bottom - series_active.bottom)
-    for net, column in zip((series["d"], series["s"]), series_columns):
+    # METAL3 LEVELS
+    # The folded nodes, which have the most drops, take the levels nearest the
+    # switch rows; the others follow in track order.
+    wanted = set(folds) | {net for strip in DAC_STRIPS for net in strip} | {bias, series["s"], series["d"]}
+    order = folds + [net for net in DAC_TRACKS if net in wanted]
+    order += sorted(wanted - set(order))
+    levels = {net: line_y[-1] + unit_w // 2 - WIRE_PITCH * index for index, net in enumerate(order)}
+    if min(levels.values()) < line_y[0]:
+        raise LayoutError(f"{name}: {len(order)} Metal3 levels do not fit over the array")
+
+    # SWITCH ROWS
+    first_bottom = array_top + VIA_ROW_GAP + 300
+    first_top = switch_strip(plans[0], first_bottom)
+    top = switch_strip(plans[1], first_top + ROW_GAP)
+
+    # series device, source and drain left to right, the gate contact below
+    via_y = first_bottom - 300
+    drawing.place(series_cell, series_x, first_bottom - series_active.bottom)
+    for net, column in zip((series["s"], series["d"]), series_columns):
         x = series_x + column.center().x
-        drawing.box(METAL1, x - 105, via_y - 145, x + 105, switch_bottom + 100)
-        drawing.via1(x, via_y)
-        drop(net, x, levels[net], via_y)
-    drawing.box(GATPOLY, gate_x - 150, switch_bottom - 480, gate_x + 150, switch_bottom)
-    drawing.box(CONT, gate_x - 80, switch_bottom - 410, gate_x + 80, switch_bottom - 250)
-    drawing.box(METAL1, gate_x - 130, switch_bottom - 460, gate_x + 600, switch_bottom - 200)
-    drawing.via1(gate_x + 400, switch_bottom - 330)
-    drawing.box(METAL2, gate_x + 400 - WIRE // 2, levels[bias] - PAD, gate_x + 400 + WIRE // 2, switch_bottom - 330 + PAD)
-    drawing.via2(gate_x + 400, levels[bias])
-    lines3.setdefault((bias, levels[bias]), []).append(gate_x + 400)
+        drop_x = snap(x)
+        drawing.box(METAL1, x - 80, via_y, x + 80, first_bottom + 100)
+        drawing.box(METAL1, min(x, drop_x) - 105, via_y - 145, max(x, drop_x) + 105, via_y + 145)
+        drop(net, drop_x, via_y)
+    drop_x = snap(series_x + series_active.center().x)
+    gate_x = drop_x - 400
+    drawing.box(GATPOLY, gate_x - 150, first_bottom - 480, gate_x + 150, first_bottom)
+    drawing.box(CONT, gate_x - 80, first_bottom - 410, gate_x + 80, first_bottom - 250)
+    drawing.box(METAL1, gate_x - 130, first_bottom - 460, drop_x + 105, first_bottom - 150)
+    drop(bias, drop_x, via_y)
 
-    # TRACKS UP TO THE CHANNEL
-    for net, x in tracks.items():
+    # TRACKS UP TO THEIR LEVELS
+    for (side, net), points in track_points.items():
+        x = tracks[side][net]
         level = levels[net]
         drawing.via2(x, level)
-        lines3.setdefault((net, level), []).append(x)
-        points = track_points[net] + [level]
+        lines3.setdefault(net, []).append(x)
+        points = points + [level]
         drawing.box(METAL2, x - WIRE // 2, min(points) - PAD, x + WIRE // 2, max(points) + PAD)
 
-    for (net, level), xs in lines3.items():
+    for net, xs in lines3.items():
+        level = levels[net]
         x0, x1 = min(xs) - PAD, max(xs) + PAD
         drawing.box(METAL3, x0, level - WIRE // 2, x1, level + WIRE // 2)
         if net in ports:
