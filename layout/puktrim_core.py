@@ -833,10 +833,10 @@ def draw_dac(name):
     # DUMMY LINES
     # Dummies are shorted whole (gate, drain and source on vss), so LVS drops
     # them; their poly stays apart from the vbdac sheet by Gat.b.
-    for base, side in ((bottom_dummy, -1), (top_dummy, 1)):
+    for base, direction in ((bottom_dummy, -1), (top_dummy, 1)):
         for x in origins:
             drawing.place(cell, x - active.left, base - active.bottom)
-        if side < 0:
+        if direction < 0:
             poly, contact, metal = (base - 370, base), base - 300, (base - TIE_TO_DUMMY - TIE_METAL[0] - 100, base + unit_w)
         else:
             poly, contact, metal = (base + unit_w, base + unit_w + 370), base + unit_w + 140, (base, array_top)
@@ -846,8 +846,8 @@ def draw_dac(name):
         drawing.box(METAL1, left_x + columns[0].left, metal[0], right_x + columns[1].right, metal[1])
 
     # VBDAC BANDS
-    for base, side in bands:
-        if side > 0:
+    for base, direction in bands:
+        if direction > 0:
             poly, metal = (base, base + 455), base + 200
         else:
             poly, metal = (base - 455, base), base - 410
@@ -855,10 +855,9 @@ def draw_dac(name):
             drawing.box(GATPOLY, x0, poly[0], x1, poly[1])
             gate_contacts(drawing, x0, x1, metal + 25)
         drawing.box(METAL1, sheets[0][0] + 100, metal, sheets[1][1] - 100, metal + 210)
-        for side_tracks in tracks:
-            drawing.via1(side_tracks[bias], metal + 105)
-        for index in range(2):
-            track_points[(index, bias)].append(metal + 105)
+        for side in (0, 1):
+            drawing.via1(tracks[side][bias], metal + 105)
+            track_points.setdefault((side, bias), []).append(metal + 105)
 
     # VSS AT THE OUTER EDGES
     drawing.box(METAL1, TIE_METAL[0], TIE_METAL[0], left_x + columns[0].right, array_top)
