@@ -9,7 +9,7 @@ on IHP SG13G2 with sg13_lv devices and runs from 1.08 to 1.32 V over -20 to
 
 The input pair is NMOS in weak inversion. A 6-bit current DAC steers current
 between the folded nodes, with a half-LSB cell that centres the residual. Its
-three upper bits drive seven thermometer segments and its three lower bits
+four upper bits drive fifteen thermometer segments and its two lower bits
 binary cells, all of one unit device. The unit current comes from a replica
 of the input pair unbalanced by a fixed voltage, so the input-referred step
 follows the input pair's transconductance and holds over temperature. A successive-approximation controller uses the OTA as an
@@ -74,7 +74,7 @@ Pin                  Direction  Description
 ===================  =========  ==========================================================
 ``vdd``, ``vss``     supply     1.08 to 1.32 V
 ``ibias``            input      1 uA drawn from ``vdd`` into the bias diode
-``vcm``              input      common-mode reference, vdd/2, through 10 kohm or less; carries the trim reference's mismatch current, 17, -2 and 32 nA at tt, ss_cold and ff_hot (nominal, reference extracted, an operating-point deck outside the project benches)
+``vcm``              input      common-mode reference, vdd/2, through 10 kohm or less; carries the trim reference's mismatch current, 17, -2 and 32 nA at tt, ss_cold and ff_hot (nominal, reference extracted, an operating point of the ``dac`` bench's circuit with an ammeter added, run by hand)
 ``inp``, ``inn``     input      OTA inputs, the charge amplifier's virtual ground
 ``outp``, ``outn``   output     OTA outputs, 2 pF each, 0.8 Vpp differential
 ``phi1``, ``phi2``   input      non-overlapping phases of the output common-mode sense
@@ -174,31 +174,34 @@ Trim DAC and reference
 The DAC is offset binary: each code step moves one unit current Iu from
 ``foldn`` to ``foldp``, so the input-referred step is s = 2 Iu / gm1 and code
 31 with ``half`` low sits half a step below the middle. Every current comes
-from one unit device, a W=1.2 L=48 NMOS at about 10 nA with its gate on
-``vbdac``:
+from one unit device, a W=0.4 L=40 NMOS at about 10 nA with its gate on
+``vbdac`` (0.13 V at ff_hot to 0.30 V at ss_cold):
 
 ==========================  ========  ======================================================
 Cell                        Units     Control
 ==========================  ========  ======================================================
-Segments c6 to c0           7 x 8     segment k on while ``trim[5:3]`` exceeds k (kit gates)
-Binary cells                4, 2, 1   ``trim[2]``, ``trim[1]``, ``trim[0]``
-Half cell                   1         a unit under a W=1.2 L=35 device, ``half``
-Bias diode on ``vbdac``     48        none, fed by the reference
+Segments c14 to c0          15 x 4    segment k on while ``trim[5:2]`` exceeds k (kit gates)
+Binary cells                2, 1      ``trim[1]``, ``trim[0]``
+Half cell                   1         a unit under a W=0.4 L=35 device, ``half``
+Bias diode on ``vbdac``     16        none, fed by the reference
 ==========================  ========  ======================================================
 
 A set line steers its cell to ``foldp`` through an NMOS switch of one W=1
 L=0.5 finger a unit. The thermometer segments make the 31 to 32 transition
-switch 15 units instead of 63, which sets the DAC's worst step error.
+switch 7 units instead of 63, which sets the DAC's worst step error.
 
 The reference ``puktrim_trim_ref`` holds a replica of the input pair (W=72
 L=4, 3 uA tail) with its gates at ``vcm`` plus and minus dV/2, where dV is a
-copy of ``ibias`` through two rppd halves with ``vcm`` at their middle. Half
-of the replica's current difference gm1 dV feeds the 48 diode units, so
-Iu = gm1 dV / 96 and s = dV / 48 apart from the replica's tanh compression.
+copy of ``ibias`` through two rppd halves with ``vcm`` at their middle
+(dV = 20.9 mV at tt). A sixth of the replica's current difference gm1 dV
+feeds the 16 diode units, so Iu = gm1 dV / 96 and s = dV / 48 apart from the
+replica's tanh compression and the units' drain voltage.
 n UT drops out of the step, which is why a stored code holds over
 temperature, and the rppd sheet spread is the main term of its spread over
-process. The reference draws 3.98 to 4.04 uA from ``vdd`` over the corners
-(nominal, extracted, the same operating-point deck as the ``vcm`` current).
+process. The reference draws 3.64 to 3.77 uA from ``vdd`` over the corners,
+and ``vcm`` carries 17, -2 and 32 nA at tt, ss_cold and ff_hot (nominal,
+extracted, an operating point of the ``dac`` bench's circuit with ammeters
+in the reference's ``vdd`` and ``vcm``).
 
 Usage rules
 -----------

@@ -1464,3 +1464,86 @@ The recalibration benches run every cell from its schematic
 0.5 mV against 0.44 mV drawn (see "Wide single fingers in the trim
 schematics"). The step's drift with temperature was not compared between
 the two, so the spans are a guide to the drawn part, not its figures.
+
+Trim bench operating point with the wide-resistor fault
+-------------------------------------------------------
+
+The CI run of commit 0a5b719 failed its faults check. With the delta-V
+resistors twice as wide, ``trim`` found no operating point at code 63 of
+ss_cold draw 6 (dynamic and true gmin stepping and source stepping all
+failed), so ``trim_step`` gave no value instead of failing. Without the
+deck's ``optran`` line ngspice fell back to a transient and settled with
+both outputs at the rails, because the feedback inductors of 1 GH carry no
+current within a transient. The same deck with 1 ohm feedback resistors and
+a supply ramp settled at -7.0 mV with the fault and -14.1 mV without, with
+the fold nodes at 0.927 V, so the operating point exists and Newton missed
+it from the default start.
+
+The trim bench now sets its fold nodes to vdd - 0.15 V with ``.nodeset``,
+next to the outputs and inputs it already set. The failing draw then gives
+0.213 mV of step with the fault, and the ten draws at each corner are
+unchanged without it.
+
+A trim of a product's size
+--------------------------
+
+The drawn trim of commit 0a5b719 took 18,165 um^2 against the 10,000 um^2
+set for the DAC and its reference. The DAC's 58 um^2 units came from the
+31 to 32 step, which switched one segment of eight units against the 4, 2
+and 1 unit cells, so sqrt(15) unit sigmas had to fit the quarter-LSB band.
+Segments of four make that step switch four units against 2 and 1, so its
+sigma is sqrt(7) unit sigmas and a unit may have about a third of the area.
+
+The ``dac`` bench with the 15-segment array (every cell from its
+schematic, the previous 48-unit diode, 30 draws of the bench's seed) gave
+these 3-sigma bands at ss_cold for units of about the same area:
+
+==========  ========  ===================  ==============
+Unit        Area      Band (LSB)           Iu, nominal
+==========  ========  ===================  ==============
+W=1.2 L=48  58 um^2   not run              13.70 nA
+W=1.2 L=10  12 um^2   0.684 to 1.288       15.40 nA
+W=0.6 L=20  12 um^2   0.752 to 1.222       13.93 nA
+W=0.8 L=20  16 um^2   0.771 to 1.206       14.21 nA
+W=0.5 L=30  15 um^2   0.807 to 1.170       13.43 nA
+W=0.4 L=40  16 um^2   0.833 to 1.144       13.06 nA
+==========  ========  ===================  ==============
+
+At one area, a narrower and longer unit sits higher in moderate inversion,
+where its current depends less on its threshold, so it matches better.
+W=0.4 L=40 gave 0.850 to 1.131 LSB at tt and 0.867 to 1.116 LSB at ff_hot
+as well. The half cell is one unit under a W=0.4 device, whose length was
+set at 35 um (34 um gave 0.502 to 0.505 LSB and 37 um 0.490 to 0.491 LSB
+over the corners).
+
+With a sixteenth of the gate on ``vbdac``, 16 diode units settle it faster
+than the 48 did, so the diode shrank to 16 units and the reference's
+difference mirror went from two to one to six to one. Iu = gm1 dV / 96
+stays as it was. ``calibrate_offset`` (schematic, tt) gave a scale error
+before the first decision of 0.008 to 0.023 %, against 0.5 % allowed.
+
+The reference changed in three ways besides the mirror:
+
+- Each resistor half became two series strips, so that the four strips
+  stand side by side in one group beside the PMOS cascodes.
+- The replica tail's cascode has the OTA cascode's W/L on a quarter of its
+  area (W=4 L=2, m=6).
+- The strips were first 31.2 um long. That length came from the new
+  units' current in the all-schematic run against the old units' on the
+  drawn reference (13.06 against 11.71 nA at ss_cold), but the drawn and
+  schematic references differ by about 17 % (see "Wide single fingers in
+  the trim schematics"). On one reference the new unit carries 5 % less
+  (13.06 against 13.70 nA). With the drawn reference and the schematic DAC
+  the step was then 0.395 to 0.421 mV at tt over ten draws, below the 0.42
+  to 0.46 mV wanted for its centre. At 33.6 um it is 0.420 to 0.455 mV, with
+  dV = 21.6 mV at tt.
+
+The decoder turns the four upper bits into fifteen lines with 15 kit gates
+and 15 inverters (two-bit groups, ``a21o`` for the middle rows), and the two
+lower bits drive the binary cells directly.
+
+The extracted DAC shows a wider 31 to 32 spread than the schematic run
+(sigma 0.0695 against 0.052 LSB at ss_cold). The extracted units are the
+same separate devices, and the draws of a changed netlist are new draws,
+so at 30 draws part of this is sampling. The band still holds with 0.04 LSB
+to spare.
