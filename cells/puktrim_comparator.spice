@@ -22,6 +22,12 @@ Clatchn latchn vss 2f    ; estimated wire load
 Cdrainp drainp vss 2f    ; estimated wire load
 Cdrainn drainn vss 2f    ; estimated wire load
 
+* TAIL AND FIRE WIRES
+* Without these the tail and the fire gate held only junction and gate charge, and a fire could
+* stop the transient with "timestep too small" as the tail device turned on.
+Ctail tail vss 2f        ; estimated wire load
+Cfire fire vss 3f        ; estimated wire load, five gates
+
 * DRAIN CAPACITORS
 * With one input at a rail the tail floats up to 1 V between fires, and the channel charge of the
 * input device that turns on at the fire lifted its 2 fF drain 0.5 V above vdd, which forward-biased

@@ -937,25 +937,25 @@ difference mirror's ratio and K the number of diode units:
 - The range on the weaker side is about 31.5 s, so s above 0.38 mV covers
   12 mV.
 
-Against the budgets set for the drawn trim (the clean-clone rehearsal of
-commit f4414de unless named, extracted):
+Against the budgets set for the drawn trim, with the segments of four of
+"A trim of a product's size" (``signoff run signoff/puktrim.toml`` and
+``signoff/puktrim_core.toml`` on the working tree of commit 8358f36,
+extracted, unless named):
 
 ==================================  ==============================  ==============================
 Budget                              Segmented array (built)         M-2M ladder (bare, not built)
 ==================================  ==============================  ==============================
-DAC and reference, drawn            18,165 um2, missed              not drawn
-``system``, extracted / schematic   1.44 in CPU time                 not run
-Reference supply current            3.98 to 4.04 uA (deck above)    same reference
-Supply power at tt                  18.9 uW                         not run
-Step at tt, ten draws               0.430 to 0.460 mV               set by the reference
-31 to 32 step, 3 sigma over 30      0.859 to 1.135 LSB (ss_cold)    1.7 LSB nominal at ff_hot
+DAC and reference, drawn            6,840 um2 (3,111 and 3,729)     not drawn
+``system``, extracted / schematic   1.44 in CPU time, segments of   not run
+                                    eight (not rerun)
+Reference supply current            3.64 to 3.77 uA (nominal)       same reference
+Supply power at tt                  18.5 uW                         not run
+Step at tt, ten draws               0.422 to 0.461 mV               set by the reference
+31 to 32 step, 3 sigma over 30      0.792 to 1.209 LSB (ss_cold)    1.7 LSB nominal at ff_hot
 ==================================  ==============================  ==============================
 
-The area is the one budget missed. The units alone are 6,450 um2 of gate,
-because the 3-sigma DNL band needs 58 um2 a unit, and 48 of the 112 units
-are the bias diode that settles ``vbdac`` before the first decision. A
-buffered compact replica would save most of the diode's 2,800 um2, at the
-cost of an amplifier whose offset moves the scale, and was not built.
+The segments of eight missed the area with 18,165 um2, because the 3-sigma
+DNL band needed 58 um2 a unit and 48 of the 112 units were the bias diode.
 
 Draw stopped by a NaN in the trim reference's resistor
 ------------------------------------------------------
@@ -1547,3 +1547,34 @@ The extracted DAC shows a wider 31 to 32 spread than the schematic run
 same separate devices, and the draws of a changed netlist are new draws,
 so at 30 draws part of this is sampling. The band still holds with 0.04 LSB
 to spare.
+
+Fires that stopped the transient with the smaller trim
+------------------------------------------------------
+
+With the fifteen-segment DAC and the smaller reference, ``signoff run
+signoff/puktrim.toml`` (working tree of commit 8358f36) lost two of the 15
+``system`` draws at ss_cold (samples 3 and 5, at 54.0 and 145.0 us) and the
+``model`` bench's ss_cold sample 2 (292.0 us), and the first ``make
+mismatch`` on those cells lost 6 of its 30 tt draws (four of them at
+36.0 us), all with "timestep too small". Every stop falls 2.6 to 3.5 ns
+after a clock edge, as ``fire`` crosses about 0.5 V on its way up, and ngspice
+names no node.
+
+The rppd strips of the reference printed their vmax warnings in the failing
+step, as in "Draw stopped by a NaN in the trim reference's resistor", but
+they are not the cause here. A copy of ss_cold sample 3 with the four
+strips replaced by ideal resistors of the values they had at 53.9 us (the
+kit resistors kept on ``vss`` so that the mismatch draws stay in order)
+stopped at the same instant without a warning. So did copies with 1 pF on
+``gp``, ``gn``, ``vcm`` and the strips' middle nodes, with ``rcm`` at
+10.001 kohm, or with the controller's output delay at 1 ns.
+
+The comparator's tail and its ``fire`` gate had no wire load in the
+schematic, only junction and gate charge. With 5 fF on either node the same
+copy followed the failing run to within 1 uV on ``outp`` and ``outn`` up to
+the stop and went past it. With 2 fF on the tail and 3 fF on ``fire``
+(estimated wire loads, as the latch and drain nodes already had) both
+ss_cold copies (samples 3 and 5) ran to the end, sample 5 with a residual
+of 0.177 mV at code 32. Plain capacitors draw no mismatch, so every other
+instance keeps its draw. ``make mismatch`` then reruns all 90 draws on the
+changed comparator (``doc/corners.rst``).
