@@ -489,14 +489,15 @@ Cell                   Area        Source
 =====================  ==========  ====================================
 ``puktrim_ota``        8602 um2    drawn layout, DRC clean, LVS matched
 ``puktrim_cmfb_amp``   5041 um2    drawn layout, DRC clean, LVS matched
-``puktrim_trim_dac``   11568 um2   drawn layout, DRC clean, LVS matched
-``puktrim_trim_ref``   6597 um2    drawn layout, DRC clean, LVS matched
+``puktrim_trim_dac``   3111 um2    drawn layout, DRC clean, LVS matched
+``puktrim_trim_ref``   3729 um2    drawn layout, DRC clean, LVS matched
 ``puktrim_cal``        3358 um2    flow, standard cells without fill
 =====================  ==========  ====================================
 
-The trim DAC and its reference take 18,165 um2 together, against the
-10,000 um2 set for them, and that miss is in ``signoff/pending``. The DAC's
-units alone are 6,450 um2 of gate (``doc/design_notes.rst``).
+The trim DAC and its reference take 6,840 um2 together, against the
+10,000 um2 set for them. The DAC's 80 units are 1,280 um2 of gate, in two
+columns of 40 lines with the diode's units spread through them, and the
+reference's resistor strips stand in one group beside its PMOS cascodes.
 
 .. image:: puktrim_ota_layout.png
 .. image:: puktrim_cmfb_amp_layout.png

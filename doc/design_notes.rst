@@ -1572,9 +1572,29 @@ stopped at the same instant without a warning. So did copies with 1 pF on
 The comparator's tail and its ``fire`` gate had no wire load in the
 schematic, only junction and gate charge. With 5 fF on either node the same
 copy followed the failing run to within 1 uV on ``outp`` and ``outn`` up to
-the stop and went past it. With 2 fF on the tail and 3 fF on ``fire``
+the stop and went past it, and with 2 fF on the tail and 3 fF on ``fire``
 (estimated wire loads, as the latch and drain nodes already had) both
 ss_cold copies (samples 3 and 5) ran to the end, sample 5 with a residual
-of 0.177 mV at code 32. Plain capacitors draw no mismatch, so every other
-instance keeps its draw. ``make mismatch`` then reruns all 90 draws on the
-changed comparator (``doc/corners.rst``).
+of 0.177 mV at code 32. Those loads stay in the comparator.
+
+They were not enough. ``make mismatch`` on them still lost 6 of its 30 tt
+draws, five at 36.0026 us, where no fire happens: ``cal``, ``rstout`` and
+``half`` rise together at the first cycle of the search, and the stop comes
+0.6 ns into their 2 ns ramps, with the kit's buffers that drive them about
+to switch. A copy of draw 70009 went past that instant when any one of the
+three edges was held back, or with 5 fF on each of the six buffered control
+nets, but 5 fF on every control net (the segment lines too) left two of
+five failing draws stopped. ``itl4=200``, ``maxord=2`` or a 20 ns step limit
+changed nothing, and only the trapezoidal method went past.
+
+A node whose own capacitance is tiny can see a net negative capacitance
+from the transcapacitances of a switching transistor in a charge-based
+model, and Newton then fails at any step size. The kit's standard cells,
+the comparator, the switches and the sense network are schematics without
+wiring, so their internal nodes are such nodes. Every bench now adds
+1 fF from each node to ground (``cshunt=1e-15`` in the ``[spice]`` options
+of both configurations), the least wire a drawn node has. With it the tt
+copy of draw 70009 (without the control-net loads), the tt copy of draw
+70007 (with them) and the ss_cold copy of sample 3 (without the comparator
+loads) all ran past their stops. ``make mismatch`` then reran all 90 draws
+(``doc/corners.rst``).

@@ -377,28 +377,32 @@ extracted, unless a row names another run.
        Expanded into separate devices, ``system`` at tt ran 5.7 times as
        long
      - serious
-     - A segmented array of 112 single W=1.2 L=48 units (48 of them the
-       bias diode) and a reference without a replica stack. The M-2M ladder
-       was dropped, because its gate current moved the 31 to 32 step to
-       1.7 LSB at ff_hot (design notes)
-     - Drawn and extracted, DRC clean and LVS matched: 11,568 um2 (DAC) and 6,597 um2 (reference), 18,165 um2 against 10,000, a miss listed in ``signoff/pending``. ``system`` at tt takes 1.44 times the CPU time of the schematic trim (``make runtime``). ``trim_range_dac`` and ``trim_range_reference``: 14.0 mV at worst (ff_hot)
+     - A segmented array of 80 single W=0.4 L=40 units (fifteen segments
+       of four, binary cells of 2 and 1, a half cell and a 16-unit bias
+       diode) and a reference without a replica stack. The M-2M ladder was
+       dropped, because its gate current moved the 31 to 32 step to 1.7 LSB
+       at ff_hot. Segments of eight with 58 um2 units took 18,165 um2
+       (design notes)
+     - Drawn and extracted, DRC clean and LVS matched: 3,111 um2 (DAC) and 3,729 um2 (reference), 6,840 um2 against 10,000 (``signoff run signoff/puktrim_core.toml``, working tree of 8358f36). ``trim_range_dac`` and ``trim_range_reference``: 13.4 mV at worst (ff_hot). ``system`` run time: see ``make runtime`` in ``doc/corners.rst``
    * - 27
      - The ladder's first sizing could not reach its own DNL
      - Bare ladder at tt: 1.155 LSB nominal and sigma 0.094 LSB over 20
        draws
      - serious
-     - No ladder. Three thermometer bits, so the 31 to 32 step switches 15
-       units, switches of one W=1 finger a unit, and 58 um2 units
-     - ``dac_step_31_32`` (own row, 0.75 to 1.25 LSB as mean +- 3 sigma of 30 draws, every corner, DAC extracted): 0.859 to 1.135 LSB at worst (ss_cold)
+     - No ladder. Four thermometer bits, so the 31 to 32 step switches 7
+       units, switches of one W=1 finger a unit, and 16 um2 units at
+       W/L = 0.01
+     - ``dac_step_31_32`` (own row, 0.75 to 1.25 LSB as mean +- 3 sigma of 30 draws, every corner, DAC extracted): 0.792 to 1.209 LSB at worst (ss_cold)
    * - 28
      - A narrower replica broke the power or the step window
      - A quarter-width replica: 4.5 % step sigma, a third of parts under
        12 mV of range at ff_hot
      - serious
-     - The full-width replica stays. A two-to-one difference mirror doubles
-       dV against the replica's offset (step sigma 4 % to 2.4 % over ten
-       draws), and the reference draws 4.0 to 4.1 uA
-     - ``trim_range`` and ``trim_step`` over ten draws at every corner: range 13.5 mV at worst (tt), step 0.430 to 0.467 mV
+     - The full-width replica stays. A six-to-one difference mirror into a
+       16-unit diode keeps dV near 21 mV against the replica's offset (a
+       one-to-one mirror gave 4 % step sigma over ten draws), and the
+       reference draws 3.64 to 3.77 uA
+     - ``trim_range`` and ``trim_step`` over ten draws at every corner: range 13.0 mV at worst (ff_hot), step 0.415 to 0.466 mV
    * - 29
      - A stored code did not hold over the whole range for large offsets
      - ff_hot, -11.7 mV calibrated at 85 C read -0.735 mV at -20 C
@@ -412,17 +416,18 @@ extracted, unless a row names another run.
      - Sized from the old text, the step is off by k squared
      - minor
      - The step is s = 2 r dV / K for a replica of the input pair, with
-       the mirror ratio r = 1/2 and K = 48 diode units
-     - ``trim``, step 0.430 to 0.467 mV over ten draws at every corner
+       the mirror ratio r = 1/6 and K = 16 diode units
+     - ``trim``, step 0.415 to 0.466 mV over ten draws at every corner
    * - 31
      - The ladder's gate could not sit at ``vdd``
      - Bare ladder: 2.5 nA (tt) and 35 nA (ff_hot) of gate current into
        every branch with the gate at ``vdd``
      - serious
-     - No ladder. The units' gate sits at 0.10 to 0.25 V, where their gate
-       current is about 1 % of Iu and equal in every unit, and 48 diode
-       units charge it with 0.46 uA
-     - ``dac_scale_first_decision``: 0.105 % at worst (ff_hot, +12 mV); ``dac_step_31_32`` at ff_hot: 0.892 to 1.101 LSB
+     - No ladder. The units' gate sits at 0.13 to 0.30 V, where the gate
+       current of the former 58 um2 units was about 1 % of Iu and equal in
+       every unit (the new units have 16 um2), and 16 diode units charge it
+       with 0.16 uA
+     - ``dac_scale_first_decision``: 0.067 % at worst (ff_hot, +12 mV); ``dac_step_31_32`` at ff_hot: 0.846 to 1.153 LSB
    * - 32
      - The resistor fault cost twelve of CI's 28 minutes
      - ``delta_v_resistor_narrow`` reran the model bench at every corner
@@ -430,7 +435,7 @@ extracted, unless a row names another run.
      - minor
      - Step and range on the short ``trim`` bench, and the fault aimed at
        it
-     - ``delta_v_resistor_wide`` (resistors at twice their width) halves the step on the ``trim`` bench (0.234 mV at ss_cold, a run outside CI) and is caught. The whole fault phase took 390 s in the clean-clone rehearsal
+     - ``delta_v_resistor_wide`` (resistors at twice their width) halves the step on the ``trim`` bench (0.230 to 0.250 mV over the 30 runs) and is caught. The whole fault phase took 443 s (``signoff run signoff/puktrim.toml``, working tree of 8358f36)
    * - 33
      - A flipped trim bit after ``done`` was kept
      - Icarus, 400 single flips: a ``trim`` flip kept in 18 of 18 cases
