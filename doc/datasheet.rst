@@ -297,7 +297,9 @@ over the controller's outputs in the digital domain and reads, before
   and the range,
 - then, at the code nearest balance by those offsets, the offset in unity
   feedback, the open-loop DC gain from an output step of 0 to +0.2 V (the
-  span of the charge step), the drift of the outputs at +0.2 V, the
+  span of the charge step, read 8 to 16 us after the step as the charge
+  step is), the leakage of the input nodes as the drift of
+  vod + vid / beta at +0.2 V, the
   comparator's threshold from a slow ramp of the outputs with a fire every
   microsecond, and the integration gain and the integration's own offset
   from two integrations of 16 cycles with the half cell off and on.

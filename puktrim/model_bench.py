@@ -34,9 +34,12 @@ CHOSEN_WINDOW = (113.5 * US, 113.95 * US)
 # The gain is read from 0 to +0.2 V at the output, the span of the charge step, and the first
 # window sits as soon after the reset opens as the charge step's own hold window does. Away from
 # mid-scale the DAC's code makes the gain unequal on the two sides of zero (about 1 dB at ff_hot
-# with -7.7 mV), so a reading over +-0.2 V missed the step's gain. The drift is read at +0.2 V over
-# two whole phase periods, so the ripple of the sense phases cancels.
-GAIN_WINDOWS = ((114.5 * US, 114.95 * US), (117 * US, 125 * US))
+# with -7.7 mV), so a reading over +-0.2 V missed the step's gain. Away from mid-scale vid also
+# settles with a tail of about 2 us after the step (6 uV from 2 to 8 us at ss_cold with -8.5 mV),
+# so the second window lies 8 to 16 us after the step, as the charge step's own window does.
+# The drift is read at +0.2 V over two whole phase periods, so the ripple of the sense phases
+# cancels.
+GAIN_WINDOWS = ((114.5 * US, 114.95 * US), (123 * US, 131 * US))
 DRIFT_WINDOWS = ((118.95 * US, 126.95 * US), (126.95 * US, 134.95 * US))
 RAMP_FIRST_FIRE = 137.5 * US
 RAMP_FIRES = 20
@@ -236,13 +239,19 @@ def choose(slots, choice):
     print(f"model code choice: {code}")
 
 
-def output_drift(time, vod, windows=DRIFT_WINDOWS):
-    """Slope of the output in V/s between two windows of equal length, from their means."""
+def output_drift(time, vod, vid, beta, windows=DRIFT_WINDOWS):
+    """Slope of vod + vid / beta in V/s between two windows of equal length, from their means.
+
+    In amplify vod + vid / beta changes only with the charge on the input nodes, so this is their
+    leakage as seen at the output. The OTA's own slow settling moves vod and vid together and
+    drops out, while it would dominate a slope of vod alone for some microseconds after a step.
+    """
     (first, second) = windows
     if not np.isclose(first[1] - first[0], second[1] - second[0]):
         raise Failure("the drift windows differ in length, so the phase ripple would not cancel")
-    later = measure.window_mean(time, vod, second)
-    earlier = measure.window_mean(time, vod, first)
+    charge = vod + vid / beta
+    later = measure.window_mean(time, charge, second)
+    earlier = measure.window_mean(time, charge, first)
     return (later - earlier) / (second[0] - first[0])
 
 
@@ -357,6 +366,8 @@ def readings_from_run(folder):
     at_choice = measure.window_mean(time, vod, CHOSEN_WINDOW)
     integration_gain = (integrated_high - integrated_low) / trim["half_step"]
 
+    open_loop = open_loop_readings(folder)
+    beta = model.feedback_factor(SimpleNamespace(**open_loop))
     readings = model.Readings(
         **trim,
         gain_db=measure.gain_db(time, vod, vid, *GAIN_WINDOWS),
@@ -364,12 +375,12 @@ def readings_from_run(folder):
         comparator_sense=sense,
         chosen_code=choice,
         offset_chosen=at_choice,
-        output_drift=output_drift(time, vod),
+        output_drift=output_drift(time, vod, vid, beta),
         integration_gain=integration_gain,
         integration_offset=integrated_low - integration_gain * at_choice,
         noise_frequency=frequency.tolist(),
         noise_density=density.tolist(),
-        **open_loop_readings(folder),
+        **open_loop,
     )
 
     transistors = {

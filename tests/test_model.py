@@ -302,23 +302,36 @@ def test_charge_error_of_a_long_step_is_positive():
     assert model_bench.charge_error_pct(time, vod, 0.2, (329e-6, 329.9e-6), (338e-6, 346e-6)) == pytest.approx(0.2)
 
 
-def drift_run(slope):
+BETA = 0.36
+
+
+def drift_run(slope, tail=0.0):
+    """Output at +0.2 V after a step at 115 us, leaking at slope and settling with a 2 us tail in vid."""
     time = np.arange(110e-6, 140e-6, 10e-9)
     ripple = 30e-6 * np.sign(np.sin(2 * np.pi * time / 8e-6)) + 10e-6 * np.sin(2 * np.pi * time / 1e-6)
-    return time, 0.2 + slope * (time - 110e-6) + ripple
+    vid = 250e-6 - tail * np.exp(-np.clip(time - 115e-6, 0, None) / 2e-6)
+    vod = 0.2 + slope * (time - 110e-6) + ripple - vid / BETA
+    return time, vod, vid
 
 
 @pytest.mark.parametrize("slope", [2.17, -1.52])
 def test_output_drift_cancels_the_phase_ripple(slope):
-    assert model_bench.output_drift(*drift_run(slope)) == pytest.approx(slope, abs=0.02)
+    assert model_bench.output_drift(*drift_run(slope), BETA) == pytest.approx(slope, abs=0.02)
+
+
+@pytest.mark.parametrize("slope", [0.0, 0.9])
+def test_output_drift_leaves_out_the_settling_of_vid(slope):
+    time, vod, vid = drift_run(slope, tail=50e-6)
+    assert model_bench.output_drift(time, vod, vid, BETA) == pytest.approx(slope, abs=0.02)
+    assert abs(model_bench.output_drift(time, vod, 0 * vid, BETA) - slope) > 0.1
 
 
 def test_output_drift_with_unequal_windows_or_outside_the_record_fails():
-    time, vod = drift_run(1.0)
+    time, vod, vid = drift_run(1.0)
     with pytest.raises(model_bench.Failure):
-        model_bench.output_drift(time, vod, ((119e-6, 127e-6), (127e-6, 131e-6)))
+        model_bench.output_drift(time, vod, vid, BETA, ((119e-6, 127e-6), (127e-6, 131e-6)))
     with pytest.raises(ValueError):
-        model_bench.output_drift(time, vod, ((139e-6, 147e-6), (147e-6, 155e-6)))
+        model_bench.output_drift(time, vod, vid, BETA, ((139e-6, 147e-6), (147e-6, 155e-6)))
 
 
 def test_charge_error_without_a_step_fails():
