@@ -268,9 +268,10 @@ Trim range, drawn reference                               at least 12 mV        
 ========================================================  =====================  =================  ====================  ==========================
 
 The offset rows are on the whole circuit with the controller in d_cosim. The
-comparator has no extracted cell in its bench, so its row is schematic. The
-model's charge error at -8.5 mV misses at tt (0.0082 %) and ss_cold
-(0.0071 %) and stands in ``signoff/pending``. The trim rows with draws take
+comparator has no extracted cell in its bench, so its row is schematic. In
+that run the model's charge error at -8.5 mV missed at tt (0.0082 %) and
+ss_cold (0.0071 %). The model's readings of commit 11e1ad3 meet it at every
+corner (see the model's section below). The trim rows with draws take
 the reference's own replica offset, which sets most of the step's spread
 (sigma about 2.2 %).
 
@@ -359,9 +360,8 @@ ff_hot, -8.5 mV    -8.389 mV   12, 12      0.0063, 0.0059 mV       0.0004 mV   0
 
 The charge error is judged on the nominal circuit, because a draw changes
 Cin/Cf and no block reading gives that ratio, so the draws' figures are in
-parentheses. The -8.5 mV runs at tt and ss_cold miss the 0.005 % row and
-stand in ``signoff/pending``. The rehearsal ran the model as of commit
-f4414de. The later choice of the reading code with the half cell on (merged
+parentheses. The -8.5 mV runs at tt and ss_cold missed the 0.005 % row. The
+rehearsal ran the model as of commit f4414de. The later choice of the reading code with the half cell on (merged
 in d3c9051) was rerun with ``signoff sim`` at tt and ff_hot. Every code came
 out the same, the -8.5 mV run at tt gave the same 0.0082 %, and the nominal
 charge error differences were 0.0007 % at tt and 0.0005 % at ff_hot. At
@@ -369,6 +369,16 @@ ss_cold (``--at vos=0,0.0085,-0.0085`` with two draws each) every code
 agreed, the residual differences stayed within 0.011 mV, and the nominal
 charge error differences were 0.0037 % at 0 mV, 0.0031 % at +8.5 mV and
 0.0066 % at -8.5 mV.
+
+Away from mid-scale ``vid`` keeps settling for several microseconds after
+an output step, so commit 11e1ad3 reads the gain 8 to 16 us after the
+bench's step, as the charge step is read, and the drift from
+vod + vid / beta, which the settling leaves alone (``doc/design_notes.rst``,
+"Slow settling in the model's gain and drift readings"). Nominal runs of
+``signoff sim signoff/puktrim.toml model --samples 0`` at 0, +8.5 and
+-8.5 mV then gave charge error differences of 0.0013, 0.0020 and 0.0010 %
+at tt, 0.0031, 0.0025 and 0.0030 % at ss_cold, and 0.0015, 0.0021 and
+0.0008 % at ff_hot (commit 11e1ad3), and every code agreed.
 
 For the charge step and the records, the feedback factor counts the OTA's
 own input, beta = (Cf + Cfb) / (Cf + Cfb + Cin + Cp), about 0.36 at every

@@ -1547,3 +1547,136 @@ The extracted DAC shows a wider 31 to 32 spread than the schematic run
 same separate devices, and the draws of a changed netlist are new draws,
 so at 30 draws part of this is sampling. The band still holds with 0.04 LSB
 to spare.
+
+Slow settling in the model's gain and drift readings
+----------------------------------------------------
+
+The sign-off run of commit 8358f36 (trim DAC, reference, OTA and CMFB
+amplifier extracted) missed ``model_charge_error_trim_range`` at ss_cold
+with -8.5 mV. The model gave a charge error of -0.0788 % and the
+transistors -0.0851 %, a difference of 0.0063 % against 0.005 %, with both
+at code 12.
+
+Away from mid-scale, ``vid`` keeps settling for several microseconds after
+an output step, with a time constant of about 2 us at ss_cold and 2.5 us at
+tt. The table gives the change of ``vid`` from its mean over 2 to 10 us to
+its mean over 8 to 16 us after the step (whole phase periods), first for
+the bench's step before ``pgood`` and then for the charge step, from the
+records of that run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mid-scale, 0 mV (uV)
+     - Codes 51 and 52, +8.5 mV (uV)
+     - Codes 11 and 12, -8.5 mV (uV)
+   * - tt
+     - -0.1, +0.1
+     - -3.0, -3.3
+     - +9.6, +10.6
+   * - ss_cold
+     - -0.1, 0.0
+     - -1.7, -1.9
+     - +6.3, +6.2
+   * - ff_hot
+     - 0.0, +0.1
+     - -2.9, -3.4
+     - +11.0, +12.0
+
+The tail is the same in both steps, so it is a property of the circuit at
+that code, and the model's fault was where it read it. We did not trace
+which node of the OTA or the trim sets it.
+
+- The gain was read 2 to 10 us after the bench's step (117 to 125 us),
+  while the charge step is read 8 to 16 us after its own. At ss_cold with
+  -8.5 mV this gave 72.83 dB, where ``vid`` in the charge step gives
+  71.72 dB, so 1 / (beta A0) was 0.0637 % against 0.0724 %.
+- The drift was read on ``vod`` from 4 to 20 us after the step, and ``vod``
+  follows the tail as -vid / beta. The -0.57 uV/us it gave at ss_cold with
+  -8.5 mV was mostly the tail, and it moved the model by -0.0036 %. At tt
+  with -8.5 mV the two errors largely cancelled, leaving 0.0020 %, which
+  hid the fault there.
+
+In amplify, vod + vid / beta changes only with the charge on the input
+nodes. In the record of tt with -8.5 mV it rises by about 0.9 uV/us through
+the tail, with a step of about 7 uV at the edges of the sense phases, up at
+one and down at the next, which cancels over a whole period. The bench now reads the gain from 123 to 131 us, 8 to 16 us after
+its step, and the drift as the slope of vod + vid / beta over the same two
+periods as before (118.95 to 134.95 us), with beta from the open-loop core
+(commit 11e1ad3). The model's equations are unchanged, and the readings are
+still taken before ``pgood`` at the code that the model chooses itself.
+
+Runs of ``signoff sim signoff/puktrim.toml model --samples 0 -j 1`` at
+commit 11e1ad3 (same extraction), with ``--corner tt --at
+vos=0.0085,-0.0085,0``, ``--corner ss_cold --at vos=-0.0085``, ``--corner
+ss_cold --at vos=0.0085,0`` and ``--corner ff_hot`` with each offset alone,
+gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, bench offset
+     - Codes, model and transistors
+     - Charge error, model and transistors (%)
+     - Difference (%)
+     - Before (%)
+   * - tt, 0
+     - 31, 31
+     - -0.0861, -0.0849
+     - 0.0013
+     - 0.0012
+   * - tt, +8.5 mV
+     - 51, 51
+     - -0.0939, -0.0918
+     - 0.0020
+     - 0.0029
+   * - tt, -8.5 mV
+     - 11, 11
+     - -0.0796, -0.0785
+     - 0.0010
+     - 0.0020
+   * - ss_cold, 0
+     - 31, 31
+     - -0.0836, -0.0866
+     - 0.0031
+     - 0.0031
+   * - ss_cold, +8.5 mV
+     - 51, 51
+     - -0.0875, -0.0900
+     - 0.0025
+     - 0.0017
+   * - ss_cold, -8.5 mV
+     - 12, 12
+     - -0.0821, -0.0851
+     - 0.0030
+     - 0.0063
+   * - ff_hot, 0
+     - 31, 31
+     - -0.1014, -0.0999
+     - 0.0015
+     - 0.0012
+   * - ff_hot, +8.5 mV
+     - 51, 51
+     - -0.1240, -0.1219
+     - 0.0021
+     - 0.0022
+   * - ff_hot, -8.5 mV
+     - 11, 11
+     - -0.0782, -0.0774
+     - 0.0008
+     - 0.0007
+
+The "Before" column is the sign-off run of commit 8358f36. Because the
+deck did not change, the bench's Python of commit 11e1ad3 gives the same
+figures to within 0.0001 % on that run's records. The remaining difference
+at ss_cold, about 0.003 % at every offset, is in the charge term. There
+vod + vid / beta moves by 0.003 % more than -Cfb / Cf across the charge
+step even at mid-scale, which points at the 10 kHz readings of Cp and Cfb
+against the clocked circuit. We did not check this.
+
+The row now holds at every corner and both signs, so it was taken out of
+``signoff/pending``. These runs are nominal only (``--samples 0``). No
+full ``signoff run`` was made with this change, and ``make records``, whose
+model takes the gain from the same bench, was not rerun. At mid-scale the
+gain moved by 0.02 dB at most.

@@ -35,10 +35,10 @@ CHOSEN_WINDOW = (113.5 * US, 113.95 * US)
 # window sits as soon after the reset opens as the charge step's own hold window does. Away from
 # mid-scale the DAC's code makes the gain unequal on the two sides of zero (about 1 dB at ff_hot
 # with -7.7 mV), so a reading over +-0.2 V missed the step's gain. Away from mid-scale vid also
-# settles with a tail of about 2 us after the step (6 uV from 2 to 8 us at ss_cold with -8.5 mV),
-# so the second window lies 8 to 16 us after the step, as the charge step's own window does.
-# The drift is read at +0.2 V over two whole phase periods, so the ripple of the sense phases
-# cancels.
+# keeps settling with a time constant of about 2 us (6 uV more at 8 to 16 us than at 2 to 10 us,
+# ss_cold with -8.5 mV), so the second window lies 8 to 16 us after the step, as the charge
+# step's own window does. The drift is read at +0.2 V over two whole phase periods, so the ripple
+# of the sense phases cancels.
 GAIN_WINDOWS = ((114.5 * US, 114.95 * US), (123 * US, 131 * US))
 DRIFT_WINDOWS = ((118.95 * US, 126.95 * US), (126.95 * US, 134.95 * US))
 RAMP_FIRST_FIRE = 137.5 * US

@@ -88,10 +88,14 @@ controller's rows come from Icarus and the stock OpenROAD flow. Noise is a
 | Controller routing violations, stock flow | 0 | 0 | | `flow` |
 | Controller setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 698.6 ns and 0.087 ns | | `flow` |
 
-The model's charge error at -8.5 mV misses at tt and ss_cold and stands in
-`signoff/pending`. The model's rows above come from the model before its
-last change of the code it reads at (merged in d3c9051), which was run
-afterwards at each corner with `signoff sim` (see the datasheet).
+In that run the model's charge error at -8.5 mV missed at tt and ss_cold.
+Since commit 11e1ad3 the model reads its gain 8 to 16 us after the bench's
+step and its drift from vod + vid / beta, and nominal `signoff sim` runs of
+the `model` bench meet that row at every corner and both signs (0.0030 % at
+worst, ss_cold, -8.5 mV), so it has left `signoff/pending`. The model's rows
+above come from the model before that change and before the change of the
+code it reads at (merged in d3c9051). Both were run afterwards with
+`signoff sim` (see the datasheet and `doc/design_notes.rst`).
 
 The drawn core has its own configuration, `signoff/puktrim_core.toml`, which
 runs the kit's DRC, LVS against the schematics, extraction, and the `core`
