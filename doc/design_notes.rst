@@ -1601,11 +1601,12 @@ which node of the OTA or the trim sets it.
 In amplify, vod + vid / beta changes only with the charge on the input
 nodes. In the record of tt with -8.5 mV it rises by about 0.9 uV/us through
 the tail, with a step of about 7 uV at the edges of the sense phases, up at
-one and down at the next, which cancels over a whole period. The bench now reads the gain from 123 to 131 us, 8 to 16 us after
-its step, and the drift as the slope of vod + vid / beta over the same two
-periods as before (118.95 to 134.95 us), with beta from the open-loop core
-(commit 11e1ad3). The model's equations are unchanged, and the readings are
-still taken before ``pgood`` at the code that the model chooses itself.
+one and down at the next, which cancels over a whole period. The bench now
+reads the gain from 123 to 131 us, 8 to 16 us after its step, and the drift
+as the slope of vod + vid / beta over the same two periods as before
+(118.95 to 134.95 us), with beta from the open-loop core (commit 11e1ad3).
+The model's equations are unchanged, and the readings are still taken
+before ``pgood`` at the code that the model chooses itself.
 
 Runs of ``signoff sim signoff/puktrim.toml model --samples 0 -j 1`` at
 commit 11e1ad3 (same extraction), with ``--corner tt --at
