@@ -4,8 +4,8 @@ puktrim is a microwatt, fully differential folded-cascode OTA for the
 switched-capacitor charge amplifier of an always-on MEMS readout, on IHP
 SG13G2 with sg13_lv devices (1.08 to 1.32 V, -20 to 85 C). It trims its own
 input offset at power-up: a 6-bit current DAC steers current between the
-folded nodes, its three upper bits as seven thermometer segments and its
-three lower bits as binary cells, all of one unit device, with a unit current
+folded nodes, its four upper bits as fifteen thermometer segments and its
+two lower bits as binary cells, all of one unit device, with a unit current
 that follows the input pair's transconductance. A successive-approximation
 controller uses the OTA as an open-loop integrator in front of a StrongARM
 comparator, so the comparator's offset is divided by the integration gain.
@@ -21,9 +21,9 @@ outside.
  vcm -----> [puktrim_trim_ref] --vbdac------------|---------------------+
             (replica pair, dV)                    |                     |
  inp, inn --+-- puktrim_switch (cal to vcm)       v                     v
-            |                            [puktrim_ota] <-- foldp, foldn -- [puktrim_trim_dac] <-- seg[6:0], trim[2:0], half
+            |                            [puktrim_ota] <-- foldp, foldn -- [puktrim_trim_dac] <-- seg[14:0], trim[1:0], half
             +----------------------------> (folded cascode)                                          ^
-                                                  | outp, outn              puktrim_trim_code <-- trim[5:3]
+                                                  | outp, outn              puktrim_trim_code <-- trim[5:2]
               +-----------------------------------+-------------------+
               v                                   v                   v
    puktrim_switch (rstout to vcm)    puktrim_cmfb_sense --cms-->  puktrim_comparator --> cmp
@@ -114,16 +114,14 @@ Both input pairs and the trim's replica pair are drawn with end dummies in
 ABBA patterns. The CMFB mirror Q3/Q4 shares one row with Q5's units in a
 common-centroid pattern with a dummy at each end, and the OTA's sinks XM9
 and XM10, one unit each, sit side by side between dummies in the tail's
-row. The trim DAC's units lie in rows of two, with segment c3 and the binary
-cells about the array's middle and the bias diode's units spread through
-it. The trim cells take 18,165 um2 against the 10,000 um2 set for them, and
-that miss is in `signoff/pending`. With the trim extracted, `system` takes
-1.44 times the CPU time of its schematic trim (`make runtime`,
-`doc/corners.rst`).
+row. The trim DAC's 80 units lie in two columns of 40 lines, with segment
+c7 and the binary cells in the middle lines and the bias diode's units
+spread through both columns, and the upper half is the point mirror of the
+lower. The trim cells take 6,840 um2 against the 10,000 um2 set for them.
 
 The latch-up and wide-metal rules are measured on the drawn GDS by
 `layout/rules.py` (`make rules`, run by `make test`): the farthest N+ active
-lies 15.63 um from a substrate tie against 20 (in the trim DAC), and no space
+lies 17.33 um from a substrate tie against 20 (in the trim DAC), and no space
 beside a wide line breaks M1.e, M1.f, Mn.e, Mn.f or TM2.bR. signoff cannot
 judge these figures as a bench of its own, so they stand in
 `signoff/pending` with a `tool:` reason.
