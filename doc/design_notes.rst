@@ -946,8 +946,8 @@ extracted, unless named):
 Budget                              Segmented array (built)         M-2M ladder (bare, not built)
 ==================================  ==============================  ==============================
 DAC and reference, drawn            6,840 um2 (3,111 and 3,729)     not drawn
-``system``, extracted / schematic   1.44 in CPU time, segments of   not run
-                                    eight (not rerun)
+``system``, extracted / schematic   1.31 in CPU time (``make        not run
+                                    runtime``, commit 8f9f0a9)
 Reference supply current            3.64 to 3.77 uA (nominal)       same reference
 Supply power at tt                  18.5 uW                         not run
 Step at tt, ten draws               0.422 to 0.461 mV               set by the reference

@@ -383,7 +383,7 @@ extracted, unless a row names another run.
        dropped, because its gate current moved the 31 to 32 step to 1.7 LSB
        at ff_hot. Segments of eight with 58 um2 units took 18,165 um2
        (design notes)
-     - Drawn and extracted, DRC clean and LVS matched: 3,111 um2 (DAC) and 3,729 um2 (reference), 6,840 um2 against 10,000 (``signoff run signoff/puktrim_core.toml``, working tree of 8358f36). ``trim_range_dac`` and ``trim_range_reference``: 13.4 mV at worst (ff_hot). ``system`` run time: see ``make runtime`` in ``doc/corners.rst``
+     - Drawn and extracted, DRC clean and LVS matched: 3,111 um2 (DAC) and 3,729 um2 (reference), 6,840 um2 against 10,000 (``signoff run signoff/puktrim_core.toml``, working tree of 8358f36). ``trim_range_dac`` and ``trim_range_reference``: 13.4 mV at worst (ff_hot). ``system`` at tt takes 1.31 times the CPU time of the schematic trim (``make runtime``, commit 8f9f0a9)
    * - 27
      - The ladder's first sizing could not reach its own DNL
      - Bare ladder at tt: 1.155 LSB nominal and sigma 0.094 LSB over 20

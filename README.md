@@ -118,6 +118,8 @@ row. The trim DAC's 80 units lie in two columns of 40 lines, with segment
 c7 and the binary cells in the middle lines and the bias diode's units
 spread through both columns, and the upper half is the point mirror of the
 lower. The trim cells take 6,840 um2 against the 10,000 um2 set for them.
+With the trim extracted, `system` takes 1.31 times the CPU time of its
+schematic trim (`make runtime` on commit 8f9f0a9, `doc/corners.rst`).
 
 The latch-up and wide-metal rules are measured on the drawn GDS by
 `layout/rules.py` (`make rules`, run by `make test`): the farthest N+ active
