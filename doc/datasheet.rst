@@ -2,7 +2,7 @@ puktrim datasheet
 =================
 
 puktrim is a fully differential folded-cascode OTA for the switched-capacitor
-charge amplifier of an always-on MEMS readout, drawing 20.9 uW at tt with its
+charge amplifier of an always-on MEMS readout, drawing 18.5 uW at tt with its
 bias (``system`` bench, extracted, below). It is built
 on IHP SG13G2 with sg13_lv devices and runs from 1.08 to 1.32 V over -20 to
 85 C. At power-up it trims its own input offset to within 0.5 mV.
@@ -224,54 +224,49 @@ Electrical characteristics
 
 Every figure is the worst over the corners tt, ss_cold and ff_hot, and over
 the mismatch draws where the row has them, from ``.ci/run`` on a clean clone
-of commit f4414de. In that run the trim rows ran at tt alone, and their
-ss_cold and ff_hot figures come from ``signoff sim signoff/puktrim.toml
-trim`` at those corners on commit 7dc3e62. The last four rows are from
-``signoff run signoff/puktrim_core.toml`` on commit 93c159b, where only the
-drawn cells are extracted. A limit is the specification's, and a row marked
+of commit 8f9f0a9. The last four rows are from that run's ``signoff run
+signoff/puktrim_core.toml``, where only the drawn cells are extracted. A limit is the specification's, and a row marked
 "own" is a row of ours.
 
 ========================================================  =====================  =================  ====================  ==========================
 Parameter                                                 Limit                  Worst              Where                 Source, bench
 ========================================================  =====================  =================  ====================  ==========================
-Input offset after calibration, 5 draws a corner          at most 0.5 mV         0.202 mV           ss_cold, draw 1       extracted, ``system``
-Input offset before calibration, 5 draws a corner         at most 12 mV          1.10 mV            ff_hot, draw 1        extracted, ``system``
-Offset after calibration, pgood at ramp end (own)         at most 0.5 mV         0.192 mV           ss_cold, -12 mV       extracted, ``calibrate_offset``
-DAC scale at the first decision, pgood at ramp end (own)  at most 0.5 %          0.105 %            ff_hot, +12 mV        extracted, ``calibrate_offset``
-Model against transistors, residual offset                at most 0.15 mV        0.0012 mV          ss_cold, draw 1       model, ``model``
-Model against transistors, charge error (own)             at most 0.005 %        0.0037 %           ss_cold               model, ``model``
-Model, residual at +8.5 and -8.5 mV (own)                 at most 0.15 mV        0.0051 mV          ff_hot, +8.5 mV       model, ``model``
-Model, charge error at +8.5 and -8.5 mV (own)             at most 0.005 %        0.0082 %, missed   tt, -8.5 mV           model, ``model``
-Trim range over 10 draws, input-referred (own)            at least +-12 mV       +-13.5 mV          tt, draw 7            extracted, ``trim``
-Trim step over 10 draws, input-referred (own)             0.35 to 0.50 mV        0.430 to 0.467 mV  tt to ss_cold         extracted, ``trim``
-DAC 31 to 32 step, mean +-3 sigma of 30 draws (own)       0.75 to 1.25 LSB       0.859 to 1.135     ss_cold               extracted, ``dac``
-Half-LSB cell (own)                                       0.47 to 0.53 LSB       0.492 to 0.508     ss_cold to ff_hot     extracted, ``dac``
-Open-loop DC gain                                         at least 65 dB         70.4 dB            ff_hot                extracted, ``gain``
-Open-loop DC gain at -20/85 C and 1.08/1.32 V (own)       at least 65 dB         68.3 dB            ff_hot, 85 C, 1.08 V  extracted, ``gain``
-Unity-gain frequency, 2 pF on each output                 at least 1.5 MHz       1.99 MHz           ff_hot                extracted, ``ac``
-Lower of the DM and CM loop phase margins                 at least 50 deg        61.2 deg           ss_cold               extracted, ``stability``
-Output common-mode error over 0.8 Vpp                     at most 20 mV          7.4 mV             ff_hot                extracted, ``swing``
+Input offset after calibration, 5 draws a corner          at most 0.5 mV         0.204 mV           ss_cold, draw 4       extracted, ``system``
+Input offset before calibration, 5 draws a corner         at most 12 mV          1.24 mV            ff_hot, draw 3        extracted, ``system``
+Offset after calibration, pgood at ramp end (own)         at most 0.5 mV         0.190 mV           ff_hot, +12 mV        extracted, ``calibrate_offset``
+DAC scale at the first decision, pgood at ramp end (own)  at most 0.5 %          0.065 %            ff_hot, +12 mV        extracted, ``calibrate_offset``
+Model against transistors, residual offset                at most 0.15 mV        0.0004 mV          ss_cold, draw 1       model, ``model``
+Model against transistors, charge error (own)             at most 0.005 %        0.0030 %           ss_cold               model, ``model``
+Model, residual at +8.5 and -8.5 mV (own)                 at most 0.15 mV        0.0059 mV          tt, -8.5 mV           model, ``model``
+Model, charge error at +8.5 and -8.5 mV (own)             at most 0.005 %        0.0031 %           ss_cold, -8.5 mV      model, ``model``
+Trim range over 10 draws, input-referred (own)            at least +-12 mV       +-13.0 mV          ff_hot, draw 10       extracted, ``trim``
+Trim step over 10 draws, input-referred (own)             0.35 to 0.50 mV        0.415 to 0.466 mV  ff_hot to ss_cold     extracted, ``trim``
+DAC 31 to 32 step, mean +-3 sigma of 30 draws (own)       0.75 to 1.25 LSB       0.792 to 1.209     ss_cold               extracted, ``dac``
+Half-LSB cell (own)                                       0.47 to 0.53 LSB       0.496 to 0.498     ss_cold to ff_hot     extracted, ``dac``
+Open-loop DC gain                                         at least 65 dB         70.3 dB            ff_hot                extracted, ``gain``
+Open-loop DC gain at -20/85 C and 1.08/1.32 V (own)       at least 65 dB         68.2 dB            ff_hot, 85 C, 1.08 V  extracted, ``gain``
+Unity-gain frequency, 2 pF on each output                 at least 1.5 MHz       1.82 MHz           ff_hot                extracted, ``ac``
+Lower of the DM and CM loop phase margins                 at least 50 deg        62.0 deg           ss_cold               extracted, ``stability``
+Output common-mode error over 0.8 Vpp                     at most 20 mV          7.8 mV             ff_hot                extracted, ``swing``
 Calibration time from the ``bypass`` release              at most 120 cycles     113 cycles         every corner          extracted, ``system``
 Calibration time from ``pgood`` (own)                     at most 120 cycles     112 cycles         every corner          extracted, ``calibrate_offset``
-Supply power after calibration, ``ibias`` included        at most 24 uW          18.9 uW            tt                    extracted, ``system``
+Supply power after calibration, ``ibias`` included        at most 24 uW          18.5 uW            tt                    extracted, ``system``
 Charge amplifier error against Cin/Cf, typical            at most 0.5 %          0.086 %            tt                    extracted, ``system``
 Charge amplifier error against Cin/Cf                     at most 0.5 %          0.101 %            ff_hot                extracted, ``system``
-Charge amplifier error, steps to +-0.4 V (own)            at most 0.5 %          0.197 %            ff_hot, 85 C, 1.08 V  extracted, ``step``
+Charge amplifier error, steps to +-0.4 V (own)            at most 0.5 %          0.196 %            ff_hot, 85 C, 1.08 V  extracted, ``step``
 Start-up, end of supply ramp to output CM within 20 mV    at most 20 us          3.5 us             ss_cold               extracted, ``startup``
-Comparator offset, mean +-3 sigma of 30 draws (own)       within +-9 mV          5.8 mV             ff_hot                schematic, ``comparator``
-Input noise at 10 kHz (stretch)                           at most 60 nV/rtHz     69.3, missed       ff_hot (60.8 at tt)   .noise estimate, ``noise``
-DC CMRR, 5 draws (stretch)                                at least 80 dB         92.8 dB            tt, draw 2            extracted, ``cmrr``
+Comparator offset, mean +-3 sigma of 30 draws (own)       within +-9 mV          5.6 mV             ff_hot                schematic, ``comparator``
+Input noise at 10 kHz (stretch)                           at most 60 nV/rtHz     69.0, missed       ff_hot, 2 of 3        .noise estimate, ``noise``
+DC CMRR, 5 draws (stretch)                                at least 80 dB         88.6 dB            tt, draw 5            extracted, ``cmrr``
 Open-loop DC gain, drawn OTA alone                        at least 65 dB         72.4 dB            ff_hot                extracted, ``core``
-CM loop phase margin, drawn CMFB amplifier                at least 50 deg        61.2 deg           ss_cold               extracted, ``core``
-Trim range, drawn DAC                                     at least 12 mV         14.0 mV            ff_hot                extracted, ``trim`` (core)
-Trim range, drawn reference                               at least 12 mV         14.0 mV            ff_hot                extracted, ``trim`` (core)
+CM loop phase margin, drawn CMFB amplifier                at least 50 deg        62.0 deg           ss_cold               extracted, ``core``
+Trim range, drawn DAC                                     at least 12 mV         13.4 mV            ff_hot                extracted, ``trim`` (core)
+Trim range, drawn reference                               at least 12 mV         13.4 mV            ff_hot                extracted, ``trim`` (core)
 ========================================================  =====================  =================  ====================  ==========================
 
 The offset rows are on the whole circuit with the controller in d_cosim. The
-comparator has no extracted cell in its bench, so its row is schematic. In
-that run the model's charge error at -8.5 mV missed at tt (0.0082 %) and
-ss_cold (0.0071 %). The model's readings of commit 11e1ad3 meet it at every
-corner (see the model's section below). The trim rows with draws take
+comparator has no extracted cell in its bench, so its row is schematic. The
+trim rows with draws take
 the reference's own replica offset, which sets most of the step's spread
 (sigma about 2.2 %).
 
@@ -332,7 +327,7 @@ offset can be set (``--at vos=``), and with 0.1226 mV at tt the model chose
 code 32 where the transistors chose 31, because the model's first decision
 lay 2 uV from its threshold (``doc/design_notes.rst``).
 
-In the clean-clone rehearsal of ``.ci/run`` on commit f4414de (the
+In the clean-clone rehearsal of ``.ci/run`` on commit 8f9f0a9 (the
 transistors with every drawn cell extracted) the model found the
 controller's code in every run, from readings taken before ``pgood``:
 
@@ -341,44 +336,30 @@ Corner, case       Pre-trim    Codes       Residuals, model and    Residual    C
                                (model,     transistors             difference  error       gain
                                circuit)                                        difference
 =================  ==========  ==========  ======================  ==========  ==========  ===========
-tt                 0.110 mV    31, 31      0.1098, 0.1098 mV       0.0000 mV   0.0004 %    193
-tt, draw 1         1.065 mV    34, 34      -0.2001, -0.2002 mV     0.0000 mV   (0.0123 %)  192
-tt, draw 2         0.982 mV    33, 33      0.1414, 0.1413 mV       0.0000 mV   (0.0349 %)  194
-tt, +8.5 mV        8.608 mV    51, 51      -0.2159, -0.2159 mV     0.0000 mV   0.0005 %    192
-tt, -8.5 mV        -8.388 mV   12, 12      -0.0055, -0.0055 mV     0.0000 mV   0.0082 %    193
-ss_cold            0.113 mV    31, 31      0.1128, 0.1127 mV       0.0000 mV   0.0037 %    233
-ss_cold, draw 1    1.038 mV    33, 33      0.2008, 0.2020 mV       0.0012 mV   (0.0087 %)  233
-ss_cold, draw 2    0.968 mV    33, 33      0.1221, 0.1216 mV       0.0005 mV   (0.0376 %)  235
-ss_cold, +8.5 mV   8.611 mV    50, 50      0.1281, 0.1243 mV       0.0039 mV   0.0032 %    234
-ss_cold, -8.5 mV   -8.385 mV   12, 12      0.1051, 0.1070 mV       0.0019 mV   0.0071 %    233
-ff_hot             0.108 mV    31, 31      0.1084, 0.1084 mV       0.0000 mV   0.0017 %    151
-ff_hot, draw 1     1.097 mV    34, 34      -0.1784, -0.1784 mV     0.0000 mV   (0.0109 %)  151
-ff_hot, draw 2     0.988 mV    33, 33      0.1418, 0.1418 mV       0.0000 mV   (0.0355 %)  152
-ff_hot, +8.5 mV    8.606 mV    50, 50      0.2095, 0.2145 mV       0.0051 mV   0.0007 %    151
-ff_hot, -8.5 mV    -8.389 mV   12, 12      0.0063, 0.0059 mV       0.0004 mV   0.0033 %    151
+tt                 0.108 mV    31, 31      0.1075, 0.1075 mV       0.0000 mV   0.0012 %    192
+tt, draw 1         -0.754 mV   29, 29      0.1134, 0.1134 mV       0.0000 mV   (0.0058 %)  193
+tt, draw 2         0.461 mV    32, 32      0.0408, 0.0409 mV       0.0000 mV   (0.0048 %)  191
+tt, +8.5 mV        8.605 mV    51, 51      0.0234, 0.0291 mV       0.0057 mV   0.0019 %    192
+tt, -8.5 mV        -8.390 mV   11, 11      0.1846, 0.1905 mV       0.0059 mV   0.0010 %    192
+ss_cold            0.108 mV    31, 31      0.1096, 0.1080 mV       0.0016 mV   0.0030 %    232
+ss_cold, draw 1    -0.743 mV   29, 29      0.1283, 0.1287 mV       0.0004 mV   (0.0015 %)  234
+ss_cold, draw 2    0.446 mV    32, 32      0.0310, 0.0307 mV       0.0004 mV   (0.0008 %)  231
+ss_cold, +8.5 mV   8.606 mV    51, 51      -0.0185, -0.0139 mV     0.0046 mV   0.0025 %    232
+ss_cold, -8.5 mV   -8.390 mV   12, 12      -0.2036, -0.2013 mV     0.0022 mV   0.0031 %    233
+ff_hot             0.106 mV    31, 31      0.1062, 0.1061 mV       0.0000 mV   0.0018 %    150
+ff_hot, draw 1     -0.766 mV   29, 29      0.0913, 0.0913 mV       0.0001 mV   (0.0063 %)  151
+ff_hot, draw 2     0.482 mV    32, 32      0.0610, 0.0609 mV       0.0000 mV   (0.0053 %)  150
+ff_hot, +8.5 mV    8.604 mV    51, 51      0.1189, 0.1229 mV       0.0040 mV   0.0025 %    150
+ff_hot, -8.5 mV    -8.391 mV   11, 11      0.0891, 0.0929 mV       0.0038 mV   0.0009 %    151
 =================  ==========  ==========  ======================  ==========  ==========  ===========
 
 The charge error is judged on the nominal circuit, because a draw changes
 Cin/Cf and no block reading gives that ratio, so the draws' figures are in
-parentheses. The -8.5 mV runs at tt and ss_cold missed the 0.005 % row. The
-rehearsal ran the model as of commit f4414de. The later choice of the reading code with the half cell on (merged
-in d3c9051) was rerun with ``signoff sim`` at tt and ff_hot. Every code came
-out the same, the -8.5 mV run at tt gave the same 0.0082 %, and the nominal
-charge error differences were 0.0007 % at tt and 0.0005 % at ff_hot. At
-ss_cold (``--at vos=0,0.0085,-0.0085`` with two draws each) every code
-agreed, the residual differences stayed within 0.011 mV, and the nominal
-charge error differences were 0.0037 % at 0 mV, 0.0031 % at +8.5 mV and
-0.0066 % at -8.5 mV.
-
-Away from mid-scale ``vid`` keeps settling for several microseconds after
-an output step, so commit 11e1ad3 reads the gain 8 to 16 us after the
-bench's step, as the charge step is read, and the drift from
+parentheses. Away from mid-scale ``vid`` keeps settling for several
+microseconds after an output step, so the model reads the gain 8 to 16 us
+after the bench's step, as the charge step is read, and the drift from
 vod + vid / beta, which the settling leaves alone (``doc/design_notes.rst``,
-"Slow settling in the model's gain and drift readings"). Nominal runs of
-``signoff sim signoff/puktrim.toml model --samples 0`` at 0, +8.5 and
--8.5 mV then gave charge error differences of 0.0013, 0.0020 and 0.0010 %
-at tt, 0.0031, 0.0025 and 0.0030 % at ss_cold, and 0.0015, 0.0021 and
-0.0008 % at ff_hot (commit 11e1ad3), and every code agreed.
+"Slow settling in the model's gain and drift readings").
 
 For the charge step and the records, the feedback factor counts the OTA's
 own input, beta = (Cf + Cfb) / (Cf + Cfb + Cin + Cp), about 0.36 at every

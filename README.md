@@ -40,13 +40,10 @@ simulated from their schematics.
 ## Results
 
 The figures below come from one `signoff run signoff/puktrim.toml` in
-`.ci/run` on a clean clone of commit f4414de with an empty HOME (report in
+`.ci/run` on a clean clone of commit 8f9f0a9 with an empty HOME (report in
 `build/signoff/puktrim/report.json`), at the corners tt (1.2 V, 27 C),
 ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C), with the mismatch
-draws that each row asks for. In that run the trim rows ran at tt alone, so
-their ss_cold and ff_hot figures come from `signoff sim signoff/puktrim.toml
-trim` at those corners on commit 7dc3e62, which holds the rows at every
-corner. The datasheet, `doc/datasheet.rst`, gives every figure with its
+draws that each row asks for. The datasheet, `doc/datasheet.rst`, gives every figure with its
 source and run. The OTA, the CMFB amplifier, the trim DAC and the trim
 reference are simulated from their extracted layouts (capacitance only), and
 every other cell from its schematic, so every figure here mixes the two. The
@@ -56,59 +53,54 @@ controller's rows come from Icarus and the stock OpenROAD flow. Noise is a
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| Input offset after calibration | at most 0.5 mV | 0.202 mV | ss_cold, sample 1 | `system` |
-| Input offset before calibration (stretch) | at most 12 mV | 1.10 mV | ff_hot, sample 1 | `system` |
-| Open-loop DC gain | at least 65 dB | 70.4 dB | ff_hot | `gain` |
-| Open-loop DC gain, -20/85 C and 1.08/1.32 V (own row) | at least 65 dB | 68.3 dB | ff_hot, 85 C, 1.08 V | `gain` |
-| Unity-gain frequency, 2 pF each output | at least 1.5 MHz | 1.99 MHz | ff_hot | `ac` |
-| Lower of DM and CM phase margins | at least 50 deg | 61.2 deg | ss_cold | `stability` |
-| Output CM error over 0.8 Vpp | at most 20 mV | 7.4 mV | ff_hot | `swing` |
+| Input offset after calibration | at most 0.5 mV | 0.204 mV | ss_cold, sample 4 | `system` |
+| Input offset before calibration (stretch) | at most 12 mV | 1.24 mV | ff_hot, sample 3 | `system` |
+| Open-loop DC gain | at least 65 dB | 70.3 dB | ff_hot | `gain` |
+| Open-loop DC gain, -20/85 C and 1.08/1.32 V (own row) | at least 65 dB | 68.2 dB | ff_hot, 85 C, 1.08 V | `gain` |
+| Unity-gain frequency, 2 pF each output | at least 1.5 MHz | 1.82 MHz | ff_hot | `ac` |
+| Lower of DM and CM phase margins | at least 50 deg | 62.0 deg | ss_cold | `stability` |
+| Output CM error over 0.8 Vpp | at most 20 mV | 7.8 mV | ff_hot | `swing` |
 | Calibration time from the `bypass` release | at most 120 cycles | 113 cycles | every corner | `system` |
 | Calibration time from `pgood`, pgood at ramp end (own row) | at most 120 cycles | 112 cycles | every corner | `calibrate_offset` |
-| Supply power after calibration | at most 24 uW | 18.9 uW | tt | `system` |
+| Supply power after calibration | at most 24 uW | 18.5 uW | tt | `system` |
 | Charge amplifier error, typical | at most 0.5 % | 0.086 % | tt | `system` |
 | Charge amplifier error, every corner | at most 0.5 % | 0.101 % | ff_hot | `system` |
-| Charge amplifier error, 0.8 V step at 85 C, 1.08 V (own row) | at most 0.5 % | 0.197 % | ff_hot | `step` |
+| Charge amplifier error, 0.8 V step at 85 C, 1.08 V (own row) | at most 0.5 % | 0.196 % | ff_hot | `step` |
 | Start-up settling | at most 20 us | 3.5 us | ss_cold | `startup` |
-| Offset after calibration, pgood at ramp end, +12/-12/+6 mV (own row) | at most 0.5 mV | 0.192 mV | ss_cold, -12 mV | `calibrate_offset` |
-| DAC scale error at the first decision (own row) | at most 0.5 % | 0.105 % | ff_hot, +12 mV | `calibrate_offset` |
-| Half-LSB cell (own row) | 0.47 to 0.53 LSB | 0.492 to 0.508 LSB | ss_cold to ff_hot | `dac` |
-| DAC step at the 31 to 32 transition, mean +- 3 sigma of 30 draws (own row) | 0.75 to 1.25 LSB | 0.859 to 1.135 LSB | ss_cold | `dac` |
-| Trim range over 10 draws, input-referred (own row) | at least 12 mV | 13.5 mV | tt, sample 7 | `trim` |
-| Trim step over 10 draws, input-referred (own row) | 0.35 to 0.50 mV | 0.430 to 0.467 mV | tt to ss_cold | `trim` |
-| Comparator offset, mean +- 3 sigma of 30 draws (own row) | within +-9 mV | 5.8 mV | ff_hot | `comparator` |
-| Input noise at 10 kHz (stretch, .noise estimate) | at most 60 nV/rtHz | 69.3 nV/rtHz, missed (60.8 at tt) | ff_hot | `noise` |
-| DC CMRR under mismatch (stretch) | at least 80 dB | 92.8 dB | tt, sample 2 | `cmrr` |
-| Model against transistors, residual offset | at most 0.15 mV | 0.0012 mV | ss_cold, sample 1 | `model` |
-| Model against transistors, charge error (own row) | at most 0.005 % | 0.0037 % | ss_cold | `model` |
-| Model against transistors, residual, +8.5 and -8.5 mV (own row) | at most 0.15 mV | 0.0051 mV | ff_hot, +8.5 mV | `model` |
-| Model against transistors, charge error, +8.5 and -8.5 mV (own row) | at most 0.005 % | 0.0082 %, missed | tt, -8.5 mV | `model` |
+| Offset after calibration, pgood at ramp end, +12/-12/+6 mV (own row) | at most 0.5 mV | 0.190 mV | ff_hot, +12 mV | `calibrate_offset` |
+| DAC scale error at the first decision (own row) | at most 0.5 % | 0.065 % | ff_hot, +12 mV | `calibrate_offset` |
+| Half-LSB cell (own row) | 0.47 to 0.53 LSB | 0.496 to 0.498 LSB | ss_cold to ff_hot | `dac` |
+| DAC step at the 31 to 32 transition, mean +- 3 sigma of 30 draws (own row) | 0.75 to 1.25 LSB | 0.792 to 1.209 LSB | ss_cold | `dac` |
+| Trim range over 10 draws, input-referred (own row) | at least 12 mV | 13.0 mV | ff_hot, sample 10 | `trim` |
+| Trim step over 10 draws, input-referred (own row) | 0.35 to 0.50 mV | 0.415 to 0.466 mV | ff_hot to ss_cold | `trim` |
+| Comparator offset, mean +- 3 sigma of 30 draws (own row) | within +-9 mV | 5.6 mV | ff_hot | `comparator` |
+| Input noise at 10 kHz (stretch, .noise estimate) | at most 60 nV/rtHz | 69.0 nV/rtHz, missed at two of three corners | ff_hot | `noise` |
+| DC CMRR under mismatch (stretch) | at least 80 dB | 88.6 dB | tt, sample 5 | `cmrr` |
+| Model against transistors, residual offset | at most 0.15 mV | 0.0004 mV | ss_cold, sample 1 | `model` |
+| Model against transistors, charge error (own row) | at most 0.005 % | 0.0030 % | ss_cold | `model` |
+| Model against transistors, residual, +8.5 and -8.5 mV (own row) | at most 0.15 mV | 0.0059 mV | tt, -8.5 mV | `model` |
+| Model against transistors, charge error, +8.5 and -8.5 mV (own row) | at most 0.005 % | 0.0031 % | ss_cold, -8.5 mV | `model` |
 | Controller testbench failures | 0 | 0 (320 cases) | | `rtl` |
 | Controller outputs unknown in reset | 0 | 0 | | `rtl` |
 | Controller routing violations, stock flow | 0 | 0 | | `flow` |
 | Controller setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 698.6 ns and 0.087 ns | | `flow` |
 
-In that run the model's charge error at -8.5 mV missed at tt and ss_cold.
-Since commit 11e1ad3 the model reads its gain 8 to 16 us after the bench's
-step and its drift from vod + vid / beta, and nominal `signoff sim` runs of
-the `model` bench meet that row at every corner and both signs (0.0030 % at
-worst, ss_cold, -8.5 mV), so it has left `signoff/pending`. The model's rows
-above come from the model before that change and before the change of the
-code it reads at (merged in d3c9051). Both were run afterwards with
-`signoff sim` (see the datasheet and `doc/design_notes.rst`).
+Every row of the specification and every row of ours is met in that run.
+The only miss is the stretch noise row, and the only fault that is not
+caught is `short_nmos_cascode`; both stand in `signoff/pending` with their
+reasons.
 
 The drawn core has its own configuration, `signoff/puktrim_core.toml`, which
 runs the kit's DRC, LVS against the schematics, extraction, and the `core`
-and `trim` benches on the extracted cells. The clean-clone run above stopped
-after the first configuration, so these figures come from `signoff run
-signoff/puktrim_core.toml` on commit 93c159b.
+and `trim` benches on the extracted cells. These figures come from the same
+clean-clone run.
 
 | Cell | Area | DRC | LVS | Row on the extracted cell | Limit | Worst |
 |---|---|---|---|---|---|---|
 | `puktrim_ota` | 8602 um2 | clean | matched | open-loop DC gain | at least 65 dB | 72.4 dB (ff_hot) |
-| `puktrim_cmfb_amp` | 5041 um2 | clean | matched | CM loop phase margin | at least 50 deg | 61.2 deg (ss_cold) |
-| `puktrim_trim_dac` | 11568 um2 | clean | matched | trim range | at least 12 mV | 14.0 mV (ff_hot) |
-| `puktrim_trim_ref` | 6597 um2 | clean | matched | trim range | at least 12 mV | 14.0 mV (ff_hot) |
+| `puktrim_cmfb_amp` | 5041 um2 | clean | matched | CM loop phase margin | at least 50 deg | 62.0 deg (ss_cold) |
+| `puktrim_trim_dac` | 3111 um2 | clean | matched | trim range | at least 12 mV | 13.4 mV (ff_hot) |
+| `puktrim_trim_ref` | 3729 um2 | clean | matched | trim range | at least 12 mV | 13.4 mV (ff_hot) |
 
 Both input pairs and the trim's replica pair are drawn with end dummies in
 ABBA patterns. The CMFB mirror Q3/Q4 shares one row with Q5's units in a
@@ -220,13 +212,14 @@ against the specification. Only a last line of SIGNOFF PASS from
 `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`, which is the state of this release.
 
-With every drawn cell extracted, a `system` run takes about 2.5 CPU-minutes
-and a `model` run about 4 to 6. The rehearsal of `.ci/run` on a clean clone
-of commit f4414de with an empty HOME took 57 minutes of wall time to the
-end of its first configuration, on 8 cores that it shared with `make
-mismatch`, `make recalibration` and model runs for most of that time,
-against the 30 minutes that CI aims at. The model bench (15 runs), `system`,
-`calibrate_offset` and the comparator's 90 runs take most of it.
+With every drawn cell extracted, a `system` run takes about 4 CPU-minutes
+and a `model` run about 6 to 13. The rehearsal of `.ci/run` on a clean
+clone of commit 8f9f0a9 with an empty HOME exited 0 after 94 minutes of
+wall time and 400 CPU-minutes, on 8 cores that it shared with `make
+mismatch` and `make runtime` for most of that time. On 8 quiet cores that is
+still above 50 minutes, against the 30 minutes that CI aims at, and the miss
+is listed in `signoff/pending`. The model bench (15 runs), `system` (18
+runs) and `calibrate_offset` (9 runs) take most of it.
 
 ## Layout of the repository
 
