@@ -503,9 +503,9 @@ Plots
 ``make plots`` (``scripts/plots.py``, which needs matplotlib) makes the four
 plots below from its own signoff runs, and prints each command. The mismatch
 plot reads the run folders of ``make mismatch``, which must have run in the
-same checkout. The loop-gain, swing and mismatch plots were made on commit
-aa5f3e7 (the cells of the clean-clone rehearsal), with the OTA, the CMFB
-amplifier and both trim cells extracted. The calibration plot is older,
+same checkout. The loop-gain and swing plots were made on commit aa5f3e7,
+and the mismatch plot from the ``make mismatch`` run of commit 9783eca, with
+the OTA, the CMFB amplifier and both trim cells extracted. The calibration plot is older,
 from commit 6b44547, with only the OTA and the CMFB amplifier extracted, and
 was not redrawn.
 

@@ -126,8 +126,8 @@ judge these figures as a bench of its own, so they stand in
 The crossings of supply and temperature, the passive corners, the mismatch
 sweep and the drift of a stored code are recorded in `doc/corners.rst`. The
 crossings and the stored-code replay ran on the circuit with the trim
-reference. The 30-draw mismatch sweep in that file is from the circuit
-before the reference and was not run again.
+reference, before the trim of fifteen segments. The 30-draw mismatch sweep
+in that file is from the final circuit.
 Everything still open is listed in `signoff/pending`.
 
 ## Use
@@ -174,9 +174,11 @@ their results into `doc/`:
     make runtime         # system with the trim extracted against its schematic
     make plots           # the datasheet's plots, after make mismatch
 
-`make mismatch` ran on the drawn trim (commit 879fae3, `doc/corners.rst`):
-all 90 draws simulated to the end, with a worst residual of 0.234 mV
-(ss_cold) and a worst raw offset of 1.08 mV (ff_hot).
+`make mismatch` ran on the circuit of commit 9783eca (the cells, benches and
+configurations of 8f9f0a9, `doc/corners.rst`): all 90 draws simulated to the
+end, with a worst residual of 0.215 mV (ss_cold) and a worst raw offset of
+1.74 mV (ff_hot). The same sweep on the fifteen-segment trim without the
+1 fF node loads had lost 6 of its 30 tt draws (`doc/design_notes.rst`).
 
 The charge amplifier around the OTA must hold its reset switches open while
 `done` is low, because a reset inside an integration window clamps the
