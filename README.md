@@ -144,11 +144,11 @@ mismatch draws of seed 2 (signoff runs no single draw), and the
 +8 mV in series with the OTA's `inp` gate. It prints each offset before and
 after calibration with the final code, and fails on a run that stopped,
 with the stop's ngspice line. The signoff output goes to
-`build/signoff/sim.log`. On a clean clone of commit f4414de with an empty
+`build/signoff/sim.log`. On a clean clone of commit 8f9f0a9 with an empty
 HOME (the OTA, the CMFB amplifier and both trim cells extracted) draw 20001
-read 0.141 mV before and after calibration (code 31), draw 20002 read
-0.232 mV before and 0.217 mV after (code 30), and the +8 mV bench offset was
-trimmed to 0.174 mV (code 49, 112 cycles from `pgood`), and `make sim`
+read 0.597 mV before and 0.156 mV after calibration (code 30), draw 20002
+read 0.180 mV before and after (code 31), and the +8 mV bench offset was
+trimmed to 0.038 mV (code 50, 112 cycles from `pgood`), and `make sim`
 exited 0.
 
     make sim
