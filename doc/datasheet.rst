@@ -150,7 +150,8 @@ Recalibration
 A low pulse on ``pgood`` of any width presets the controller at once, and a
 full calibration follows when it rises again. A stored code holds over
 temperature, because the DAC's unit current follows gm1. ``make
-recalibration`` (schematic, commit 879fae3, ``doc/corners.rst``) gives the
+recalibration`` (schematic, commit 879fae3 with the former segments of
+eight, not rerun on the present trim, ``doc/corners.rst``) gives the
 span over which a code stored at the corner's own temperature holds 0.5 mV:
 
 ==============================  ===============  ===============  ===============  ===============
@@ -175,7 +176,8 @@ The DAC is offset binary: each code step moves one unit current Iu from
 ``foldn`` to ``foldp``, so the input-referred step is s = 2 Iu / gm1 and code
 31 with ``half`` low sits half a step below the middle. Every current comes
 from one unit device, a W=0.4 L=40 NMOS at about 10 nA with its gate on
-``vbdac`` (0.13 V at ff_hot to 0.30 V at ss_cold):
+``vbdac`` (0.13 V at ff_hot to 0.30 V at ss_cold, nominal, extracted, the
+operating point named below for the reference's current):
 
 ==========================  ========  ======================================================
 Cell                        Units     Control

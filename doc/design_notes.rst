@@ -1535,8 +1535,8 @@ The reference changed in three ways besides the mirror:
   the trim schematics"). On one reference the new unit carries 5 % less
   (13.06 against 13.70 nA). With the drawn reference and the schematic DAC
   the step was then 0.395 to 0.421 mV at tt over ten draws, below the 0.42
-  to 0.46 mV wanted for its centre. At 33.6 um it is 0.420 to 0.455 mV, with
-  dV = 21.6 mV at tt.
+  to 0.46 mV wanted for its centre. At 33.6 um it is 0.420 to 0.455 mV (the
+  same ten draws), with dV = 21.6 mV in draw 1 at tt and 20.9 mV nominal.
 
 The decoder turns the four upper bits into fifteen lines with 15 kit gates
 and 15 inverters (two-bit groups, ``a21o`` for the middle rows), and the two
@@ -1596,8 +1596,9 @@ wiring, so their internal nodes are such nodes. Every bench now adds
 of both configurations), the least wire a drawn node has. With it the tt
 copy of draw 70009 (without the control-net loads), the tt copy of draw
 70007 (with them) and the ss_cold copy of sample 3 (without the comparator
-loads) all ran past their stops. ``make mismatch`` then reran all 90 draws
-(``doc/corners.rst``).
+loads) all ran past their stops. ``make mismatch`` then reran all 90 draws on
+the circuit of commit 9783eca, and every draw ran to the end, with a worst
+residual of 0.215 mV (ss_cold, extracted, ``doc/corners.rst``).
 
 Slow settling in the model's gain and drift readings
 ----------------------------------------------------

@@ -190,7 +190,8 @@ mismatch draws and bench offsets of -12, -6, +6 and +12 mV at each corner's
 own temperature, replays each code at -20, 0, 27, 55 and 85 C, and writes
 the span over which it holds 0.5 mV into `doc/corners.rst`. It runs every
 cell from its schematic, where the trim's single wide fingers give a larger
-step than the drawn trim (see the design notes). On commit 879fae3 the draws
+step than the drawn trim (see the design notes). It was not rerun on the
+trim of fifteen segments. On commit 879fae3 (segments of eight) the draws
 held 0.5 mV over the whole range at every corner. Calibrated at 27 C (tt),
 +-6 and -12 mV held over the whole range and +12 mV up to 71 C. Calibrated
 at -20 C (ss_cold), +6 mV held over the whole range, -12 mV up to 77 C and
