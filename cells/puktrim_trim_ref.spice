@@ -15,7 +15,7 @@
 * sets the PMOS copy. With a cascoded sink vcm carried 100 nA at tt.
 XMDP  dp   vbp  vdd vdd sg13_lv_pmos w=1u l=2u      ; unit of the bias's PMOS master, about 0.6 uA
 XMDPC gp   vbpc dp  vdd sg13_lv_pmos w=4u l=2u
-XRP1  gp   rp   vss rppd w=1u l=33.6u               ; dV near 22 mV, far above the replica's 0.33 mV sigma, below its tanh knee
+XRP1  gp   rp   vss rppd w=1u l=33.6u               ; dV near 21 mV, far above the replica's 0.33 mV sigma, below its tanh knee
 XRP2  rp   vcm  vss rppd w=1u l=33.6u
 XRN1  vcm  rn   vss rppd w=1u l=33.6u
 XRN2  rn   gn   vss rppd w=1u l=33.6u
