@@ -167,7 +167,10 @@ draw 4 at ss_cold, whose replay stopped. The runs are schematic, where the
 trim's single wide fingers give a larger step than the drawn trim, so the
 spans are a guide to the drawn part. A part that may be calibrated at one
 end of the range and used at the other should pulse ``pgood`` after a change
-of more than about 25 C when its offset exceeds 6 mV.
+of more than about 25 C when its offset exceeds 6 mV. A stored code also moves
+with the supply, so for an offset near the ends of the trim range a change of
+supply after calibration can leave more than 0.5 mV. Pulse ``pgood`` after the
+supply changes.
 
 Trim DAC and reference
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -268,9 +271,10 @@ Trim range, drawn reference                               at least 12 mV        
 
 The offset rows are on the whole circuit with the controller in d_cosim. The
 comparator has no extracted cell in its bench, so its row is schematic. The
-trim rows with draws take
-the reference's own replica offset, which sets most of the step's spread
-(sigma about 2.2 %).
+trim rows with draws take the reference's own replica offset, which sets most
+of the step's spread (sigma about 2.2 %). The trim range falls below 12 mV at
+slow transistors with the resistors at their low corner, a crossing that CI's
+corners do not run, and is listed in ``signoff/pending``.
 
 The OTA's inputs each carry 0.78 to 0.79 pF of their own (Cp, ``model``
 bench, open-loop core at 10 kHz), so the charge amplifier's feedback factor

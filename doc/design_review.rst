@@ -453,3 +453,9 @@ extracted, unless a row names another run.
      - serious
      - The model picks a code from its own held-code offsets before ``pgood`` (the one whose offset with the half cell on lies nearest zero), steers the DAC there inside the same transient (ngspice stops, the bench's Python chooses, and the run resumes), and reads the offset, the gain over the charge step's span, the output drift, the comparator ramp and both integrations at that code
      - ``model_agreement_trim_range`` at +8.5 and -8.5 mV, every corner: 0.0051 mV at worst. ``model_charge_error_trim_range``: 0.0082 % at tt and 0.0071 % at ss_cold at -8.5 mV against 0.005 %, missed and in ``signoff/pending``
+   * - 35
+     - The trim range misses 12 mV at a passive crossing
+     - ``trim``, slow transistors, res bcs, 1.08 V; a code held across a supply change
+     - serious
+     - Listed in ``signoff/pending``; the datasheet advises a ``pgood`` pulse
+     - none yet

@@ -189,7 +189,7 @@ def section(cases, commands):
             if bench in case["faults"]:
                 failures.append(f"{case['label']}: bench {bench} gave no figures ({case['faults'][bench]})")
     lines += ["Failures", "~~~~~~~~", ""]
-    lines += [f"- {failure}" for failure in failures] or ["None."]
+    lines += [f"- {failure}" for failure in failures] or ["None among the benches above."]
     lines += ["", END]
     return "\n".join(lines), failures
 

@@ -201,7 +201,10 @@ range, -6 mV down to -16 C, -12 mV down to -7 C and +12 mV only down to
 and ss_cold at +12 mV during the supply ramp, ss_cold draw 4 in its replay)
 and are listed as failures there. A part that may be calibrated at one end
 of the range and used at the other should pulse `pgood` after a change of
-more than about 25 C when its offset exceeds 6 mV.
+more than about 25 C when its offset exceeds 6 mV. A stored code also moves
+with the supply, so for an offset near the ends of the trim range a change of
+supply after calibration can leave more than 0.5 mV. Pulse `pgood` after the
+supply changes.
 
 ## Tools
 
